@@ -1,0 +1,54 @@
+# Size, draw and sign off hh_tripler
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CARGO ?= cargo
+TOOL := target/release/hone-harmonic
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
+
+.PHONY: all tool views gds op check update-views clean
+
+all: views op
+
+tool: $(TOOL)
+
+$(TOOL): $(SOURCES)
+	$(CARGO) build --release --locked
+
+build/design/devices.json: design/tripler.toml $(TOOL)
+	$(TOOL) size design/tripler.toml --out build/design
+
+# The kit's PCell library writes a fixed file name in the temporary folder, so two runs
+# side by side (the fault builds) need folders of their own.
+build/pcells/devices.gds: build/design/devices.json pcells/devices.py
+	mkdir -p build/pcells/tmp
+	TMPDIR=$(CURDIR)/build/pcells/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r pcells/devices.py -rd input=$< -rd output=$@
+
+build/cells/hh_tripler.spice: design/tripler.toml $(TOOL)
+	$(TOOL) netlist --design design/tripler.toml --output $@
+
+build/gds/hh_tripler.gds: build/pcells/devices.gds design/tripler.toml $(TOOL)
+	$(TOOL) layout --design design/tripler.toml --devices $< --output $@
+
+build/lef/hh_tripler.lef: build/pcells/devices.gds design/tripler.toml $(TOOL)
+	$(TOOL) lef --design design/tripler.toml --devices $< --output $@
+
+views: build/cells/hh_tripler.spice build/gds/hh_tripler.gds build/lef/hh_tripler.lef
+
+gds: build/gds/hh_tripler.gds
+
+# quiescent point at the typical corner, on the extracted cell
+op: views
+	signoff sim signoff/tripler.toml op --corner typ
+
+check: views
+	$(CARGO) test --release --locked
+	signoff run signoff/tripler.toml
+
+# committed views follow the design only through this target
+update-views: views
+	cp build/cells/hh_tripler.spice cells/hh_tripler.spice
+	cp build/lef/hh_tripler.lef lef/hh_tripler.lef
+
+clean:
+	rm -rf build

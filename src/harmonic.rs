@@ -1,0 +1,344 @@
+//! Harmonic content of the collector current of the tripler core, modelled as a train of cosine
+//! pulses of height Imax and width t0 in a period T (Appendix B of the E-band SiGe tripler
+//! supplement, equations 1 and 2). Each coefficient is a Fourier coefficient of that train over
+//! Imax, as a function of the duty t0/T. The optimum conduction angle for the third harmonic comes
+//! from a golden-section search over the first lobe, and the 80 % window from bisection on either
+//! side of the optimum.
+
+use std::f64::consts::PI;
+use std::io::Write;
+use std::path::Path;
+
+use anyhow::{anyhow, ensure, Context, Result};
+use plotters::prelude::*;
+
+/// Optimum conduction angle that the paper reads off its figure, printed for comparison only
+pub const PAPER_OPTIMUM_ANGLE_DEG: f64 = 80.0;
+
+/// Fraction of the optimum I3/Imax that bounds the conduction-angle window
+pub const WINDOW_FRACTION: f64 = 0.8;
+
+/// Default path of the I3/Imax plot
+pub const DEFAULT_PLOT_PATH: &str = "build/angle/i3_vs_angle.png";
+
+// first lobe of I3, zero at both ends
+const LOBE_START_DUTY: f64 = 0.0;
+const LOBE_END_DUTY: f64 = 0.5;
+
+const SEARCH_TOLERANCE: f64 = 1e-12;
+const BISECTION_LIMIT: usize = 200;
+
+// angle table
+const TABLE_FIRST_DEG: f64 = 10.0;
+const TABLE_LAST_DEG: f64 = 180.0;
+const TABLE_STEP_DEG: f64 = 5.0;
+
+/// Conduction angle in degrees for a duty t0/T
+pub fn conduction_angle_deg(duty: f64) -> f64 {
+    360.0 * duty
+}
+
+/// Duty t0/T for a conduction angle in degrees
+pub fn duty_from_angle(angle_deg: f64) -> f64 {
+    angle_deg / 360.0
+}
+
+/// I0/Imax, the mean of the pulse train
+pub fn dc_ratio(duty: f64) -> f64 {
+    2.0 * duty / PI
+}
+
+/// I1/Imax, the fundamental
+pub fn fundamental_ratio(duty: f64) -> f64 {
+    harmonic_ratio(1, duty)
+}
+
+/// I3/Imax of equation 2
+pub fn third_ratio(duty: f64) -> f64 {
+    harmonic_ratio(3, duty)
+}
+
+/// In/Imax, the peak amplitude of harmonic n >= 1 over the pulse height, for 0 <= duty <= 1
+pub fn harmonic_ratio(order: u32, duty: f64) -> f64 {
+    // Equation 2 for harmonic n is (4/pi) d |cos(n pi d) / (1 - (2 n d)^2)| with d = t0/T. We
+    // evaluate the equal form 2 d |sinc(pi (1 - 2 n d) / 2)| / (1 + 2 n d), which has no 0/0 at
+    // d = 1/(2n) and gives the limit d there, 1/6 for the third harmonic at 60 degrees.
+    let scaled = 2.0 * f64::from(order) * duty;
+    (2.0 * duty * sinc(PI * (1.0 - scaled) / 2.0) / (1.0 + scaled)).abs()
+}
+
+fn sinc(x: f64) -> f64 {
+    // series below 1e-4, where sin(x)/x would lose digits
+    if x.abs() < 1e-4 {
+        1.0 - x * x / 6.0
+    } else {
+        x.sin() / x
+    }
+}
+
+/// Third-harmonic optimum of the pulse train
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Optimum {
+    pub duty: f64,
+    pub angle_deg: f64,
+    pub ratio: f64,
+}
+
+/// Optimum duty by golden-section search over the first lobe, 0 to 180 degrees
+pub fn optimum() -> Optimum {
+    let duty = golden_section_maximum(third_ratio, LOBE_START_DUTY, LOBE_END_DUTY);
+    Optimum {
+        duty,
+        angle_deg: conduction_angle_deg(duty),
+        ratio: third_ratio(duty),
+    }
+}
+
+fn golden_section_maximum(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> f64 {
+    let inverse_phi = (5f64.sqrt() - 1.0) / 2.0;
+    let mut left = high - inverse_phi * (high - low);
+    let mut right = low + inverse_phi * (high - low);
+    let mut left_value = function(left);
+    let mut right_value = function(right);
+    while high - low > SEARCH_TOLERANCE {
+        if left_value < right_value {
+            low = left;
+            left = right;
+            left_value = right_value;
+            right = low + inverse_phi * (high - low);
+            right_value = function(right);
+        } else {
+            high = right;
+            right = left;
+            right_value = left_value;
+            left = high - inverse_phi * (high - low);
+            left_value = function(left);
+        }
+    }
+    (low + high) / 2.0
+}
+
+/// Conduction angles where I3/Imax falls to a fraction of the optimum
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Window {
+    pub fraction: f64,
+    pub low_deg: f64,
+    pub high_deg: f64,
+}
+
+/// Window around the optimum by bisection on each side of it
+pub fn window(optimum: &Optimum, fraction: f64) -> Result<Window> {
+    ensure!(
+        fraction > 0.0 && fraction < 1.0,
+        "window fraction {fraction} is not between 0 and 1"
+    );
+    let level = fraction * optimum.ratio;
+    let excess = |duty: f64| third_ratio(duty) - level;
+    let low = bisect(excess, LOBE_START_DUTY, optimum.duty).context("rising side of the window")?;
+    let high = bisect(excess, optimum.duty, LOBE_END_DUTY).context("falling side of the window")?;
+    Ok(Window {
+        fraction,
+        low_deg: conduction_angle_deg(low),
+        high_deg: conduction_angle_deg(high),
+    })
+}
+
+fn bisect(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> Result<f64> {
+    let mut low_value = function(low);
+    let high_value = function(high);
+    ensure!(
+        low_value.signum() != high_value.signum(),
+        "no crossing between duties {low} and {high} ({low_value:e} and {high_value:e})"
+    );
+    for _ in 0..BISECTION_LIMIT {
+        let middle = (low + high) / 2.0;
+        if high - low <= SEARCH_TOLERANCE {
+            return Ok(middle);
+        }
+        let middle_value = function(middle);
+        if middle_value.signum() == low_value.signum() {
+            low = middle;
+            low_value = middle_value;
+        } else {
+            high = middle;
+        }
+    }
+    Ok((low + high) / 2.0)
+}
+
+/// One row of the angle table
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TableRow {
+    pub angle_deg: f64,
+    pub dc: f64,
+    pub fundamental: f64,
+    pub third: f64,
+}
+
+/// Coefficients at evenly spaced conduction angles, both ends included
+pub fn table(first_deg: f64, last_deg: f64, step_deg: f64) -> Vec<TableRow> {
+    let count = ((last_deg - first_deg) / step_deg).round() as usize + 1;
+    (0..count)
+        .map(|index| {
+            let angle_deg = first_deg + index as f64 * step_deg;
+            let duty = duty_from_angle(angle_deg);
+            TableRow {
+                angle_deg,
+                dc: dc_ratio(duty),
+                fundamental: fundamental_ratio(duty),
+                third: third_ratio(duty),
+            }
+        })
+        .collect()
+}
+
+/// `hone-harmonic angle`: the table, the optimum, the window and the plot
+pub fn run_angle_command(plot_path: &Path) -> Result<()> {
+    let optimum = optimum();
+    let window = window(&optimum, WINDOW_FRACTION)?;
+    write_plot(plot_path, &optimum, &window)?;
+    let mut out = std::io::stdout().lock();
+    write_angle_report(&mut out, &optimum, &window)?;
+    writeln!(out, "plot: {}", plot_path.display())?;
+    Ok(())
+}
+
+/// Angle table and summary as printed by `hone-harmonic angle`
+pub fn write_angle_report(out: &mut impl Write, optimum: &Optimum, window: &Window) -> Result<()> {
+    writeln!(out, "Cosine-pulse train against conduction angle 360 t0/T")?;
+    writeln!(
+        out,
+        "{:>10} {:>9} {:>9} {:>9}",
+        "angle_deg", "I0/Imax", "I1/Imax", "I3/Imax"
+    )?;
+    for row in table(TABLE_FIRST_DEG, TABLE_LAST_DEG, TABLE_STEP_DEG) {
+        writeln!(
+            out,
+            "{:>10.1} {:>9.5} {:>9.5} {:>9.5}",
+            row.angle_deg, row.dc, row.fundamental, row.third
+        )?;
+    }
+    writeln!(out)?;
+    writeln!(
+        out,
+        "optimum: {:.2} deg (t0/T = {:.5}), I3/Imax = {:.5}, by golden-section search from 0 to 180 deg",
+        optimum.angle_deg, optimum.duty, optimum.ratio
+    )?;
+    writeln!(
+        out,
+        "{:.0} % window: {:.2} to {:.2} deg, by bisection",
+        100.0 * window.fraction,
+        window.low_deg,
+        window.high_deg
+    )?;
+    writeln!(
+        out,
+        "paper: about {:.0} deg from its figure, {:+.2} deg from the computed optimum (comparison only)",
+        PAPER_OPTIMUM_ANGLE_DEG,
+        PAPER_OPTIMUM_ANGLE_DEG - optimum.angle_deg
+    )?;
+    Ok(())
+}
+
+/// PNG of I3/Imax against the conduction angle, with the optimum and the window marked
+pub fn write_plot(path: &Path, optimum: &Optimum, window: &Window) -> Result<()> {
+    if let Some(folder) = path
+        .parent()
+        .filter(|folder| !folder.as_os_str().is_empty())
+    {
+        std::fs::create_dir_all(folder)
+            .with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    register_plot_font()?;
+    draw_plot(path, optimum, window)
+        .map_err(|error| anyhow!("{error}"))
+        .with_context(|| format!("cannot write the plot {}", path.display()))
+}
+
+fn register_plot_font() -> Result<()> {
+    plotters::style::register_font("sans-serif", FontStyle::Normal, dejavu::sans::regular())
+        .map_err(|_| anyhow!("the embedded DejaVu Sans font did not load"))
+}
+
+fn draw_plot(
+    path: &Path,
+    optimum: &Optimum,
+    window: &Window,
+) -> std::result::Result<(), Box<dyn std::error::Error>> {
+    let root = BitMapBackend::new(path, (900, 600)).into_drawing_area();
+    root.fill(&WHITE)?;
+    let mut chart = ChartBuilder::on(&root)
+        .caption("Third harmonic of a cosine-pulse train", ("sans-serif", 26))
+        .margin(20)
+        .x_label_area_size(55)
+        .y_label_area_size(75)
+        .build_cartesian_2d(0f64..180f64, 0f64..0.2f64)?;
+    chart
+        .configure_mesh()
+        .x_desc("conduction angle 360 t0/T (degrees)")
+        .y_desc("I3 / Imax")
+        .label_style(("sans-serif", 16))
+        .axis_desc_style(("sans-serif", 20))
+        .draw()?;
+
+    // curve
+    let curve = (0..=1800).map(|step| {
+        let angle_deg = f64::from(step) / 10.0;
+        (angle_deg, third_ratio(duty_from_angle(angle_deg)))
+    });
+    chart
+        .draw_series(LineSeries::new(curve, BLUE.stroke_width(2)))?
+        .label("I3 / Imax")
+        .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], BLUE.stroke_width(2)));
+
+    // optimum
+    let optimum_label = format!("optimum {:.1} deg, {:.5}", optimum.angle_deg, optimum.ratio);
+    chart
+        .draw_series(LineSeries::new(
+            vec![(optimum.angle_deg, 0.0), (optimum.angle_deg, optimum.ratio)],
+            RED.stroke_width(2),
+        ))?
+        .label(optimum_label)
+        .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], RED.stroke_width(2)));
+
+    // window
+    let level = window.fraction * optimum.ratio;
+    let window_label = format!(
+        "{:.0} % window {:.1} to {:.1} deg",
+        100.0 * window.fraction,
+        window.low_deg,
+        window.high_deg
+    );
+    chart
+        .draw_series(LineSeries::new(
+            vec![(window.low_deg, level), (window.high_deg, level)],
+            GREEN.stroke_width(2),
+        ))?
+        .label(window_label)
+        .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], GREEN.stroke_width(2)));
+
+    // paper's figure
+    let paper_style = BLACK.mix(0.6).stroke_width(2);
+    chart
+        .draw_series(DashedLineSeries::new(
+            vec![
+                (PAPER_OPTIMUM_ANGLE_DEG, 0.0),
+                (PAPER_OPTIMUM_ANGLE_DEG, 0.2),
+            ],
+            6,
+            6,
+            paper_style,
+        ))?
+        .label(format!("paper, about {PAPER_OPTIMUM_ANGLE_DEG:.0} deg"))
+        .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], paper_style));
+
+    chart
+        .configure_series_labels()
+        .position(SeriesLabelPosition::UpperRight)
+        .label_font(("sans-serif", 16))
+        .background_style(WHITE.mix(0.9))
+        .border_style(BLACK)
+        .draw()?;
+    root.present()?;
+    Ok(())
+}

@@ -1,0 +1,82 @@
+//! GDS output of a drawn cell through gds21.
+
+use super::device::DeviceCell;
+use super::geom::Rect;
+use super::Drawn;
+use crate::rules::Layer;
+use anyhow::{anyhow, Context, Result};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+/// Fixed dates, so that the same inputs give the same bytes.
+fn dates() -> GdsDateTimes {
+    let when = chrono::NaiveDate::from_ymd_opt(2000, 1, 1)
+        .and_then(|d| d.and_hms_opt(0, 0, 0))
+        .expect("a valid fixed date");
+    GdsDateTimes { modified: when, accessed: when }
+}
+
+pub fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
+    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.0,
+        datatype: layer.1,
+        xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+        ..Default::default()
+    })
+}
+
+fn text(layer: (i16, i16), string: &str, x: i64, y: i64) -> GdsElement {
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: string.to_string(),
+        layer: layer.0,
+        texttype: layer.1,
+        xy: GdsPoint::new(x as i32, y as i32),
+        ..Default::default()
+    })
+}
+
+/// The library holding the top cell and every device cell it uses.
+pub fn library(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) -> Result<GdsLibrary> {
+    let mut library = GdsLibrary::new(drawn.name.clone());
+    library.dates = dates();
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    let used: BTreeSet<&str> = drawn.placements.iter().map(|p| p.cell.as_str()).collect();
+    for name in used {
+        let device = devices.get(name).ok_or_else(|| anyhow!("no device cell {name}"))?;
+        let mut structure = GdsStruct::new(name);
+        structure.dates = dates();
+        structure.elems = device.elements.clone();
+        library.structs.push(structure);
+    }
+    let mut top = GdsStruct::new(drawn.name.clone());
+    top.dates = dates();
+    for placement in &drawn.placements {
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: placement.cell.clone(),
+            xy: GdsPoint::new(placement.dx as i32, placement.dy as i32),
+            ..Default::default()
+        }));
+    }
+    for (layer, rect, _) in &drawn.shapes {
+        top.elems.push(boundary(layer.gds(), rect));
+    }
+    for pin in &drawn.pins {
+        let (pin_layer, label_layer) = pin.layer.pin_gds().context("a pin lies on a metal")?;
+        top.elems.push(boundary(pin_layer, &pin.rect));
+        let (x, y) = pin.rect.centre();
+        top.elems.push(text(label_layer, &pin.net, x, y));
+    }
+    top.elems.push(boundary(Layer::Boundary.gds(), &drawn.outline));
+    library.structs.push(top);
+    Ok(library)
+}
+
+pub fn write(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>, path: &Path) -> Result<()> {
+    let library = library(drawn, devices)?;
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+    }
+    library.save(path).map_err(|e| anyhow!("{e:?}")).with_context(|| format!("cannot write {}", path.display()))
+}

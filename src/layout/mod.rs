@@ -1,0 +1,456 @@
+//! Placement, terminal access and routing of a cell from its device GDS.
+//!
+//! The device cells come from pcells/devices.py with a marker on each terminal. The cell's
+//! floorplan places them, an access stack lifts each terminal to the routing grid, and the
+//! grid router joins the nets on Metal2 to Metal4. The result is a flat list of shapes and
+//! device references that the GDS and LEF writers share.
+
+pub mod device;
+pub mod geom;
+pub mod gds;
+pub mod route;
+
+use crate::circuit::{Cell, Kind};
+use crate::rules::{value, Geometry, Layer, RuleKind};
+use anyhow::{bail, Context, Result};
+use device::{DeviceCell, Terminal};
+use geom::Rect;
+use route::{Grid, Node, Obstacle, Router, LAYERS};
+use std::collections::BTreeMap;
+
+/// Margin between the outermost shape and the cell outline.
+const OUTLINE_MARGIN: i64 = 1_000;
+/// Metal2 bar of a Metal1 access stack, long enough for Mn.d.
+const BAR_LENGTH: i64 = 740;
+/// Gap between the bottom-plate metal and a MIM landing pad.
+const MIM_PAD_GAP: i64 = 600;
+const MIM_PAD: i64 = 1_000;
+
+/// A device instance placed at an offset of its cell's origin.
+#[derive(Debug, Clone)]
+pub struct Placement {
+    pub device: String,
+    pub cell: String,
+    pub dx: i64,
+    pub dy: i64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Label {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// A drawn cell: device references, its own shapes, port pins and outline.
+#[derive(Debug, Clone)]
+pub struct Drawn {
+    pub name: String,
+    pub placements: Vec<Placement>,
+    /// Shapes drawn in the top cell, each with its net.
+    pub shapes: Vec<(Layer, Rect, String)>,
+    pub pins: Vec<Label>,
+    pub outline: Rect,
+}
+
+impl Drawn {
+    /// The same cell moved, as when its outline is put on the origin for the LEF.
+    pub fn translate(mut self, dx: i64, dy: i64) -> Drawn {
+        for placement in &mut self.placements {
+            placement.dx += dx;
+            placement.dy += dy;
+        }
+        for (_, rect, _) in &mut self.shapes {
+            *rect = rect.translate(dx, dy);
+        }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.translate(dx, dy);
+        }
+        self.outline = self.outline.translate(dx, dy);
+        self
+    }
+}
+
+/// The name of the device cell that draws a device of this kind.
+pub fn variant(kind: &Kind) -> String {
+    let nm = |um: f64| (um * 1000.0).round() as i64;
+    match kind {
+        Kind::Npn13g2 { nx } => format!("npn13G2_nx{nx}"),
+        Kind::Rppd { width_um, length_um, bends } => {
+            format!("rppd_w{}_l{}_b{bends}", nm(*width_um), nm(*length_um))
+        }
+        Kind::Cmim { width_um, length_um } => format!("cmim_w{}_l{}", nm(*width_um), nm(*length_um)),
+        Kind::Ptap1 { width_um, length_um } => format!("ptap1_w{}_l{}", nm(*width_um), nm(*length_um)),
+    }
+}
+
+/// PCell parameters for devices.py, as the PCell takes them.
+pub fn pcell_parameters(kind: &Kind) -> serde_json::Value {
+    let um = |v: f64| format!("{}u", crate::netlist::micro_number(v));
+    match kind {
+        Kind::Npn13g2 { nx } => serde_json::json!({ "Nx": nx }),
+        Kind::Rppd { width_um, length_um, bends } => {
+            serde_json::json!({ "w": um(*width_um), "l": um(*length_um), "b": bends })
+        }
+        Kind::Cmim { width_um, length_um } => serde_json::json!({ "w": um(*width_um), "l": um(*length_um) }),
+        Kind::Ptap1 { width_um, length_um } => serde_json::json!({ "w": um(*width_um), "l": um(*length_um) }),
+    }
+}
+
+/// The request that devices.py reads: one entry for each distinct device.
+pub fn device_request(cell: &Cell) -> serde_json::Value {
+    let mut entries: BTreeMap<String, serde_json::Value> = BTreeMap::new();
+    for device in &cell.devices {
+        entries.entry(variant(&device.kind)).or_insert_with(|| {
+            serde_json::json!({
+                "cell": variant(&device.kind),
+                "pcell": device.kind.pcell(),
+                "params": pcell_parameters(&device.kind),
+            })
+        });
+    }
+    serde_json::json!({ "kit": crate::design::KIT, "cells": entries.into_values().collect::<Vec<_>>() })
+}
+
+/// Where each port leaves the cell.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Side {
+    Left,
+    Right,
+    Top,
+    Bottom,
+}
+
+/// A floorplan: each device's lower left corner in nm, and each port's side and position along it.
+pub struct Floorplan {
+    pub corners: BTreeMap<String, (i64, i64)>,
+    pub ports: BTreeMap<String, (Side, i64)>,
+    /// Nets routed first, most critical first; the rest follow by name.
+    pub net_order: Vec<String>,
+}
+
+/// Draws the cell: places, lifts terminals and routes.
+pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Floorplan) -> Result<Drawn> {
+    let geometry = Geometry::from_rules()?;
+    let mut placements = Vec::new();
+    for device in &cell.devices {
+        let name = variant(&device.kind);
+        let device_cell = devices
+            .get(&name)
+            .with_context(|| format!("the device GDS has no cell {name} for {}", device.name))?;
+        let (x, y) = *floorplan
+            .corners
+            .get(&device.name)
+            .with_context(|| format!("the floorplan does not place {}", device.name))?;
+        placements.push(Placement {
+            device: device.name.clone(),
+            cell: name,
+            dx: x - device_cell.bbox.x0,
+            dy: y - device_cell.bbox.y0,
+        });
+    }
+    check_overlaps(&placements, devices)?;
+
+    // net numbering, fixed by order
+    let mut nets: Vec<String> = floorplan.net_order.clone();
+    for net in cell.nets() {
+        if !nets.contains(&net) {
+            nets.push(net);
+        }
+    }
+    let net_index = |name: &str| nets.iter().position(|n| n == name);
+
+    // access stacks first, so the grid is known
+    let mut accesses: Vec<Access> = Vec::new();
+    for (device, placement) in cell.devices.iter().zip(&placements) {
+        let device_cell = &devices[&placement.cell];
+        for (terminal_name, net) in device.kind.terminals().iter().zip(&device.nets) {
+            if *terminal_name == "S" {
+                continue;
+            }
+            let terminals = device_cell.terminal(terminal_name)?;
+            let terminal = widest(&terminals);
+            let moved = Terminal {
+                rect: terminal.rect.translate(placement.dx, placement.dy),
+                shape: terminal.shape.translate(placement.dx, placement.dy),
+                ..(*terminal).clone()
+            };
+            let plate = device_cell
+                .metal
+                .iter()
+                .filter(|(layer, _)| *layer == Layer::Metal5)
+                .map(|(_, r)| r.translate(placement.dx, placement.dy))
+                .max_by_key(|r| r.width() * r.height());
+            accesses.push(Access { device: device.name.clone(), net: net.clone(), terminal: moved, plate });
+        }
+    }
+
+    // outline from every device and the reach of the MIM landing pads
+    let mut extent: Option<Rect> = None;
+    for placement in &placements {
+        let bbox = devices[&placement.cell].bbox.translate(placement.dx, placement.dy);
+        extent = Some(extent.map_or(bbox, |e| e.union(&bbox)));
+    }
+    let extent = extent.context("the cell has no devices")?;
+    let reach = MIM_PAD_GAP + MIM_PAD + value(Layer::TopMetal1, RuleKind::MinWidth);
+    let outline = extent.expand(reach + OUTLINE_MARGIN);
+    let outline = Rect::new(snap_down(outline.x0), snap_down(outline.y0), snap_up(outline.x1), snap_up(outline.y1));
+    let grid = Grid::over(outline.expand(-OUTLINE_MARGIN), geometry.pitch);
+    let snapped = Rect::new(grid.x0, grid.y0, grid.point(grid.columns - 1, grid.rows - 1).0, grid.point(grid.columns - 1, grid.rows - 1).1);
+    let outline = snapped.expand(OUTLINE_MARGIN);
+
+    // device metal is an obstacle to every net; terminals are reached only through their stacks
+    let mut obstacles = Vec::new();
+    for placement in &placements {
+        for (layer, rect) in &devices[&placement.cell].metal {
+            obstacles.push(Obstacle { layer: *layer, rect: rect.translate(placement.dx, placement.dy), net: None });
+        }
+    }
+
+    let mut router = Router::new(grid, geometry, &obstacles);
+    let mut shapes: Vec<(Layer, Rect, String)> = Vec::new();
+    let mut entries: BTreeMap<usize, Vec<Node>> = BTreeMap::new();
+    let mut stacks = Vec::new();
+    for access in &accesses {
+        let net = net_index(&access.net).expect("every device net is numbered");
+        let stack = lift(&router, access)
+            .with_context(|| format!("terminal {} of {} on net {}", access.terminal.name, access.device, access.net))?;
+        for (layer, rect) in &stack.shapes {
+            router.add_obstacle(&Obstacle { layer: *layer, rect: *rect, net: Some(net) });
+        }
+        for (layer, rect) in &stack.fenced {
+            router.add_fence(*layer, *rect, net, stack.entry);
+        }
+        stacks.push((net, stack));
+    }
+    for (net, stack) in &stacks {
+        for node in &stack.claims {
+            router
+                .claim(*node, *net)
+                .with_context(|| format!("access of {} on net {}", stack.label, nets[*net]))?;
+        }
+        entries.entry(*net).or_default().push(stack.entry);
+        shapes.extend(stack.shapes.iter().chain(&stack.fenced).map(|(l, r)| (*l, *r, nets[*net].clone())));
+    }
+
+    // port pins run from an edge node out to the outline
+    let mut pins = Vec::new();
+    for port in &cell.ports {
+        let net = net_index(&port.name).expect("ports are nets");
+        let (side, along) = *floorplan
+            .ports
+            .get(&port.name)
+            .with_context(|| format!("the floorplan gives port {} no side", port.name))?;
+        let (node, rect) = port_pin(&router, outline, side, along);
+        router.claim(node, net).with_context(|| format!("pin of port {}", port.name))?;
+        entries.entry(net).or_default().push(node);
+        shapes.push((LAYERS[node.layer], rect, port.name.clone()));
+        pins.push(Label { net: port.name.clone(), layer: LAYERS[node.layer], rect });
+    }
+
+    for (net, terminals) in &entries {
+        let mut terminals = terminals.clone();
+        terminals.dedup();
+        let routed = router.route(*net, &terminals).with_context(|| format!("routing net {}", nets[*net]))?;
+        shapes.extend(router.shapes(&routed).into_iter().map(|(l, r)| (l, r, nets[*net].clone())));
+    }
+    shapes.sort_by(|a, b| (a.0, a.1, &a.2).cmp(&(b.0, b.1, &b.2)));
+    shapes.dedup();
+    let drawn = Drawn { name: cell.name.clone(), placements, shapes, pins, outline };
+    Ok(drawn.translate(-outline.x0, -outline.y0))
+}
+
+fn snap_down(v: i64) -> i64 {
+    v.div_euclid(10) * 10
+}
+
+fn snap_up(v: i64) -> i64 {
+    -snap_down(-v)
+}
+
+fn widest<'a>(terminals: &[&'a Terminal]) -> &'a Terminal {
+    terminals
+        .iter()
+        .copied()
+        .max_by_key(|t| (t.rect.width() * t.rect.height(), std::cmp::Reverse(t.rect)))
+        .expect("terminal() returns at least one")
+}
+
+fn check_overlaps(placements: &[Placement], devices: &BTreeMap<String, DeviceCell>) -> Result<()> {
+    // MIM capacitors live on Metal5 and TopMetal1 and may sit over other devices
+    let is_mim = |p: &Placement| p.cell.starts_with("cmim");
+    for (i, a) in placements.iter().enumerate() {
+        for b in &placements[i + 1..] {
+            if is_mim(a) != is_mim(b) {
+                continue;
+            }
+            let ra = devices[&a.cell].bbox.translate(a.dx, a.dy);
+            let rb = devices[&b.cell].bbox.translate(b.dx, b.dy);
+            if ra.overlaps(&rb) {
+                bail!("devices {} and {} overlap in the floorplan", a.device, b.device);
+            }
+        }
+    }
+    Ok(())
+}
+
+struct Access {
+    device: String,
+    net: String,
+    terminal: Terminal,
+    /// The device's Metal5, the bottom plate of a MIM.
+    plate: Option<Rect>,
+}
+
+/// The shapes that lift one terminal to its entry node, and the nodes they take.
+struct Stack {
+    label: String,
+    entry: Node,
+    claims: Vec<Node>,
+    shapes: Vec<(Layer, Rect)>,
+    /// Shapes off the grid, fenced off from every net but at the entry.
+    fenced: Vec<(Layer, Rect)>,
+}
+
+fn lift(router: &Router, access: &Access) -> Result<Stack> {
+    let label = format!("{}.{}", access.device, access.terminal.name);
+    match access.terminal.layer {
+        Layer::Metal1 => lift_metal1(router, &access.terminal, label),
+        Layer::Metal2 => lift_metal2(router, &access.terminal, label),
+        Layer::Metal5 => lift_bottom_plate(router, &access.terminal, label),
+        Layer::TopMetal1 => {
+            let plate = access.plate.with_context(|| format!("{label} has a top plate but no bottom plate"))?;
+            lift_top_plate(router, &access.terminal, plate, label)
+        }
+        other => bail!("no access stack for a terminal on {}", other.name()),
+    }
+}
+
+/// Via1 inside the Metal1 terminal, a Metal2 bar, Via2 and Metal3 over to the nearest node.
+fn lift_metal1(router: &Router, terminal: &Terminal, label: String) -> Result<Stack> {
+    let g = router.geometry;
+    let grid = router.grid;
+    let r = terminal.rect;
+    let end = value(Layer::Metal1, RuleKind::EndEnclosure);
+    let side = value(Layer::Metal1, RuleKind::Enclosure);
+    if r.width().min(r.height()) < g.cut + 2 * side || r.width().max(r.height()) < g.cut + 2 * end {
+        bail!("Metal1 terminal {label} is too small for Via1");
+    }
+    let (xc, yc) = r.centre();
+    let horizontal = r.width() >= r.height();
+    // a track across the terminal keeps the jog straight; otherwise the via sits at the centre
+    let columns = grid.columns_within(r.x0 + g.cut / 2 + end, r.x1 - g.cut / 2 - end);
+    let rows = grid.rows_within(r.y0 + g.cut / 2 + end, r.y1 - g.cut / 2 - end);
+    let across_column = closest(&columns, |c| (grid.point(*c, 0).0 - xc).abs()).map(|c| (grid.point(*c, 0).0, yc));
+    let across_row = closest(&rows, |k| (grid.point(0, *k).1 - yc).abs()).map(|k| (xc, grid.point(0, *k).1));
+    let (x, y) = if horizontal { across_column.or(across_row) } else { across_row.or(across_column) }.unwrap_or((xc, yc));
+    let entry = Node { layer: 1, column: grid.nearest_column(x), row: grid.nearest_row(y) };
+    let (ex, ey) = grid.point(entry.column, entry.row);
+    let bar = if horizontal {
+        Rect::centred(x, y, BAR_LENGTH, g.wire)
+    } else {
+        Rect::centred(x, y, g.wire, BAR_LENGTH)
+    };
+    // one Metal3 block over both pads, so that a wire leaving the entry merges with it
+    let block = Rect::centred(x, y, g.pad, g.pad).union(&Rect::centred(ex, ey, g.pad, g.pad));
+    let fenced = vec![
+        (Layer::Via1, Rect::centred(x, y, g.cut, g.cut)),
+        (Layer::Metal2, bar),
+        (Layer::Via2, Rect::centred(x, y, g.cut, g.cut)),
+        (Layer::Metal3, block),
+    ];
+    Ok(Stack { label, entry, claims: vec![entry], shapes: Vec::new(), fenced })
+}
+
+/// Via2 on a track node inside a Metal2 terminal.
+fn lift_metal2(router: &Router, terminal: &Terminal, label: String) -> Result<Stack> {
+    let g = router.geometry;
+    let grid = router.grid;
+    let inset = g.cut / 2 + value(Layer::Metal2, RuleKind::EndEnclosure);
+    let r = terminal.rect;
+    let (xc, yc) = r.centre();
+    let columns = grid.columns_within(r.x0 + inset, r.x1 - inset);
+    let rows = grid.rows_within(r.y0 + inset, r.y1 - inset);
+    let column = *closest(&columns, |c| (grid.point(*c, 0).0 - xc).abs())
+        .with_context(|| format!("no track crosses Metal2 terminal {label}"))?;
+    let row = *closest(&rows, |k| (grid.point(0, *k).1 - yc).abs())
+        .with_context(|| format!("no track crosses Metal2 terminal {label}"))?;
+    let (x, y) = grid.point(column, row);
+    let entry = Node { layer: 1, column, row };
+    let shapes = vec![
+        (Layer::Via2, Rect::centred(x, y, g.cut, g.cut)),
+        (Layer::Metal3, Rect::centred(x, y, g.pad, g.pad)),
+    ];
+    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new() })
+}
+
+/// A Metal5 tab off the left edge of the bottom plate, Via4 down to a Metal4 node.
+fn lift_bottom_plate(router: &Router, terminal: &Terminal, label: String) -> Result<Stack> {
+    let g = router.geometry;
+    let grid = router.grid;
+    let r = terminal.shape;
+    let end = value(Layer::Metal5, RuleKind::EndEnclosure);
+    let columns = grid.columns_within(r.x0 - MIM_PAD, r.x0 - g.cut / 2 - end - g.wire);
+    let column = *columns.last().with_context(|| format!("no track left of the bottom plate of {label}"))?;
+    let row = grid.nearest_row(r.centre().1);
+    let (x, y) = grid.point(column, row);
+    let tab = Rect::new(x - g.pad / 2, y - g.pad / 2, r.x0 + g.pad, y + g.pad / 2);
+    let entry = Node { layer: 2, column, row };
+    let shapes = vec![
+        (Layer::Metal5, tab),
+        (Layer::Via4, Rect::centred(x, y, g.cut, g.cut)),
+        (Layer::Metal4, Rect::centred(x, y, g.pad, g.pad)),
+    ];
+    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new() })
+}
+
+/// A TopMetal1 feed off the right edge of the top plate to a Metal5 landing pad clear of the
+/// bottom plate, TopVia1 and Via4 down to a Metal4 node.
+fn lift_top_plate(router: &Router, terminal: &Terminal, plate: Rect, label: String) -> Result<Stack> {
+    let g = router.geometry;
+    let grid = router.grid;
+    let r = terminal.shape;
+    let bottom_plate_edge = plate.x1;
+    let columns = grid.columns_within(bottom_plate_edge + MIM_PAD_GAP + MIM_PAD / 2, i64::MAX);
+    let column = *columns.first().with_context(|| format!("no track right of the top plate of {label}"))?;
+    let row = grid.nearest_row(r.centre().1);
+    let (x, y) = grid.point(column, row);
+    let top_via = value(Layer::TopVia1, RuleKind::ExactWidth);
+    let top_enclosure = value(Layer::TopMetal1, RuleKind::EndEnclosure);
+    let feed_width = value(Layer::TopMetal1, RuleKind::MinWidth);
+    let feed = Rect::new(r.x1 - feed_width, y - feed_width / 2, x + top_via / 2 + top_enclosure, y + feed_width / 2);
+    let entry = Node { layer: 2, column, row };
+    let shapes = vec![
+        (Layer::TopMetal1, feed),
+        (Layer::TopVia1, Rect::centred(x, y, top_via, top_via)),
+        (Layer::Metal5, Rect::centred(x, y, MIM_PAD, MIM_PAD)),
+        (Layer::Via4, Rect::centred(x, y, g.cut, g.cut)),
+        (Layer::Metal4, Rect::centred(x, y, g.pad, g.pad)),
+    ];
+    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new() })
+}
+
+fn closest<T, F: Fn(&T) -> i64>(items: &[T], distance: F) -> Option<&T> {
+    items.iter().min_by_key(|item| distance(item))
+}
+
+/// The edge node nearest `along` on a side, and the Metal3 pin from it to the outline.
+fn port_pin(router: &Router, outline: Rect, side: Side, along: i64) -> (Node, Rect) {
+    let grid = router.grid;
+    let g = router.geometry;
+    let (column, row) = match side {
+        Side::Left => (0, grid.nearest_row(along)),
+        Side::Right => (grid.columns - 1, grid.nearest_row(along)),
+        Side::Bottom => (grid.nearest_column(along), 0),
+        Side::Top => (grid.nearest_column(along), grid.rows - 1),
+    };
+    let (x, y) = grid.point(column, row);
+    let half = g.pad / 2;
+    let rect = match side {
+        Side::Left => Rect::new(outline.x0, y - half, x + half, y + half),
+        Side::Right => Rect::new(x - half, y - half, outline.x1, y + half),
+        Side::Bottom => Rect::new(x - half, outline.y0, x + half, y + half),
+        Side::Top => Rect::new(x - half, y - half, x + half, outline.y1),
+    };
+    (Node { layer: 1, column, row }, rect)
+}

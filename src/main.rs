@@ -1,0 +1,85 @@
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use hone_harmonic::commands;
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "hone-harmonic", version, about = "Sizes and draws millimetre-wave multiplier cells on IHP SG13G2")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Table of I3/Imax against conduction angle, and the optimum
+    Angle {
+        /// Path of the I3/Imax plot
+        #[arg(long, default_value = hone_harmonic::harmonic::DEFAULT_PLOT_PATH)]
+        plot: std::path::PathBuf,
+    },
+    /// Sizes the cell; writes its summary and the device request for pcells/devices.py
+    Size {
+        #[arg(default_value = hone_harmonic::commands::DESIGN)]
+        design: PathBuf,
+        #[arg(long, default_value = "build/design")]
+        out: PathBuf,
+    },
+    /// Writes the cell's SPICE subcircuit
+    Netlist {
+        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        design: PathBuf,
+        #[arg(long, default_value = "build/cells/hh_tripler.spice")]
+        output: PathBuf,
+    },
+    /// Places and routes the cell and writes its GDS
+    Layout {
+        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        design: PathBuf,
+        #[arg(long, default_value = hone_harmonic::commands::DEVICES)]
+        devices: PathBuf,
+        #[arg(long, default_value = "build/gds/hh_tripler.gds")]
+        output: PathBuf,
+    },
+    /// Writes the cell's LEF abstract
+    Lef {
+        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        design: PathBuf,
+        #[arg(long, default_value = hone_harmonic::commands::DEVICES)]
+        devices: PathBuf,
+        #[arg(long, default_value = "build/lef/hh_tripler.lef")]
+        output: PathBuf,
+    },
+    /// Post steps for signoff's benches, printing name = value figures
+    Measure {
+        #[command(subcommand)]
+        bench: Bench,
+    },
+}
+
+#[derive(Subcommand)]
+enum Bench {
+    /// i3_ma, i3_opt_pct and settle_pct from a harmonic bench run folder
+    Harmonic { dir: std::path::PathBuf },
+}
+
+fn main() {
+    let cli = Cli::parse();
+    if let Err(error) = run(cli) {
+        eprintln!("hone-harmonic: error: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Angle { plot } => hone_harmonic::harmonic::run_angle_command(&plot),
+        Command::Size { design, out } => commands::size(&design, &out),
+        Command::Netlist { design, output } => commands::netlist(&design, &output),
+        Command::Layout { design, devices, output } => commands::layout(&design, &devices, &output),
+        Command::Lef { design, devices, output } => commands::lef(&design, &devices, &output),
+        Command::Measure { bench } => match bench {
+            Bench::Harmonic { dir } => hone_harmonic::measure::run_harmonic(&dir),
+        },
+    }
+}

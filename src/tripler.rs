@@ -1,0 +1,223 @@
+//! The hh_tripler circuit: a cascoded beta-helper mirror biasing a cascode npn13G2 core.
+
+use crate::circuit::{cmim_for, rppd_for, Cell, Direction, Kind};
+use crate::design::Design;
+
+/// Longest rppd segment outside the mirror, so that a resistor folds into a compact block.
+const MAX_SEGMENT_UM: f64 = 20.0;
+/// Substrate ties spread over the device field.
+pub const SUBSTRATE_TIES: usize = 4;
+pub const TIE_WIDTH_UM: f64 = 1.0;
+pub const TIE_LENGTH_UM: f64 = 4.0;
+
+/// Q3 unit names, Q3A upwards.
+pub fn core_unit_names(design: &Design) -> Vec<String> {
+    (0..design.core.units).map(|i| format!("Q3{}", (b'A' + i as u8) as char)).collect()
+}
+
+pub fn build(design: &Design) -> Cell {
+    let mut cell = Cell::new(
+        &design.cell,
+        &[
+            ("VCC", Direction::Supply),
+            ("VSS", Direction::Ground),
+            ("RFIN", Direction::Input),
+            ("RFOUT", Direction::Output),
+        ],
+        "VSS",
+    );
+    let unit = Kind::Npn13g2 { nx: design.core.unit_nx };
+
+    // core and cascode
+    for name in core_unit_names(design) {
+        cell.add(&name, unit.clone(), &["C3", "B3", "VSS"]);
+    }
+    cell.add("Q4", Kind::Npn13g2 { nx: design.core.cascode_nx }, &["RFOUT", "VB4", "C3"]);
+
+    // cascoded mirror reference and beta helper
+    cell.add("Q1", unit.clone(), &["C1", "B1", "VSS"]);
+    cell.add("Q1C", unit.clone(), &["HELPER", "VB4", "C1"]);
+    cell.add("Q2", unit, &["VCC", "HELPER", "NB"]);
+
+    // base feeds, R3 = m R4 with equal segments so that the ratio tracks
+    let m = design.mirror_ratio();
+    let r4_ohm = design.mirror.base_feed_kohm * 1e3;
+    let width = design.mirror.resistor_width_um;
+    let segments_r4 = mirror_segments(design);
+    cell.add("R4", rppd_for(r4_ohm, width, segments_r4), &["NB", "B3"]);
+    cell.add("R3", rppd_for(m as f64 * r4_ohm, width, m * segments_r4), &["NB", "B1"]);
+
+    // first-cut reference current
+    let reference = &design.reference;
+    cell.add(
+        "RREF",
+        folded_rppd(reference.resistor_ohm, reference.resistor_width_um),
+        &["VCC", "HELPER"],
+    );
+
+    // VB4 stack
+    let bias = &design.cascode_bias;
+    cell.add("RVB", folded_rppd(bias.top_ohm, bias.resistor_width_um), &["VCC", "VB4"]);
+    cell.add("RVS", folded_rppd(bias.series_ohm, bias.resistor_width_um), &["VB4", "VBS"]);
+    cell.add("QD1", Kind::Npn13g2 { nx: 1 }, &["VBS", "VBS", "VD"]);
+    cell.add("QD2", Kind::Npn13g2 { nx: 1 }, &["VD", "VD", "VSS"]);
+
+    // top plate on the quiet side of each capacitor
+    let caps = &design.capacitors;
+    cell.add("CIN", cmim_for(caps.input_pf), &["B3", "RFIN"]);
+    cell.add("CB4", cmim_for(caps.cascode_base_pf), &["VB4", "VSS"]);
+    cell.add("CDEC", cmim_for(caps.decoupling_pf), &["VCC", "VSS"]);
+
+    for index in 0..SUBSTRATE_TIES {
+        cell.add(
+            &format!("T{}", index + 1),
+            Kind::Ptap1 { width_um: TIE_WIDTH_UM, length_um: TIE_LENGTH_UM },
+            &["VSS"],
+        );
+    }
+    cell
+}
+
+/// R4 segments for the design's segment length, at least one.
+pub fn mirror_segments(design: &Design) -> u32 {
+    let mirror = &design.mirror;
+    let per_segment = Kind::Rppd { width_um: mirror.resistor_width_um, length_um: mirror.segment_length_um, bends: 0 }
+        .resistance_ohm()
+        .unwrap_or(f64::INFINITY);
+    ((mirror.base_feed_kohm * 1e3 / per_segment).round() as u32).max(1)
+}
+
+fn folded_rppd(resistance_ohm: f64, width_um: f64) -> Kind {
+    let straight = rppd_for(resistance_ohm, width_um, 1);
+    let length = match straight {
+        Kind::Rppd { length_um, .. } => length_um,
+        _ => unreachable!(),
+    };
+    let segments = (length / MAX_SEGMENT_UM).ceil().max(1.0) as u32;
+    rppd_for(resistance_ohm, width_um, segments)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn design() -> Design {
+        Design::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/design/tripler.toml"))).unwrap()
+    }
+
+    #[test]
+    fn first_cut_is_consistent() {
+        let cell = build(&design());
+        cell.check().unwrap();
+        assert_eq!(cell.devices.iter().filter(|d| d.name.starts_with("Q3")).count(), 4);
+    }
+
+    #[test]
+    fn r3_is_m_times_r4() {
+        let cell = build(&design());
+        let r3 = cell.device("R3").unwrap().kind.resistance_ohm().unwrap();
+        let r4 = cell.device("R4").unwrap().kind.resistance_ohm().unwrap();
+        assert!((r3 / r4 - 4.0).abs() < 1e-3, "{}", r3 / r4);
+        assert!((r4 / 115e3 - 1.0).abs() < 1e-3, "{r4}");
+    }
+
+    #[test]
+    fn capacitors_hit_their_values() {
+        let cell = build(&design());
+        let cin = cell.device("CIN").unwrap().kind.capacitance_pf().unwrap();
+        assert!((cin - 0.5).abs() < 0.002, "{cin}");
+    }
+}
+
+/// The hh_tripler floorplan on the device cells' outlines.
+///
+/// The RF core runs along the bottom edge from RFIN on the left, through CIN and the Q3
+/// array, to Q4 and RFOUT on the right. Q1 and Q1c sit in the middle column of the array,
+/// a unit among the units. The resistors and bias devices form the field above, and the
+/// two large MIM capacitors lie over that field on Metal5 and TopMetal1.
+pub fn floorplan(
+    cell: &Cell,
+    devices: &std::collections::BTreeMap<String, crate::layout::device::DeviceCell>,
+) -> anyhow::Result<crate::layout::Floorplan> {
+    use crate::layout::{variant, Floorplan, Side};
+    use anyhow::Context;
+    const GAP: i64 = 2_000;
+    let size = |name: &str| -> anyhow::Result<(i64, i64)> {
+        let device = cell.device(name).with_context(|| format!("the cell has no device {name}"))?;
+        let key = variant(&device.kind);
+        let bbox = devices.get(&key).with_context(|| format!("the device GDS has no cell {key}"))?.bbox;
+        Ok((bbox.width(), bbox.height()))
+    };
+    let mut corners = std::collections::BTreeMap::new();
+
+    // RF axis
+    let (cin_w, cin_h) = size("CIN")?;
+    corners.insert("CIN".to_string(), (0, 0));
+    let (tie_w, tie_h) = size("T1")?;
+    let x = cin_w + GAP;
+    corners.insert("T1".to_string(), (x, 0));
+    let array_x = x + tie_w + GAP;
+    let (unit_w, unit_h) = size("Q1")?;
+    let units: Vec<String> = core_unit_names_of(cell);
+    let columns = [
+        [units.first().cloned(), Some("Q1".to_string()), units.get(1).cloned()],
+        [units.get(2).cloned(), Some("Q1C".to_string()), units.get(3).cloned()],
+    ];
+    for (row, names) in columns.iter().enumerate() {
+        for (column, name) in names.iter().enumerate() {
+            if let Some(name) = name {
+                corners.insert(
+                    name.clone(),
+                    (array_x + column as i64 * (unit_w + GAP), row as i64 * (unit_h + GAP)),
+                );
+            }
+        }
+    }
+    let array_right = array_x + 3 * unit_w + 2 * GAP;
+    corners.insert("T2".to_string(), (array_right + GAP, 0));
+    let q4_x = array_right + GAP + tie_w + GAP;
+    corners.insert("Q4".to_string(), (q4_x, 0));
+    let (q4_w, _) = size("Q4")?;
+
+    // bias field above the array
+    let field_y = (2 * unit_h + GAP).max(cin_h) + GAP;
+    let mut x = array_x;
+    for name in ["R4", "R3", "RREF", "RVB", "RVS"] {
+        let (w, _) = size(name)?;
+        corners.insert(name.to_string(), (x, field_y));
+        x += w + GAP;
+    }
+    corners.insert("T3".to_string(), (x, field_y));
+    x += tie_w + GAP;
+    for name in ["Q2", "QD1", "QD2"] {
+        corners.insert(name.to_string(), (x, field_y));
+        x += unit_w + GAP;
+    }
+    corners.insert("T4".to_string(), (x, field_y));
+    let field_right = (x + tie_w).max(q4_x + q4_w);
+
+    // MIM capacitors over the field, CB4 by the cascode bases and CDEC by the supply pin
+    let (cb4_w, _) = size("CB4")?;
+    let (cdec_w, _) = size("CDEC")?;
+    let cap_y = field_y;
+    let cdec_x = field_right - cdec_w;
+    let cb4_x = (cdec_x - 4 * GAP - cb4_w).max(0);
+    corners.insert("CB4".to_string(), (cb4_x, cap_y));
+    corners.insert("CDEC".to_string(), (cdec_x, cap_y));
+    let _ = tie_h;
+
+    let mut ports = std::collections::BTreeMap::new();
+    ports.insert("RFIN".to_string(), (Side::Left, cin_h / 2));
+    ports.insert("RFOUT".to_string(), (Side::Right, unit_h / 2));
+    ports.insert("VSS".to_string(), (Side::Bottom, array_x + unit_w + GAP + unit_w / 2));
+    ports.insert("VCC".to_string(), (Side::Top, cdec_x + cdec_w / 2));
+    let net_order = ["RFIN", "B3", "C3", "RFOUT", "VB4", "B1", "C1", "NB", "HELPER", "VSS", "VCC"]
+        .iter()
+        .map(|s| s.to_string())
+        .collect();
+    Ok(Floorplan { corners, ports, net_order })
+}
+
+fn core_unit_names_of(cell: &Cell) -> Vec<String> {
+    cell.devices.iter().filter(|d| d.name.starts_with("Q3")).map(|d| d.name.clone()).collect()
+}

@@ -1,0 +1,93 @@
+// `hone-harmonic angle`: printed figures and the PNG plot
+
+use std::path::Path;
+use std::process::{Command, Output};
+
+use hone_harmonic::harmonic::{optimum, window, WINDOW_FRACTION};
+
+fn angle(folder: &Path, arguments: &[&str]) -> Output {
+    let output = Command::new(env!("CARGO_BIN_EXE_hone-harmonic"))
+        .arg("angle")
+        .args(arguments)
+        .current_dir(folder)
+        .output()
+        .expect("hone-harmonic runs");
+    assert!(
+        output.status.success(),
+        "angle failed: {}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    output
+}
+
+/// Width and height from a PNG's header
+fn png_size(path: &Path) -> (u32, u32) {
+    let bytes = std::fs::read(path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    assert_eq!(
+        &bytes[..8],
+        b"\x89PNG\r\n\x1a\n",
+        "{} is not a PNG",
+        path.display()
+    );
+    assert_eq!(&bytes[12..16], b"IHDR");
+    let word = |at: usize| u32::from_be_bytes(bytes[at..at + 4].try_into().unwrap());
+    (word(16), word(20))
+}
+
+#[test]
+fn angle_prints_table_optimum_window_and_paper_figure() {
+    let folder = tempfile::tempdir().unwrap();
+    let output = angle(folder.path(), &["--plot", "plots/i3.png"]);
+    let text = String::from_utf8(output.stdout).unwrap();
+    let computed = optimum();
+    let edges = window(&computed, WINDOW_FRACTION).unwrap();
+    let rows = text
+        .lines()
+        .filter(|line| {
+            line.split_whitespace().count() == 4 && line.trim_start().starts_with(char::is_numeric)
+        })
+        .count();
+    assert_eq!(rows, 35, "{text}");
+    let optimum_line = format!(
+        "optimum: {:.2} deg (t0/T = {:.5}), I3/Imax = {:.5}",
+        computed.angle_deg, computed.duty, computed.ratio
+    );
+    assert!(text.contains(&optimum_line), "{text}");
+    assert!(
+        text.contains(&format!(
+            "80 % window: {:.2} to {:.2} deg",
+            edges.low_deg, edges.high_deg
+        )),
+        "{text}"
+    );
+    assert!(text.contains("paper: about 80 deg"), "{text}");
+    assert!(text.contains("plot: plots/i3.png"), "{text}");
+    assert_eq!(png_size(&folder.path().join("plots/i3.png")), (900, 600));
+}
+
+#[test]
+fn angle_writes_the_plot_to_its_default_path() {
+    let folder = tempfile::tempdir().unwrap();
+    angle(folder.path(), &[]);
+    assert_eq!(
+        png_size(&folder.path().join("build/angle/i3_vs_angle.png")),
+        (900, 600)
+    );
+}
+
+#[test]
+fn angle_fails_when_the_plot_cannot_be_written() {
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::write(
+        folder.path().join("occupied"),
+        "a file where a folder should be",
+    )
+    .unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_hone-harmonic"))
+        .args(["angle", "--plot", "occupied/i3.png"])
+        .current_dir(folder.path())
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("occupied"));
+}

@@ -1,0 +1,57 @@
+# hone-harmonic
+
+hone-harmonic sizes millimetre-wave frequency multiplier cells on the IHP SG13G2 open process
+kit from their equations, writes their SPICE, GDS and LEF views, and proves each sizing in
+ngspice over corners, temperature and mismatch. The tool is a Rust program.
+
+The first cell, `hh_tripler`, is the bias and core of a 25 to 28 GHz input frequency tripler.
+A cascoded beta-helper mirror (Q1, Q1c, Q2) biases a core of four npn13G2 units (Q3) through
+the base feeds R3 and R4 = R3 / 4, and the common-base device Q4 carries the collector current
+to RFOUT. RFIN reaches the core through the MIM capacitor CIN. In this first cut the mirror's
+reference current comes from an rppd resistor from VCC; the temperature-compensated reference
+follows.
+
+| pin | use |
+|---|---|
+| VCC | 2.5 V supply |
+| VSS | ground and substrate |
+| RFIN | fundamental input, DC-blocked inside the cell |
+| RFOUT | collector of the cascode Q4, fed with DC by the tank outside the cell |
+
+## Commands
+
+    make            size the cell, write its netlist, device GDS, cell GDS and LEF, and print
+                    the quiescent core current (iq) from the op bench at the typical corner
+    make check      the tool's tests (cargo test) and the whole sign-off run
+
+`make update-views` copies the rebuilt netlist and LEF over the committed ones in cells/ and
+lef/ after a change of the design; the sign-off run checks that they agree.
+
+The tool's commands are `hone-harmonic size`, `netlist`, `layout`, `lef`, `angle` (the
+third-harmonic table and the optimum conduction angle) and `measure harmonic DIR` (the
+harmonic bench's post step). `hone-harmonic help` lists their options.
+
+## Tools
+
+The build needs Rust (cargo), KLayout with its Python module, ngspice 45, Magic, Netgen and the
+IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The sign-off command `signoff` is also
+needed. It is the project's only sign-off: a run is signed off only when its last line is
+`SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure is an open item listed in
+`signoff/pending`, which CI prints.
+
+The crates are the ones named in Cargo.toml: clap, serde, toml and serde_json for the command
+line and inputs, gds21 and lef21 for the layout views, chrono for the fixed GDS dates,
+rust_decimal for LEF numbers, and plotters with the DejaVu font for the angle plot.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| design/ | targets and first-cut sizes (tripler.toml) |
+| src/ | the tool |
+| pcells/ | devices.py, which draws the kit's PCells into one device GDS |
+| cells/, lef/ | committed netlist and LEF, written by the tool |
+| benches/ | ngspice decks that sign-off runs on the extracted cell |
+| signoff/ | sign-off configuration, the locked limits and the open items |
+| doc/ | design notes and the design review table |
+| tests/ | test inputs (cases/) and deliberate faults (faults/) |
