@@ -89,291 +89,440 @@ MACRO hh_tripler
             RECT 104.355 25.845 105.195 29.505 ; 
             RECT 104.355 25.895 105.195 29.455 ; 
         LAYER Metal2 ;
-            RECT 26.075 6.030 26.275 6.770 ; 
+            RECT 26.075 4.390 26.275 8.000 ; 
             RECT 28.830 25.915 29.570 26.115 ; 
+            RECT 31.010 6.330 32.980 6.530 ; 
+            RECT 31.010 8.600 32.980 8.800 ; 
+            RECT 31.010 15.440 32.980 15.640 ; 
+            RECT 31.010 17.710 32.980 17.910 ; 
             RECT 31.130 6.785 32.980 8.340 ; 
             RECT 31.130 15.895 32.980 17.450 ; 
-            RECT 31.830 6.330 32.570 6.530 ; 
-            RECT 31.830 8.600 32.570 8.800 ; 
-            RECT 31.830 15.440 32.570 15.640 ; 
-            RECT 31.830 17.710 32.570 17.910 ; 
             RECT 33.630 25.875 34.370 26.075 ; 
             RECT 36.445 25.915 37.185 26.115 ; 
+            RECT 39.820 6.330 41.790 6.530 ; 
+            RECT 39.820 8.600 41.790 8.800 ; 
+            RECT 39.820 15.440 41.790 15.640 ; 
+            RECT 39.820 17.710 41.790 17.910 ; 
             RECT 39.830 6.785 41.680 8.340 ; 
             RECT 39.830 15.895 41.680 17.450 ; 
-            RECT 40.230 6.330 40.970 6.530 ; 
-            RECT 40.230 8.600 40.970 8.800 ; 
-            RECT 40.230 15.440 40.970 15.640 ; 
-            RECT 40.230 17.710 40.970 17.910 ; 
             RECT 40.410 14.610 40.790 14.990 ; 
-            RECT 40.500 14.700 64.700 14.900 ; 
+            RECT 40.500 14.700 70.700 14.900 ; 
+            RECT 48.410 6.330 50.380 6.530 ; 
+            RECT 48.410 8.600 50.380 8.800 ; 
+            RECT 48.410 15.440 50.380 15.640 ; 
+            RECT 48.410 17.710 50.380 17.910 ; 
             RECT 48.530 6.785 50.380 8.340 ; 
             RECT 48.530 15.895 50.380 17.450 ; 
-            RECT 49.230 6.330 49.970 6.530 ; 
-            RECT 49.230 8.600 49.970 8.800 ; 
-            RECT 49.230 15.440 49.970 15.640 ; 
-            RECT 49.230 17.710 49.970 17.910 ; 
-            RECT 55.235 6.030 55.435 6.770 ; 
+            RECT 55.235 4.390 55.435 8.000 ; 
             RECT 57.525 25.875 58.265 26.075 ; 
             RECT 60.290 6.785 67.690 8.340 ; 
-            RECT 61.230 25.875 61.970 26.075 ; 
-            RECT 61.230 32.585 61.970 32.785 ; 
-            RECT 61.410 26.610 61.790 26.990 ; 
-            RECT 61.500 26.700 65.300 26.900 ; 
-            RECT 63.630 6.330 64.370 6.530 ; 
-            RECT 63.630 8.710 64.370 8.910 ; 
-            RECT 64.410 14.610 64.790 14.990 ; 
-            RECT 64.830 25.875 65.570 26.075 ; 
-            RECT 65.010 26.610 65.390 26.990 ; 
-            RECT 67.230 40.600 67.970 40.800 ; 
+            RECT 60.350 6.330 67.650 6.530 ; 
+            RECT 60.350 8.710 67.650 8.910 ; 
+            RECT 60.410 25.875 62.380 26.075 ; 
+            RECT 60.410 32.585 62.380 32.785 ; 
+            RECT 64.830 25.875 65.980 26.075 ; 
+            RECT 67.230 40.600 68.380 40.800 ; 
+            RECT 70.410 14.610 70.790 14.990 ; 
             RECT 70.830 25.875 71.570 26.075 ; 
             RECT 72.030 25.875 72.770 26.075 ; 
-            RECT 75.515 27.030 75.715 27.770 ; 
+            RECT 75.515 25.800 75.715 29.410 ; 
             RECT 80.570 28.190 82.420 29.745 ; 
-            RECT 81.030 27.735 81.770 27.935 ; 
-            RECT 81.030 30.005 81.770 30.205 ; 
+            RECT 80.620 27.735 82.590 27.935 ; 
+            RECT 80.620 30.005 82.590 30.205 ; 
+            RECT 89.210 27.735 91.180 27.935 ; 
+            RECT 89.210 30.005 91.180 30.205 ; 
             RECT 89.270 28.190 91.120 29.745 ; 
-            RECT 90.030 27.735 90.770 27.935 ; 
-            RECT 90.030 30.005 90.770 30.205 ; 
             RECT 97.970 28.190 99.820 29.745 ; 
-            RECT 98.430 27.735 99.170 27.935 ; 
-            RECT 98.430 30.005 99.170 30.205 ; 
-            RECT 104.675 27.030 104.875 27.770 ; 
+            RECT 98.020 27.735 99.990 27.935 ; 
+            RECT 98.020 30.005 99.990 30.205 ; 
+            RECT 104.675 25.800 104.875 29.410 ; 
         LAYER Metal3 ;
             RECT 0.810 14.010 1.190 14.390 ; 
-            RECT 25.985 6.210 26.390 6.590 ; 
-            RECT 26.010 7.410 26.390 7.790 ; 
-            RECT 26.100 6.300 26.300 7.700 ; 
+            RECT 25.985 4.570 26.390 7.820 ; 
+            RECT 26.100 6.300 26.900 6.500 ; 
+            RECT 26.610 7.410 26.990 7.790 ; 
+            RECT 26.700 6.300 26.900 7.700 ; 
             RECT 29.010 25.825 29.390 26.390 ; 
-            RECT 29.010 26.010 29.390 26.390 ; 
-            RECT 30.810 7.410 31.190 7.790 ; 
-            RECT 30.810 44.010 31.190 44.390 ; 
-            RECT 30.900 7.500 31.100 16.700 ; 
-            RECT 30.900 16.500 31.100 44.300 ; 
-            RECT 30.900 16.500 32.300 16.700 ; 
-            RECT 31.410 14.010 31.790 14.390 ; 
-            RECT 31.500 6.300 31.700 15.500 ; 
-            RECT 31.500 6.300 32.300 6.500 ; 
-            RECT 31.500 15.300 32.300 15.500 ; 
-            RECT 32.010 6.210 32.390 6.620 ; 
+            RECT 29.010 27.210 29.390 27.590 ; 
+            RECT 29.100 26.100 29.300 27.500 ; 
+            RECT 30.210 7.410 30.590 7.790 ; 
+            RECT 30.210 44.010 30.590 44.390 ; 
+            RECT 30.300 7.500 30.500 16.700 ; 
+            RECT 30.300 16.500 30.500 44.300 ; 
+            RECT 30.300 16.500 32.300 16.700 ; 
+            RECT 31.190 6.210 32.800 6.620 ; 
+            RECT 31.190 8.510 32.800 8.990 ; 
+            RECT 31.190 15.210 32.800 15.730 ; 
+            RECT 31.190 17.610 32.800 18.000 ; 
+            RECT 31.410 7.410 31.790 7.790 ; 
+            RECT 31.410 16.410 31.790 16.790 ; 
+            RECT 31.410 17.010 31.790 17.390 ; 
+            RECT 31.500 7.500 32.300 7.700 ; 
+            RECT 31.500 16.500 31.700 17.300 ; 
+            RECT 31.500 16.500 32.300 16.700 ; 
+            RECT 31.500 17.100 32.300 17.300 ; 
             RECT 32.010 7.410 32.390 7.790 ; 
-            RECT 32.010 8.510 32.390 8.990 ; 
-            RECT 32.010 15.210 32.390 15.730 ; 
+            RECT 32.010 15.210 32.390 15.590 ; 
             RECT 32.010 16.410 32.390 16.790 ; 
-            RECT 32.010 17.610 32.390 17.990 ; 
-            RECT 32.010 17.610 32.390 18.000 ; 
+            RECT 32.010 17.010 32.390 17.390 ; 
+            RECT 32.100 5.700 32.300 6.500 ; 
+            RECT 32.100 5.700 33.500 5.900 ; 
+            RECT 32.100 7.500 32.900 7.700 ; 
             RECT 32.100 8.700 32.300 14.900 ; 
             RECT 32.100 14.700 33.500 14.900 ; 
-            RECT 32.100 15.300 32.900 15.500 ; 
-            RECT 32.610 15.210 32.990 15.590 ; 
-            RECT 32.700 15.300 32.900 26.300 ; 
-            RECT 32.700 26.100 34.100 26.300 ; 
+            RECT 32.100 16.500 32.300 17.300 ; 
+            RECT 32.100 16.500 32.900 16.700 ; 
+            RECT 32.100 17.100 32.900 17.300 ; 
+            RECT 32.100 17.700 32.300 18.500 ; 
+            RECT 32.100 18.300 33.500 18.500 ; 
+            RECT 32.610 7.410 32.990 7.790 ; 
+            RECT 32.610 16.410 32.990 16.790 ; 
+            RECT 32.610 17.010 32.990 17.390 ; 
+            RECT 32.700 16.500 32.900 17.300 ; 
+            RECT 33.210 14.010 33.590 14.390 ; 
             RECT 33.210 17.610 33.590 17.990 ; 
-            RECT 33.300 14.700 33.500 17.900 ; 
+            RECT 33.300 5.700 33.500 14.300 ; 
+            RECT 33.300 14.100 34.100 14.300 ; 
+            RECT 33.300 14.700 33.500 18.500 ; 
+            RECT 33.300 24.900 33.500 26.300 ; 
+            RECT 33.300 24.900 34.100 25.100 ; 
+            RECT 33.300 26.100 34.100 26.300 ; 
             RECT 33.810 25.785 34.190 26.390 ; 
+            RECT 33.900 14.100 34.100 25.100 ; 
             RECT 36.625 25.825 37.190 26.390 ; 
-            RECT 36.810 26.010 37.190 26.390 ; 
-            RECT 36.810 28.410 37.190 28.790 ; 
-            RECT 36.900 26.100 37.100 28.700 ; 
-            RECT 39.900 0.900 40.100 7.700 ; 
-            RECT 39.900 0.900 40.700 1.100 ; 
+            RECT 36.810 27.210 37.190 27.590 ; 
+            RECT 36.900 26.100 37.100 27.500 ; 
+            RECT 39.210 0.810 40.790 1.790 ; 
+            RECT 39.210 7.410 39.590 7.790 ; 
+            RECT 39.300 0.900 39.500 7.700 ; 
+            RECT 39.300 0.900 40.700 1.100 ; 
+            RECT 39.300 14.700 39.500 16.700 ; 
+            RECT 39.300 14.700 40.100 14.900 ; 
+            RECT 39.300 16.500 40.700 16.700 ; 
+            RECT 39.810 7.410 40.190 7.790 ; 
+            RECT 39.810 16.410 40.190 16.790 ; 
+            RECT 39.810 17.010 40.190 17.390 ; 
             RECT 39.900 7.500 40.700 7.700 ; 
-            RECT 39.900 14.100 40.100 16.700 ; 
+            RECT 39.900 14.100 40.100 14.900 ; 
             RECT 39.900 14.100 40.700 14.300 ; 
+            RECT 39.900 16.500 40.100 17.300 ; 
             RECT 39.900 16.500 40.700 16.700 ; 
-            RECT 40.410 6.210 40.790 6.620 ; 
+            RECT 39.900 17.100 40.700 17.300 ; 
+            RECT 40.000 6.210 41.610 6.620 ; 
+            RECT 40.000 8.510 41.610 8.990 ; 
+            RECT 40.000 15.210 41.610 15.730 ; 
+            RECT 40.000 17.610 41.610 18.000 ; 
+            RECT 40.410 5.610 40.790 5.990 ; 
             RECT 40.410 7.410 40.790 7.790 ; 
-            RECT 40.410 8.510 40.790 8.990 ; 
             RECT 40.410 14.610 40.790 14.990 ; 
-            RECT 40.410 15.210 40.790 15.730 ; 
             RECT 40.410 16.410 40.790 16.790 ; 
-            RECT 40.410 17.610 40.790 18.000 ; 
+            RECT 40.410 17.010 40.790 17.390 ; 
             RECT 40.410 32.610 40.790 32.990 ; 
-            RECT 40.500 6.300 41.300 6.500 ; 
+            RECT 40.500 5.700 40.700 6.500 ; 
+            RECT 40.500 7.500 41.300 7.700 ; 
             RECT 40.500 8.700 40.700 14.300 ; 
             RECT 40.500 14.700 40.700 15.500 ; 
+            RECT 40.500 16.500 40.700 17.300 ; 
+            RECT 40.500 16.500 41.300 16.700 ; 
+            RECT 40.500 17.100 41.300 17.300 ; 
             RECT 40.500 17.700 40.700 32.900 ; 
-            RECT 41.010 26.010 41.390 26.390 ; 
-            RECT 41.100 6.300 41.300 26.300 ; 
-            RECT 48.210 7.410 48.590 7.790 ; 
-            RECT 48.300 7.500 48.500 16.700 ; 
-            RECT 48.300 16.500 49.700 16.700 ; 
-            RECT 48.900 6.300 49.100 9.500 ; 
-            RECT 48.900 6.300 49.700 6.500 ; 
-            RECT 48.900 9.300 49.700 9.500 ; 
-            RECT 49.410 6.210 49.790 6.620 ; 
+            RECT 41.010 7.410 41.390 7.790 ; 
+            RECT 41.010 16.410 41.390 16.790 ; 
+            RECT 41.010 17.010 41.390 17.390 ; 
+            RECT 41.100 16.500 41.300 17.300 ; 
+            RECT 47.010 6.210 47.390 6.590 ; 
+            RECT 47.010 15.210 47.390 15.590 ; 
+            RECT 47.100 6.300 47.300 15.500 ; 
+            RECT 47.610 7.410 47.990 7.790 ; 
+            RECT 47.700 7.500 47.900 16.700 ; 
+            RECT 47.700 16.500 49.700 16.700 ; 
+            RECT 48.590 6.210 50.200 6.620 ; 
+            RECT 48.590 8.510 50.200 8.990 ; 
+            RECT 48.590 15.210 50.200 15.730 ; 
+            RECT 48.590 17.610 50.200 18.000 ; 
+            RECT 48.810 7.410 49.190 7.790 ; 
+            RECT 48.810 16.410 49.190 16.790 ; 
+            RECT 48.810 17.010 49.190 17.390 ; 
+            RECT 48.900 7.500 49.700 7.700 ; 
+            RECT 48.900 16.500 49.100 17.300 ; 
+            RECT 48.900 16.500 49.700 16.700 ; 
+            RECT 48.900 17.100 49.700 17.300 ; 
+            RECT 49.410 6.210 49.790 6.590 ; 
             RECT 49.410 7.410 49.790 7.790 ; 
-            RECT 49.410 8.510 49.790 8.990 ; 
             RECT 49.410 15.210 49.790 15.590 ; 
-            RECT 49.410 15.210 49.790 15.730 ; 
             RECT 49.410 16.410 49.790 16.790 ; 
+            RECT 49.410 17.010 49.790 17.390 ; 
             RECT 49.410 17.610 49.790 17.990 ; 
-            RECT 49.410 17.610 49.790 18.000 ; 
-            RECT 49.500 8.700 50.300 8.900 ; 
-            RECT 49.500 9.300 49.700 15.500 ; 
-            RECT 49.500 17.100 49.700 17.900 ; 
+            RECT 49.500 7.500 50.300 7.700 ; 
+            RECT 49.500 8.700 49.700 9.500 ; 
+            RECT 49.500 9.300 50.900 9.500 ; 
+            RECT 49.500 16.500 49.700 17.300 ; 
+            RECT 49.500 16.500 50.300 16.700 ; 
             RECT 49.500 17.100 50.300 17.300 ; 
             RECT 50.010 7.410 50.390 7.790 ; 
-            RECT 50.100 7.500 50.300 8.900 ; 
-            RECT 50.100 8.700 50.300 17.300 ; 
-            RECT 55.145 6.210 55.790 6.590 ; 
-            RECT 55.410 6.810 55.790 7.190 ; 
-            RECT 55.500 6.300 55.700 7.100 ; 
+            RECT 50.010 16.410 50.390 16.790 ; 
+            RECT 50.010 17.010 50.390 17.390 ; 
+            RECT 50.100 16.500 50.300 17.300 ; 
+            RECT 50.610 7.410 50.990 7.790 ; 
+            RECT 50.610 17.610 50.990 17.990 ; 
+            RECT 50.700 7.500 50.900 9.500 ; 
+            RECT 50.700 9.300 50.900 17.900 ; 
+            RECT 55.145 4.570 55.790 7.820 ; 
+            RECT 55.410 6.210 55.790 6.590 ; 
             RECT 57.705 25.785 58.190 26.390 ; 
-            RECT 57.810 26.010 58.190 26.390 ; 
-            RECT 61.410 25.785 61.790 26.390 ; 
-            RECT 61.410 26.610 61.790 26.990 ; 
-            RECT 61.410 32.495 61.790 32.990 ; 
+            RECT 57.900 26.100 58.700 26.300 ; 
+            RECT 58.410 5.610 58.790 5.990 ; 
+            RECT 58.500 5.700 58.700 26.300 ; 
+            RECT 60.530 6.210 67.470 6.620 ; 
+            RECT 60.530 8.610 67.470 9.000 ; 
+            RECT 60.590 25.785 62.200 26.390 ; 
+            RECT 60.590 32.495 62.200 32.990 ; 
+            RECT 60.810 7.410 61.190 7.790 ; 
+            RECT 60.810 40.410 61.190 40.790 ; 
+            RECT 60.810 44.010 61.190 44.390 ; 
+            RECT 60.900 7.500 61.700 7.700 ; 
+            RECT 60.900 40.500 61.100 44.300 ; 
+            RECT 61.410 7.410 61.790 7.790 ; 
+            RECT 61.410 26.010 61.790 26.390 ; 
             RECT 61.410 32.610 61.790 32.990 ; 
-            RECT 61.500 26.100 61.700 26.900 ; 
-            RECT 63.810 6.210 64.190 6.620 ; 
+            RECT 61.500 7.500 62.300 7.700 ; 
+            RECT 62.010 7.410 62.390 7.790 ; 
+            RECT 62.100 7.500 62.900 7.700 ; 
+            RECT 62.610 7.410 62.990 7.790 ; 
+            RECT 62.700 7.500 63.500 7.700 ; 
+            RECT 63.210 7.410 63.590 7.790 ; 
+            RECT 63.300 7.500 64.100 7.700 ; 
+            RECT 63.810 6.210 64.190 6.590 ; 
             RECT 63.810 7.410 64.190 7.790 ; 
-            RECT 63.810 8.010 64.190 8.390 ; 
-            RECT 63.810 8.610 64.190 9.000 ; 
-            RECT 63.900 6.300 64.700 6.500 ; 
-            RECT 63.900 8.100 64.100 8.900 ; 
-            RECT 64.410 14.610 64.790 14.990 ; 
-            RECT 64.410 26.010 64.790 26.390 ; 
-            RECT 64.500 6.300 64.700 26.300 ; 
-            RECT 65.010 25.785 65.390 26.390 ; 
-            RECT 65.010 26.610 65.390 26.990 ; 
+            RECT 63.810 8.610 64.190 8.990 ; 
+            RECT 63.900 7.500 64.700 7.700 ; 
+            RECT 64.410 7.410 64.790 7.790 ; 
+            RECT 64.500 7.500 65.300 7.700 ; 
+            RECT 65.010 7.410 65.390 7.790 ; 
+            RECT 65.010 25.785 65.800 26.390 ; 
+            RECT 65.010 26.010 65.390 26.390 ; 
             RECT 65.010 30.210 65.390 30.590 ; 
+            RECT 65.100 7.500 65.900 7.700 ; 
             RECT 65.100 26.100 65.300 30.500 ; 
-            RECT 66.810 43.410 67.190 43.790 ; 
-            RECT 66.900 40.500 67.100 43.700 ; 
-            RECT 66.900 40.500 67.700 40.700 ; 
-            RECT 67.410 26.010 67.790 26.390 ; 
-            RECT 67.410 40.410 67.790 40.890 ; 
-            RECT 67.500 26.100 67.700 40.700 ; 
+            RECT 65.610 7.410 65.990 7.790 ; 
+            RECT 65.700 7.500 66.500 7.700 ; 
+            RECT 66.210 7.410 66.590 7.790 ; 
+            RECT 66.300 7.500 67.100 7.700 ; 
+            RECT 66.810 7.410 67.190 7.790 ; 
+            RECT 67.410 40.410 67.790 40.790 ; 
+            RECT 67.410 40.410 68.200 40.890 ; 
+            RECT 70.410 6.210 70.790 6.590 ; 
+            RECT 70.410 14.610 70.790 14.990 ; 
+            RECT 70.410 40.410 70.790 40.790 ; 
+            RECT 70.500 6.300 70.700 26.300 ; 
+            RECT 70.500 26.100 70.700 40.700 ; 
+            RECT 70.500 26.100 71.300 26.300 ; 
             RECT 71.010 25.785 71.390 26.390 ; 
-            RECT 71.010 26.010 71.390 26.390 ; 
             RECT 72.210 25.785 72.590 26.390 ; 
-            RECT 72.210 27.810 72.590 28.190 ; 
-            RECT 72.300 26.100 72.500 28.100 ; 
-            RECT 75.210 27.210 75.805 27.590 ; 
-            RECT 75.210 29.010 75.590 29.390 ; 
-            RECT 75.210 44.010 75.590 44.390 ; 
-            RECT 75.300 27.300 75.500 44.300 ; 
-            RECT 80.610 32.610 80.990 32.990 ; 
-            RECT 80.700 27.900 80.900 32.900 ; 
-            RECT 80.700 27.900 81.500 28.100 ; 
-            RECT 81.210 27.645 81.590 28.190 ; 
+            RECT 72.210 26.610 72.590 26.990 ; 
+            RECT 72.300 26.100 72.500 26.900 ; 
+            RECT 74.610 29.010 74.990 29.390 ; 
+            RECT 74.610 43.410 74.990 43.790 ; 
+            RECT 74.700 27.300 74.900 43.700 ; 
+            RECT 74.700 27.300 75.500 27.500 ; 
+            RECT 75.210 25.980 75.805 29.230 ; 
+            RECT 79.410 27.810 79.790 28.190 ; 
+            RECT 79.410 32.610 79.790 32.990 ; 
+            RECT 79.500 27.900 79.700 32.900 ; 
+            RECT 80.010 27.210 80.390 27.590 ; 
+            RECT 80.100 27.300 80.300 28.700 ; 
+            RECT 80.100 28.500 81.500 28.700 ; 
+            RECT 80.610 28.410 80.990 28.790 ; 
+            RECT 80.610 29.010 80.990 29.390 ; 
+            RECT 80.700 28.500 80.900 29.300 ; 
+            RECT 80.700 28.500 81.500 28.700 ; 
+            RECT 80.700 29.100 81.500 29.300 ; 
+            RECT 80.800 27.645 82.410 28.190 ; 
+            RECT 80.800 29.915 82.410 30.590 ; 
+            RECT 81.210 27.810 81.590 28.190 ; 
             RECT 81.210 28.410 81.590 28.790 ; 
             RECT 81.210 29.010 81.590 29.390 ; 
-            RECT 81.210 29.915 81.590 30.590 ; 
             RECT 81.210 30.210 81.590 30.590 ; 
             RECT 81.210 44.010 81.590 44.390 ; 
             RECT 81.300 28.500 81.500 29.300 ; 
+            RECT 81.300 28.500 82.100 28.700 ; 
+            RECT 81.300 29.100 82.100 29.300 ; 
             RECT 81.300 30.300 81.500 44.300 ; 
+            RECT 81.810 28.410 82.190 28.790 ; 
+            RECT 81.810 29.010 82.190 29.390 ; 
+            RECT 81.900 28.500 82.100 29.300 ; 
+            RECT 85.410 44.010 86.990 66.590 ; 
             RECT 86.010 44.010 86.390 44.390 ; 
             RECT 86.100 44.100 86.300 66.500 ; 
-            RECT 89.700 28.500 89.900 30.500 ; 
+            RECT 88.410 30.210 88.790 30.590 ; 
+            RECT 88.500 29.100 88.700 30.500 ; 
+            RECT 88.500 29.100 90.500 29.300 ; 
+            RECT 89.390 27.645 91.000 28.190 ; 
+            RECT 89.390 29.915 91.000 30.590 ; 
+            RECT 89.610 28.410 89.990 28.790 ; 
+            RECT 89.610 29.010 89.990 29.390 ; 
+            RECT 89.700 28.500 89.900 29.300 ; 
             RECT 89.700 28.500 90.500 28.700 ; 
-            RECT 89.700 30.300 90.500 30.500 ; 
-            RECT 90.210 27.645 90.590 28.190 ; 
+            RECT 89.700 29.100 90.500 29.300 ; 
             RECT 90.210 27.810 90.590 28.190 ; 
+            RECT 90.210 28.410 90.590 28.790 ; 
             RECT 90.210 29.010 90.590 29.390 ; 
-            RECT 90.210 29.915 90.590 30.590 ; 
-            RECT 90.300 27.900 90.500 28.700 ; 
-            RECT 90.300 29.100 91.100 29.300 ; 
-            RECT 90.810 27.810 91.190 28.190 ; 
-            RECT 90.900 27.900 91.100 29.300 ; 
-            RECT 98.100 28.500 98.300 30.500 ; 
+            RECT 90.300 28.500 90.500 29.300 ; 
+            RECT 90.300 30.300 90.500 31.100 ; 
+            RECT 90.300 30.900 91.700 31.100 ; 
+            RECT 91.410 27.810 91.790 28.190 ; 
+            RECT 91.500 27.900 91.700 31.100 ; 
+            RECT 97.410 27.810 97.790 28.190 ; 
+            RECT 97.410 30.210 97.790 30.590 ; 
+            RECT 97.500 27.900 97.700 30.500 ; 
+            RECT 98.010 28.410 98.390 28.790 ; 
+            RECT 98.010 29.010 98.390 29.390 ; 
+            RECT 98.100 28.500 98.300 29.300 ; 
             RECT 98.100 28.500 98.900 28.700 ; 
-            RECT 98.100 30.300 98.900 30.500 ; 
-            RECT 98.610 27.645 98.990 28.190 ; 
+            RECT 98.100 29.100 98.900 29.300 ; 
+            RECT 98.200 27.645 99.810 28.190 ; 
+            RECT 98.200 29.915 99.810 30.590 ; 
             RECT 98.610 27.810 98.990 28.190 ; 
+            RECT 98.610 28.410 98.990 28.790 ; 
             RECT 98.610 29.010 98.990 29.390 ; 
-            RECT 98.610 29.915 98.990 30.590 ; 
-            RECT 98.700 27.900 98.900 28.700 ; 
-            RECT 104.585 27.210 104.990 27.590 ; 
-            RECT 104.610 29.010 104.990 29.390 ; 
-            RECT 104.700 27.300 104.900 29.300 ; 
-            RECT 108.210 8.010 108.590 8.390 ; 
-            RECT 108.300 7.500 108.500 8.300 ; 
+            RECT 98.610 30.210 98.990 30.590 ; 
+            RECT 98.700 28.500 98.900 29.300 ; 
+            RECT 98.700 28.500 99.500 28.700 ; 
+            RECT 98.700 29.100 99.500 29.300 ; 
+            RECT 99.210 28.410 99.590 28.790 ; 
+            RECT 99.210 29.010 99.590 29.390 ; 
+            RECT 99.300 28.500 99.500 29.300 ; 
+            RECT 104.585 25.980 104.990 29.230 ; 
+            RECT 104.700 27.300 105.500 27.500 ; 
+            RECT 105.210 29.010 105.590 29.390 ; 
+            RECT 105.300 27.300 105.500 29.300 ; 
+            RECT 107.610 7.410 108.590 8.990 ; 
+            RECT 108.210 8.610 108.590 8.990 ; 
+            RECT 108.300 7.500 108.500 8.900 ; 
         LAYER Metal4 ;
+            RECT 0.810 13.410 3.590 14.990 ; 
             RECT 0.810 14.010 1.190 14.390 ; 
             RECT 0.900 14.100 3.500 14.300 ; 
             RECT 3.210 14.010 3.590 14.390 ; 
+            RECT 21.210 43.410 30.590 44.990 ; 
             RECT 21.210 44.010 21.590 44.390 ; 
-            RECT 21.300 44.100 31.100 44.300 ; 
+            RECT 21.300 44.100 30.500 44.300 ; 
+            RECT 24.810 13.410 32.390 14.990 ; 
             RECT 24.810 14.010 25.190 14.390 ; 
-            RECT 24.900 14.100 31.700 14.300 ; 
-            RECT 26.010 7.410 26.390 7.790 ; 
-            RECT 26.100 7.500 32.300 7.700 ; 
-            RECT 29.010 26.010 29.390 26.390 ; 
-            RECT 29.100 26.100 37.100 26.300 ; 
-            RECT 30.810 7.410 31.190 7.790 ; 
-            RECT 30.810 44.010 31.190 44.390 ; 
-            RECT 30.900 44.100 60.500 44.300 ; 
-            RECT 31.410 14.010 31.790 14.390 ; 
+            RECT 24.900 14.100 32.300 14.300 ; 
+            RECT 26.610 6.810 32.390 8.390 ; 
+            RECT 26.610 7.410 26.990 7.790 ; 
+            RECT 26.700 7.500 32.300 7.700 ; 
+            RECT 29.010 27.210 29.390 27.590 ; 
+            RECT 29.100 27.300 37.100 27.500 ; 
+            RECT 30.210 7.410 30.590 7.790 ; 
+            RECT 30.210 43.410 60.590 44.990 ; 
+            RECT 30.210 44.010 30.590 44.390 ; 
+            RECT 30.300 44.100 60.500 44.300 ; 
+            RECT 31.410 14.010 32.990 15.590 ; 
+            RECT 32.010 6.810 40.790 8.390 ; 
             RECT 32.010 7.410 32.390 7.790 ; 
-            RECT 32.010 17.610 32.390 17.990 ; 
+            RECT 32.010 13.410 33.590 14.990 ; 
+            RECT 32.010 14.610 49.790 16.190 ; 
+            RECT 32.010 15.210 32.390 15.590 ; 
             RECT 32.100 7.500 40.700 7.700 ; 
-            RECT 32.100 17.700 33.500 17.900 ; 
-            RECT 32.610 15.210 32.990 15.590 ; 
-            RECT 32.700 15.300 49.700 15.500 ; 
+            RECT 32.100 14.100 32.300 15.500 ; 
+            RECT 32.100 14.100 33.500 14.300 ; 
+            RECT 32.100 15.300 49.700 15.500 ; 
+            RECT 33.210 14.010 33.590 14.390 ; 
+            RECT 33.210 17.010 49.790 18.590 ; 
             RECT 33.210 17.610 33.590 17.990 ; 
             RECT 33.300 17.700 49.700 17.900 ; 
-            RECT 36.810 26.010 37.190 26.390 ; 
-            RECT 36.810 28.410 37.190 28.790 ; 
-            RECT 36.900 28.500 81.500 28.700 ; 
+            RECT 36.810 27.210 37.190 27.590 ; 
+            RECT 36.900 27.300 80.300 27.500 ; 
+            RECT 39.210 7.410 39.590 7.790 ; 
+            RECT 40.410 5.610 40.790 5.990 ; 
+            RECT 40.410 6.810 49.790 8.390 ; 
             RECT 40.410 7.410 40.790 7.790 ; 
             RECT 40.410 32.610 40.790 32.990 ; 
+            RECT 40.500 5.700 58.700 5.900 ; 
             RECT 40.500 7.500 49.700 7.700 ; 
             RECT 40.500 32.700 61.700 32.900 ; 
-            RECT 41.010 26.010 41.390 26.390 ; 
-            RECT 41.100 26.100 58.100 26.300 ; 
-            RECT 48.210 7.410 48.590 7.790 ; 
+            RECT 47.010 6.210 47.390 6.590 ; 
+            RECT 47.010 15.210 47.390 15.590 ; 
+            RECT 47.100 6.300 49.700 6.500 ; 
+            RECT 47.610 7.410 47.990 7.790 ; 
+            RECT 49.410 6.210 49.790 6.590 ; 
+            RECT 49.410 6.810 50.390 8.390 ; 
             RECT 49.410 7.410 49.790 7.790 ; 
             RECT 49.410 15.210 49.790 15.590 ; 
+            RECT 49.410 17.010 50.990 18.590 ; 
             RECT 49.410 17.610 49.790 17.990 ; 
-            RECT 49.500 6.900 49.700 7.700 ; 
-            RECT 49.500 6.900 55.700 7.100 ; 
-            RECT 50.010 7.410 50.390 7.790 ; 
-            RECT 50.100 7.500 64.100 7.700 ; 
-            RECT 55.410 6.810 55.790 7.190 ; 
-            RECT 57.810 26.010 58.190 26.390 ; 
-            RECT 60.300 44.100 60.500 44.900 ; 
-            RECT 60.300 44.700 67.100 44.900 ; 
+            RECT 49.500 7.500 50.300 7.700 ; 
+            RECT 49.500 17.700 50.900 17.900 ; 
+            RECT 50.100 6.300 50.300 7.700 ; 
+            RECT 50.100 6.300 55.700 6.500 ; 
+            RECT 50.610 6.810 64.190 8.390 ; 
+            RECT 50.610 7.410 50.990 7.790 ; 
+            RECT 50.610 17.610 50.990 17.990 ; 
+            RECT 50.700 7.500 64.100 7.700 ; 
+            RECT 55.410 6.210 55.790 6.590 ; 
+            RECT 58.410 5.610 58.790 5.990 ; 
+            RECT 60.300 43.500 60.500 44.300 ; 
+            RECT 60.300 43.500 67.100 43.700 ; 
+            RECT 60.810 40.410 61.190 40.790 ; 
             RECT 60.810 44.010 61.190 44.390 ; 
-            RECT 60.900 43.500 61.100 44.300 ; 
-            RECT 60.900 43.500 67.100 43.700 ; 
+            RECT 60.900 40.500 67.700 40.700 ; 
+            RECT 61.410 25.410 65.390 26.990 ; 
+            RECT 61.410 26.010 61.790 26.390 ; 
             RECT 61.410 32.610 61.790 32.990 ; 
-            RECT 61.500 32.700 80.900 32.900 ; 
+            RECT 61.500 26.100 65.300 26.300 ; 
+            RECT 61.500 32.700 79.700 32.900 ; 
+            RECT 63.810 6.210 64.190 6.590 ; 
             RECT 63.810 7.410 64.190 7.790 ; 
-            RECT 63.810 8.010 64.190 8.390 ; 
-            RECT 63.900 8.100 108.500 8.300 ; 
-            RECT 64.410 26.010 64.790 26.390 ; 
-            RECT 64.500 26.100 71.300 26.300 ; 
+            RECT 63.810 8.610 64.190 8.990 ; 
+            RECT 63.900 6.300 70.700 6.500 ; 
+            RECT 63.900 8.700 108.500 8.900 ; 
+            RECT 65.010 26.010 65.390 26.390 ; 
             RECT 65.010 30.210 65.390 30.590 ; 
             RECT 65.100 30.300 81.500 30.500 ; 
-            RECT 66.810 43.410 67.190 43.790 ; 
+            RECT 66.210 43.410 67.790 44.390 ; 
+            RECT 66.810 42.810 74.990 44.390 ; 
             RECT 66.810 44.010 67.190 44.390 ; 
-            RECT 66.900 44.100 67.100 44.900 ; 
-            RECT 66.900 44.100 75.500 44.300 ; 
-            RECT 67.410 26.010 67.790 26.390 ; 
-            RECT 71.010 26.010 71.390 26.390 ; 
-            RECT 72.210 27.810 72.590 28.190 ; 
-            RECT 72.300 27.900 90.500 28.100 ; 
-            RECT 75.210 29.010 75.590 29.390 ; 
-            RECT 75.210 44.010 75.590 44.390 ; 
-            RECT 75.300 29.100 98.900 29.300 ; 
-            RECT 80.610 32.610 80.990 32.990 ; 
-            RECT 81.210 28.410 81.590 28.790 ; 
+            RECT 66.900 43.500 67.100 44.300 ; 
+            RECT 66.900 43.500 74.900 43.700 ; 
+            RECT 67.410 40.410 67.790 40.790 ; 
+            RECT 67.500 40.500 70.700 40.700 ; 
+            RECT 70.410 6.210 70.790 6.590 ; 
+            RECT 70.410 40.410 70.790 40.790 ; 
+            RECT 72.210 26.610 72.590 26.990 ; 
+            RECT 72.300 26.700 90.500 26.900 ; 
+            RECT 74.610 28.410 98.990 29.990 ; 
+            RECT 74.610 29.010 74.990 29.390 ; 
+            RECT 74.610 43.410 74.990 43.790 ; 
+            RECT 74.700 29.100 98.900 29.300 ; 
+            RECT 79.410 27.810 79.790 28.190 ; 
+            RECT 79.410 32.610 79.790 32.990 ; 
+            RECT 79.500 27.900 81.500 28.100 ; 
+            RECT 80.010 27.210 80.390 27.590 ; 
+            RECT 81.210 27.810 81.590 28.190 ; 
             RECT 81.210 30.210 81.590 30.590 ; 
+            RECT 81.210 43.410 106.790 44.990 ; 
             RECT 81.210 44.010 81.590 44.390 ; 
             RECT 81.300 44.100 106.700 44.300 ; 
             RECT 86.010 44.010 86.390 44.390 ; 
+            RECT 88.410 30.210 88.790 30.590 ; 
+            RECT 88.500 30.300 98.900 30.500 ; 
             RECT 90.210 27.810 90.590 28.190 ; 
-            RECT 90.810 27.810 91.190 28.190 ; 
-            RECT 90.900 27.900 98.900 28.100 ; 
+            RECT 90.300 26.700 90.500 28.100 ; 
+            RECT 90.300 27.900 91.700 28.100 ; 
+            RECT 91.410 27.810 91.790 28.190 ; 
+            RECT 97.410 27.810 97.790 28.190 ; 
+            RECT 97.410 30.210 97.790 30.590 ; 
+            RECT 97.500 27.900 98.900 28.100 ; 
             RECT 98.610 27.810 98.990 28.190 ; 
+            RECT 98.610 28.410 105.590 29.990 ; 
             RECT 98.610 29.010 98.990 29.390 ; 
-            RECT 98.700 29.100 104.900 29.300 ; 
-            RECT 104.610 29.010 104.990 29.390 ; 
+            RECT 98.610 30.210 98.990 30.590 ; 
+            RECT 98.700 29.100 105.500 29.300 ; 
+            RECT 105.210 29.010 105.590 29.390 ; 
             RECT 106.410 44.010 106.790 44.390 ; 
-            RECT 108.210 8.010 108.590 8.390 ; 
+            RECT 108.210 8.610 108.590 8.990 ; 
         LAYER Metal5 ;
             RECT 3.210 14.010 4.620 14.390 ; 
             RECT 4.240 4.240 23.645 23.645 ; 

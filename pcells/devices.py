@@ -11,6 +11,7 @@ import json
 import os
 import re
 import sys
+import traceback
 
 import pya
 
@@ -450,7 +451,6 @@ except DeviceError as error:
     sys.stderr.flush()
     os._exit(1)
 except BaseException as error:
-    import traceback
     sys.stdout.flush()
     sys.stderr.write(f"devices.py: internal error: {error!r}\n{traceback.format_exc()}")
     sys.stderr.flush()

@@ -211,11 +211,10 @@ pub fn floorplan(
     ports.insert("RFOUT".to_string(), (Side::Right, unit_h / 2));
     ports.insert("VSS".to_string(), (Side::Bottom, array_x + unit_w + GAP + unit_w / 2));
     ports.insert("VCC".to_string(), (Side::Top, cdec_x + cdec_w / 2));
-    let net_order = ["RFIN", "B3", "C3", "RFOUT", "VB4", "B1", "C1", "NB", "HELPER", "VSS", "VCC"]
-        .iter()
-        .map(|s| s.to_string())
-        .collect();
-    Ok(Floorplan { corners, ports, net_order })
+    let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+    let net_order = names(&["C3", "RFOUT", "VSS", "RFIN", "B3", "VCC", "VB4", "B1", "C1", "NB", "HELPER"]);
+    let wide_nets = names(&["C3", "RFOUT", "VSS", "RFIN", "B3", "VCC"]);
+    Ok(Floorplan { corners, ports, net_order, wide_nets })
 }
 
 fn core_unit_names_of(cell: &Cell) -> Vec<String> {

@@ -41,13 +41,18 @@ impl DeviceCell {
     }
 }
 
-/// Reads every device cell of the library, keyed by name.
-pub fn read(path: &Path) -> Result<BTreeMap<String, DeviceCell>> {
+/// Loads a GDS that KLayout wrote without timestamps.
+pub fn load(path: &Path) -> Result<GdsLibrary> {
     let mut bytes = std::fs::read(path).with_context(|| format!("cannot read the device GDS {}", path.display()))?;
     mend_zero_dates(&mut bytes);
-    let library = GdsLibrary::from_bytes(bytes)
+    GdsLibrary::from_bytes(bytes)
         .map_err(|e| anyhow!("{e:?}"))
-        .with_context(|| format!("cannot read the device GDS {}", path.display()))?;
+        .with_context(|| format!("cannot read the device GDS {}", path.display()))
+}
+
+/// Reads every device cell of the library, keyed by name.
+pub fn read(path: &Path) -> Result<BTreeMap<String, DeviceCell>> {
+    let library = load(path)?;
     let db_unit = library.units.db_unit();
     if (db_unit - 1e-9).abs() > 1e-15 {
         bail!("device GDS {} has a database unit of {db_unit} m, not 1 nm", path.display());
@@ -164,4 +169,77 @@ fn metal_layer(layer: i16, datatype: i16) -> Option<Layer> {
     [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5, Layer::TopMetal1]
         .into_iter()
         .find(|l| l.gds() == (layer, datatype))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::gds::boundary;
+    use gds21::GdsTextElem;
+
+    fn label(string: &str, x: i32, y: i32) -> GdsElement {
+        GdsElement::GdsTextElem(GdsTextElem {
+            string: string.to_string(),
+            layer: TERMINAL_LAYER,
+            texttype: 0,
+            xy: GdsPoint::new(x, y),
+            ..Default::default()
+        })
+    }
+
+    fn strip() -> Vec<GdsElement> {
+        vec![
+            boundary((8, 0), &Rect::new(0, 0, 2000, 300)),
+            boundary((10, 0), &Rect::new(0, -2000, 2000, 2000)),
+            boundary((TERMINAL_LAYER, 0), &Rect::new(0, 0, 2000, 300)),
+            boundary((TERMINAL_LAYER, 0), &Rect::new(0, -2000, 2000, 2000)),
+        ]
+    }
+
+    #[test]
+    fn nested_markers_pair_with_their_metal() {
+        let mut elements = strip();
+        elements.push(label("A:Metal1", 1000, 150));
+        elements.push(label("B:Metal2", 1000, 150));
+        let cell = read_cell("test", &elements).unwrap();
+        let a = cell.terminal("A").unwrap()[0];
+        let b = cell.terminal("B").unwrap()[0];
+        assert_eq!((a.layer, a.rect), (Layer::Metal1, Rect::new(0, 0, 2000, 300)));
+        assert_eq!((b.layer, b.rect), (Layer::Metal2, Rect::new(0, -2000, 2000, 2000)));
+        assert_eq!(cell.elements.len(), 2, "markers stay out of the drawn cell");
+        assert!(cell.terminal("C").is_err());
+    }
+
+    #[test]
+    fn label_off_every_marker_fails() {
+        let mut elements = strip();
+        elements.push(label("A:Metal1", 5000, 5000));
+        assert!(format!("{:#}", read_cell("test", &elements).unwrap_err()).contains("no marker"));
+    }
+
+    #[test]
+    fn garbled_label_fails() {
+        let mut elements = strip();
+        elements.push(label("A-Metal1", 1000, 150));
+        assert!(read_cell("test", &elements).is_err());
+        let mut elements = strip();
+        elements.push(label("A:Poly", 1000, 150));
+        assert!(read_cell("test", &elements).is_err());
+    }
+
+    #[test]
+    fn cell_without_terminals_fails() {
+        assert!(read_cell("test", &strip()).is_err());
+        assert!(read_cell("empty", &[]).is_err());
+    }
+
+    #[test]
+    fn zero_dates_are_mended() {
+        // a BGNLIB record with both stamps zero
+        let mut record = vec![0u8, 28, 0x01, 0x02];
+        record.extend(std::iter::repeat(0u8).take(24));
+        mend_zero_dates(&mut record);
+        assert_eq!(&record[4..10], &[0, 100, 0, 1, 0, 1]);
+        assert_eq!(&record[16..22], &[0, 100, 0, 1, 0, 1]);
+    }
 }

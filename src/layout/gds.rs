@@ -80,3 +80,66 @@ pub fn write(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>, path: &Path)
     }
     library.save(path).map_err(|e| anyhow!("{e:?}")).with_context(|| format!("cannot write {}", path.display()))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::route::{Grid, Node, Router};
+    use crate::layout::Label;
+    use crate::rules::Geometry;
+
+    fn boundaries(library: &GdsLibrary, cell: &str) -> Vec<((i16, i16), Rect)> {
+        let structure = library.structs.iter().find(|s| s.name == cell).unwrap();
+        structure
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsBoundary(b) => {
+                    let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
+                    let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
+                    let rect = Rect::new(*xs.iter().min()?, *ys.iter().min()?, *xs.iter().max()?, *ys.iter().max()?);
+                    Some(((b.layer, b.datatype), rect))
+                }
+                _ => None,
+            })
+            .collect()
+    }
+
+    #[test]
+    fn route_reads_back_on_its_layers() {
+        let geometry = Geometry::from_rules().unwrap();
+        let p = geometry.pitch;
+        let grid = Grid::over(Rect::new(0, 0, 10 * p, 10 * p), p);
+        let mut router = Router::new(grid, geometry, &[]);
+        // an L from Metal2 column 1 to Metal3 at column 6, up the column to row 7
+        let a = Node { layer: 0, column: 1, row: 2 };
+        let b = Node { layer: 1, column: 6, row: 7 };
+        let routed = router.route(0, &[a, b]).unwrap();
+        let shapes: Vec<_> = router.shapes(&routed).into_iter().map(|(l, r)| (l, r, "A".to_string())).collect();
+        let outline = Rect::new(-1000, -1000, 10 * p + 1000, 10 * p + 1000);
+        let pin = Label { net: "A".to_string(), layer: Layer::Metal3, rect: Rect::centred(6 * p, 7 * p, 380, 380) };
+        let drawn = Drawn { name: "top".to_string(), placements: vec![], shapes, pins: vec![pin], outline };
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("top.gds");
+        write(&drawn, &BTreeMap::new(), &path).unwrap();
+        let library = GdsLibrary::load(&path).unwrap();
+        assert!((library.units.db_unit() - 1e-9).abs() < 1e-18);
+        let found = boundaries(&library, "top");
+        let half = geometry.wire / 2;
+        assert!(found.contains(&((10, 0), Rect::new(p - half, 2 * p - half, 6 * p + half, 2 * p + half))), "{found:?}");
+        assert!(found.contains(&((29, 0), Rect::centred(6 * p, 2 * p, 190, 190))), "{found:?}");
+        assert!(found.contains(&((30, 0), Rect::new(6 * p - half, 2 * p - half, 6 * p + half, 7 * p + half))), "{found:?}");
+        assert!(found.contains(&((30, 2), Rect::centred(6 * p, 7 * p, 380, 380))), "{found:?}");
+        assert!(found.contains(&((189, 0), outline)), "{found:?}");
+        let label = library
+            .structs
+            .iter()
+            .flat_map(|s| s.elems.iter())
+            .find_map(|e| match e {
+                GdsElement::GdsTextElem(t) => Some((t.string.clone(), t.layer, t.texttype, t.xy.x, t.xy.y)),
+                _ => None,
+            })
+            .unwrap();
+        assert_eq!(label, ("A".to_string(), 30, 25, (6 * p) as i32, (7 * p) as i32));
+    }
+}

@@ -127,6 +127,8 @@ pub struct Floorplan {
     pub ports: BTreeMap<String, (Side, i64)>,
     /// Nets routed first, most critical first; the rest follow by name.
     pub net_order: Vec<String>,
+    /// Nets drawn three tracks wide where the band is free: supplies and the RF path.
+    pub wide_nets: Vec<String>,
 }
 
 /// Draws the cell: places, lifts terminals and routes.
@@ -231,6 +233,14 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Flo
         }
         entries.entry(*net).or_default().push(stack.entry);
         shapes.extend(stack.shapes.iter().chain(&stack.fenced).map(|(l, r)| (*l, *r, nets[*net].clone())));
+        let mut taken = vec![stack.entry];
+        for node in &stack.optional {
+            if router.usable(*node, *net) {
+                router.claim(*node, *net)?;
+                taken.push(*node);
+            }
+        }
+        shapes.extend(plate_cuts(&router, &taken).into_iter().map(|(l, r)| (l, r, nets[*net].clone())));
     }
 
     // port pins run from an edge node out to the outline
@@ -253,6 +263,9 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Flo
         terminals.dedup();
         let routed = router.route(*net, &terminals).with_context(|| format!("routing net {}", nets[*net]))?;
         shapes.extend(router.shapes(&routed).into_iter().map(|(l, r)| (l, r, nets[*net].clone())));
+        if floorplan.wide_nets.contains(&nets[*net]) {
+            shapes.extend(router.widen(*net, &routed, 1).into_iter().map(|(l, r)| (l, r, nets[*net].clone())));
+        }
     }
     shapes.sort_by(|a, b| (a.0, a.1, &a.2).cmp(&(b.0, b.1, &b.2)));
     shapes.dedup();
@@ -310,6 +323,9 @@ struct Stack {
     shapes: Vec<(Layer, Rect)>,
     /// Shapes off the grid, fenced off from every net but at the entry.
     fenced: Vec<(Layer, Rect)>,
+    /// Further nodes over a Metal2 terminal, each taking a cut if still free once every
+    /// stack is in place.
+    optional: Vec<Node>,
 }
 
 fn lift(router: &Router, access: &Access) -> Result<Stack> {
@@ -346,20 +362,41 @@ fn lift_metal1(router: &Router, terminal: &Terminal, label: String) -> Result<St
     let (x, y) = if horizontal { across_column.or(across_row) } else { across_row.or(across_column) }.unwrap_or((xc, yc));
     let entry = Node { layer: 1, column: grid.nearest_column(x), row: grid.nearest_row(y) };
     let (ex, ey) = grid.point(entry.column, entry.row);
-    let bar = if horizontal {
-        Rect::centred(x, y, BAR_LENGTH, g.wire)
+    // as many cuts along the terminal as fit, for the current of a core collector
+    let step = g.cut + value(Layer::Via1, RuleKind::MinSpace);
+    let (low, high, along) = if horizontal {
+        (r.x0 + g.cut / 2 + end, r.x1 - g.cut / 2 - end, x)
     } else {
-        Rect::centred(x, y, g.wire, BAR_LENGTH)
+        (r.y0 + g.cut / 2 + end, r.y1 - g.cut / 2 - end, y)
     };
-    // one Metal3 block over both pads, so that a wire leaving the entry merges with it
-    let block = Rect::centred(x, y, g.pad, g.pad).union(&Rect::centred(ex, ey, g.pad, g.pad));
-    let fenced = vec![
-        (Layer::Via1, Rect::centred(x, y, g.cut, g.cut)),
-        (Layer::Metal2, bar),
-        (Layer::Via2, Rect::centred(x, y, g.cut, g.cut)),
-        (Layer::Metal3, block),
-    ];
-    Ok(Stack { label, entry, claims: vec![entry], shapes: Vec::new(), fenced })
+    let mut positions = vec![along];
+    for k in 1.. {
+        let (before, after) = (along - k * step, along + k * step);
+        if before < low && after > high {
+            break;
+        }
+        positions.extend([before, after].into_iter().filter(|p| (low..=high).contains(p)));
+    }
+    positions.sort();
+    let (first, last) = (positions[0], positions[positions.len() - 1]);
+    let cuts: Vec<Rect> = positions
+        .iter()
+        .map(|p| if horizontal { Rect::centred(*p, y, g.cut, g.cut) } else { Rect::centred(x, *p, g.cut, g.cut) })
+        .collect();
+    let reach = (g.cut / 2 + value(Layer::Metal2, RuleKind::EndEnclosure)).max(BAR_LENGTH / 2);
+    let (bar, strip) = if horizontal {
+        (Rect::new(first.min(x) - reach, y - g.wire / 2, last.max(x) + reach, y + g.wire / 2),
+         Rect::new(first - g.pad / 2, y - g.pad / 2, last + g.pad / 2, y + g.pad / 2))
+    } else {
+        (Rect::new(x - g.wire / 2, first.min(y) - reach, x + g.wire / 2, last.max(y) + reach),
+         Rect::new(x - g.pad / 2, first - g.pad / 2, x + g.pad / 2, last + g.pad / 2))
+    };
+    // one Metal3 block over the cuts and the entry, so that a wire leaving the entry merges with it
+    let block = strip.union(&Rect::centred(ex, ey, g.pad, g.pad));
+    let mut fenced: Vec<(Layer, Rect)> = cuts.iter().map(|c| (Layer::Via1, *c)).collect();
+    fenced.extend(cuts.iter().map(|c| (Layer::Via2, *c)));
+    fenced.extend([(Layer::Metal2, bar), (Layer::Metal3, block)]);
+    Ok(Stack { label, entry, claims: vec![entry], shapes: Vec::new(), fenced, optional: Vec::new() })
 }
 
 /// Via2 on a track node inside a Metal2 terminal.
@@ -381,7 +418,13 @@ fn lift_metal2(router: &Router, terminal: &Terminal, label: String) -> Result<St
         (Layer::Via2, Rect::centred(x, y, g.cut, g.cut)),
         (Layer::Metal3, Rect::centred(x, y, g.pad, g.pad)),
     ];
-    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new() })
+    // the other nodes over the plate take more cuts where they are free
+    let optional = columns
+        .iter()
+        .flat_map(|c| rows.iter().map(move |k| Node { layer: 1, column: *c, row: *k }))
+        .filter(|n| *n != entry)
+        .collect();
+    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new(), optional })
 }
 
 /// A Metal5 tab off the left edge of the bottom plate, Via4 down to a Metal4 node.
@@ -401,7 +444,7 @@ fn lift_bottom_plate(router: &Router, terminal: &Terminal, label: String) -> Res
         (Layer::Via4, Rect::centred(x, y, g.cut, g.cut)),
         (Layer::Metal4, Rect::centred(x, y, g.pad, g.pad)),
     ];
-    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new() })
+    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new(), optional: Vec::new() })
 }
 
 /// A TopMetal1 feed off the right edge of the top plate to a Metal5 landing pad clear of the
@@ -427,7 +470,29 @@ fn lift_top_plate(router: &Router, terminal: &Terminal, plate: Rect, label: Stri
         (Layer::Via4, Rect::centred(x, y, g.cut, g.cut)),
         (Layer::Metal4, Rect::centred(x, y, g.pad, g.pad)),
     ];
-    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new() })
+    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new(), optional: Vec::new() })
+}
+
+/// Via2 cuts and Metal3 pads on the taken nodes over a plate, with Metal3 links between
+/// neighbours so that every cut reaches the entry.
+fn plate_cuts(router: &Router, taken: &[Node]) -> Vec<(Layer, Rect)> {
+    let g = router.geometry;
+    let mut shapes = Vec::new();
+    for node in &taken[1..] {
+        let (x, y) = router.grid.point(node.column, node.row);
+        shapes.push((Layer::Via2, Rect::centred(x, y, g.cut, g.cut)));
+        shapes.push((Layer::Metal3, Rect::centred(x, y, g.pad, g.pad)));
+    }
+    for (i, a) in taken.iter().enumerate() {
+        for b in &taken[i + 1..] {
+            if a.column.abs_diff(b.column) + a.row.abs_diff(b.row) == 1 {
+                let (xa, ya) = router.grid.point(a.column, a.row);
+                let (xb, yb) = router.grid.point(b.column, b.row);
+                shapes.push((Layer::Metal3, Rect::new(xa, ya, xb, yb).expand(g.wire / 2)));
+            }
+        }
+    }
+    shapes
 }
 
 fn closest<T, F: Fn(&T) -> i64>(items: &[T], distance: F) -> Option<&T> {

@@ -97,6 +97,8 @@ pub struct Router {
     pub geometry: Geometry,
     owner: Vec<Option<usize>>,
     blocked: Vec<Vec<usize>>,
+    /// Widened bands so far: net, layer and node ranges (first and last column and row).
+    bands: Vec<(usize, usize, [usize; 4])>,
 }
 
 /// What one routed net drew: its paths, node by node.
@@ -108,7 +110,8 @@ pub struct Routed {
 impl Router {
     pub fn new(grid: Grid, geometry: Geometry, obstacles: &[Obstacle]) -> Router {
         let count = LAYERS.len() * grid.rows * grid.columns;
-        let mut router = Router { grid, geometry, owner: vec![None; count], blocked: vec![Vec::new(); count] };
+        let mut router =
+            Router { grid, geometry, owner: vec![None; count], blocked: vec![Vec::new(); count], bands: Vec::new() };
         for obstacle in obstacles {
             router.add_obstacle(obstacle);
         }
@@ -269,31 +272,86 @@ impl Router {
         let half = self.geometry.wire / 2;
         let mut shapes = Vec::new();
         for path in &routed.paths {
-            // one rectangle for each straight run on one layer
-            let mut start = 0;
-            for k in 1..path.len() {
-                let (a, b) = (path[k - 1], path[k]);
-                if a.layer != b.layer {
-                    let (x, y) = self.grid.point(a.column, a.row);
-                    shapes.extend(self.via(LAYERS[a.layer.min(b.layer)], x, y));
-                    start = k;
+            for pair in path.windows(2) {
+                if pair[0].layer != pair[1].layer {
+                    let (x, y) = self.grid.point(pair[0].column, pair[0].row);
+                    shapes.extend(self.via(LAYERS[pair[0].layer.min(pair[1].layer)], x, y));
+                }
+            }
+            for (a, b) in runs(path) {
+                let (xa, ya) = self.grid.point(a.column, a.row);
+                let (xb, yb) = self.grid.point(b.column, b.row);
+                shapes.push((LAYERS[a.layer], Rect::new(xa, ya, xb, yb).expand(half)));
+            }
+        }
+        shapes.sort();
+        shapes.dedup();
+        shapes
+    }
+
+    /// Widens each straight run of a routed net to `tracks` tracks either side where that
+    /// band is free, claims the band, and adds cuts wherever two of the net's bands on
+    /// neighbouring layers overlap. Runs near fenced terminals stay one track wide.
+    pub fn widen(&mut self, net: usize, routed: &Routed, tracks: usize) -> Vec<(Layer, Rect)> {
+        let g = self.geometry;
+        let mut shapes = Vec::new();
+        let mut bands: Vec<(usize, [usize; 4])> = Vec::new();
+        for path in &routed.paths {
+            for (a, b) in runs(path) {
+                let (c0, c1) = (a.column.min(b.column), a.column.max(b.column));
+                let (r0, r1) = (a.row.min(b.row), a.row.max(b.row));
+                let band = if r0 == r1 {
+                    [c0, c1, r0.saturating_sub(tracks), (r1 + tracks).min(self.grid.rows - 1)]
+                } else {
+                    [c0.saturating_sub(tracks), (c1 + tracks).min(self.grid.columns - 1), r0, r1]
+                };
+                let nodes: Vec<Node> = (band[0]..=band[1])
+                    .flat_map(|column| (band[2]..=band[3]).map(move |row| Node { layer: a.layer, column, row }))
+                    .collect();
+                if !nodes.iter().all(|n| self.usable(*n, net)) || self.crowds_a_band(net, a.layer, band) {
                     continue;
                 }
-                let turns = k + 1 < path.len() && {
-                    let c = path[k + 1];
-                    c.layer != b.layer || (c.column != a.column && c.row != a.row)
-                };
-                if turns || k + 1 == path.len() {
-                    let (xa, ya) = self.grid.point(path[start].column, path[start].row);
-                    let (xb, yb) = self.grid.point(b.column, b.row);
-                    shapes.push((LAYERS[b.layer], Rect::new(xa, ya, xb, yb).expand(half)));
-                    start = k;
+                for node in &nodes {
+                    let index = self.index(*node);
+                    self.owner[index] = Some(net);
+                }
+                let (x0, y0) = self.grid.point(band[0], band[2]);
+                let (x1, y1) = self.grid.point(band[1], band[3]);
+                shapes.push((LAYERS[a.layer], Rect::new(x0, y0, x1, y1).expand(g.pad / 2)));
+                bands.push((a.layer, band));
+                self.bands.push((net, a.layer, band));
+            }
+        }
+        for (i, (layer, low)) in bands.iter().enumerate() {
+            for (other, high) in &bands[i + 1..] {
+                if layer.abs_diff(*other) != 1 {
+                    continue;
+                }
+                let lower = LAYERS[(*layer).min(*other)];
+                let cut = lower.via_above().expect("a routing metal has a via above");
+                for column in low[0].max(high[0])..=low[1].min(high[1]) {
+                    for row in low[2].max(high[2])..=low[3].min(high[3]) {
+                        let (x, y) = self.grid.point(column, row);
+                        shapes.push((cut, Rect::centred(x, y, g.cut, g.cut)));
+                    }
                 }
             }
         }
         shapes.sort();
         shapes.dedup();
         shapes
+    }
+
+    /// True where a band would run one track from another of the net's bands without
+    /// joining it, a gap under the wide-metal spacing of Mn.e.
+    fn crowds_a_band(&self, net: usize, layer: usize, band: [usize; 4]) -> bool {
+        let meets = |a: [usize; 4], b: [usize; 4], grow: usize| {
+            a[0] <= b[1] + grow && b[0] <= a[1] + grow && a[2] <= b[3] + grow && b[2] <= a[3] + grow
+        };
+        self.bands
+            .iter()
+            .filter(|(owner, on, _)| *owner == net && *on == layer)
+            .any(|(_, _, other)| !meets(band, *other, 0) && meets(band, *other, 1))
     }
 
     /// A cut from `metal` to the metal above, with a pad on each.
@@ -307,6 +365,28 @@ impl Router {
             (upper, Rect::centred(x, y, g.pad, g.pad)),
         ]
     }
+}
+
+/// The straight runs of a path on one layer, each as its end nodes.
+fn runs(path: &[Node]) -> Vec<(Node, Node)> {
+    let mut out = Vec::new();
+    let mut start = 0;
+    for k in 1..path.len() {
+        let (a, b) = (path[k - 1], path[k]);
+        if a.layer != b.layer {
+            start = k;
+            continue;
+        }
+        let turns = k + 1 < path.len() && {
+            let c = path[k + 1];
+            c.layer != b.layer || (c.column != a.column && c.row != a.row)
+        };
+        if turns || k + 1 == path.len() {
+            out.push((path[start], b));
+            start = k;
+        }
+    }
+    out
 }
 
 #[cfg(test)]
@@ -359,6 +439,31 @@ mod tests {
         assert!(!r.usable(Node { layer: 0, column: 7, row: 5 }, 1));
         assert!(r.usable(Node { layer: 0, column: 7, row: 6 }, 1));
         assert!(r.usable(Node { layer: 0, column: 7, row: 5 }, 0));
+    }
+
+    #[test]
+    fn free_run_widens_and_claims_its_band() {
+        let mut r = router(&[]);
+        let a = Node { layer: 0, column: 2, row: 5 };
+        let b = Node { layer: 0, column: 12, row: 5 };
+        let routed = r.route(0, &[a, b]).unwrap();
+        let wide = r.widen(0, &routed, 1);
+        let p = r.geometry.pitch;
+        let half = r.geometry.pad / 2;
+        assert_eq!(wide, vec![(Layer::Metal2, Rect::new(2 * p - half, 4 * p - half, 12 * p + half, 6 * p + half))]);
+        assert!(!r.usable(Node { layer: 0, column: 7, row: 6 }, 1));
+        assert!(r.usable(Node { layer: 0, column: 7, row: 7 }, 1));
+    }
+
+    #[test]
+    fn crowded_run_stays_narrow() {
+        let mut r = router(&[]);
+        let other = [Node { layer: 0, column: 2, row: 6 }, Node { layer: 0, column: 12, row: 6 }];
+        r.route(1, &other).unwrap();
+        let a = Node { layer: 0, column: 2, row: 5 };
+        let b = Node { layer: 0, column: 12, row: 5 };
+        let routed = r.route(0, &[a, b]).unwrap();
+        assert!(r.widen(0, &routed, 1).is_empty());
     }
 
     #[test]
