@@ -1,0 +1,154 @@
+hh_tripler design
+=================
+
+The cell
+--------
+
+``hh_tripler`` is the bias and core of a frequency tripler for a 25 to 28 GHz
+fundamental. Four npn13G2 units (Q3A to Q3D, Nx = 1 each) form the common-emitter
+core that generates the third harmonic. The common-base device Q4 (Nx = 4) passes
+their collector current to RFOUT, where the bench's tank tuned to 3 f0 takes it.
+RFIN reaches the shared base node B3 through the MIM capacitor CIN.
+
+The core is biased by a beta-helper mirror. Q1, a copy of one core unit, is the
+mirror reference, and Q1c cascodes it from the same VB4 as Q4, so that Q1 and every
+Q3 unit run at the same collector-emitter voltage, current density and temperature
+rise. Q2 drives the shared node NB from the helper node, and the base feeds R4 (to
+the core) and R3 = 4 R4 (to Q1) cancel the base-current drops. Q1 and Q1c sit in the
+middle column of the Q3 array.
+
+In this first cut the reference current I_R comes from one rppd resistor, RREF,
+from VCC into the helper node. The temperature-compensated reference replaces it in
+a later release, and until then the drift row stays open.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Pin
+     - Use
+   * - VCC
+     - 2.5 V supply
+   * - VSS
+     - ground, and the one substrate net that every ptap1 ties to
+   * - RFIN
+     - fundamental input, DC-blocked by CIN
+   * - RFOUT
+     - collector of Q4, fed with DC through the bench's tank inductor
+
+Sizes
+-----
+
+``hone-harmonic size`` turns the values of ``design/tripler.toml`` into kit
+geometry, with the rppd and cap_cmim expressions of the kit's typical models. The
+rppd expression agrees with ngspice within 0.1 % for the three geometries that the
+unit test ``rppd_matches_ngspice`` holds.
+
+.. list-table:: First-cut devices
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - Value
+     - Drawn as
+   * - Q3A to Q3D
+     - npn13G2
+     - core units
+     - Nx = 1 each, m = 4
+   * - Q4
+     - npn13G2
+     - cascode
+     - Nx = 4
+   * - Q1, Q1c, Q2
+     - npn13G2
+     - mirror reference, its cascode, beta helper
+     - Nx = 1 each
+   * - R4
+     - rppd
+     - 115.0 kOhm
+     - w = 0.5 um, 8 segments of 27.635 um
+   * - R3
+     - rppd
+     - 460.0 kOhm
+     - w = 0.5 um, 32 segments of 27.595 um
+   * - RREF
+     - rppd
+     - 830 Ohm
+     - w = 2 um, l = 6.15 um
+   * - RVB, RVS
+     - rppd
+     - 10.4 kOhm, 7.28 kOhm
+     - w = 1 um, folded
+   * - QD1, QD2
+     - npn13G2
+     - VB4 stack diodes
+     - Nx = 1 each
+   * - CIN
+     - cap_cmim
+     - 0.50 pF
+     - 18.205 um square
+   * - CB4, CDEC
+     - cap_cmim
+     - 2.0 pF each
+     - 36.46 um square
+
+R3 and R4 use the same width and nearly the same segment length, so their ratio
+holds over the resistor corners. The VB4 stack puts two diode-connected units under
+RVS and RVB. It gives about 1.92 V at 25 C and falls with temperature, so that the
+collector-emitter voltage of Q3 and Q1 stays near 1.05 V. RREF was set to 830 Ohm
+to put the quiescent core current at 2.5 mA on the extracted cell.
+
+Layout
+------
+
+``pcells/devices.py`` draws each distinct device from the kit's SG13_dev PCells into
+one device GDS and marks every terminal. ``hone-harmonic layout`` places the devices
+and routes the cell with gds21.
+
+The RF core runs along the bottom edge. RFIN enters on the left at CIN's bottom
+plate, the Q3 array follows with Q1 and Q1c in its middle column, and Q4 and RFOUT
+are on the right. The resistors and the bias devices form a field above the array,
+and CB4 and CDEC lie over that field on Metal5 and TopMetal1. Substrate ties sit
+beside the array and in the bias field.
+
+Routing runs on Metal2 to Metal4 on a 0.6 um track grid. The pitch, wire width, cut
+and pad sizes come from one rule table in ``src/rules.rs`` that cites the SG13G2
+Layout Rules by section, so wires on neighbouring tracks keep their spacing by
+construction. Each terminal is lifted to the grid by a stack of its own. A Metal1
+strip takes as many Via1 cuts as fit along it, an emitter's Metal2 plate takes a
+Via2 on every free track node over it, and each MIM plate gets a feed to a Metal4
+node outside the capacitor, through TopVia1 for the top plate. Supplies and the RF
+path (VSS, VCC, RFIN, B3, C3, RFOUT) are widened to three tracks wherever the band
+is free. Ports are labelled on Metal3 at the cell edges.
+
+Results
+-------
+
+.. list-table:: Sign-off of this release
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - iq, typ, 25 C
+     - 2.517 mA
+     - 2.25 to 2.75 mA
+     - ``signoff run signoff/tripler.toml``, row iq
+   * - Width by height
+     - 109.4 um by 67.4 um
+     - 150 um each
+     - same run, rows width and height
+   * - Largest HBT Vce, no drive
+     - 1.545 V, Q4 at fast and 125 C
+     - 1.6 V
+     - same run, project row vce_quiescent
+   * - DRC, LVS, extraction, LEF
+     - pass
+     -
+     - same run
+
+With a plain resistor for I_R the core current follows the supply, the resistor
+corner and Vbe. The op bench gave 2.743 mA at -40 C and 2.304 mA at 125 C at the
+typical corner, 1.551 mA at slow and 3.841 mA at fast (``signoff sim
+signoff/tripler.toml op`` at those corners and temperatures). The compensated
+reference is there to remove this spread.

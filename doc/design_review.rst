@@ -1,0 +1,156 @@
+Design review
+=============
+
+This table follows each fault that the reviews of the plan found, from the fix to
+the test or run that shows it. The first review, of the plan before any design work,
+found DR-1 to DR-10, and a schematic probe of the fixed first cut found DR-11. A
+second review of the plan, from reading only, gave the cases S-1 to S-4. A row whose
+test comes with later work says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Test exists
+   * - DR-1
+     - R3 = m R4 cancels the base drops only if Q1 and Q3 have the same beta, and an
+       uncascoded Q1 sits at a higher Vce, where weak avalanche raises beta several
+       times cold. The mirror erred by -58 to -6 %.
+     - blocks the release
+     - Q1 cascoded by Q1c at VB4, the core built from Nx = 1 units that copy Q1, Q1
+       inside the Q3 array. All three are drawn in this release.
+     - mirror bench at typ, hbt_bcs and hbt_wcs at -40, 25 and 125 C, schematic
+       and extracted
+     - no, the mirror bench comes with the mirror sizing
+   * - DR-2
+     - A VB4 chosen to balance self-heating holds at one temperature only.
+     - breaks a row at some corner
+     - dropped; equal units at equal Vce match the temperature rise everywhere
+     - mirror bench printing the temperature rise of Q1 and a Q3 unit at -40 and
+       125 C
+     - no, as DR-1
+   * - DR-3
+     - The self-bias equation subtracted the quiescent base current twice.
+     - breaks i3_prediction
+     - VB = Vnb - R4 Ib,drive with the large-signal base current under drive
+     - harmonic bench at typ, 25 C, 26.5 GHz with predicted and measured base
+       voltage
+     - no, comes with the bias picker
+   * - DR-4
+     - The clipped-cosine prediction of I3 erred by -38 %.
+     - blocks the release
+     - predict from the device's own Ic(Vbe) law along the driven base waveform
+     - harmonic bench at typ, 25 C, 25 and 28 GHz against the prediction
+     - no, comes with the prediction
+   * - DR-5
+     - i3_opt_pct fell to 76.5 to 77.8 % at 125 C with an Nx = 8 core.
+     - breaks a row at some corner
+     - core size, CIN and R4 chosen against the bench at 125 C and 28 GHz; the first
+       cut has four Nx = 1 units
+     - harmonic bench at typ and hbt_bcs, 125 C, 28 GHz, extracted
+     - no, comes with the core study
+   * - DR-6
+     - Transients settled only after 25 to 50 ns, and the runs did not fit CI.
+     - blocks the release
+     - start from the predicted driven point; the angle fault caught by the tool's
+       own test, not by a transient
+     - timed CI run on a clean clone, one harmonic run timed at slow and -40 C
+     - in part: the angle fault is the command fault angle_doubled; the bench and
+       its timing come with the harmonic bench
+   * - DR-7
+     - Two neighbouring windows agreed within 0.5 % while i3 was still 9 % off.
+     - costs a rework
+     - windows at least one settling time constant apart; a slow exponential must
+       fail the check
+     - unit cases in tests/measure_harmonic.rs (a decaying exponential fails both
+       when the windows are neighbours and when they are one time constant apart);
+       the bench stopped at 40 and 300 ns
+     - yes for the unit cases; the bench comes later
+   * - DR-8
+     - As a spec fault, a doubled angle broke the build and a halved one passed.
+     - costs a rework
+     - a command fault that runs the optimum-angle test against a brute-force scan
+     - ``signoff run --only faults``, entry angle_doubled
+     - yes, caught in this release's sign-off run
+   * - DR-9
+     - Vce3 reached 1.86 to 2.11 V under drive and nothing checked it.
+     - costs a rework
+     - rows on the largest Vce of every HBT, 1.6 V with no drive and 2.0 V under
+       drive
+     - op bench at every corner and -40, 25, 125 C (row vce_quiescent); harmonic
+       bench at hbt_bcs, 125 C, 28 GHz
+     - yes with no drive (1.545 V worst, Q4 at fast and 125 C); the driven row comes
+       with the harmonic bench
+   * - DR-10
+     - A 1 MOhm R4 and two 10 pF MIMs would not fit the 150 um outline.
+     - breaks width and height
+     - MIMs of 2 pF over the device and resistor fields, R4 = 115 kOhm, m = 4
+     - rows width and height on the drawn GDS
+     - yes, 109.4 um by 67.4 um in this release's sign-off run
+   * - DR-11
+     - The first cut gave i3_opt_pct of 47.7 % (typ) and 33.3 % (hbt_bcs) at -40 C
+       and 25 GHz, because the self-bias shift collapses when beta rises cold.
+     - blocks the release
+     - a core study that starts at the cold end and compares self-bias mechanisms
+       whose shift holds as beta changes
+     - harmonic bench at hbt_bcs, -40 C, 25 GHz and hbt_wcs, 125 C, 28 GHz,
+       extracted
+     - no, comes with the core study
+
+Second review
+-------------
+
+Each case below held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 24 10
+
+   * - Id
+     - Case
+     - What we did
+     - Test or run
+     - Status
+   * - S-1
+     - A self-biased reference also has a zero-current state, and the DC benches
+       and the harmonic bench, which starts from .ic values, cannot show that it
+       fails to start.
+     - The first cut feeds I_R from a resistor, which has no such state. The
+       compensated reference must come with a transient bench that ramps VCC from
+       0 V, fast and slow, with every node discharged and no .ic, and binds the
+       final core current at every corner and at -40, 25 and 125 C. The rule
+       stands in the drift row of the open items.
+     - start-up bench, with the reference
+     - not built yet
+   * - S-2
+     - The beta-helper loop (helper node, Q2, R3, Q1, Q1c) has no compensation and
+       no stability check.
+     - See the loop study below.
+     -
+     -
+   * - S-3
+     - A mirror bench that takes I_R as Ic(Q1) + Ib(Q2) hides Q1c's base current,
+       which grows when Q1c saturates hot.
+     - The mirror bench must take I_R as the current that the reference delivers
+       into the helper node, Ic(Q1c) + Ib(Q2), and print the least Vce of Q1c over
+       temperature. The rule stands in the mirror row of the open items.
+     - mirror bench
+     - not built yet
+   * - S-4
+     - The Vce rows covered Q1, Q1c, Q3 and Q4 only, so Q2 and the reference HBTs
+       could pass 1.6 V at fast.
+     - The op bench prints the largest Vce over every HBT of the cell (Q1, Q1c, Q2,
+       the Q3 array, Q4 and the VB4 stack), and the project row vce_quiescent binds
+       it at every corner and at -40, 25 and 125 C. Q2 reaches 1.520 V at fast and
+       -40 C, under the reviewer's estimate of 1.7 V, because R4's base-current drop
+       lifts the shared node. The reference HBTs join the row when they are built.
+     - ``signoff run``, row vce_quiescent, 1.545 V worst
+     - fixed
