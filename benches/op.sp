@@ -6,7 +6,8 @@ Rport RFIN 0 50
 Vtank VCC RFOUT 0
 .control
 op
-* core current, the emitter current of the cascode
+* core current, taken at the cascode's emitter, which carries all of Q3's collector current at
+* DC and keeps its name however extraction groups the Q3 units
 let iq_ma = -1000 * @q.xdut.xq4.qnpn13g2[ie]
 print iq_ma
 * collector-emitter voltage of every HBT

@@ -142,6 +142,10 @@ Results
      - 1.545 V, Q4 at fast and 125 C
      - 1.6 V
      - same run, project row vce_quiescent
+   * - Helper-loop margin, least distance from -1
+     - 0.880, hbt_bcs_res_wcs at -40 C
+     - at least 0.77
+     - same run, project row helper_loop_margin
    * - DRC, LVS, extraction, LEF
      - pass
      -
@@ -152,3 +156,24 @@ corner and Vbe. The op bench gave 2.743 mA at -40 C and 2.304 mA at 125 C at the
 typical corner, 1.551 mA at slow and 3.841 mA at fast (``signoff sim
 signoff/tripler.toml op`` at those corners and temperatures). The compensated
 reference is there to remove this spread.
+
+The harmonic bench
+------------------
+
+``benches/harmonic.sp`` drives RFIN with 2 dBm from an ideal 50 Ohm port and
+loads RFOUT with an ideal tank at 3 fin (150 pH) in parallel with 50 Ohm. It
+saves the collector current of the Q3 units, which the netlist writes as one
+instance with m = 4 so that its name survives extraction, and writes two windows of
+20 periods at 64 points, 10 ns apart, ending near 50 ns. The tool's post step,
+``hone-harmonic measure harmonic``, takes the coherent DFT of each window and
+prints i3_ma, i3_opt_pct and settle_pct. The deck itself prints vce_peak_v, the
+largest Vce of every HBT over the later window, and the mean base voltage and core
+current under drive.
+
+On the extracted first cut the bench gives i3_opt_pct from 67.5 % (fast, -40 C,
+28 GHz) to 82.6 % (slow, 125 C, 25 GHz) over the 66 points of the specification,
+and vce_peak_v up to 2.18 V (fast, -40 C). Cold and at the fast corners the core is
+overdriven: the mean core current under drive reaches 5.9 to 6.5 mA against 2.5 mA
+quiescent. At hbt_bcs and -40 C the third harmonic still moves 1.5 % between the
+windows. These figures come from ``signoff run signoff/tripler.toml --only spec``
+on this release. The rows i3_optimum and vce_driven stay open for the core study.

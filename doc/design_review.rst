@@ -87,8 +87,8 @@ First review
        drive
      - op bench at every corner and -40, 25, 125 C (row vce_quiescent); harmonic
        bench at hbt_bcs, 125 C, 28 GHz
-     - yes with no drive (1.545 V worst, Q4 at fast and 125 C); the driven row comes
-       with the harmonic bench
+     - yes: with no drive 1.545 V worst (Q4, fast, 125 C); under drive the row
+       vce_driven gives 2.18 V at fast and -40 C, and stays open with the core study
    * - DR-10
      - A 1 MOhm R4 and two 10 pF MIMs would not fit the 150 um outline.
      - breaks width and height
@@ -133,9 +133,20 @@ Each case below held for the plan as written.
    * - S-2
      - The beta-helper loop (helper node, Q2, R3, Q1, Q1c) has no compensation and
        no stability check.
-     - See the loop study below.
-     -
-     -
+     - The loop gain at the helper node, taken from the impedance there with the
+       loop closed and with NB held at AC ground, shows the loop stable at every
+       corner and temperature of the first cut. The worst point is hbt_bcs_res_wcs
+       at -40 C, with 98.3 degrees of phase margin at 66.6 MHz and a least distance
+       of the loop gain from -1 of 0.880. The reviewer's 20 degrees assumed a
+       high-impedance helper node; here RREF (830 Ohm) loads it, so the low-frequency
+       loop gain is between -9.0 and +8.8 dB. A what-if with an ideal 0.632 mA
+       reference and 100 kOhm in its place went unstable (worst -50 degrees), and a
+       2 to 5 fF capacitor from the helper node to B1 restored 46 to 70 degrees, so
+       the compensated reference needs a drawn capacitor there. The project row
+       helper_loop_margin (at least 0.77, which keeps any phase margin above
+       45 degrees) now guards it.
+     - benches/helper_loop.sp, row helper_loop_margin, 0.880 worst
+     - held, row added
    * - S-3
      - A mirror bench that takes I_R as Ic(Q1) + Ib(Q2) hides Q1c's base current,
        which grows when Q1c saturates hot.

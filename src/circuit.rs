@@ -76,9 +76,19 @@ pub struct Device {
     pub kind: Kind,
     /// One net for each terminal, in the order of `Kind::terminals`.
     pub nets: Vec<String>,
+    /// Identical units in parallel, written as the multiplier m and drawn one by one.
+    pub units: u32,
 }
 
 impl Device {
+    /// Names of the drawn units: the device's own name for one unit, else A, B and on.
+    pub fn unit_names(&self) -> Vec<String> {
+        if self.units == 1 {
+            return vec![self.name.clone()];
+        }
+        (0..self.units).map(|i| format!("{}{}", self.name, unit_letter(i))).collect()
+    }
+
     pub fn net_of(&self, terminal: &str) -> Option<&str> {
         let index = self.kind.terminals().iter().position(|t| *t == terminal)?;
         self.nets.get(index).map(String::as_str)
@@ -123,11 +133,16 @@ impl Cell {
 
     /// Adds a device; the substrate terminal S is filled in from the cell.
     pub fn add(&mut self, name: &str, kind: Kind, nets: &[&str]) {
+        self.add_units(name, kind, nets, 1);
+    }
+
+    /// Adds identical units in parallel as one device.
+    pub fn add_units(&mut self, name: &str, kind: Kind, nets: &[&str], units: u32) {
         let mut nets: Vec<String> = nets.iter().map(|n| n.to_string()).collect();
         if kind.terminals().last() == Some(&"S") && nets.len() + 1 == kind.terminals().len() {
             nets.push(self.substrate.clone());
         }
-        self.devices.push(Device { name: name.to_string(), kind, nets });
+        self.devices.push(Device { name: name.to_string(), kind, nets, units });
     }
 
     pub fn device(&self, name: &str) -> Option<&Device> {
@@ -150,8 +165,17 @@ impl Cell {
                     device.kind.terminals().len()
                 );
             }
-            if !names.insert(device.name.to_ascii_lowercase()) {
-                bail!("device name {} is used twice", device.name);
+            if device.units == 0 || device.units > 26 {
+                bail!("device {} has {} units; 1 to 26 are drawn", device.name, device.units);
+            }
+            let mut own: Vec<String> = device.unit_names();
+            if !own.contains(&device.name) {
+                own.push(device.name.clone());
+            }
+            for name in own {
+                if !names.insert(name.to_ascii_lowercase()) {
+                    bail!("device name {name} is used twice");
+                }
             }
         }
         let nets = self.nets();
@@ -173,6 +197,10 @@ impl Cell {
         }
         Ok(())
     }
+}
+
+fn unit_letter(index: u32) -> char {
+    (b'A' + index as u8) as char
 }
 
 /// rppd geometry for a target resistance: the length of each of `segments` equal
@@ -250,6 +278,16 @@ mod tests {
     fn dangling_net_fails() {
         let mut cell = Cell::new("t", &[("A", Direction::Input), ("VSS", Direction::Ground)], "VSS");
         cell.add("Q1", Kind::Npn13g2 { nx: 1 }, &["A", "B", "VSS"]);
+        assert!(cell.check().is_err());
+    }
+
+    #[test]
+    fn units_are_named_by_letter() {
+        let mut cell = Cell::new("t", &[("C", Direction::Output), ("VSS", Direction::Ground)], "VSS");
+        cell.add_units("Q3", Kind::Npn13g2 { nx: 1 }, &["C", "VSS", "VSS"], 3);
+        assert_eq!(cell.devices[0].unit_names(), vec!["Q3A", "Q3B", "Q3C"]);
+        cell.check().unwrap();
+        cell.add("Q3B", Kind::Npn13g2 { nx: 1 }, &["C", "VSS", "VSS"]);
         assert!(cell.check().is_err());
     }
 

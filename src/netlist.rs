@@ -25,6 +25,7 @@ fn device_line(device: &Device) -> Option<String> {
     let nets = device.nets.join(" ");
     let name = &device.name;
     let line = match &device.kind {
+        Kind::Npn13g2 { nx } if device.units > 1 => format!("X{name} {nets} npn13G2 Nx={nx} m={}", device.units),
         Kind::Npn13g2 { nx } => format!("X{name} {nets} npn13G2 Nx={nx}"),
         Kind::Rppd { width_um, length_um, bends } => {
             format!("X{name} {nets} rppd w={} l={} m=1 b={bends}", micro(*width_um), micro(*length_um))
@@ -62,7 +63,7 @@ mod tests {
             "VSS",
         );
         cell.add("Q1", Kind::Npn13g2 { nx: 1 }, &["REF", "REF", "VSS"]);
-        cell.add("Q2", Kind::Npn13g2 { nx: 4 }, &["OUT", "REF", "VSS"]);
+        cell.add_units("Q2", Kind::Npn13g2 { nx: 1 }, &["OUT", "REF", "VSS"], 4);
         cell.add("R1", Kind::Rppd { width_um: 0.5, length_um: 27.25, bends: 3 }, &["VCC", "REF"]);
         cell.add("C1", Kind::Cmim { width_um: 18.2, length_um: 18.2 }, &["VCC", "VSS"]);
         cell.add("T1", Kind::Ptap1 { width_um: 1.0, length_um: 4.0 }, &["VSS"]);

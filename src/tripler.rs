@@ -10,11 +10,6 @@ pub const SUBSTRATE_TIES: usize = 4;
 pub const TIE_WIDTH_UM: f64 = 1.0;
 pub const TIE_LENGTH_UM: f64 = 4.0;
 
-/// Q3 unit names, Q3A upwards.
-pub fn core_unit_names(design: &Design) -> Vec<String> {
-    (0..design.core.units).map(|i| format!("Q3{}", (b'A' + i as u8) as char)).collect()
-}
-
 pub fn build(design: &Design) -> Cell {
     let mut cell = Cell::new(
         &design.cell,
@@ -28,10 +23,8 @@ pub fn build(design: &Design) -> Cell {
     );
     let unit = Kind::Npn13g2 { nx: design.core.unit_nx };
 
-    // core and cascode
-    for name in core_unit_names(design) {
-        cell.add(&name, unit.clone(), &["C3", "B3", "VSS"]);
-    }
+    // core units and cascode
+    cell.add_units("Q3", unit.clone(), &["C3", "B3", "VSS"], design.core.units);
     cell.add("Q4", Kind::Npn13g2 { nx: design.core.cascode_nx }, &["RFOUT", "VB4", "C3"]);
 
     // cascoded mirror reference and beta helper
@@ -109,7 +102,7 @@ mod tests {
     fn first_cut_is_consistent() {
         let cell = build(&design());
         cell.check().unwrap();
-        assert_eq!(cell.devices.iter().filter(|d| d.name.starts_with("Q3")).count(), 4);
+        assert_eq!(cell.device("Q3").unwrap().unit_names(), vec!["Q3A", "Q3B", "Q3C", "Q3D"]);
     }
 
     #[test]
@@ -158,7 +151,7 @@ pub fn floorplan(
     corners.insert("T1".to_string(), (x, 0));
     let array_x = x + tie_w + GAP;
     let (unit_w, unit_h) = size("Q1")?;
-    let units: Vec<String> = core_unit_names_of(cell);
+    let units: Vec<String> = cell.device("Q3").context("the cell has no core Q3")?.unit_names();
     let columns = [
         [units.first().cloned(), Some("Q1".to_string()), units.get(1).cloned()],
         [units.get(2).cloned(), Some("Q1C".to_string()), units.get(3).cloned()],
@@ -215,8 +208,4 @@ pub fn floorplan(
     let net_order = names(&["C3", "RFOUT", "VSS", "RFIN", "B3", "VCC", "VB4", "B1", "C1", "NB", "HELPER"]);
     let wide_nets = names(&["C3", "RFOUT", "VSS", "RFIN", "B3", "VCC"]);
     Ok(Floorplan { corners, ports, net_order, wide_nets })
-}
-
-fn core_unit_names_of(cell: &Cell) -> Vec<String> {
-    cell.devices.iter().filter(|d| d.name.starts_with("Q3")).map(|d| d.name.clone()).collect()
 }

@@ -134,22 +134,27 @@ pub struct Floorplan {
 /// Draws the cell: places, lifts terminals and routes.
 pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Floorplan) -> Result<Drawn> {
     let geometry = Geometry::from_rules()?;
+    // one placement for each drawn unit
     let mut placements = Vec::new();
+    let mut unit_devices = Vec::new();
     for device in &cell.devices {
         let name = variant(&device.kind);
         let device_cell = devices
             .get(&name)
             .with_context(|| format!("the device GDS has no cell {name} for {}", device.name))?;
-        let (x, y) = *floorplan
-            .corners
-            .get(&device.name)
-            .with_context(|| format!("the floorplan does not place {}", device.name))?;
-        placements.push(Placement {
-            device: device.name.clone(),
-            cell: name,
-            dx: x - device_cell.bbox.x0,
-            dy: y - device_cell.bbox.y0,
-        });
+        for unit in device.unit_names() {
+            let (x, y) = *floorplan
+                .corners
+                .get(&unit)
+                .with_context(|| format!("the floorplan does not place {unit}"))?;
+            placements.push(Placement {
+                device: unit,
+                cell: name.clone(),
+                dx: x - device_cell.bbox.x0,
+                dy: y - device_cell.bbox.y0,
+            });
+            unit_devices.push(device);
+        }
     }
     check_overlaps(&placements, devices)?;
 
@@ -164,7 +169,7 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Flo
 
     // access stacks first, so the grid is known
     let mut accesses: Vec<Access> = Vec::new();
-    for (device, placement) in cell.devices.iter().zip(&placements) {
+    for (device, placement) in unit_devices.iter().zip(&placements) {
         let device_cell = &devices[&placement.cell];
         for (terminal_name, net) in device.kind.terminals().iter().zip(&device.nets) {
             if *terminal_name == "S" {
@@ -183,7 +188,7 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Flo
                 .filter(|(layer, _)| *layer == Layer::Metal5)
                 .map(|(_, r)| r.translate(placement.dx, placement.dy))
                 .max_by_key(|r| r.width() * r.height());
-            accesses.push(Access { device: device.name.clone(), net: net.clone(), terminal: moved, plate });
+            accesses.push(Access { device: placement.device.clone(), net: net.clone(), terminal: moved, plate });
         }
     }
 

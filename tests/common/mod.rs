@@ -9,6 +9,7 @@ pub fn root() -> PathBuf {
 
 /// Runs pcells/devices.py on a request, with a temporary folder of its own, because the
 /// kit's PCell library writes a fixed file name there.
+#[allow(dead_code)]
 pub fn devices_py(input: &Path, output: &Path, scratch: &Path) -> Output {
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
     let tmp = scratch.join("tmp");
@@ -26,6 +27,7 @@ pub fn devices_py(input: &Path, output: &Path, scratch: &Path) -> Output {
         .expect("klayout must be on PATH for this test")
 }
 
+#[allow(dead_code)]
 pub fn tool(args: &[&str], dir: &Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_hone-harmonic")).args(args).current_dir(dir).output().unwrap()
 }

@@ -1,0 +1,61 @@
+hh_tripler third harmonic under 2 dBm drive
+* 2 dBm available from an ideal 50 ohm port at fin; RFOUT sees an ideal tank at 3 fin and 50 ohm
+.param ltank = 150p
+.csparam fin_hz = {fin}
+Xdut VCC 0 RFIN RFOUT hh_tripler
+Vcc VCC 0 {vdd}
+Vport port 0 DC 0 SIN(0 0.796 {fin})
+Rport port RFIN 50
+Ltank VCC RFOUT {ltank}
+Ctank VCC RFOUT {1 / ((6 * 3.14159265358979 * fin) ^ 2 * ltank)}
+Rload VCC RFOUT 50
+.save @q.xdut.xq3.qnpn13g2[ic] v(xdut.c3) v(xdut.c1) v(xdut.helper) v(xdut.nb) v(xdut.b3) v(rfout) v(vcc) v(xdut.vbs) v(xdut.vd)
+.control
+set num_threads = 1
+* windows of 20 periods at 64 points, 10 ns apart, the last ending near 50 ns
+let period = 1 / fin_hz
+let step = period / 64
+let tau = 10n
+let periods = 20
+let second = floor(50n / period) - periods
+let first = second - periods - ceil(tau / period)
+let tstop = (second + periods) * period
+let tstart = first * period
+tran $&step $&tstop $&tstart $&step
+linearize
+set source = $curplot
+let npts = periods * 64
+* the core current, the collector current of the Q3 units
+let core = {$source}.@q.xdut.xq3.qnpn13g2[ic]
+let vce_q3 = {$source}.v(xdut.c3)
+let vce_q4 = {$source}.v(rfout) - {$source}.v(xdut.c3)
+let vce_q1 = {$source}.v(xdut.c1)
+let vce_q1c = {$source}.v(xdut.helper) - {$source}.v(xdut.c1)
+let vce_q2 = {$source}.v(vcc) - {$source}.v(xdut.nb)
+let vce_qd1 = {$source}.v(xdut.vbs) - {$source}.v(xdut.vd)
+let vce_qd2 = {$source}.v(xdut.vd)
+let k2 = length(core) - npts - 1
+let vce_peak_v = vecmax(vce_q3[k2, k2 + npts])
+let vce_peak_v = (vce_peak_v + vecmax(vce_q4[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_q4[k2, k2 + npts]))) / 2
+let vce_peak_v = (vce_peak_v + vecmax(vce_q1[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_q1[k2, k2 + npts]))) / 2
+let vce_peak_v = (vce_peak_v + vecmax(vce_q1c[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_q1c[k2, k2 + npts]))) / 2
+let vce_peak_v = (vce_peak_v + vecmax(vce_q2[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_q2[k2, k2 + npts]))) / 2
+let vce_peak_v = (vce_peak_v + vecmax(vce_qd1[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_qd1[k2, k2 + npts]))) / 2
+let vce_peak_v = (vce_peak_v + vecmax(vce_qd2[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_qd2[k2, k2 + npts]))) / 2
+let base_dc_v = mean({$source}.v(xdut.b3)[k2, k2 + npts - 1])
+let core_dc_ma = 1000 * mean(core[k2, k2 + npts - 1])
+print vce_peak_v base_dc_v core_dc_ma
+setplot new
+let t1 = {$source}.time[0, {$source}.npts - 1]
+let w1 = {$source}.core[0, {$source}.npts - 1]
+setscale t1
+wrdata window1.txt w1
+setplot new
+let t2 = {$source}.time[{$source}.k2 + 1, {$source}.k2 + {$source}.npts]
+let w2 = {$source}.core[{$source}.k2 + 1, {$source}.k2 + {$source}.npts]
+setscale t2
+wrdata window2.txt w2
+echo fin = $&fin_hz > harmonic.txt
+echo tau_settle = $&tau >> harmonic.txt
+.endc
+.end
