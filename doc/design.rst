@@ -157,6 +157,89 @@ typical corner, 1.551 mA at slow and 3.841 mA at fast (``signoff sim
 signoff/tripler.toml op`` at those corners and temperatures). The compensated
 reference is there to remove this spread.
 
+Drive
+-----
+
+The port offers 2 dBm from 50 Ohm, an open-circuit amplitude of 0.7962 V. CIN and
+the cell's input divide it down to the core's base. ``hone-harmonic drive`` runs an
+ngspice AC analysis of a netlist of the cell at its quiescent point (typical corner,
+25 C) with the port's 50 Ohm on RFIN, and prints the impedance at RFIN and the base
+amplitude. The unit test ``ngspice_division_matches_the_hand_value`` holds the same
+run on a known divider to its hand value within 1 %.
+
+.. list-table:: Small-signal drive of the first cut
+   :header-rows: 1
+
+   * - fin
+     - RFIN, schematic
+     - Base amplitude, schematic
+     - RFIN, extracted
+     - Base amplitude, extracted
+   * - 25.0 GHz
+     - 15.9 - j144.4 Ohm
+     - 0.665 V
+     - 8.6 - j101.1 Ohm
+     - 0.613 V
+   * - 26.5 GHz
+     - 15.7 - j136.3 Ohm
+     - 0.659 V
+     - 8.5 - j95.4 Ohm
+     - 0.604 V
+   * - 28.0 GHz
+     - 15.6 - j129.0 Ohm
+     - 0.653 V
+     - 8.4 - j90.4 Ohm
+     - 0.595 V
+
+The schematic figures come from ``hone-harmonic drive`` on cells/hh_tripler.spice,
+the extracted ones from the same command on the netlist of ``signoff extract
+signoff/tripler.toml hh_tripler``. The extracted cell loads the base with its wiring
+capacitance, so it divides about 9 % more.
+
+Self-bias under drive
+---------------------
+
+Under drive the core's base-emitter junctions rectify, and the base feed R4 carries
+the rectified base current, so the DC base voltage falls to VB = Vnb - R4 Ib,drive.
+``hone-harmonic bias`` takes Vnb and the quiescent Vce of the core from an operating
+point of the cell, the base amplitude from the drive run, and the base and collector
+currents of one unit from an ngspice DC sweep at that Vce, held at the unit's quiescent
+temperature rise. It averages the base current over one period of VB + A cos(wt) and
+finds VB by bisection. The averaged collector current of the units is the predicted
+mean core current under drive.
+
+.. list-table:: Self-bias of the extracted first cut at the typical corner, 25 GHz
+   :header-rows: 1
+
+   * - Temperature
+     - Base DC, predicted
+     - Base DC, bench
+     - Core DC, predicted
+     - Core DC, bench
+   * - -40 C
+     - 0.502 V
+     - 0.486 V
+     - 3.99 mA
+     - 4.26 mA
+   * - 25 C
+     - 0.424 V
+     - 0.405 V
+     - 3.08 mA
+     - 3.23 mA
+   * - 125 C
+     - 0.326 V
+     - 0.307 V
+     - 2.47 mA
+     - 2.58 mA
+
+The predictions come from ``hone-harmonic bias --netlist
+build/extracted/hh_tripler.spice --temp T`` on the netlist that ``signoff extract``
+wrote, and the bench figures from ``signoff sim signoff/tripler.toml harmonic
+--corner typ --at fin=25e9``, both on this release. At 25 C the quiescent base sits at
+0.854 V, so the bench shifts it by 0.449 V and the model by 0.430 V. The model reads
+the base about 19 mV high at every temperature, which matches a driven amplitude a
+few per cent above the small-signal division that it uses.
+
 The harmonic bench
 ------------------
 

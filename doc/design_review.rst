@@ -43,7 +43,10 @@ First review
      - VB = Vnb - R4 Ib,drive with the large-signal base current under drive
      - harmonic bench at typ, 25 C, 26.5 GHz with predicted and measured base
        voltage
-     - no, comes with the bias picker
+     - in part: ``hone-harmonic bias`` predicts the driven base voltage from the
+       large-signal base current, and at typ, 25 C and 25 GHz it gives 0.424 V where
+       the harmonic bench gives 0.405 V (a shift of 0.430 V against 0.449 V); the
+       bias picker is not built
    * - DR-4
      - The clipped-cosine prediction of I3 erred by -38 %.
      - blocks the release

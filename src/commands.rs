@@ -98,3 +98,95 @@ pub fn lef(design_path: &Path, devices_path: &Path, output: &Path) -> Result<()>
     let text = lef::text(&cell, &drawn, &devices)?;
     write(output, &text)
 }
+
+/// The drive at the band edges and centre, from an AC run of a netlist of the cell.
+pub fn drive(design_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
+    let design = Design::load(design_path)?;
+    let [low, high] = design.targets.band_ghz;
+    let frequencies: Vec<f64> = [low, 0.5 * (low + high), high].iter().map(|g| g * 1e9).collect();
+    let run_dir = out_dir.join("drive_run");
+    let corner = crate::corners::find(Path::new(crate::corners::LIMITS), &design.targets.corner)?;
+    let found = crate::drive::measure(netlist, &run_dir, &corner, 25.0, design.targets.input_power_dbm, &frequencies)?;
+    let rows: Vec<serde_json::Value> = found
+        .iter()
+        .map(|d| {
+            serde_json::json!({
+                "fin_hz": d.frequency_hz,
+                "open_circuit_v": d.open_circuit_v,
+                "base_amplitude_v": d.base_amplitude_v(),
+                "input_ohm": [d.input_impedance.re, d.input_impedance.im],
+            })
+        })
+        .collect();
+    let summary = serde_json::json!({ "netlist": netlist.display().to_string(), "run": run_dir.display().to_string(), "drive": rows });
+    write(&out_dir.join("drive.json"), &(serde_json::to_string_pretty(&summary)? + "\n"))?;
+    println!("drive from {} dBm, {:.4} V open circuit, ac run in {}", design.targets.input_power_dbm, found[0].open_circuit_v, run_dir.display());
+    println!("{:>8} {:>22} {:>12}", "fin GHz", "RFIN impedance ohm", "base amp V");
+    for d in &found {
+        println!(
+            "{:>8.2} {:>10.2} {:>+10.2}j {:>12.4}",
+            d.frequency_hz / 1e9,
+            d.input_impedance.re,
+            d.input_impedance.im,
+            d.base_amplitude_v()
+        );
+    }
+    Ok(())
+}
+
+/// The core's self-bias under drive at one corner and temperature, from the quiescent point,
+/// the drive and a DC sweep of one unit of a netlist of the cell.
+pub fn bias(design_path: &Path, netlist: &Path, corner_name: &str, temp_c: f64, out_dir: &Path) -> Result<()> {
+    use crate::{bias, drive, ngspice};
+    let (design, cell) = sized(design_path)?;
+    let corner = crate::corners::find(Path::new(crate::corners::LIMITS), corner_name)?;
+    let run_dir = out_dir.join(format!("bias_{corner_name}_{temp_c}"));
+    anyhow::ensure!(netlist.exists(), "no netlist at {}", netlist.display());
+    let netlist = netlist.canonicalize()?;
+
+    // quiescent point of the cell
+    let mut deck = String::from("hh_tripler quiescent point for the self-bias\n");
+    deck.push_str(&drive::cell_setup(&netlist, &corner, temp_c));
+    deck.push_str("Rport RFIN 0 50\nVtank VCC RFOUT 0\n.control\nset num_threads = 1\nop\n");
+    deck.push_str("let vnb = v(xdut.nb)\nlet vb3 = v(xdut.b3)\nlet vce3 = v(xdut.c3)\nlet iq = -@q.xdut.xq4.qnpn13g2[ie]\n");
+    deck.push_str("print vnb vb3 vce3 iq > op.txt\n.endc\n.end\n");
+    ngspice::run_deck(&run_dir.join("op"), &deck)?;
+    let op = ngspice::read_values(&run_dir.join("op/op.txt"))?;
+    let (vnb, vb3, vce3, iq) = (op.get("vnb")?, op.get("vb3")?, op.get("vce3")?, op.get("iq")?);
+
+    // one unit held at its quiescent temperature rise
+    let units = design.core.units;
+    let nx = design.core.unit_nx;
+    let rth = 3.26e3 * (4.0 / nx as f64).powf(0.9);
+    let rise = rth * vce3 * iq / units as f64;
+    let sections: Vec<(&str, String)> = corner.sections();
+    let sections: Vec<(&str, &str)> = sections.iter().map(|(f, s)| (*f, s.as_str())).collect();
+    let curve = bias::measure_curve(&run_dir.join("sweep"), &sections, temp_c, vce3, nx, rise)?;
+
+    let r4 = cell.device("R4").and_then(|d| d.kind.resistance_ohm()).context("the cell has no R4")?;
+    let r4_seen = (vnb - vb3) / (units as f64 * curve.base_current(vb3)?);
+    let [low, high] = design.targets.band_ghz;
+    let frequencies: Vec<f64> = [low, 0.5 * (low + high), high].iter().map(|g| g * 1e9).collect();
+    let drives = drive::measure(&netlist, &run_dir.join("drive"), &corner, temp_c, design.targets.input_power_dbm, &frequencies)?;
+
+    println!("self-bias at {corner_name}, {temp_c} C, from {} (runs in {})", netlist.display(), run_dir.display());
+    println!("quiescent: Vnb {vnb:.4} V, VB3 {vb3:.4} V, Vce3 {vce3:.4} V, core {:.4} mA, unit rise {rise:.2} K", iq * 1e3);
+    println!("R4 {:.1} kOhm typical, {:.1} kOhm as the quiescent drop and the sweep's Ib give it", r4 / 1e3, r4_seen / 1e3);
+    println!("{:>8} {:>10} {:>12} {:>14}", "fin GHz", "base amp V", "driven VB V", "driven core mA");
+    let mut rows = Vec::new();
+    for d in &drives {
+        let amplitude = d.base_amplitude_v();
+        let vb = bias::self_bias(&curve, vnb, r4, units, amplitude)?;
+        let core = units as f64 * curve.average_collector_current(vb, amplitude)?;
+        println!("{:>8.2} {:>10.4} {:>12.4} {:>14.4}", d.frequency_hz / 1e9, amplitude, vb, core * 1e3);
+        rows.push(serde_json::json!({
+            "fin_hz": d.frequency_hz, "base_amplitude_v": amplitude, "base_dc_v": vb, "core_dc_ma": core * 1e3,
+        }));
+    }
+    let summary = serde_json::json!({
+        "corner": corner_name, "temp_c": temp_c, "netlist": netlist.display().to_string(),
+        "vnb_v": vnb, "vb3_v": vb3, "vce3_v": vce3, "iq_ma": iq * 1e3, "unit_rise_k": rise,
+        "r4_ohm": r4, "r4_seen_ohm": r4_seen, "driven": rows,
+    });
+    write(&out_dir.join(format!("bias_{corner_name}_{temp_c}.json")), &(serde_json::to_string_pretty(&summary)? + "\n"))
+}

@@ -12,3 +12,6 @@ pub mod rules;
 pub mod layout;
 pub mod lef;
 pub mod commands;
+pub mod drive;
+pub mod bias;
+pub mod corners;

@@ -32,6 +32,28 @@ enum Command {
         #[arg(long, default_value = "build/cells/hh_tripler.spice")]
         output: PathBuf,
     },
+    /// Drive of the core: base amplitude and RFIN impedance from an AC run of the cell
+    Drive {
+        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        design: PathBuf,
+        #[arg(long, default_value = "cells/hh_tripler.spice")]
+        netlist: PathBuf,
+        #[arg(long, default_value = "build/design")]
+        out: PathBuf,
+    },
+    /// Self-bias of the core under drive at one corner and temperature
+    Bias {
+        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        design: PathBuf,
+        #[arg(long, default_value = "cells/hh_tripler.spice")]
+        netlist: PathBuf,
+        #[arg(long, default_value = "typ")]
+        corner: String,
+        #[arg(long, default_value_t = 25.0, allow_hyphen_values = true)]
+        temp: f64,
+        #[arg(long, default_value = "build/design")]
+        out: PathBuf,
+    },
     /// Places and routes the cell and writes its GDS
     Layout {
         #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
@@ -76,6 +98,8 @@ fn run(cli: Cli) -> Result<()> {
         Command::Angle { plot } => hone_harmonic::harmonic::run_angle_command(&plot),
         Command::Size { design, out } => commands::size(&design, &out),
         Command::Netlist { design, output } => commands::netlist(&design, &output),
+        Command::Drive { design, netlist, out } => commands::drive(&design, &netlist, &out),
+        Command::Bias { design, netlist, corner, temp, out } => commands::bias(&design, &netlist, &corner, temp, &out),
         Command::Layout { design, devices, output } => commands::layout(&design, &devices, &output),
         Command::Lef { design, devices, output } => commands::lef(&design, &devices, &output),
         Command::Measure { bench } => match bench {

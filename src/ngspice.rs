@@ -162,3 +162,33 @@ fn parse_value_line(line: &str) -> Result<(String, f64)> {
 fn read_text(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
 }
+
+/// Runs one deck in batch mode in a folder of its own, with one thread and the kit's
+/// .spiceinit, and fails on a non-zero exit or on any error that ngspice prints.
+pub fn run_deck(dir: &Path, deck: &str) -> Result<String> {
+    std::fs::create_dir_all(dir).with_context(|| format!("cannot create run folder {}", dir.display()))?;
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+    std::fs::copy(&spiceinit, dir.join(".spiceinit"))
+        .with_context(|| format!("cannot copy the kit's {}", spiceinit.display()))?;
+    std::fs::write(dir.join("deck.sp"), deck).with_context(|| format!("cannot write the deck in {}", dir.display()))?;
+    let output = std::process::Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(dir)
+        .env("PDK_ROOT", &pdk_root)
+        .env("PDK", "ihp-sg13g2")
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .context("cannot start ngspice; it must be on PATH")?;
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(dir.join("run.log"), &log).with_context(|| format!("cannot write the log in {}", dir.display()))?;
+    let failure = log.lines().find(|line| {
+        let lower = line.to_ascii_lowercase();
+        lower.contains("error") || lower.contains("timestep too small") || lower.contains("no convergence")
+    });
+    if let Some(line) = failure {
+        bail!("ngspice failed in {}: {}", dir.display(), line.trim());
+    }
+    ensure!(output.status.success(), "ngspice exited with {} in {}", output.status, dir.display());
+    Ok(log)
+}

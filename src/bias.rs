@@ -1,0 +1,178 @@
+//! Self-bias of the core under drive. The DC base voltage VB of the core settles where the
+//! base feed R4 carries the rectified base current: VB = Vnb - R4 Ib,drive, with Ib,drive the
+//! base current of the units averaged over one period of VB + A cos(wt). The base current law
+//! Ib(Vbe) is a DC sweep of one core unit in ngspice at the corner, the temperature and the
+//! unit's quiescent Vce, with self-heating held at the quiescent rise; the fixed point is found
+//! by bisection, since the averaged current rises monotonically with VB.
+
+use crate::ngspice;
+use anyhow::{bail, ensure, Context, Result};
+use std::path::Path;
+
+/// Samples of the drive period for the average.
+const PERIOD_POINTS: usize = 256;
+const BISECTION_STEPS: usize = 100;
+
+/// Ic and Ib of one unit against Vbe, from a DC sweep.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Curve {
+    pub vbe: Vec<f64>,
+    pub ic: Vec<f64>,
+    pub ib: Vec<f64>,
+}
+
+impl Curve {
+    /// Checks that the sweep rises in Vbe and has as many currents as voltages.
+    pub fn new(vbe: Vec<f64>, ic: Vec<f64>, ib: Vec<f64>) -> Result<Curve> {
+        ensure!(vbe.len() >= 2, "the sweep has fewer than two points");
+        ensure!(ic.len() == vbe.len() && ib.len() == vbe.len(), "the sweep's columns differ in length");
+        ensure!(vbe.windows(2).all(|w| w[1] > w[0]), "the sweep's Vbe does not rise");
+        Ok(Curve { vbe, ic, ib })
+    }
+
+    /// Linear interpolation; a Vbe outside the sweep is an error, never an extrapolation.
+    fn at(&self, values: &[f64], vbe: f64) -> Result<f64> {
+        let last = self.vbe.len() - 1;
+        if !(self.vbe[0]..=self.vbe[last]).contains(&vbe) {
+            bail!("Vbe {vbe:.4} V lies outside the sweep, {:.3} to {:.3} V", self.vbe[0], self.vbe[last]);
+        }
+        let index = self.vbe.partition_point(|v| *v <= vbe).clamp(1, last);
+        let (v0, v1) = (self.vbe[index - 1], self.vbe[index]);
+        let t = (vbe - v0) / (v1 - v0);
+        Ok(values[index - 1] + t * (values[index] - values[index - 1]))
+    }
+
+    pub fn base_current(&self, vbe: f64) -> Result<f64> {
+        self.at(&self.ib, vbe)
+    }
+
+    pub fn collector_current(&self, vbe: f64) -> Result<f64> {
+        self.at(&self.ic, vbe)
+    }
+
+    /// A current averaged over one period of VB + A cos(wt).
+    fn average(&self, values: &[f64], vb: f64, amplitude: f64) -> Result<f64> {
+        let mut sum = 0.0;
+        for k in 0..PERIOD_POINTS {
+            let phase = 2.0 * std::f64::consts::PI * k as f64 / PERIOD_POINTS as f64;
+            sum += self.at(values, vb + amplitude * phase.cos())?;
+        }
+        Ok(sum / PERIOD_POINTS as f64)
+    }
+
+    pub fn average_base_current(&self, vb: f64, amplitude: f64) -> Result<f64> {
+        self.average(&self.ib, vb, amplitude)
+    }
+
+    pub fn average_collector_current(&self, vb: f64, amplitude: f64) -> Result<f64> {
+        self.average(&self.ic, vb, amplitude)
+    }
+}
+
+/// The driven DC base voltage: the root of Vnb - R4 units Ib,avg(VB) - VB between `low`
+/// and Vnb, where `low` keeps the waveform's trough inside the sweep.
+pub fn self_bias(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, amplitude: f64) -> Result<f64> {
+    ensure!(r4_ohm > 0.0 && amplitude >= 0.0 && units > 0, "self-bias needs a positive R4, units and a drive");
+    let residual = |vb: f64| -> Result<f64> {
+        Ok(vnb - r4_ohm * units as f64 * curve.average_base_current(vb, amplitude)? - vb)
+    };
+    let mut high = vnb.min(curve.vbe[curve.vbe.len() - 1] - amplitude);
+    let mut low = curve.vbe[0] + amplitude;
+    ensure!(low < high, "a drive of {amplitude:.3} V spans more than the sweep");
+    let (r_low, r_high) = (residual(low)?, residual(high)?);
+    if r_low < 0.0 || r_high > 0.0 {
+        bail!(
+            "no self-bias point between {low:.3} and {high:.3} V (residuals {r_low:.4} and {r_high:.4} V); \
+             widen the sweep"
+        );
+    }
+    for _ in 0..BISECTION_STEPS {
+        let middle = 0.5 * (low + high);
+        if residual(middle)? > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(0.5 * (low + high))
+}
+
+/// A DC sweep deck for one unit at a fixed Vce, at the given model sections and temperature.
+pub fn sweep_deck(sections: &[(&str, &str)], temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> String {
+    let mut deck = String::from("one core unit, Ic and Ib against Vbe\n");
+    for (file, section) in sections {
+        deck.push_str(&format!(".lib {file} {section}\n"));
+    }
+    deck.push_str(&format!(".temp {temp_c}\n"));
+    deck.push_str(&format!("Vc c 0 {vce}\nVb b 0 0.8\n"));
+    deck.push_str(&format!("XQ c b 0 0 npn13G2 Nx={nx} selft=0 dtemp={dtemp}\n"));
+    deck.push_str(".control\nset num_threads = 1\ndc Vb -0.6 1.4 0.0025\n");
+    deck.push_str("let ic = -i(vc)\nlet ib = -i(vb)\nwrdata curve.txt ic ib\n.endc\n.end\n");
+    deck
+}
+
+/// Runs the sweep in `dir` and reads the curve.
+pub fn measure_curve(dir: &Path, sections: &[(&str, &str)], temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> Result<Curve> {
+    ngspice::run_deck(dir, &sweep_deck(sections, temp_c, vce, nx, dtemp))?;
+    let data = ngspice::read_wrdata(&dir.join("curve.txt")).context("the DC sweep wrote no curve")?;
+    ensure!(data.traces.len() == 2, "the DC sweep wrote {} traces, not Ic and Ib", data.traces.len());
+    Curve::new(data.scale.clone(), data.traces[0].clone(), data.traces[1].clone())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// An ideal junction: Ic = Is exp(Vbe / Vt), Ib = Ic / beta.
+    fn ideal(beta: f64) -> Curve {
+        let vt = 0.025;
+        let is = 1e-17;
+        let vbe: Vec<f64> = (0..=800).map(|k| 0.2 + k as f64 * 0.001).collect();
+        let ic: Vec<f64> = vbe.iter().map(|v| is * (v / vt).exp()).collect();
+        let ib = ic.iter().map(|i| i / beta).collect();
+        Curve::new(vbe, ic, ib).unwrap()
+    }
+
+    #[test]
+    fn undriven_point_matches_a_hand_solution() {
+        // with no drive, Vnb - VB = R4 units Is exp(VB/Vt) / beta; check the residual by hand
+        let curve = ideal(500.0);
+        let vb = self_bias(&curve, 1.2, 115e3, 4, 0.0).unwrap();
+        let ib = 1e-17 * (vb / 0.025_f64).exp() / 500.0;
+        // 0.5 mV covers the interpolation of the 1 mV sweep; a factor of 2 in R4 moves VB 17 mV
+        assert!((1.2 - vb - 115e3 * 4.0 * ib).abs() < 5e-4, "{vb}");
+    }
+
+    #[test]
+    fn average_over_a_cosine_is_the_bessel_factor() {
+        // the mean of exp(x cos) is I0(x); I0(4) = 11.3019
+        let curve = ideal(100.0);
+        let mean = curve.average_collector_current(0.7, 0.1).unwrap();
+        let dc = curve.collector_current(0.7).unwrap();
+        assert!((mean / dc / 11.3019 - 1.0).abs() < 2e-3, "{}", mean / dc);
+    }
+
+    #[test]
+    fn drive_pulls_the_base_down_and_beta_weakens_the_pull() {
+        let low_beta = self_bias(&ideal(200.0), 1.2, 115e3, 4, 0.3).unwrap();
+        let high_beta = self_bias(&ideal(2000.0), 1.2, 115e3, 4, 0.3).unwrap();
+        let undriven = self_bias(&ideal(200.0), 1.2, 115e3, 4, 0.0).unwrap();
+        assert!(low_beta < undriven);
+        assert!(high_beta > low_beta, "{high_beta} {low_beta}");
+    }
+
+    #[test]
+    fn vbe_outside_the_sweep_fails() {
+        let curve = ideal(100.0);
+        assert!(curve.collector_current(1.3).is_err());
+        assert!(curve.collector_current(0.1).is_err());
+        assert!(self_bias(&curve, 1.2, 115e3, 4, 0.7).is_err());
+    }
+
+    #[test]
+    fn garbled_sweeps_fail() {
+        assert!(Curve::new(vec![0.5], vec![1.0], vec![1.0]).is_err());
+        assert!(Curve::new(vec![0.5, 0.4], vec![1.0, 2.0], vec![1.0, 2.0]).is_err());
+        assert!(Curve::new(vec![0.4, 0.5], vec![1.0], vec![1.0, 2.0]).is_err());
+    }
+}

@@ -28,8 +28,10 @@ follows.
 lef/ after a change of the design; the sign-off run checks that they agree.
 
 The tool's commands are `hone-harmonic size`, `netlist`, `layout`, `lef`, `angle` (the
-third-harmonic table and the optimum conduction angle) and `measure harmonic DIR` (the
-harmonic bench's post step). `hone-harmonic help` lists their options.
+third-harmonic table and the optimum conduction angle), `drive` (the base amplitude from an
+AC run of the cell), `bias` (the core's DC base voltage and mean current under drive) and
+`measure harmonic DIR` (the harmonic bench's post step). `hone-harmonic help` lists their
+options.
 
 ## Tools
 
@@ -41,7 +43,8 @@ needed. It is the project's only sign-off: a run is signed off only when its las
 
 The crates are the ones named in Cargo.toml: clap, serde, toml and serde_json for the command
 line and inputs, gds21 and lef21 for the layout views, chrono for the fixed GDS dates,
-rust_decimal for LEF numbers, and plotters with the DejaVu font for the angle plot.
+rust_decimal for LEF numbers, num-complex for the drive's impedances, and plotters with the
+DejaVu font for the angle plot.
 
 ## Layout of the repository
 
