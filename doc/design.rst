@@ -240,6 +240,15 @@ wrote, and the bench figures from ``signoff sim signoff/tripler.toml harmonic
 the base about 19 mV high at every temperature, which matches a driven amplitude a
 few per cent above the small-signal division that it uses.
 
+The same command also runs the driven base waveform through the unit's DC collector
+current and takes i3 and the peak by the bench's coherent DFT. This quasi-static
+prediction ignores the charge that the junctions store at 25 to 28 GHz, and it reads
+high: 3.00 mA against the bench's 2.40 mA at 25 C (92.9 % against 80.3 % of the
+optimum), 3.53 against 2.89 mA at -40 C and 2.47 against 1.88 mA at 125 C, all at
+the typical corner and 25 GHz. That is 18 to 24 % above the bench, at or past the
+20 % of the i3_prediction row, so the row stays open until the prediction includes
+the device's dynamics.
+
 The harmonic bench
 ------------------
 
@@ -255,6 +264,7 @@ current under drive.
 
 On the extracted first cut the bench gives i3_opt_pct from 67.5 % (fast, -40 C,
 28 GHz) to 82.6 % (slow, 125 C, 25 GHz) over the 66 points of the specification,
+with 16 of the 64 settled points at 80 % or more,
 and vce_peak_v up to 2.18 V (fast, -40 C). Cold and at the fast corners the core is
 overdriven: the mean core current under drive reaches 5.9 to 6.5 mA against 2.5 mA
 quiescent. At hbt_bcs and -40 C the third harmonic still moves 1.5 % between the

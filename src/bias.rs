@@ -69,6 +69,32 @@ impl Curve {
     }
 }
 
+/// Third harmonic and peak of the units' collector current along VB + A cos(wt), through the
+/// same coherent DFT that the bench's post step uses.
+pub fn predict(curve: &Curve, vb: f64, amplitude: f64, units: u32, fin_hz: f64) -> Result<Prediction> {
+    let period = 1.0 / fin_hz;
+    let time: Vec<f64> = (0..PERIOD_POINTS).map(|k| k as f64 * period / PERIOD_POINTS as f64).collect();
+    let mut current = Vec::with_capacity(PERIOD_POINTS);
+    for t in &time {
+        let phase = 2.0 * std::f64::consts::PI * t / period;
+        current.push(units as f64 * curve.collector_current(vb + amplitude * phase.cos())?);
+    }
+    let spectrum = crate::spectrum::coherent_dft(&time, &current, fin_hz, 3)?;
+    Ok(Prediction {
+        i3: spectrum.harmonic(3)?.magnitude,
+        peak: spectrum.peak,
+        mean: spectrum.harmonic(0)?.magnitude,
+    })
+}
+
+/// A predicted collector current: third harmonic, peak and mean, in amperes.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Prediction {
+    pub i3: f64,
+    pub peak: f64,
+    pub mean: f64,
+}
+
 /// The driven DC base voltage: the root of Vnb - R4 units Ib,avg(VB) - VB between `low`
 /// and Vnb, where `low` keeps the waveform's trough inside the sweep.
 pub fn self_bias(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, amplitude: f64) -> Result<f64> {
@@ -159,6 +185,17 @@ mod tests {
         let undriven = self_bias(&ideal(200.0), 1.2, 115e3, 4, 0.0).unwrap();
         assert!(low_beta < undriven);
         assert!(high_beta > low_beta, "{high_beta} {low_beta}");
+    }
+
+    #[test]
+    fn prediction_matches_the_bessel_harmonics() {
+        // exp(x cos) has harmonics 2 In(x) times its DC factor and peak exp(x); at x = 8,
+        // I3(8) = 236.075 and exp(8) = 2980.96, so I3 / Imax = 0.15839
+        let curve = ideal(100.0);
+        let found = predict(&curve, 0.6, 0.2, 4, 25e9).unwrap();
+        assert!((found.i3 / found.peak / 0.15839 - 1.0).abs() < 2e-3, "{}", found.i3 / found.peak);
+        let mean = curve.average_collector_current(0.6, 0.2).unwrap() * 4.0;
+        assert!((found.mean / mean - 1.0).abs() < 1e-9);
     }
 
     #[test]

@@ -172,15 +172,28 @@ pub fn bias(design_path: &Path, netlist: &Path, corner_name: &str, temp_c: f64, 
     println!("self-bias at {corner_name}, {temp_c} C, from {} (runs in {})", netlist.display(), run_dir.display());
     println!("quiescent: Vnb {vnb:.4} V, VB3 {vb3:.4} V, Vce3 {vce3:.4} V, core {:.4} mA, unit rise {rise:.2} K", iq * 1e3);
     println!("R4 {:.1} kOhm typical, {:.1} kOhm as the quiescent drop and the sweep's Ib give it", r4 / 1e3, r4_seen / 1e3);
-    println!("{:>8} {:>10} {:>12} {:>14}", "fin GHz", "base amp V", "driven VB V", "driven core mA");
+    println!(
+        "{:>8} {:>10} {:>12} {:>14} {:>8} {:>11}",
+        "fin GHz", "base amp V", "driven VB V", "driven core mA", "i3 mA", "i3_opt_pct"
+    );
     let mut rows = Vec::new();
     for d in &drives {
         let amplitude = d.base_amplitude_v();
         let vb = bias::self_bias(&curve, vnb, r4, units, amplitude)?;
-        let core = units as f64 * curve.average_collector_current(vb, amplitude)?;
-        println!("{:>8.2} {:>10.4} {:>12.4} {:>14.4}", d.frequency_hz / 1e9, amplitude, vb, core * 1e3);
+        let predicted = bias::predict(&curve, vb, amplitude, units, d.frequency_hz)?;
+        let opt_pct = 100.0 * predicted.i3 / (crate::measure::specified_optimum_ratio() * predicted.peak);
+        println!(
+            "{:>8.2} {:>10.4} {:>12.4} {:>14.4} {:>8.4} {:>11.2}",
+            d.frequency_hz / 1e9,
+            amplitude,
+            vb,
+            predicted.mean * 1e3,
+            predicted.i3 * 1e3,
+            opt_pct
+        );
         rows.push(serde_json::json!({
-            "fin_hz": d.frequency_hz, "base_amplitude_v": amplitude, "base_dc_v": vb, "core_dc_ma": core * 1e3,
+            "fin_hz": d.frequency_hz, "base_amplitude_v": amplitude, "base_dc_v": vb,
+            "core_dc_ma": predicted.mean * 1e3, "i3_ma": predicted.i3 * 1e3, "i3_opt_pct": opt_pct,
         }));
     }
     let summary = serde_json::json!({
