@@ -12,12 +12,13 @@ Rload VCC RFOUT 50
 .save @q.xdut.xq3.qnpn13g2[ic] v(xdut.c3) v(xdut.c1) v(xdut.helper) v(xdut.nb) v(xdut.b3) v(rfout) v(vcc) v(xdut.vbs) v(xdut.vd)
 .control
 set num_threads = 1
-* windows of 20 periods at 64 points, 10 ns apart, the last ending near 50 ns
+* windows of 20 periods at 64 points, 12 ns apart, the last ending near 60 ns; the slowest
+* corner settles with a time constant of about 7 ns
 let period = 1 / fin_hz
 let step = period / 64
-let tau = 10n
+let tau = 12n
 let periods = 20
-let second = floor(50n / period) - periods
+let second = floor(60n / period) - periods
 let first = second - periods - ceil(tau / period)
 let tstop = (second + periods) * period
 let tstart = first * period

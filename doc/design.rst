@@ -256,7 +256,9 @@ The harmonic bench
 loads RFOUT with an ideal tank at 3 fin (150 pH) in parallel with 50 Ohm. It
 saves the collector current of the Q3 units, which the netlist writes as one
 instance with m = 4 so that its name survives extraction, and writes two windows of
-20 periods at 64 points, 10 ns apart, ending near 50 ns. The tool's post step,
+20 periods at 64 points, 12 ns apart, ending near 60 ns. Run to 300 ns, i3 settles
+with a time constant of about 5.6 ns at typ, 25 C and about 7 ns at hbt_bcs, -40 C
+(both at 25 GHz), so the later window lies within 0.1 % of the settled value. The tool's post step,
 ``hone-harmonic measure harmonic``, takes the coherent DFT of each window and
 prints i3_ma, i3_opt_pct and settle_pct. The deck itself prints vce_peak_v, the
 largest Vce of every HBT over the later window, and the mean base voltage and core

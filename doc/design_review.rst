@@ -66,8 +66,11 @@ First review
      - start from the predicted driven point; the angle fault caught by the tool's
        own test, not by a transient
      - timed CI run on a clean clone, one harmonic run timed at slow and -40 C
-     - in part: the angle fault is the command fault angle_doubled; the bench and
-       its timing come with the harmonic bench
+     - in part: the angle fault is the command fault angle_doubled. The bench runs
+       from the quiescent point, and one run to 50 ns at slow and -40 C took 23.5 s
+       on one core (median of five), over the 20 s budget; the 60 ns run that the
+       slowest corner needs is longer still. The start from the predicted driven point
+       is not built
    * - DR-7
      - Two neighbouring windows agreed within 0.5 % while i3 was still 9 % off.
      - costs a rework
@@ -76,7 +79,12 @@ First review
      - unit cases in tests/measure_harmonic.rs (a decaying exponential fails both
        when the windows are neighbours and when they are one time constant apart);
        the bench stopped at 40 and 300 ns
-     - yes for the unit cases; the bench comes later
+     - yes: the unit cases, and the bench run to 300 ns at 25 GHz. At typ i3 settles
+       with a time constant of about 5.6 ns, and a 50 ns run read 2.8906, 2.4049 and
+       1.8801 mA against 2.8909, 2.4046 and 1.8801 mA at 300 ns (-40, 25, 125 C). At
+       hbt_bcs and -40 C it settles with about 7 ns and was still 1.5 % off between
+       windows ending at 40 and 50 ns, so the bench now ends at 60 ns with its windows
+       12 ns apart
    * - DR-8
      - As a spec fault, a doubled angle broke the build and a halved one passed.
      - costs a rework
