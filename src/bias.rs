@@ -161,7 +161,7 @@ mod tests {
 
     #[test]
     fn undriven_point_matches_a_hand_solution() {
-        // with no drive, Vnb - VB = R4 units Is exp(VB/Vt) / beta; check the residual by hand
+        // with no drive, Vnb - VB = R4 units Is exp(VB/Vt) / beta; the test computes that residual itself
         let curve = ideal(500.0);
         let vb = self_bias(&curve, 1.2, 115e3, 4, 0.0).unwrap();
         let ib = 1e-17 * (vb / 0.025_f64).exp() / 500.0;
