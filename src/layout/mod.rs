@@ -131,8 +131,48 @@ pub struct Floorplan {
     pub wide_nets: Vec<String>,
 }
 
-/// Draws the cell: places, lifts terminals and routes.
+/// A net that the router could not finish.
+#[derive(Debug)]
+struct Unroutable(String);
+
+impl std::fmt::Display for Unroutable {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "routing net {}", self.0)
+    }
+}
+
+impl std::error::Error for Unroutable {}
+
+/// Routing attempts, each with the nets that failed before moved to the front of the order.
+const ROUTING_ATTEMPTS: usize = 12;
+
+/// Draws the cell; a net that fails to route goes first in the next attempt, since nets
+/// routed early take the free tracks.
 pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Floorplan) -> Result<Drawn> {
+    let mut order = floorplan.net_order.clone();
+    let mut last_error = None;
+    for _ in 0..ROUTING_ATTEMPTS {
+        let plan = Floorplan {
+            corners: floorplan.corners.clone(),
+            ports: floorplan.ports.clone(),
+            net_order: order.clone(),
+            wide_nets: floorplan.wide_nets.clone(),
+        };
+        match draw_once(cell, devices, &plan) {
+            Ok(drawn) => return Ok(drawn),
+            Err(error) => {
+                let Some(Unroutable(net)) = error.downcast_ref::<Unroutable>() else { return Err(error) };
+                order.retain(|n| n != net);
+                order.insert(0, net.clone());
+                last_error = Some(error);
+            }
+        }
+    }
+    Err(last_error.expect("at least one attempt ran")).context(format!("no routing order of {ROUTING_ATTEMPTS} tried finishes"))
+}
+
+/// Places, lifts terminals and routes in the floorplan's net order.
+fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Floorplan) -> Result<Drawn> {
     let geometry = Geometry::from_rules()?;
     // one placement for each drawn unit
     let mut placements = Vec::new();
@@ -266,7 +306,9 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Flo
     for (net, terminals) in &entries {
         let mut terminals = terminals.clone();
         terminals.dedup();
-        let routed = router.route(*net, &terminals).with_context(|| format!("routing net {}", nets[*net]))?;
+        let routed = router
+            .route(*net, &terminals)
+            .map_err(|error| anyhow::Error::new(Unroutable(nets[*net].clone())).context(format!("{error:#}")))?;
         shapes.extend(router.shapes(&routed).into_iter().map(|(l, r)| (l, r, nets[*net].clone())));
         if floorplan.wide_nets.contains(&nets[*net]) {
             shapes.extend(router.widen(*net, &routed, 1).into_iter().map(|(l, r)| (l, r, nets[*net].clone())));
