@@ -258,9 +258,14 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
     let mut shapes: Vec<(Layer, Rect, String)> = Vec::new();
     let mut entries: BTreeMap<usize, Vec<Node>> = BTreeMap::new();
     let mut stacks = Vec::new();
-    for access in &accesses {
+    // MIM feeds land on Metal4 over the device field, so they go last and keep clear of the
+    // device terminals' entries
+    let mut ordered: Vec<&Access> = accesses.iter().collect();
+    ordered.sort_by_key(|a| matches!(a.terminal.layer, Layer::Metal5 | Layer::TopMetal1));
+    let mut taken: Vec<Node> = Vec::new();
+    for access in ordered {
         let net = net_index(&access.net).expect("every device net is numbered");
-        let stack = lift(&router, access)
+        let stack = lift(&router, access, &taken)
             .with_context(|| format!("terminal {} of {} on net {}", access.terminal.name, access.device, access.net))?;
         for (layer, rect) in &stack.shapes {
             router.add_obstacle(&Obstacle { layer: *layer, rect: *rect, net: Some(net) });
@@ -268,6 +273,7 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
         for (layer, rect) in &stack.fenced {
             router.add_fence(*layer, *rect, net, stack.entry);
         }
+        taken.push(stack.entry);
         stacks.push((net, stack));
     }
     for (net, stack) in &stacks {
@@ -375,15 +381,15 @@ struct Stack {
     optional: Vec<Node>,
 }
 
-fn lift(router: &Router, access: &Access) -> Result<Stack> {
+fn lift(router: &Router, access: &Access, taken: &[Node]) -> Result<Stack> {
     let label = format!("{}.{}", access.device, access.terminal.name);
     match access.terminal.layer {
         Layer::Metal1 => lift_metal1(router, &access.terminal, label),
         Layer::Metal2 => lift_metal2(router, &access.terminal, label),
-        Layer::Metal5 => lift_bottom_plate(router, &access.terminal, label),
+        Layer::Metal5 => lift_bottom_plate(router, &access.terminal, taken, label),
         Layer::TopMetal1 => {
             let plate = access.plate.with_context(|| format!("{label} has a top plate but no bottom plate"))?;
-            lift_top_plate(router, &access.terminal, plate, label)
+            lift_top_plate(router, &access.terminal, plate, taken, label)
         }
         other => bail!("no access stack for a terminal on {}", other.name()),
     }
@@ -475,14 +481,14 @@ fn lift_metal2(router: &Router, terminal: &Terminal, label: String) -> Result<St
 }
 
 /// A Metal5 tab off the left edge of the bottom plate, Via4 down to a Metal4 node.
-fn lift_bottom_plate(router: &Router, terminal: &Terminal, label: String) -> Result<Stack> {
+fn lift_bottom_plate(router: &Router, terminal: &Terminal, taken: &[Node], label: String) -> Result<Stack> {
     let g = router.geometry;
     let grid = router.grid;
     let r = terminal.shape;
     let end = value(Layer::Metal5, RuleKind::EndEnclosure);
     let columns = grid.columns_within(r.x0 - MIM_PAD, r.x0 - g.cut / 2 - end - g.wire);
     let column = *columns.last().with_context(|| format!("no track left of the bottom plate of {label}"))?;
-    let row = grid.nearest_row(r.centre().1);
+    let row = clear_row(router, column, r.centre().1, taken);
     let (x, y) = grid.point(column, row);
     let tab = Rect::new(x - g.pad / 2, y - g.pad / 2, r.x0 + g.pad, y + g.pad / 2);
     let entry = Node { layer: 2, column, row };
@@ -496,14 +502,14 @@ fn lift_bottom_plate(router: &Router, terminal: &Terminal, label: String) -> Res
 
 /// A TopMetal1 feed off the right edge of the top plate to a Metal5 landing pad clear of the
 /// bottom plate, TopVia1 and Via4 down to a Metal4 node.
-fn lift_top_plate(router: &Router, terminal: &Terminal, plate: Rect, label: String) -> Result<Stack> {
+fn lift_top_plate(router: &Router, terminal: &Terminal, plate: Rect, taken: &[Node], label: String) -> Result<Stack> {
     let g = router.geometry;
     let grid = router.grid;
     let r = terminal.shape;
     let bottom_plate_edge = plate.x1;
     let columns = grid.columns_within(bottom_plate_edge + MIM_PAD_GAP + MIM_PAD / 2, i64::MAX);
     let column = *columns.first().with_context(|| format!("no track right of the top plate of {label}"))?;
-    let row = grid.nearest_row(r.centre().1);
+    let row = clear_row(router, column, r.centre().1, taken);
     let (x, y) = grid.point(column, row);
     let top_via = value(Layer::TopVia1, RuleKind::ExactWidth);
     let top_enclosure = value(Layer::TopMetal1, RuleKind::EndEnclosure);
@@ -540,6 +546,22 @@ fn plate_cuts(router: &Router, taken: &[Node]) -> Vec<(Layer, Rect)> {
         }
     }
     shapes
+}
+
+/// The row nearest `y` on a column where a Metal4 landing leaves a terminal entry below it
+/// and its neighbours along the column free.
+fn clear_row(router: &Router, column: usize, y: i64, taken: &[Node]) -> usize {
+    let grid = router.grid;
+    let centre = grid.nearest_row(y);
+    let crowds = |row: usize| {
+        taken.iter().any(|n| n.column.abs_diff(column) <= 1 && n.row.abs_diff(row) <= 1)
+    };
+    (0..grid.rows)
+        .flat_map(|k| [centre.checked_sub(k), centre.checked_add(k)])
+        .flatten()
+        .filter(|row| *row < grid.rows)
+        .find(|row| !crowds(*row))
+        .unwrap_or(centre)
 }
 
 fn closest<T, F: Fn(&T) -> i64>(items: &[T], distance: F) -> Option<&T> {
