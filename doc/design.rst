@@ -272,3 +272,60 @@ overdriven: the mean core current under drive reaches 5.9 to 6.5 mA against 2.5 
 quiescent. At hbt_bcs and -40 C the third harmonic still moves 1.5 % between the
 windows. These figures come from ``signoff run signoff/tripler.toml --only spec``
 on this release. The rows i3_optimum and vce_driven stay open for the core study.
+
+Core study
+----------
+
+The row i3_optimum is not met yet. Cold and at the fast corners the core draws too
+much mean current under drive, and its pulses flatten. Our own runs and two schematic
+probes point the same way: the figure falls as the mean core current under drive
+rises, at every corner.
+
+.. list-table:: Candidates so far
+   :header-rows: 1
+   :widths: 22 26 14 14 24
+
+   * - Candidate
+     - Change
+     - Worst i3_opt_pct
+     - Points at 80 % or more
+     - Other rows
+   * - 1, first cut
+     - R4 115 kOhm, CIN 0.5 pF, VB4 1.92 V, RREF 830 Ohm
+     - 67.5 % (fast, -40 C, 28 GHz)
+     - 16 of 64 settled
+     - vce_driven 2.18 V, over 2.0 V
+   * - 2
+     - R4 180 kOhm, CIN 0.3 pF, VB4 about 2.2 V (RVB 5.9 kOhm), RREF 470 Ohm
+     - 74.0 % (fast, -40 C, 28 GHz)
+     - 37 of 66
+     - vce_driven 1.955 V; but the helper node sits at 2.21 V at typ and 25 C,
+       over the 2.0 V that the compensated reference needs, and iq moves from
+       3.07 to 2.07 mA between -40 and 125 C
+   * - 3
+     - as 2 with CIN 0.25 pF
+     - 73.1 % (fast, -40 C, 28 GHz)
+     - 32 of 66
+     - as 2
+
+Candidates 1 to 3 are the extracted cell through ``signoff run signoff/tripler.toml
+--only spec``, each in a scratch copy of this release with only design/tripler.toml
+changed. Candidate 2 fails the row at 29 points, nearly all at 28 GHz and -40 C or at
+the corners that raise the core current (fast, res_bcs, hbt_bcs and
+hbt_bcs_res_bcs, whose mean core current under drive is 4 to 5.5 mA). At typ it
+reaches 80.0, 82.5 and 80.8 % at -40, 25 and 125 C and 25 GHz, and 78.0, 80.4 and
+78.9 % at 28 GHz. A CIN of 0.4 pF did not route in that floorplan.
+
+A schematic probe of other self-bias mechanisms (ideal I_R and tank, 12 of the 66
+points) gave these results. Emitter degeneration with a MIM bypass and a rectifying
+diode at the base left the cold runs unsettled after 300 ns. An average-current servo,
+with Q1's base on the core's base node so that the mirror loop holds the core's mean
+current under drive at m I_R, reached 86 to 92 % cold. It fell to 75.4 % at slow,
+125 C and 28 GHz, and its mirror ratio erred by 2.19 to 2.34 % at three cold or fast
+points, past the 2 % of the mirror row. With such a servo the mean current under drive equals the quiescent current,
+which the iq row holds at 2.25 mA or more. At 125 C and 28 GHz the same probe gave
+72.0 % at 2.5 mA mean, 75.5 % at 2.0 mA and 88.4 % at 1.28 mA. So the core needs a
+mean current under drive below its quiescent current at the hot end, and a self-bias
+whose shift does not collapse cold. We keep the first cut in the cell until a
+candidate meets every row. Candidate 2 meets vce_driven, but it would give up the
+reference's headroom.

@@ -59,7 +59,8 @@ First review
      - core size, CIN and R4 chosen against the bench at 125 C and 28 GHz; the first
        cut has four Nx = 1 units
      - harmonic bench at typ and hbt_bcs, 125 C, 28 GHz, extracted
-     - no, comes with the core study
+     - the bench exists; the first cut gives 76.5 % (typ) and 76.9 % (hbt_bcs) at
+       125 C and 28 GHz, and the core study goes on
    * - DR-6
      - Transients settled only after 25 to 50 ns, and the runs did not fit CI.
      - blocks the release
@@ -114,7 +115,9 @@ First review
        whose shift holds as beta changes
      - harmonic bench at hbt_bcs, -40 C, 25 GHz and hbt_wcs, 125 C, 28 GHz,
        extracted
-     - no, comes with the core study
+     - the bench exists and runs at all 66 points; on the first cut it gives 75.6 %
+       at hbt_bcs, -40 C, 25 GHz and 78.4 % at hbt_wcs, 125 C, 28 GHz, so the row stays
+       open; the core study so far is in the design notes
 
 Second review
 -------------
