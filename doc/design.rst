@@ -91,6 +91,12 @@ unit test ``rppd_matches_ngspice`` holds.
      - 2.0 pF each
      - 36.46 um square
 
+The netlist writes the four core units as one instance, XQ3 with m = 4, the usual
+form for identical units in parallel, and the layout draws them one by one. Written
+as four instances, the units came out of extraction merged into one renamed device,
+so no bench could probe the core's collector current by name. Written with m = 4,
+the extracted device keeps the name XQ3.
+
 R3 and R4 use the same width and nearly the same segment length, so their ratio
 holds over the resistor corners. The VB4 stack puts two diode-connected units under
 RVS and RVB. It gives about 1.92 V at 25 C and falls with temperature, so that the
