@@ -36,6 +36,13 @@ pub struct Core {
     pub units: u32,
     pub unit_nx: u32,
     pub cascode_nx: u32,
+    /// Cascode devices in parallel, each of cascode_nx.
+    #[serde(default = "one")]
+    pub cascode_units: u32,
+}
+
+fn one() -> u32 {
+    1
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -106,8 +113,8 @@ impl Design {
                 bail!("{name} = {nx} is outside the npn13G2 model's range of 1 to 10");
             }
         }
-        if self.core.units == 0 {
-            bail!("core.units must be at least 1");
+        if self.core.units == 0 || self.core.cascode_units == 0 {
+            bail!("core.units and core.cascode_units must be at least 1");
         }
         positive("mirror.base_feed_kohm", self.mirror.base_feed_kohm)?;
         positive("mirror.resistor_width_um", self.mirror.resistor_width_um)?;
@@ -169,6 +176,13 @@ mod tests {
         let text = committed().replace("cascode_nx = 4", "cascode_nx = 11");
         let error = Design::parse(&text).unwrap_err();
         assert!(format!("{error:#}").contains("1 to 10"), "{error:#}");
+    }
+
+    #[test]
+    fn cascode_units_default_to_one_and_zero_fails() {
+        assert_eq!(Design::parse(&committed()).unwrap().core.cascode_units, 1);
+        let text = committed().replace("cascode_nx = 4", "cascode_nx = 4\ncascode_units = 0");
+        assert!(Design::parse(&text).is_err());
     }
 
     #[test]

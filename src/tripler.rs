@@ -25,7 +25,7 @@ pub fn build(design: &Design) -> Cell {
 
     // core units and cascode
     cell.add_units("Q3", unit.clone(), &["C3", "B3", "VSS"], design.core.units);
-    cell.add("Q4", Kind::Npn13g2 { nx: design.core.cascode_nx }, &["RFOUT", "VB4", "C3"]);
+    cell.add_units("Q4", Kind::Npn13g2 { nx: design.core.cascode_nx }, &["RFOUT", "VB4", "C3"], design.core.cascode_units);
 
     // cascoded mirror reference and beta helper
     cell.add("Q1", unit.clone(), &["C1", "B1", "VSS"]);
@@ -169,8 +169,12 @@ pub fn floorplan(
     let array_right = array_x + 3 * unit_w + 2 * GAP;
     corners.insert("T2".to_string(), (array_right + GAP, 0));
     let q4_x = array_right + GAP + tie_w + GAP;
-    corners.insert("Q4".to_string(), (q4_x, 0));
     let (q4_w, _) = size("Q4")?;
+    let cascodes = cell.device("Q4").context("the cell has no cascode Q4")?.unit_names();
+    for (index, name) in cascodes.iter().enumerate() {
+        corners.insert(name.clone(), (q4_x + index as i64 * (q4_w + GAP), 0));
+    }
+    let q4_w = cascodes.len() as i64 * (q4_w + GAP) - GAP;
 
     // bias field above the array
     let field_y = (2 * unit_h + GAP).max(cin_h) + GAP;
