@@ -95,7 +95,12 @@ The netlist writes the four core units as one instance, XQ3 with m = 4, the usua
 form for identical units in parallel, and the layout draws them one by one. Written
 as four instances, the units came out of extraction merged into one renamed device,
 so no bench could probe the core's collector current by name. Written with m = 4,
-the extracted device keeps the name XQ3.
+the extracted device keeps the name XQ3 for this layout. Sign-off does not promise
+that name for a device drawn as several units, and in study copies with other
+layouts it left the units unnamed (X10 to X13) or merged them under a new name, so a
+bench that probes XQ3 breaks, loudly, when the layout changes. A command bench that
+finds the units in the extracted netlist would remove that hazard, and is not built
+yet.
 
 R3 and R4 use the same width and nearly the same segment length, so their ratio
 holds over the resistor corners. The VB4 stack puts two diode-connected units under
