@@ -318,10 +318,26 @@ rises, at every corner.
      - 73.1 % (fast, -40 C, 28 GHz)
      - 32 of 66
      - as 2
+   * - 4
+     - Q4 as two Nx = 8 units, CIN 1.0 pF, R4 110 kOhm, VB4 2.0 V (RVB 7.77 kOhm,
+       RVS 7.39 kOhm), RREF 1.0 kOhm for iq 2.34 mA
+     - 73.6 % (hbt_bcs_res_bcs, -40 C, 28 GHz)
+     - 52 of 66, every typ point at 80.0 to 85.0 %
+     - vce_driven 2.031 V at fast and -40 C, 31 mV over; vce_quiescent 1.562 V;
+       helper_loop_margin 0.847; iq 2.336 mA, 86 uA above its floor
 
-Candidates 1 to 3 are the extracted cell through ``signoff run signoff/tripler.toml
+Candidates 1 to 4 are the extracted cell through ``signoff run signoff/tripler.toml
 --only spec``, each in a scratch copy of this release with only design/tripler.toml
-changed. Candidate 2 fails the row at 29 points, nearly all at 28 GHz and -40 C or at
+changed. Candidate 4 needed two more changes in its copy: with its CIN the core
+settles more slowly, so the bench ran to 100 ns with its windows 20 ns apart, and
+extraction left its Q3 and Q4 units unnamed, so the op bench read the core current at
+RFOUT and the harmonic bench probed the units by their extracted names. Candidate 4
+follows a schematic probe of the base feed (ideal I_R), whose best point reached
+80.6 % or more at all 66 points but put the helper node above the reference's 2.0 V
+headroom at 13 of 33 corner and temperature points. That probe also found the first
+cut's cold failure, with an ideal I_R, to be a collapse of the bias loop under drive,
+which a 1 pF MIM from the helper node to VSS removed; the first cut's RREF keeps the
+helper node low-impedance, and its runs settle. Candidate 2 fails the row at 29 points, nearly all at 28 GHz and -40 C or at
 the corners that raise the core current (fast, res_bcs, hbt_bcs and
 hbt_bcs_res_bcs, whose mean core current under drive is 4 to 5.5 mA). At typ it
 reaches 80.0, 82.5 and 80.8 % at -40, 25 and 125 C and 25 GHz, and 78.0, 80.4 and
@@ -339,4 +355,7 @@ which the iq row holds at 2.25 mA or more. At 125 C and 28 GHz the same probe ga
 mean current under drive below its quiescent current at the hot end, and a self-bias
 whose shift does not collapse cold. We keep the first cut in the cell until a
 candidate meets every row. Candidate 2 meets vce_driven, but it would give up the
-reference's headroom.
+reference's headroom. Candidate 4 is the best so far and the next step. Its failures
+are the -40 C points of the corners that raise the core current through the
+uncompensated RREF, so it needs the compensated reference, a bench that finds the
+core units in the extracted netlist, and a longer or better-started transient.
