@@ -275,14 +275,12 @@ prints i3_ma, i3_opt_pct and settle_pct. The deck itself prints vce_peak_v, the
 largest Vce of every HBT over the later window, and the mean base voltage and core
 current under drive.
 
-On the extracted first cut the bench gives i3_opt_pct from 67.5 % (fast, -40 C,
+On the extracted first cut the bench gives i3_opt_pct from 67.9 % (fast, -40 C,
 28 GHz) to 82.6 % (slow, 125 C, 25 GHz) over the 66 points of the specification,
-with 16 of the 64 settled points at 80 % or more,
-and vce_peak_v up to 2.18 V (fast, -40 C). Cold and at the fast corners the core is
-overdriven: the mean core current under drive reaches 5.9 to 6.5 mA against 2.5 mA
-quiescent. At hbt_bcs and -40 C the third harmonic still moves 1.5 % between the
-windows. These figures come from ``signoff run signoff/tripler.toml --only spec``
-on this release. The rows i3_optimum and vce_driven stay open for the core study.
+with 16 points at 80 % or more, and vce_peak_v up to 2.18 V (fast, -40 C, 28 GHz).
+Cold and at the fast corners the core is overdriven: the mean core current under
+drive reaches 5.9 to 6.5 mA against 2.5 mA quiescent. These figures come from
+``signoff run signoff/tripler.toml`` on this release. The rows i3_optimum and vce_driven stay open for the core study.
 
 Core study
 ----------
@@ -303,8 +301,8 @@ rises, at every corner.
      - Other rows
    * - 1, first cut
      - R4 115 kOhm, CIN 0.5 pF, VB4 1.92 V, RREF 830 Ohm
-     - 67.5 % (fast, -40 C, 28 GHz)
-     - 16 of 64 settled
+     - 67.9 % (fast, -40 C, 28 GHz)
+     - 16 of 66
      - vce_driven 2.18 V, over 2.0 V
    * - 2
      - R4 180 kOhm, CIN 0.3 pF, VB4 about 2.2 V (RVB 5.9 kOhm), RREF 470 Ohm
