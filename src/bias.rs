@@ -5,6 +5,7 @@
 //! unit's quiescent Vce, with self-heating held at the quiescent rise; the fixed point is found
 //! by bisection, since the averaged current rises monotonically with VB.
 
+use crate::corners::Corner;
 use crate::ngspice;
 use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
@@ -123,12 +124,10 @@ pub fn self_bias(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, amplitude: f6
     Ok(0.5 * (low + high))
 }
 
-/// A DC sweep deck for one unit at a fixed Vce, at the given model sections and temperature.
-pub fn sweep_deck(sections: &[(&str, &str)], temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> String {
+/// A DC sweep deck for one unit at a fixed Vce, at a corner and temperature.
+pub fn sweep_deck(corner: &Corner, temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> String {
     let mut deck = String::from("one core unit, Ic and Ib against Vbe\n");
-    for (file, section) in sections {
-        deck.push_str(&format!(".lib {file} {section}\n"));
-    }
+    deck.push_str(&corner.lib_lines());
     deck.push_str(&format!(".temp {temp_c}\n"));
     deck.push_str(&format!("Vc c 0 {vce}\nVb b 0 0.8\n"));
     deck.push_str(&format!("XQ c b 0 0 npn13G2 Nx={nx} selft=0 dtemp={dtemp}\n"));
@@ -138,8 +137,8 @@ pub fn sweep_deck(sections: &[(&str, &str)], temp_c: f64, vce: f64, nx: u32, dte
 }
 
 /// Runs the sweep in `dir` and reads the curve.
-pub fn measure_curve(dir: &Path, sections: &[(&str, &str)], temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> Result<Curve> {
-    ngspice::run_deck(dir, &sweep_deck(sections, temp_c, vce, nx, dtemp))?;
+pub fn measure_curve(dir: &Path, corner: &Corner, temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> Result<Curve> {
+    ngspice::run_deck(dir, &sweep_deck(corner, temp_c, vce, nx, dtemp))?;
     let data = ngspice::read_wrdata(&dir.join("curve.txt")).context("the DC sweep wrote no curve")?;
     ensure!(data.traces.len() == 2, "the DC sweep wrote {} traces, not Ic and Ib", data.traces.len());
     Curve::new(data.scale.clone(), data.traces[0].clone(), data.traces[1].clone())

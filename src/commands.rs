@@ -159,9 +159,7 @@ pub fn bias(design_path: &Path, netlist: &Path, corner_name: &str, temp_c: f64, 
     let nx = design.core.unit_nx;
     let rth = 3.26e3 * (4.0 / nx as f64).powf(0.9);
     let rise = rth * vce3 * iq / units as f64;
-    let sections: Vec<(&str, String)> = corner.sections();
-    let sections: Vec<(&str, &str)> = sections.iter().map(|(f, s)| (*f, s.as_str())).collect();
-    let curve = bias::measure_curve(&run_dir.join("sweep"), &sections, temp_c, vce3, nx, rise)?;
+    let curve = bias::measure_curve(&run_dir.join("sweep"), &corner, temp_c, vce3, nx, rise)?;
 
     let r4 = cell.device("R4").and_then(|d| d.kind.resistance_ohm()).context("the cell has no R4")?;
     let r4_seen = (vnb - vb3) / (units as f64 * curve.base_current(vb3)?);

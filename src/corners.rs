@@ -39,6 +39,13 @@ impl Corner {
     }
 }
 
+impl Corner {
+    /// The `.lib` lines that load this corner's models.
+    pub fn lib_lines(&self) -> String {
+        self.sections().iter().map(|(file, section)| format!(".lib {file} {section}\n")).collect()
+    }
+}
+
 /// Every corner of the limits file.
 pub fn read(path: &Path) -> Result<Vec<Corner>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the limits file {}", path.display()))?;

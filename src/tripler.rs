@@ -146,7 +146,7 @@ pub fn floorplan(
     // RF axis
     let (cin_w, cin_h) = size("CIN")?;
     corners.insert("CIN".to_string(), (0, 0));
-    let (tie_w, tie_h) = size("T1")?;
+    let (tie_w, _) = size("T1")?;
     let x = cin_w + GAP;
     corners.insert("T1".to_string(), (x, 0));
     let array_x = x + tie_w + GAP;
@@ -201,7 +201,6 @@ pub fn floorplan(
     let cb4_x = (cdec_x - 4 * GAP - cb4_w).max(0);
     corners.insert("CB4".to_string(), (cb4_x, cap_y));
     corners.insert("CDEC".to_string(), (cdec_x, cap_y));
-    let _ = tie_h;
 
     let mut ports = std::collections::BTreeMap::new();
     ports.insert("RFIN".to_string(), (Side::Left, cin_h / 2));

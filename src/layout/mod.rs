@@ -277,11 +277,9 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
         stacks.push((net, stack));
     }
     for (net, stack) in &stacks {
-        for node in &stack.claims {
-            router
-                .claim(*node, *net)
-                .with_context(|| format!("access of {} on net {}", stack.label, nets[*net]))?;
-        }
+        router
+            .claim(stack.entry, *net)
+            .with_context(|| format!("access of {} on net {}", stack.label, nets[*net]))?;
         entries.entry(*net).or_default().push(stack.entry);
         shapes.extend(stack.shapes.iter().chain(&stack.fenced).map(|(l, r)| (*l, *r, nets[*net].clone())));
         let mut taken = vec![stack.entry];
@@ -372,7 +370,6 @@ struct Access {
 struct Stack {
     label: String,
     entry: Node,
-    claims: Vec<Node>,
     shapes: Vec<(Layer, Rect)>,
     /// Shapes off the grid, fenced off from every net but at the entry.
     fenced: Vec<(Layer, Rect)>,
@@ -449,7 +446,7 @@ fn lift_metal1(router: &Router, terminal: &Terminal, label: String) -> Result<St
     let mut fenced: Vec<(Layer, Rect)> = cuts.iter().map(|c| (Layer::Via1, *c)).collect();
     fenced.extend(cuts.iter().map(|c| (Layer::Via2, *c)));
     fenced.extend([(Layer::Metal2, bar), (Layer::Metal3, block)]);
-    Ok(Stack { label, entry, claims: vec![entry], shapes: Vec::new(), fenced, optional: Vec::new() })
+    Ok(Stack { label, entry, shapes: Vec::new(), fenced, optional: Vec::new() })
 }
 
 /// Via2 on a track node inside a Metal2 terminal.
@@ -477,7 +474,7 @@ fn lift_metal2(router: &Router, terminal: &Terminal, label: String) -> Result<St
         .flat_map(|c| rows.iter().map(move |k| Node { layer: 1, column: *c, row: *k }))
         .filter(|n| *n != entry)
         .collect();
-    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new(), optional })
+    Ok(Stack { label, entry, shapes, fenced: Vec::new(), optional })
 }
 
 /// A Metal5 tab off the left edge of the bottom plate, Via4 down to a Metal4 node.
@@ -497,7 +494,7 @@ fn lift_bottom_plate(router: &Router, terminal: &Terminal, taken: &[Node], label
         (Layer::Via4, Rect::centred(x, y, g.cut, g.cut)),
         (Layer::Metal4, Rect::centred(x, y, g.pad, g.pad)),
     ];
-    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new(), optional: Vec::new() })
+    Ok(Stack { label, entry, shapes, fenced: Vec::new(), optional: Vec::new() })
 }
 
 /// A TopMetal1 feed off the right edge of the top plate to a Metal5 landing pad clear of the
@@ -523,7 +520,7 @@ fn lift_top_plate(router: &Router, terminal: &Terminal, plate: Rect, taken: &[No
         (Layer::Via4, Rect::centred(x, y, g.cut, g.cut)),
         (Layer::Metal4, Rect::centred(x, y, g.pad, g.pad)),
     ];
-    Ok(Stack { label, entry, claims: vec![entry], shapes, fenced: Vec::new(), optional: Vec::new() })
+    Ok(Stack { label, entry, shapes, fenced: Vec::new(), optional: Vec::new() })
 }
 
 /// Via2 cuts and Metal3 pads on the taken nodes over a plate, with Metal3 links between
