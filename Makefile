@@ -6,7 +6,7 @@ CARGO ?= cargo
 TOOL := target/release/hone-harmonic
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: all tool views gds op check update-views clean
+.PHONY: all tool views gds op check convergence update-views clean
 
 all: views op
 
@@ -44,6 +44,12 @@ op: views
 check: views
 	$(CARGO) test --release --locked
 	signoff run signoff/tripler.toml
+
+# harmonic bench against a quarter of its step, on the extracted cell; outside CI, about
+# 80 s on six cores
+convergence: views
+	signoff extract signoff/tripler.toml hh_tripler
+	$(TOOL) convergence --netlist build/extracted/hh_tripler.spice --out build/convergence
 
 # committed views follow the design only through this target
 update-views: views

@@ -9,13 +9,18 @@ Rport port RFIN 50
 Ltank VCC RFOUT {ltank}
 Ctank VCC RFOUT {1 / ((6 * 3.14159265358979 * fin) ^ 2 * ltank)}
 Rload VCC RFOUT 50
+* Newton's default reltol leaves a current error at each step on the base node behind R4,
+* which builds up into a false DC shift, so a finer step with default options is worse.
+* The record of make convergence holds these options against a quarter of the step.
+.options reltol=1e-5 abstol=1e-12 vntol=1e-6 trtol=7
 .save @q.xdut.xq3.qnpn13g2[ic] v(xdut.c3) v(xdut.c1) v(xdut.helper) v(xdut.nb) v(xdut.b3) v(rfout) v(vcc) v(xdut.vbs) v(xdut.vd)
 .control
 set num_threads = 1
 * windows of 20 periods at 64 points, 12 ns apart, the last ending near 60 ns; the slowest
 * corner settles with a time constant of about 7 ns
+let points = 64
 let period = 1 / fin_hz
-let step = period / 64
+let step = period / points
 let tau = 12n
 let periods = 20
 let second = floor(60n / period) - periods
@@ -25,7 +30,7 @@ let tstart = first * period
 tran $&step $&tstop $&tstart $&step
 linearize
 set source = $curplot
-let npts = periods * 64
+let npts = periods * points
 * the core current, the collector current of the Q3 units
 let core = {$source}.@q.xdut.xq3.qnpn13g2[ic]
 let vce_q3 = {$source}.v(xdut.c3)
@@ -46,6 +51,9 @@ let vce_peak_v = (vce_peak_v + vecmax(vce_qd2[k2, k2 + npts]) + abs(vce_peak_v -
 let base_dc_v = mean({$source}.v(xdut.b3)[k2, k2 + npts - 1])
 let core_dc_ma = 1000 * mean(core[k2, k2 + npts - 1])
 print vce_peak_v base_dc_v core_dc_ma
+echo fin = $&fin_hz > harmonic.txt
+echo tau_settle = $&tau >> harmonic.txt
+print base_dc_v >> harmonic.txt
 setplot new
 let t1 = {$source}.time[0, {$source}.npts - 1]
 let w1 = {$source}.core[0, {$source}.npts - 1]
@@ -56,7 +64,5 @@ let t2 = {$source}.time[{$source}.k2 + 1, {$source}.k2 + {$source}.npts]
 let w2 = {$source}.core[{$source}.k2 + 1, {$source}.k2 + {$source}.npts]
 setscale t2
 wrdata window2.txt w2
-echo fin = $&fin_hz > harmonic.txt
-echo tau_settle = $&tau >> harmonic.txt
 .endc
 .end

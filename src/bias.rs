@@ -128,6 +128,7 @@ pub fn self_bias(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, amplitude: f6
 pub fn sweep_deck(corner: &Corner, temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> String {
     let mut deck = String::from("one core unit, Ic and Ib against Vbe\n");
     deck.push_str(&corner.lib_lines());
+    deck.push_str(ngspice::OPTIONS);
     deck.push_str(&format!(".temp {temp_c}\n"));
     deck.push_str(&format!("Vc c 0 {vce}\nVb b 0 0.8\n"));
     deck.push_str(&format!("XQ c b 0 0 npn13G2 Nx={nx} selft=0 dtemp={dtemp}\n"));

@@ -61,6 +61,7 @@ pub fn deck(netlist: &Path, corner: &Corner, temp_c: f64, frequencies_hz: &[f64]
 /// Models, temperature, the cell and its supply, for a deck of the whole cell.
 pub fn cell_setup(netlist: &Path, corner: &Corner, temp_c: f64) -> String {
     let mut text = corner.lib_lines();
+    text.push_str(ngspice::OPTIONS);
     text.push_str(&format!(".temp {temp_c}\n.include {}\n", netlist.display()));
     text.push_str(&format!("Xdut VCC 0 RFIN RFOUT hh_tripler\nVcc VCC 0 {}\n", corner.vdd));
     text

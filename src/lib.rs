@@ -15,3 +15,4 @@ pub mod commands;
 pub mod drive;
 pub mod bias;
 pub mod corners;
+pub mod convergence;

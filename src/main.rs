@@ -72,6 +72,21 @@ enum Command {
         #[arg(long, default_value = "build/lef/hh_tripler.lef")]
         output: PathBuf,
     },
+    /// Harmonic bench against a quarter of its step at reltol = 1e-5, at fixed points
+    Convergence {
+        /// Bench deck
+        #[arg(long, default_value = "benches/harmonic.sp")]
+        bench: PathBuf,
+        /// Corners, temperatures and frequencies of the record
+        #[arg(long, default_value = "benches/convergence.toml")]
+        points: PathBuf,
+        /// Extracted netlist of the cell, as `signoff extract` writes it
+        #[arg(long, default_value = "build/extracted/hh_tripler.spice")]
+        netlist: PathBuf,
+        /// Folder of the runs
+        #[arg(long, default_value = "build/convergence")]
+        out: PathBuf,
+    },
     /// Post steps for signoff's benches, printing name = value figures
     Measure {
         #[command(subcommand)]
@@ -81,7 +96,7 @@ enum Command {
 
 #[derive(Subcommand)]
 enum Bench {
-    /// i3_ma, i3_opt_pct and settle_pct from a harmonic bench run folder
+    /// i3_ma, imax_ma, i3_opt_pct and settle_pct from a harmonic bench run folder
     Harmonic { dir: std::path::PathBuf },
 }
 
@@ -102,6 +117,9 @@ fn run(cli: Cli) -> Result<()> {
         Command::Bias { design, netlist, corner, temp, out } => commands::bias(&design, &netlist, &corner, temp, &out),
         Command::Layout { design, devices, output } => commands::layout(&design, &devices, &output),
         Command::Lef { design, devices, output } => commands::lef(&design, &devices, &output),
+        Command::Convergence { bench, points, netlist, out } => {
+            hone_harmonic::convergence::run(&bench, &points, &netlist, &out)
+        }
         Command::Measure { bench } => match bench {
             Bench::Harmonic { dir } => hone_harmonic::measure::run_harmonic(&dir),
         },

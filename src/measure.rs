@@ -27,6 +27,7 @@ const THIRD: usize = 3;
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct HarmonicFigures {
     pub i3_ma: f64,
+    pub imax_ma: f64,
     pub i3_opt_pct: f64,
     pub settle_pct: f64,
 }
@@ -35,8 +36,8 @@ impl HarmonicFigures {
     /// `name = value` lines for signoff
     pub fn lines(&self) -> String {
         format!(
-            "i3_ma = {:.6}\ni3_opt_pct = {:.6}\nsettle_pct = {:.6}\n",
-            self.i3_ma, self.i3_opt_pct, self.settle_pct
+            "i3_ma = {:.6}\nimax_ma = {:.6}\ni3_opt_pct = {:.6}\nsettle_pct = {:.6}\n",
+            self.i3_ma, self.imax_ma, self.i3_opt_pct, self.settle_pct
         )
     }
 }
@@ -95,6 +96,7 @@ pub fn harmonic_figures(
     );
     Ok(HarmonicFigures {
         i3_ma: 1e3 * i3,
+        imax_ma: 1e3 * peak,
         i3_opt_pct: 100.0 * i3 / (specified_optimum_ratio() * peak),
         settle_pct,
     })

@@ -148,6 +148,11 @@ fn figures_come_from_the_second_window_in_either_order() {
             (figures.i3_ma / expected_ma - 1.0).abs() < 2e-3,
             "{figures:?} against {expected_ma}"
         );
+        // the peak of the later window, one sample off the pulse's top at most
+        assert!(
+            (figures.imax_ma / (1e3 * imax) - 1.0).abs() < 5e-3,
+            "{figures:?} against {imax}"
+        );
         assert!(figures.settle_pct < 0.1);
     }
 }
@@ -274,17 +279,21 @@ fn command_prints_figures_of_a_settled_run() {
         run.settled(second_start, units);
         let printed = figures(&run.run());
         let names: Vec<&str> = printed.iter().map(|(name, _)| name.as_str()).collect();
-        assert_eq!(names, ["i3_ma", "i3_opt_pct", "settle_pct"]);
+        assert_eq!(names, ["i3_ma", "imax_ma", "i3_opt_pct", "settle_pct"]);
         let ratio = third_ratio(82.0 / 360.0);
         assert!(
             (printed[0].1 / (1e3 * IMAX * ratio) - 1.0).abs() < 2e-3,
             "{printed:?}"
         );
         assert!(
-            (printed[1].1 - 100.0 * ratio / specified_optimum_ratio()).abs() < 0.2,
+            (printed[1].1 / (1e3 * IMAX) - 1.0).abs() < 5e-3,
             "{printed:?}"
         );
-        assert!(printed[2].1 < 1e-3, "{printed:?}");
+        assert!(
+            (printed[2].1 - 100.0 * ratio / specified_optimum_ratio()).abs() < 0.2,
+            "{printed:?}"
+        );
+        assert!(printed[3].1 < 1e-3, "{printed:?}");
     }
 }
 

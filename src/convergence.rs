@@ -1,0 +1,399 @@
+//! Convergence record of the harmonic bench. At a fixed list of points the bench deck runs as
+//! written and again as a reference, with a quarter of its step and reltol = 1e-5, both on the
+//! same netlist. The bench's i3, Imax and mean base voltage must agree with the reference's
+//! within the limits below, or the record fails.
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, ensure, Context, Result};
+use serde::Deserialize;
+
+use crate::corners::{self, Corner};
+use crate::{measure, ngspice};
+
+pub const I3_LIMIT_PCT: f64 = 1.0;
+pub const IMAX_LIMIT_PCT: f64 = 1.0;
+pub const BASE_LIMIT_MV: f64 = 2.0;
+
+/// The bench's line that sets its points per period
+const POINTS_LINE: &str = "let points = ";
+const REFERENCE_OPTIONS: &str = ".options reltol=1e-5 abstol=1e-12 vntol=1e-6 trtol=7";
+
+/// One corner, temperature and input frequency of the record
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Point {
+    pub corner: String,
+    pub temp: f64,
+    pub fin: f64,
+}
+
+impl Point {
+    pub fn label(&self) -> String {
+        format!("{} {} C {} GHz", self.corner, self.temp, self.fin / 1e9)
+    }
+
+    fn folder(&self) -> String {
+        format!("{}_{}_{}", self.corner, self.temp, self.fin / 1e9)
+    }
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Points {
+    point: Vec<Point>,
+}
+
+/// Reads the record's points
+pub fn read_points(path: &Path) -> Result<Vec<Point>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let points: Points = toml::from_str(&text).with_context(|| format!("{} is not a list of points", path.display()))?;
+    ensure!(!points.point.is_empty(), "{} lists no point", path.display());
+    Ok(points.point)
+}
+
+/// The figures that the record compares
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Figures {
+    pub i3_ma: f64,
+    pub imax_ma: f64,
+    pub base_dc_v: f64,
+}
+
+/// The bench against its reference at one point
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Comparison {
+    pub i3_pct: f64,
+    pub imax_pct: f64,
+    pub base_mv: f64,
+}
+
+pub fn compare(bench: &Figures, reference: &Figures) -> Result<Comparison> {
+    ensure!(
+        reference.i3_ma > 0.0 && reference.imax_ma > 0.0,
+        "the reference run gave no current (i3 {} mA, Imax {} mA)",
+        reference.i3_ma,
+        reference.imax_ma
+    );
+    Ok(Comparison {
+        i3_pct: 100.0 * (bench.i3_ma / reference.i3_ma - 1.0),
+        imax_pct: 100.0 * (bench.imax_ma / reference.imax_ma - 1.0),
+        base_mv: 1e3 * (bench.base_dc_v - reference.base_dc_v),
+    })
+}
+
+impl Comparison {
+    /// The figures past their limits, each as a short phrase
+    pub fn failures(&self) -> Vec<String> {
+        let mut failures = Vec::new();
+        if self.i3_pct.abs() > I3_LIMIT_PCT {
+            failures.push(format!("i3 differs by {:+.3} %, over {I3_LIMIT_PCT} %", self.i3_pct));
+        }
+        if self.imax_pct.abs() > IMAX_LIMIT_PCT {
+            failures.push(format!("Imax differs by {:+.3} %, over {IMAX_LIMIT_PCT} %", self.imax_pct));
+        }
+        if self.base_mv.abs() > BASE_LIMIT_MV {
+            failures.push(format!("base DC differs by {:+.3} mV, over {BASE_LIMIT_MV} mV", self.base_mv));
+        }
+        failures
+    }
+}
+
+/// Largest departure of each figure over the points, sign kept
+pub fn worst(comparisons: &[Comparison]) -> Result<Comparison> {
+    ensure!(!comparisons.is_empty(), "no comparison to take the worst of");
+    let largest = |pick: fn(&Comparison) -> f64| {
+        comparisons.iter().map(pick).fold(0.0_f64, |worst, value| if value.abs() > worst.abs() { value } else { worst })
+    };
+    Ok(Comparison {
+        i3_pct: largest(|c| c.i3_pct),
+        imax_pct: largest(|c| c.imax_pct),
+        base_mv: largest(|c| c.base_mv),
+    })
+}
+
+/// The bench's body with a quarter of its step and the reference options in place of its own
+pub fn reference_body(bench: &str) -> Result<String> {
+    let points_lines: Vec<&str> = bench.lines().filter(|l| l.trim_start().starts_with(POINTS_LINE)).collect();
+    ensure!(points_lines.len() == 1, "the bench has {} lines '{POINTS_LINE}N', not one", points_lines.len());
+    let options_lines = bench.lines().filter(|l| l.trim_start().to_ascii_lowercase().starts_with(".options")).count();
+    ensure!(options_lines == 1, "the bench has {options_lines} .options lines, not one");
+    let mut body = String::new();
+    for line in bench.lines() {
+        let trimmed = line.trim_start();
+        if let Some(value) = trimmed.strip_prefix(POINTS_LINE) {
+            let points: u32 = value.trim().parse().with_context(|| format!("{line:?} gives no whole number of points"))?;
+            body.push_str(&format!("{POINTS_LINE}{}\n", 4 * points));
+        } else if trimmed.to_ascii_lowercase().starts_with(".options") {
+            body.push_str(REFERENCE_OPTIONS);
+            body.push('\n');
+        } else {
+            body.push_str(line);
+            body.push('\n');
+        }
+    }
+    Ok(body)
+}
+
+/// A run deck: the bench's body after the corner's models, temperature, supply, fin and the cell
+pub fn deck(title: &str, body: &str, corner: &Corner, point: &Point, netlist: &Path) -> Result<String> {
+    let (first, rest) = body.split_once('\n').context("the bench has no line after its title")?;
+    ensure!(!first.trim().is_empty(), "the bench has no title line");
+    let mut deck = format!("{title}\n");
+    deck.push_str(&corner.lib_lines());
+    deck.push_str(&format!(".temp {}\n.param vdd = {}\n.param fin = {:e}\n", point.temp, corner.vdd, point.fin));
+    deck.push_str(&format!(".include {}\n", netlist.display()));
+    deck.push_str(rest);
+    Ok(deck)
+}
+
+/// Figures of a finished harmonic run folder
+pub fn read_figures(folder: &Path) -> Result<Figures> {
+    let harmonic = measure::measure_harmonic(folder)?;
+    let settings = ngspice::read_values(&folder.join(measure::SETTINGS_FILE))?;
+    Ok(Figures { i3_ma: harmonic.i3_ma, imax_ma: harmonic.imax_ma, base_dc_v: settings.get("base_dc_v")? })
+}
+
+/// One finished point: its runs' figures and wall times
+struct Outcome {
+    bench: Figures,
+    reference: Figures,
+    seconds: [f64; 2],
+}
+
+/// `hone-harmonic convergence`: runs every point, prints the comparisons and fails past a limit
+pub fn run(bench_path: &Path, points_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
+    let bench = std::fs::read_to_string(bench_path).with_context(|| format!("cannot read {}", bench_path.display()))?;
+    let reference = reference_body(&bench)?;
+    let points = read_points(points_path)?;
+    ensure!(netlist.exists(), "no netlist at {}", netlist.display());
+    let netlist = netlist.canonicalize().with_context(|| format!("cannot resolve {}", netlist.display()))?;
+    let limits = Path::new(corners::LIMITS);
+
+    // one ngspice run a worker, bench and reference side by side
+    let mut jobs: Vec<(PathBuf, String)> = Vec::new();
+    for point in &points {
+        let corner = corners::find(limits, &point.corner)?;
+        let folder = out_dir.join(point.folder());
+        jobs.push((folder.join("bench"), deck("hh_tripler harmonic bench", &bench, &corner, point, &netlist)?));
+        jobs.push((folder.join("reference"), deck("hh_tripler harmonic reference", &reference, &corner, point, &netlist)?));
+    }
+    let results = run_all(&jobs)?;
+
+    println!("harmonic bench against a quarter of its step at reltol = 1e-5, netlist {}", netlist.display());
+    println!(
+        "{:<24} {:<10} {:>12} {:>12} {:>12} {:>8}",
+        "point", "figure", "bench", "reference", "difference", "limit"
+    );
+    let mut comparisons = Vec::new();
+    let mut failures = Vec::new();
+    for (point, pair) in points.iter().zip(results.chunks(2)) {
+        let outcome = Outcome { bench: pair[0].0, reference: pair[1].0, seconds: [pair[0].1, pair[1].1] };
+        let comparison = compare(&outcome.bench, &outcome.reference)?;
+        let label = point.label();
+        let rows = [
+            ("i3 mA", outcome.bench.i3_ma, outcome.reference.i3_ma, format!("{:+.3} %", comparison.i3_pct), format!("{I3_LIMIT_PCT} %")),
+            ("Imax mA", outcome.bench.imax_ma, outcome.reference.imax_ma, format!("{:+.3} %", comparison.imax_pct), format!("{IMAX_LIMIT_PCT} %")),
+            ("base V", outcome.bench.base_dc_v, outcome.reference.base_dc_v, format!("{:+.3} mV", comparison.base_mv), format!("{BASE_LIMIT_MV} mV")),
+        ];
+        for (figure, bench_value, reference_value, difference, limit) in rows {
+            println!("{label:<24} {figure:<10} {bench_value:>12.5} {reference_value:>12.5} {difference:>12} {limit:>8}");
+        }
+        println!(
+            "{label:<24} {:<10} {:>11.1}s {:>11.1}s",
+            "wall time", outcome.seconds[0], outcome.seconds[1]
+        );
+        failures.extend(comparison.failures().into_iter().map(|f| format!("{label}: {f}")));
+        comparisons.push(comparison);
+    }
+    let worst = worst(&comparisons)?;
+    println!(
+        "worst: i3 {:+.3} %, Imax {:+.3} %, base DC {:+.3} mV over {} points; runs in {}",
+        worst.i3_pct,
+        worst.imax_pct,
+        worst.base_mv,
+        points.len(),
+        out_dir.display()
+    );
+    if !failures.is_empty() {
+        bail!("the bench is not converged: {}", failures.join("; "));
+    }
+    Ok(())
+}
+
+/// Runs every deck, as many at once as the machine has cores, each on one thread
+fn run_all(jobs: &[(PathBuf, String)]) -> Result<Vec<(Figures, f64)>> {
+    let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).min(jobs.len());
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let slots: Vec<std::sync::Mutex<Option<Result<(Figures, f64)>>>> = jobs.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    std::thread::scope(|scope| {
+        for _ in 0..workers {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some((folder, deck)) = jobs.get(index) else { break };
+                let start = std::time::Instant::now();
+                let result = ngspice::run_deck(folder, deck)
+                    .and_then(|_| read_figures(folder))
+                    .map(|figures| (figures, start.elapsed().as_secs_f64()));
+                *slots[index].lock().unwrap() = Some(result);
+            });
+        }
+    });
+    slots
+        .into_iter()
+        .zip(jobs)
+        .map(|(slot, (folder, _))| {
+            slot.into_inner()
+                .unwrap()
+                .with_context(|| format!("no result from {}", folder.display()))?
+                .with_context(|| format!("run in {}", folder.display()))
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const REFERENCE: Figures = Figures { i3_ma: 2.5, imax_ma: 20.0, base_dc_v: 0.4 };
+
+    fn bench(i3_scale: f64, imax_scale: f64, base_shift_v: f64) -> Figures {
+        Figures {
+            i3_ma: REFERENCE.i3_ma * i3_scale,
+            imax_ma: REFERENCE.imax_ma * imax_scale,
+            base_dc_v: REFERENCE.base_dc_v + base_shift_v,
+        }
+    }
+
+    #[test]
+    fn just_inside_each_limit_passes() {
+        for (i3, imax, base) in [(1.0099, 1.0, 0.0), (0.9901, 1.0, 0.0), (1.0, 1.0099, 0.0), (1.0, 0.9901, 0.0), (1.0, 1.0, 1.99e-3), (1.0, 1.0, -1.99e-3)] {
+            let comparison = compare(&bench(i3, imax, base), &REFERENCE).unwrap();
+            assert!(comparison.failures().is_empty(), "{comparison:?}");
+        }
+    }
+
+    #[test]
+    fn just_past_each_limit_fails() {
+        let cases = [
+            ((1.0101, 1.0, 0.0), "i3"),
+            ((0.9899, 1.0, 0.0), "i3"),
+            ((1.0, 1.0101, 0.0), "Imax"),
+            ((1.0, 0.9899, 0.0), "Imax"),
+            ((1.0, 1.0, 2.01e-3), "base DC"),
+            ((1.0, 1.0, -2.01e-3), "base DC"),
+        ];
+        for ((i3, imax, base), figure) in cases {
+            let failures = compare(&bench(i3, imax, base), &REFERENCE).unwrap().failures();
+            assert_eq!(failures.len(), 1, "{failures:?}");
+            assert!(failures[0].starts_with(figure), "{failures:?}");
+        }
+    }
+
+    #[test]
+    fn difference_is_taken_against_the_reference() {
+        // a bench 1 % high reads +1 %; the same pair swapped reads -0.990 %
+        let high = Figures { i3_ma: 2.525, imax_ma: 20.2, base_dc_v: 0.401 };
+        let forward = compare(&high, &REFERENCE).unwrap();
+        let backward = compare(&REFERENCE, &high).unwrap();
+        assert!((forward.i3_pct - 1.0).abs() < 1e-9 && (forward.imax_pct - 1.0).abs() < 1e-9);
+        assert!((backward.i3_pct + 0.990099).abs() < 1e-5);
+        assert!((forward.base_mv - 1.0).abs() < 1e-9 && (backward.base_mv + 1.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn worst_keeps_the_largest_departure_in_either_order() {
+        let small = Comparison { i3_pct: 0.2, imax_pct: -0.9, base_mv: 0.1 };
+        let large = Comparison { i3_pct: -0.7, imax_pct: 0.3, base_mv: -1.5 };
+        for pair in [[small, large], [large, small]] {
+            let found = worst(&pair).unwrap();
+            assert_eq!(found, Comparison { i3_pct: -0.7, imax_pct: -0.9, base_mv: -1.5 });
+        }
+        assert!(worst(&[]).is_err());
+    }
+
+    #[test]
+    fn reference_without_current_fails() {
+        assert!(compare(&REFERENCE, &Figures { i3_ma: 0.0, ..REFERENCE }).is_err());
+        assert!(compare(&REFERENCE, &Figures { imax_ma: -1.0, ..REFERENCE }).is_err());
+    }
+
+    #[test]
+    fn reference_quarters_the_step_and_sets_its_options() {
+        let bench = "title\n.options reltol=1e-3\n.control\nlet points = 64\ntran\n.endc\n";
+        let body = reference_body(bench).unwrap();
+        assert_eq!(body, format!("title\n{REFERENCE_OPTIONS}\n.control\nlet points = 256\ntran\n.endc\n"));
+    }
+
+    #[test]
+    fn bench_without_one_step_or_options_line_fails() {
+        for bench in [
+            "title\n.options reltol=1e-5\nlet step = 1\n",
+            "title\n.options reltol=1e-5\nlet points = 64\nlet points = 64\n",
+            "title\nlet points = 64\n",
+            "title\n.options reltol=1e-5\n.options abstol=1e-12\nlet points = 64\n",
+            "title\n.options reltol=1e-5\nlet points = sixty\n",
+        ] {
+            assert!(reference_body(bench).is_err(), "{bench:?}");
+        }
+    }
+
+    #[test]
+    fn the_committed_bench_has_a_reference() {
+        let bench = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/harmonic.sp")).unwrap();
+        let body = reference_body(&bench).unwrap();
+        assert!(body.contains("let points = 256\n"), "{body}");
+    }
+
+    #[test]
+    fn garbled_or_empty_points_fail() {
+        let folder = tempfile::tempdir().unwrap();
+        let cases = [
+            ("empty.toml", ""),
+            ("garbled.toml", "[[point]]\ncorner = \"typ\"\ntemp = \"warm\"\nfin = 25e9\n"),
+            ("unknown.toml", "[[point]]\ncorner = \"typ\"\ntemp = 25\nfin = 25e9\nstep = 1\n"),
+            ("none.toml", "point = []\n"),
+        ];
+        for (name, text) in cases {
+            let path = folder.path().join(name);
+            std::fs::write(&path, text).unwrap();
+            assert!(read_points(&path).is_err(), "{name}");
+        }
+        assert!(read_points(&folder.path().join("missing.toml")).is_err());
+    }
+
+    #[test]
+    fn committed_points_name_known_corners() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let points = read_points(&root.join("benches/convergence.toml")).unwrap();
+        assert_eq!(points.len(), 3);
+        for point in points {
+            corners::find(&root.join(corners::LIMITS), &point.corner).unwrap();
+        }
+    }
+
+    #[test]
+    fn missing_bench_points_or_netlist_fail_before_any_run() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let out = tempfile::tempdir().unwrap();
+        let bench = root.join("benches/harmonic.sp");
+        let points = root.join("benches/convergence.toml");
+        let missing = out.path().join("missing");
+        let cell = root.join("cells/hh_tripler.spice");
+        for (bench, points, netlist) in [(&missing, &points, &cell), (&bench, &missing, &cell), (&bench, &points, &missing)] {
+            assert!(run(bench, points, netlist, out.path()).is_err());
+        }
+        assert_eq!(std::fs::read_dir(out.path()).unwrap().count(), 0, "a failed record left runs behind");
+    }
+
+    #[test]
+    fn deck_heads_the_bench_with_the_point() {
+        let corner = corners::find(&Path::new(env!("CARGO_MANIFEST_DIR")).join(corners::LIMITS), "fast").unwrap();
+        let point = Point { corner: "fast".into(), temp: -40.0, fin: 28e9 };
+        let text = deck("run", "bench title\nXdut a b\n", &corner, &point, Path::new("/cell.spice")).unwrap();
+        assert!(text.starts_with("run\n.lib cornerHBT.lib hbt_bcs\n"), "{text}");
+        assert!(text.contains(".temp -40\n.param vdd = 2.625\n.param fin = 2.8e10\n.include /cell.spice\nXdut a b\n"), "{text}");
+        assert!(!text.contains("bench title"));
+        assert!(deck("run", "only a title", &corner, &point, Path::new("/cell.spice")).is_err());
+    }
+}
