@@ -131,6 +131,54 @@ node outside the capacitor, through TopVia1 for the top plate. Supplies and the 
 path (VSS, VCC, RFIN, B3, C3, RFOUT) are widened to three tracks wherever the band
 is free. Ports are labelled on Metal3 at the cell edges.
 
+Wire resistance
+~~~~~~~~~~~~~~~
+
+Sign-off extracts the cell's capacitance only. With wire resistance on, Magic joins
+each npn13G2 terminal to its net at one point and gives the wire to it no resistance:
+on B3 it puts the core's base at R4's end, and on C3 and RFOUT it gives none.
+``hone-harmonic wires`` works out the drawn resistance of the RF feeds instead. It
+rasterises the net's metal in the top cell at 50 nm, joins the metals through each cut
+with the cut's resistance shared over its cells, holds one end at 1 V and the other at
+0 V, and solves for the current. Sheet and cut values are the typical ones of the
+kit's Magic rules. Metal inside the device cells is left out, and a figure is the
+resistance between the ends with every unit's terminal of an end joined as one.
+
+.. list-table:: Drawn resistance of the RF feeds (``hone-harmonic wires``)
+   :header-rows: 1
+
+   * - Net
+     - From
+     - To
+     - Drawn
+   * - RFIN
+     - pin
+     - CIN bottom plate
+     - 18.4 Ohm
+   * - B3
+     - CIN top plate
+     - Q3 bases, four units
+     - 16.2 Ohm
+   * - B3
+     - CIN top plate
+     - R4
+     - 44.6 Ohm
+   * - C3
+     - Q3 collectors, four units
+     - Q4 emitter
+     - 24.6 Ohm
+   * - RFOUT
+     - Q4 collector
+     - pin
+     - 38.8 Ohm
+
+Most of it is single cuts of 9 Ohm: RFIN and the base feed each pass one Via4 and one
+Via3. RFOUT reaches its pin over a Metal4 wire 44.6 um long and one track wide, 19.6
+Ohm, with one Via3 at each end. Magic's rc extraction (``signoff extract`` with
+``parasitics = "rc"``) gives 18.47 Ohm on RFIN, where no HBT is in the way. From CIN
+to R4 it gives 59.5 Ohm. The 15 Ohm more is the single poly contact of R4's head,
+which Magic counts at 15 Ohm a contact and which lies inside the rppd cell.
+
 Results
 -------
 

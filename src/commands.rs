@@ -2,7 +2,7 @@
 
 use crate::circuit::Cell;
 use crate::design::Design;
-use crate::layout::{self, device, Drawn};
+use crate::layout::{self, device, resistance, Drawn};
 use crate::{lef, netlist, tripler};
 use anyhow::{Context, Result};
 use std::path::Path;
@@ -97,6 +97,33 @@ pub fn lef(design_path: &Path, devices_path: &Path, output: &Path) -> Result<()>
     let (cell, drawn, devices) = drawn(design_path, devices_path)?;
     let text = lef::text(&cell, &drawn, &devices)?;
     write(output, &text)
+}
+
+/// Drawn resistance of each RF feed, from the top cell's metal and cuts.
+pub fn wires(design_path: &Path, devices_path: &Path) -> Result<()> {
+    let (cell, drawn, devices) = drawn(design_path, devices_path)?;
+    let mut rows = Vec::new();
+    for feed in &tripler::RF_FEEDS {
+        let (from, from_electrodes) = resistance::electrodes(&cell, &drawn, &devices, feed.net, feed.from)?;
+        let (to, to_electrodes) = resistance::electrodes(&cell, &drawn, &devices, feed.net, feed.to)?;
+        let figure = resistance::between(&drawn.shapes, feed.net, &from_electrodes, &to_electrodes)
+            .with_context(|| format!("{} from {from} to {to}", feed.net))?;
+        rows.push((feed.net, from, to, figure));
+    }
+    println!(
+        "{} wires: raster of the top cell's metal at {} nm and its cuts, {}; metal inside the device cells is left out",
+        drawn.name,
+        resistance::PITCH_NM,
+        resistance::CORNER
+    );
+    for (net, from, to, figure) in rows {
+        println!(
+            "{net:<6} {from:<10} {to:<10} {:>8} Ohm {:>8} cells",
+            resistance::significant(figure.ohm),
+            figure.cells
+        );
+    }
+    Ok(())
 }
 
 /// The drive at the band edges and centre, from an AC run of a netlist of the cell.

@@ -87,6 +87,13 @@ enum Command {
         #[arg(long, default_value = "build/convergence")]
         out: PathBuf,
     },
+    /// Drawn resistance of the RF feeds, from the cell's own metal and cuts
+    Wires {
+        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        design: PathBuf,
+        #[arg(long, default_value = hone_harmonic::commands::DEVICES)]
+        devices: PathBuf,
+    },
     /// Post steps for signoff's benches, printing name = value figures
     Measure {
         #[command(subcommand)]
@@ -120,6 +127,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Convergence { bench, points, netlist, out } => {
             hone_harmonic::convergence::run(&bench, &points, &netlist, &out)
         }
+        Command::Wires { design, devices } => commands::wires(&design, &devices),
         Command::Measure { bench } => match bench {
             Bench::Harmonic { dir } => hone_harmonic::measure::run_harmonic(&dir),
         },

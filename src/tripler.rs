@@ -2,6 +2,7 @@
 
 use crate::circuit::{cmim_for, rppd_for, Cell, Direction, Kind};
 use crate::design::Design;
+use crate::layout::resistance::{End, Feed};
 
 /// Longest rppd segment outside the mirror, so that a resistor folds into a compact block.
 const MAX_SEGMENT_UM: f64 = 20.0;
@@ -9,6 +10,17 @@ const MAX_SEGMENT_UM: f64 = 20.0;
 pub const SUBSTRATE_TIES: usize = 4;
 pub const TIE_WIDTH_UM: f64 = 1.0;
 pub const TIE_LENGTH_UM: f64 = 4.0;
+
+/// The RF feeds whose drawn resistance `hone-harmonic wires` reports. Sign-off extracts
+/// capacitance only, since Magic's wire resistance joins each HBT terminal at one point of
+/// its net and so misplaces the feeds of B3, C3 and RFOUT.
+pub const RF_FEEDS: [Feed; 5] = [
+    Feed { net: "RFIN", from: End::Pin, to: End::Device("CIN") },
+    Feed { net: "B3", from: End::Device("CIN"), to: End::Device("Q3") },
+    Feed { net: "B3", from: End::Device("CIN"), to: End::Device("R4") },
+    Feed { net: "C3", from: End::Device("Q3"), to: End::Device("Q4") },
+    Feed { net: "RFOUT", from: End::Device("Q4"), to: End::Pin },
+];
 
 pub fn build(design: &Design) -> Cell {
     let mut cell = Cell::new(

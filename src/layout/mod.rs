@@ -8,6 +8,7 @@
 pub mod device;
 pub mod geom;
 pub mod gds;
+pub mod resistance;
 pub mod route;
 
 use crate::circuit::{Cell, Kind};
@@ -215,8 +216,7 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
             if *terminal_name == "S" {
                 continue;
             }
-            let terminals = device_cell.terminal(terminal_name)?;
-            let terminal = widest(&terminals);
+            let terminal = lifted(device_cell, terminal_name)?;
             let moved = Terminal {
                 rect: terminal.rect.translate(placement.dx, placement.dy),
                 shape: terminal.shape.translate(placement.dx, placement.dy),
@@ -330,6 +330,11 @@ fn snap_down(v: i64) -> i64 {
 
 fn snap_up(v: i64) -> i64 {
     -snap_down(-v)
+}
+
+/// The terminal of a name that its access stack lifts, the widest where the device marks several.
+pub fn lifted<'a>(device_cell: &'a DeviceCell, name: &str) -> Result<&'a Terminal> {
+    Ok(widest(&device_cell.terminal(name)?))
 }
 
 fn widest<'a>(terminals: &[&'a Terminal]) -> &'a Terminal {

@@ -29,9 +29,9 @@ lef/ after a change of the design; the sign-off run checks that they agree.
 
 The tool's commands are `hone-harmonic size`, `netlist`, `layout`, `lef`, `angle` (the
 third-harmonic table and the optimum conduction angle), `drive` (the base amplitude from an
-AC run of the cell), `bias` (the core's DC base voltage and mean current under drive) and
-`measure harmonic DIR` (the harmonic bench's post step). `hone-harmonic help` lists their
-options.
+AC run of the cell), `bias` (the core's DC base voltage and mean current under drive), `wires`
+(the drawn resistance of the RF feeds) and `measure harmonic DIR` (the harmonic bench's post
+step). `hone-harmonic help` lists their options.
 
 ## Tools
 
