@@ -27,13 +27,16 @@ build/pcells/devices.gds: build/design/devices.json pcells/devices.py
 build/cells/hh_tripler.spice: design/tripler.toml $(TOOL)
 	$(TOOL) netlist --design design/tripler.toml --output $@
 
+build/cells/hh_tripler.cdl: design/tripler.toml $(TOOL)
+	$(TOOL) netlist --design design/tripler.toml --form lvs --output $@
+
 build/gds/hh_tripler.gds: build/pcells/devices.gds design/tripler.toml $(TOOL)
 	$(TOOL) layout --design design/tripler.toml --devices $< --output $@
 
 build/lef/hh_tripler.lef: build/pcells/devices.gds design/tripler.toml $(TOOL)
 	$(TOOL) lef --design design/tripler.toml --devices $< --output $@
 
-views: build/cells/hh_tripler.spice build/gds/hh_tripler.gds build/lef/hh_tripler.lef
+views: build/cells/hh_tripler.spice build/cells/hh_tripler.cdl build/gds/hh_tripler.gds build/lef/hh_tripler.lef
 
 gds: build/gds/hh_tripler.gds
 
@@ -54,6 +57,7 @@ convergence: views
 # committed views follow the design only through this target
 update-views: views
 	cp build/cells/hh_tripler.spice cells/hh_tripler.spice
+	cp build/cells/hh_tripler.cdl cells/hh_tripler.cdl
 	cp build/lef/hh_tripler.lef lef/hh_tripler.lef
 
 clean:

@@ -8,7 +8,7 @@ pub const RPPD_SHEET_OHM: f64 = 260.0;
 pub const RPPD_HEAD_OHM_UM: f64 = 35.0;
 /// rppd length added by each bend, in widths and micrometres (the kit's leff expression).
 const RPPD_BEND_WIDTHS: f64 = 2.0 / 1.85;
-const RPPD_BEND_SPACE_UM: f64 = 0.18;
+pub const RPPD_BEND_SPACE_UM: f64 = 0.18;
 /// The subcircuit widens w by 6 nm and the r3_cmc model by 6 nm more (xw).
 const RPPD_SUBCKT_WIDTH_UM: f64 = 0.006;
 const RPPD_MODEL_WIDTH_UM: f64 = 0.006;

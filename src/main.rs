@@ -1,6 +1,7 @@
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 use hone_harmonic::commands;
+use hone_harmonic::netlist::Form;
 use std::path::PathBuf;
 
 #[derive(Parser)]
@@ -25,12 +26,14 @@ enum Command {
         #[arg(long, default_value = "build/design")]
         out: PathBuf,
     },
-    /// Writes the cell's SPICE subcircuit
+    /// Writes the cell's SPICE subcircuit, for ngspice or for the kit's KLayout LVS
     Netlist {
         #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
         design: PathBuf,
         #[arg(long, default_value = "build/cells/hh_tripler.spice")]
         output: PathBuf,
+        #[arg(long, value_enum, default_value_t = NetlistForm::Simulation)]
+        form: NetlistForm,
     },
     /// Drive of the core: base amplitude and RFIN impedance from an AC run of the cell
     Drive {
@@ -101,6 +104,12 @@ enum Command {
     },
 }
 
+#[derive(Clone, Copy, clap::ValueEnum)]
+enum NetlistForm {
+    Simulation,
+    Lvs,
+}
+
 #[derive(Subcommand)]
 enum Bench {
     /// i3_ma, imax_ma, i3_opt_pct and settle_pct from a harmonic bench run folder
@@ -119,7 +128,13 @@ fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Angle { plot } => hone_harmonic::harmonic::run_angle_command(&plot),
         Command::Size { design, out } => commands::size(&design, &out),
-        Command::Netlist { design, output } => commands::netlist(&design, &output),
+        Command::Netlist { design, output, form } => {
+            let form = match form {
+                NetlistForm::Simulation => Form::Simulation,
+                NetlistForm::Lvs => Form::Lvs,
+            };
+            commands::netlist(&design, &output, form)
+        }
         Command::Drive { design, netlist, out } => commands::drive(&design, &netlist, &out),
         Command::Bias { design, netlist, corner, temp, out } => commands::bias(&design, &netlist, &corner, temp, &out),
         Command::Layout { design, devices, output } => commands::layout(&design, &devices, &output),
