@@ -134,17 +134,25 @@ is free. Ports are labelled on Metal3 at the cell edges.
 Wire resistance
 ~~~~~~~~~~~~~~~
 
-Sign-off extracts the cell's capacitance only. With wire resistance on, Magic joins
-each npn13G2 terminal to its net at one point and gives the wire to it no resistance:
-on B3 it puts the core's base at R4's end, and on C3 and RFOUT it gives none.
-``hone-harmonic wires`` works out the drawn resistance of the RF feeds instead. It
+Sign-off extracts the cell's capacitance only. With wire resistance on
+(``parasitics = "rc"``), Magic joins each npn13G2 terminal to its net at one point
+and gives the wire to it no resistance. On B3 it put the core's base at R4's far end,
+so the 59.5 Ohm of the R4 feed sat in series with the drive, and on C3 and RFOUT,
+whose every device terminal is an HBT, it gave none. The harmonic bench on that
+netlist read 57.6 % of the optimum at typ, 25 C and 25 GHz, against 80.8 % on the
+capacitance-only netlist (``signoff extract`` with a scratch copy of
+``signoff/tripler.toml`` set to "rc", then the bench deck at T/64 and T/256 with
+reltol = 1e-5). The figure follows where Magic joins the HBT, not the layout, so we
+keep "c" and list the extraction in ``signoff/pending`` as a tool item.
+
+``hone-harmonic wires`` gives the drawn resistance of the RF feeds instead. It
 rasterises the net's metal in the top cell at 50 nm, joins the metals through each cut
 with the cut's resistance shared over its cells, holds one end at 1 V and the other at
 0 V, and solves for the current. Sheet and cut values are the typical ones of the
 kit's Magic rules. Metal inside the device cells is left out, and a figure is the
 resistance between the ends with every unit's terminal of an end joined as one.
 
-.. list-table:: Drawn resistance of the RF feeds (``hone-harmonic wires``)
+.. list-table:: Drawn resistance of the RF feeds (``hone-harmonic wires``, typical)
    :header-rows: 1
 
    * - Net
@@ -172,12 +180,77 @@ resistance between the ends with every unit's terminal of an end joined as one.
      - pin
      - 38.8 Ohm
 
-Most of it is single cuts of 9 Ohm: RFIN and the base feed each pass one Via4 and one
-Via3. RFOUT reaches its pin over a Metal4 wire 44.6 um long and one track wide, 19.6
-Ohm, with one Via3 at each end. Magic's rc extraction (``signoff extract`` with
-``parasitics = "rc"``) gives 18.47 Ohm on RFIN, where no HBT is in the way. From CIN
-to R4 it gives 59.5 Ohm. The 15 Ohm more is the single poly contact of R4's head,
-which Magic counts at 15 Ohm a contact and which lies inside the rppd cell.
+Most of it is single cuts of 9 Ohm. RFIN and the base feed each pass one Via4 and one
+Via3, and RFOUT reaches its pin over a Metal4 wire 44.6 um long and one track wide
+(19.6 Ohm) with one Via3 at each end. Two other methods agree where they can see the
+wire. On RFIN, where no HBT is in the way, Magic's rc extraction gives 18.47 Ohm, and
+the drawn rectangles and cuts, added up in ``tests/wires.rs``, give 18.33 Ohm. From
+CIN to R4 Magic gives 59.5 Ohm, 15 Ohm more than we do, which is the single poly
+contact of R4's head inside the rppd cell.
+
+These resistances are in no signed-off figure. To see what they cost, we put them in
+series at the four feeds of the capacitance-only netlist and ran the harmonic bench
+(``hone-harmonic convergence`` on that netlist). At typ, 25 C and 25 GHz i3 fell from
+2.417 to 1.586 mA and i3_opt_pct from 80.8 to 64.2 %. At fast, -40 C and 28 GHz i3
+fell to 0.79 mA and did not settle between the windows, since the peak collector
+current drops more than 1 V across the C3 and RFOUT feeds and pushes Q3 and Q4 into
+saturation. The RF feeds need via arrays and wide wires before the harmonic rows mean
+what they say after layout.
+
+The kit's LVS deck
+~~~~~~~~~~~~~~~~~~
+
+Besides sign-off's LVS by Magic and netgen, the cell passes the kit's own KLayout DRC
+deck, and we run the kit's KLayout LVS deck as a second opinion (not in CI)::
+
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
+        --layout=build/gds/hh_tripler.gds --netlist=cells/hh_tripler.cdl \
+        --topcell=hh_tripler --run_dir=build/kit_lvs
+
+The deck's netlist reader takes devices only as Q, R and C lines and reads an X line
+as a call of an unknown subcircuit, so with the simulation netlist its reference side
+came out empty. ngspice, on the other hand, needs the X form, because the kit models
+npn13G2, rppd and cap_cmim as subcircuits. ``hone-harmonic netlist --form lvs``
+therefore writes a second view, ``cells/hh_tripler.cdl``, in the form of the kit's
+xschem LVS symbols, and sign-off's LVS reads the same file. It differs from the
+simulation netlist in three ways. The deck extracts the substrate as a net of its own
+that reaches VSS only through the ptap1 ties, so every substrate terminal goes to
+SUBSTRATE and each tie is written as a ptap1. The deck compares every parameter it
+extracts and takes a missing one as zero, so the npn13G2 lines carry the PCell's fixed
+emitter (we = 0.07 um, le = 0.9 um) and the bent rppd lines carry ps = 0.18 um.
+Instance names keep their element letter once, so that sign-off's extracted netlist
+keeps the names XQ3 and XQ4 that the benches probe.
+
+With this view the deck pairs every device and net. What remains is a property of the
+deck. It reports the length of each bent rppd as the outer edge of its first stripe
+plus one width, so the four bent resistors come out 1.0 to 1.4 um longer than the
+PCell's l, and the seven nets on them are flagged with them. The same PCells placed
+alone, fresh from the kit's library, give the same four lengths, and sign-off's own
+help names the same excess.
+
+.. list-table:: Bent rppd lengths in the kit's LVS deck
+   :header-rows: 1
+
+   * - Resistor
+     - Bends
+     - PCell l
+     - Deck's l
+   * - R4
+     - 7
+     - 27.635 um
+     - 28.655 um
+   * - R3
+     - 31
+     - 27.595 um
+     - 28.75 um
+   * - RVB
+     - 2
+     - 12.555 um
+     - 13.95 um
+   * - RVS
+     - 1
+     - 13.4 um
+     - 14.4 um
 
 Results
 -------
@@ -205,6 +278,14 @@ Results
      - 0.880, hbt_bcs_res_wcs at -40 C
      - at least 0.77
      - same run, project row helper_loop_margin
+   * - Largest HBT Vce under drive
+     - 2.168 V, fast, -40 C, 25 GHz
+     - 2.0 V, open
+     - same run, project row vce_driven
+   * - i3_opt_pct, worst of 66 points
+     - 72.6 %, fast, -40 C, 28 GHz
+     - at least 80 %, open
+     - same run, row i3_optimum
    * - DRC, LVS, extraction, LEF
      - pass
      -
@@ -224,7 +305,11 @@ the cell's input divide it down to the core's base. ``hone-harmonic drive`` runs
 ngspice AC analysis of a netlist of the cell at its quiescent point (typical corner,
 25 C) with the port's 50 Ohm on RFIN, and prints the impedance at RFIN and the base
 amplitude. The unit test ``ngspice_division_matches_the_hand_value`` holds the same
-run on a known divider to its hand value within 1 %.
+run on a known divider to its hand value within 1 %. The tool's DC and AC decks set
+reltol = 1e-5, as the harmonic bench does. At typ and 25 C the operating point and
+the division agree to every printed digit with runs of the same decks at reltol =
+1e-6 and at ngspice's defaults, and the unit's DC sweep moves by at most 0.1 % at the
+defaults.
 
 .. list-table:: Small-signal drive of the first cut
    :header-rows: 1
@@ -277,36 +362,37 @@ mean core current under drive.
      - Core DC, bench
    * - -40 C
      - 0.502 V
-     - 0.486 V
+     - 0.483 V
      - 3.99 mA
-     - 4.26 mA
+     - 4.17 mA
    * - 25 C
      - 0.424 V
-     - 0.405 V
+     - 0.404 V
      - 3.08 mA
-     - 3.23 mA
+     - 3.21 mA
    * - 125 C
      - 0.326 V
-     - 0.307 V
+     - 0.306 V
      - 2.47 mA
-     - 2.58 mA
+     - 2.56 mA
 
 The predictions come from ``hone-harmonic bias --netlist
 build/extracted/hh_tripler.spice --temp T`` on the netlist that ``signoff extract``
 wrote, and the bench figures from ``signoff sim signoff/tripler.toml harmonic
---corner typ --at fin=25e9``, both on this release. At 25 C the quiescent base sits at
-0.854 V, so the bench shifts it by 0.449 V and the model by 0.430 V. The model reads
-the base about 19 mV high at every temperature, which matches a driven amplitude a
-few per cent above the small-signal division that it uses.
+--corner typ --at fin=25e9`` with the bench's settled tolerances, both on this release.
+At 25 C the quiescent base sits at 0.854 V, so the bench shifts it by 0.450 V and the
+model by 0.430 V. The model reads the base about 20 mV high at every temperature, which
+matches a driven amplitude a few per cent above the small-signal division that it
+uses.
 
 The same command also runs the driven base waveform through the unit's DC collector
 current and takes i3 and the peak by the bench's coherent DFT. This quasi-static
 prediction ignores the charge that the junctions store at 25 to 28 GHz, and it reads
-high: 3.00 mA against the bench's 2.40 mA at 25 C (92.9 % against 80.3 % of the
-optimum), 3.53 against 2.89 mA at -40 C and 2.47 against 1.88 mA at 125 C, all at
-the typical corner and 25 GHz. That is 18 to 24 % above the bench, at or past the
-20 % of the i3_prediction row, so the row stays open until the prediction includes
-the device's dynamics.
+high: 3.00 mA against the bench's 2.42 mA at 25 C (92.9 % against 80.8 % of the
+optimum), 3.53 against 2.89 mA at -40 C and 2.47 against 1.89 mA at 125 C, all at
+the typical corner and 25 GHz. As the row i3_prediction takes it, 100 (i3 / predicted
+i3 - 1), the bench reads -19.4, -18.0 and -23.5 %, at or past the row's 20 %, so the
+row stays open until the prediction includes the device's dynamics.
 
 The harmonic bench
 ------------------
@@ -315,20 +401,86 @@ The harmonic bench
 loads RFOUT with an ideal tank at 3 fin (150 pH) in parallel with 50 Ohm. It
 saves the collector current of the Q3 units, which the netlist writes as one
 instance with m = 4 so that its name survives extraction, and writes two windows of
-20 periods at 64 points, 12 ns apart, ending near 60 ns. Run to 300 ns, i3 settles
-with a time constant of about 5.6 ns at typ, 25 C and about 7 ns at hbt_bcs, -40 C
-(both at 25 GHz), so the later window lies within 0.1 % of the settled value. The tool's post step,
-``hone-harmonic measure harmonic``, takes the coherent DFT of each window and
-prints i3_ma, i3_opt_pct and settle_pct. The deck itself prints vce_peak_v, the
-largest Vce of every HBT over the later window, and the mean base voltage and core
-current under drive.
+20 periods at 64 points, 12 ns apart, ending near 60 ns. Runs of the first release to
+300 ns found i3 settling with a time constant of about 5.6 ns at typ, 25 C and about
+7 ns at hbt_bcs, -40 C (both at 25 GHz), so the later window lies within 0.1 % of the
+settled value. The tool's post step, ``hone-harmonic measure harmonic``, takes the
+coherent DFT of each window and prints i3_ma, imax_ma, i3_opt_pct and settle_pct. The
+deck itself prints vce_peak_v, the largest Vce of every HBT over the later window,
+and the mean base voltage and core current under drive.
 
-On the extracted first cut the bench gives i3_opt_pct from 67.9 % (fast, -40 C,
-28 GHz) to 82.6 % (slow, 125 C, 25 GHz) over the 66 points of the specification,
-with 16 points at 80 % or more, and vce_peak_v up to 2.18 V (fast, -40 C, 28 GHz).
-Cold and at the fast corners the core is overdriven: the mean core current under
-drive reaches 5.9 to 6.5 mA against 2.5 mA quiescent. These figures come from
-``signoff run signoff/tripler.toml`` on this release. The rows i3_optimum and vce_driven stay open for the core study.
+Tolerances
+~~~~~~~~~~
+
+The bench sets its tolerances on purpose: reltol = 1e-5, with abstol = 1e-12, vntol =
+1e-6 and trtol = 7 written out at ngspice's defaults. With the default reltol of
+1e-3, Newton's current error at each step on the base node behind R4's 115 kOhm
+builds up into a false DC shift, so a finer step made the answer worse. At typ, 25 C
+and 25 GHz the first release's deck gave 80.4 % of the optimum at T/64 and 70.1 % at
+T/256, with the mean core current rising from 3.23 to 4.83 mA. At reltol = 1e-5 the
+same point gives 80.8 to 80.9 % at T/64, T/128 and T/256. A looser trtol of 50 saved
+about 40 % of the time but moved i3 by -0.5 to -0.7 % against the reference at the
+three points of the record below, so trtol stays at its default.
+
+``make convergence`` keeps the record. It takes the netlist of ``signoff extract``,
+runs the bench deck as written and a reference copy with a quarter of its step
+(T/256) at reltol = 1e-5, both on the same header of models, temperature and
+parameters, and fails when i3 or Imax differ by more than 1 % or the mean base
+voltage by more than 2 mV. Its points are in ``benches/convergence.toml``: the
+review's point and the worst cold and hot points of the first release's sign-off run.
+
+.. list-table:: Convergence record of the bench (``make convergence`` on this release)
+   :header-rows: 1
+
+   * - Point
+     - i3, bench
+     - i3, reference
+     - Imax, bench
+     - Imax, reference
+     - Base DC, bench
+     - Base DC, reference
+   * - typ, 25 C, 25 GHz
+     - 2.4169 mA
+     - 2.4221 mA (-0.22 %)
+     - 16.442 mA
+     - 16.448 mA (-0.03 %)
+     - 0.40422 V
+     - 0.40426 V (-0.03 mV)
+   * - fast, -40 C, 28 GHz
+     - 3.5644 mA
+     - 3.5692 mA (-0.13 %)
+     - 26.964 mA
+     - 26.989 mA (-0.09 %)
+     - 0.50687 V
+     - 0.50705 V (-0.18 mV)
+   * - fast, 125 C, 28 GHz
+     - 2.5815 mA
+     - 2.5876 mA (-0.24 %)
+     - 18.822 mA
+     - 18.886 mA (-0.34 %)
+     - 0.33816 V
+     - 0.33816 V (+0.01 mV)
+
+The bench's runs in the record give the same i3_opt_pct as sign-off's runs of the
+same points to every printed digit. Sign-off's header also loads the kit's MOS and
+diode libraries, which the cell does not use. The tighter tolerance costs time. One run at slow, -40 C and
+25 GHz, alone on one core, took TIME_SETTLED s against TIME_DEFAULT s with the default
+options, median of three each; the 20 s budget waits for the start from the predicted
+driven point.
+
+Figures of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted first cut the settled bench gives i3_opt_pct from 72.6 % (fast,
+-40 C, 28 GHz) to 83.0 % (slow, 25 C, 25 GHz) over the 66 points of the
+specification, with 20 points at 80 % or more, and vce_peak_v up to 2.168 V (fast,
+-40 C, 25 GHz). With the default options the same release had read 67.9 % at worst,
+16 points at 80 % or more and 2.18 V. Cold and at the fast corners the core is
+overdriven: at fast, -40 C and 28 GHz the mean core current under drive is 6.04 mA
+against 2.5 mA quiescent (convergence record). These figures come from ``signoff run
+signoff/tripler.toml`` on this release, and they are on the capacitance-only
+extraction (Wire resistance, above). The rows i3_optimum and vce_driven stay open for
+the driven bias.
 
 Core study
 ----------
@@ -337,6 +489,10 @@ The row i3_optimum is not met yet. Cold and at the fast corners the core draws t
 much mean current under drive, and its pulses flatten. Our own runs and two schematic
 probes point the same way: the figure falls as the mean core current under drive
 rises, at every corner.
+
+The candidates below were first run with ngspice's default tolerances, and the table
+gives those figures. The worst points were then run again with the settled bench, as
+the next part says.
 
 .. list-table:: Candidates so far
    :header-rows: 1
@@ -405,3 +561,59 @@ reference's headroom. Candidate 4 is the best so far and the next step. Its fail
 are the -40 C points of the corners that raise the core current through the
 uncompensated RREF, so it needs the compensated reference, a bench that finds the
 core units in the extracted netlist, and a longer or better-started transient.
+
+Worst points with the settled bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran each candidate's worst point again with the bench's settled tolerances, each
+in a scratch copy of this release with the candidate's design file, through
+``hone-harmonic convergence`` on the candidate's extracted netlist, so that each figure
+also has its quarter-step reference. Candidate 4's copy kept the changes of its first
+run (windows 20 ns apart ending near 100 ns, the units probed by their extracted
+names). Every bench figure here agreed with its reference within 0.45 % in i3 and
+Imax and 0.2 mV in the base DC.
+
+.. list-table:: Worst points, default and settled tolerances
+   :header-rows: 1
+   :widths: 14 30 18 18 20
+
+   * - Candidate
+     - Point
+     - Default tolerances
+     - Settled
+     - vce_peak_v, settled
+   * - 1, first cut
+     - fast, -40 C, 28 GHz
+     - 67.9 %
+     - 72.6 %
+     - 2.158 V
+   * - 3
+     - fast, -40 C, 28 GHz
+     - 73.1 %
+     - 73.7 %
+     - 1.933 V
+   * - 4
+     - hbt_bcs_res_bcs, -40 C, 28 GHz
+     - 73.6 %
+     - 77.2 %
+     - 1.907 V
+   * - 4
+     - fast, -40 C, 28 GHz
+     -
+     - 76.4 %
+     - 1.978 V
+   * - 4
+     - typ, 25 C, 25 GHz
+     -
+     - 85.5 %
+     - 1.623 V
+
+Candidate 2 could not be rerun. With today's router its layout no longer matches its
+schematic (the layout has one net and one rppd fewer, around VB4, HELPER and VBS), so
+sign-off gives no extracted netlist
+for it, and we did not look further. The settled tolerances raise every worst point,
+most where the core runs hardest cold, but no candidate reaches 80 % at its worst
+point, and none of these figures includes the drawn resistance of the RF feeds. The
+next design choice, the driven bias of the later release, starts from these settled
+figures.
+

@@ -4,8 +4,9 @@ Design review
 This table follows each fault that the reviews of the plan found, from the fix to
 the test or run that shows it. The first review, of the plan before any design work,
 found DR-1 to DR-10, and a schematic probe of the fixed first cut found DR-11. A
-second review of the plan, from reading only, gave the cases S-1 to S-4. A row whose
-test comes with later work says so.
+second review of the plan, from reading only, gave the cases S-1 to S-4. The review
+of the first landing found DR-12 to DR-16, and the review of the driven-bias change
+DR-17 to DR-22. A row whose test comes with later work says so.
 
 First review
 ------------
@@ -179,3 +180,116 @@ Each case below held for the plan as written.
        lifts the shared node. The reference HBTs join the row when they are built.
      - ``signoff run``, row vce_quiescent, 1.545 V worst
      - fixed
+
+Review of the first landing
+---------------------------
+
+The first landed cell was reviewed by rerunning its benches with a second method, by
+an ideal-bias probe of its core, by the kit's own KLayout decks and by a newcomer's
+run of the README. DR-12 to DR-16 are repairs of how the cell is verified, and this
+release builds the test or run of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Test exists
+   * - DR-12
+     - With ngspice's default reltol a finer step made the harmonic bench worse, not
+       better (79.8 % at T/64, 39.5 % at T/512 at typ, 25 C, 25 GHz), because Newton's
+       current error on the base node behind R4 builds up into a false DC shift.
+     - breaks every harmonic row silently
+     - the bench sets reltol = 1e-5 with abstol, vntol and trtol written out, and the
+       tool's DC and AC decks set the same reltol
+     - ``make convergence``, the bench against a quarter of its step at reltol = 1e-5
+       at three points, within 1 % in i3 and Imax and 2 mV in the base DC
+     - yes: worst differences -0.24 % in i3, -0.34 % in Imax and -0.18 mV, table in
+       the design notes. The first cut's worst point moved from 67.9 to 72.6 %
+   * - DR-13
+     - The base feed R4 from a flat mirror keeps the mean core current under drive at or
+       above the quiescent current, so no R4 meets i3_optimum hot at slow and hbt_wcs,
+       and cold at fast and hbt_bcs the shift falls short.
+     - blocks the release
+     - a driven bias that sets the base under drive by a CTAT law, chosen by a study
+       and reviewed before layout
+     - drive-step bench and rows i3_optimum and vce_driven at 66 points, extracted
+     - no, comes with the driven bias
+   * - DR-14
+     - The bench probes the core by the instance name XQ3, which extraction keeps only
+       for this layout.
+     - costs a rework
+     - the core current taken where extraction cannot rename it, or the units found
+       by the tool
+     - harmonic bench on a changed layout
+     - no, comes with the picker's core probe. The LVS view keeps the names XQ3 and
+       XQ4 in the extracted netlist, and a study copy with Q4 as two units still
+       lost them
+   * - DR-15
+     - The specification asks for RC extraction; the configuration extracted
+       capacitance only.
+     - breaks the post-layout figures at 84 GHz
+     - parasitics = "rc", or a tool row with the smallest own check
+     - tool row ``tripler:pex:hh_tripler``: Magic's rc joins each HBT terminal at one
+       point, which put R4's feed in series with the drive. ``hone-harmonic wires``
+       stands in with the drawn resistance of the RF feeds, checked against Magic on
+       RFIN (18.4 against 18.47 Ohm) and against the drawn rectangles in
+       ``tests/wires.rs``
+     - yes, the tool row and its stand-in. The drawn resistance is in no signed-off
+       figure, and with it in series the bench read 64.2 % at typ, 25 C, 25 GHz
+   * - DR-16
+     - The kit's KLayout LVS deck read an empty schematic from the cell's netlist.
+     - costs a rework
+     - an LVS view, ``cells/hh_tripler.cdl``, in the kit's LVS form, read by both LVS
+       decks; what remains of the kit's deck recorded
+     - the kit's deck run directly on the GDS and the LVS view
+     - yes: every device and net pairs, and only the lengths of the four bent rppd
+       differ, as the deck measures the kit's own PCell
+
+Review of the driven-bias change
+--------------------------------
+
+DR-17 to DR-21 come from the review of the driven bias, and DR-22 from the same
+review. Their tests come with later work, as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Id
+     - Failing case
+     - Test or run
+     - Comes with
+   * - DR-17
+     - With an ideal I_R and R4 = 115 kOhm the helper node must sit above the supply at
+       slow and 125 C.
+     - op bench printing the reference's margin at every corner and -40, 25, 125 C
+     - the compensated reference
+   * - DR-18
+     - An emitter follower on a CTAT law cannot pull the base below R4's self-bias
+       point.
+     - harmonic bench at slow, 125 C, 28 GHz and fast, -40 C, 25 GHz
+     - the driven bias
+   * - DR-19
+     - A mean-current loop with no drive detector moves iq by +20 % and -32 %.
+     - the study's record
+     - the driven bias
+   * - DR-20
+     - A detector with hysteresis, or one that senses the base DC or the mean current,
+       gives two DC solutions with no drive.
+     - mode bench from 0 to 2 dBm, off and on, at the worst corners
+     - the driven bias
+   * - DR-21
+     - The helper loop was checked only with RREF and no drive.
+     - helper_loop on the reference's own extracted output, and a 1 % I_R step under
+       2 dBm at hbt_bcs, -40 C
+     - the compensated reference
+   * - DR-22
+     - Sign-off's extraction writes the four drawn core units as one Nx = 4 device,
+       which carries 2.1 % more than four Nx = 1 units.
+     - mirror bench, schematic and extracted, at every corner
+     - the mirror sizing

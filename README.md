@@ -23,11 +23,19 @@ follows.
     make            size the cell, write its netlist, device GDS, cell GDS and LEF, and print
                     the quiescent core current (iq) from the op bench at the typical corner
     make check      the tool's tests (cargo test) and the whole sign-off run
+    make convergence
+                    the harmonic bench against a quarter of its step at reltol = 1e-5, at
+                    the points of benches/convergence.toml; outside CI, about 80 s on six
+                    cores
 
-`make update-views` copies the rebuilt netlist and LEF over the committed ones in cells/ and
-lef/ after a change of the design; the sign-off run checks that they agree.
+`make update-views` copies the rebuilt netlists and LEF over the committed ones in cells/ and
+lef/ after a change of the design; the sign-off run checks that they agree. The cell has two
+netlists: cells/hh_tripler.spice, which ngspice and the tool's own decks simulate, and
+cells/hh_tripler.cdl, the LVS view that both sign-off's LVS and the kit's KLayout LVS deck
+read (doc/design.rst, The kit's LVS deck).
 
-The tool's commands are `hone-harmonic size`, `netlist`, `layout`, `lef`, `angle` (the
+The tool's commands are `hone-harmonic size`, `netlist` (with `--form lvs` for the LVS
+view), `layout`, `lef`, `convergence` (the bench's convergence record), `angle` (the
 third-harmonic table and the optimum conduction angle), `drive` (the base amplitude from an
 AC run of the cell), `bias` (the core's DC base voltage and mean current under drive), `wires`
 (the drawn resistance of the RF feeds) and `measure harmonic DIR` (the harmonic bench's post
@@ -53,8 +61,8 @@ DejaVu font for the angle plot.
 | design/ | targets and first-cut sizes (tripler.toml) |
 | src/ | the tool |
 | pcells/ | devices.py, which draws the kit's PCells into one device GDS |
-| cells/, lef/ | committed netlist and LEF, written by the tool |
-| benches/ | ngspice decks that sign-off runs on the extracted cell |
+| cells/, lef/ | committed netlists (simulation and LVS views) and LEF, written by the tool |
+| benches/ | ngspice decks that sign-off runs on the extracted cell, and the points of the convergence record |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design notes and the design review table |
 | tests/ | test inputs (cases/) and deliberate faults (faults/) |
