@@ -3,26 +3,6 @@
 mod common;
 
 use std::path::{Path, PathBuf};
-use std::sync::OnceLock;
-
-/// One device GDS for every test here, drawn from the committed design.
-fn devices() -> &'static Path {
-    static DEVICES: OnceLock<(tempfile::TempDir, PathBuf)> = OnceLock::new();
-    let (_, path) = DEVICES.get_or_init(|| {
-        let dir = tempfile::tempdir().unwrap();
-        let root = common::root();
-        let size = common::tool(
-            &["size", "design/tripler.toml", "--out", dir.path().join("design").to_str().unwrap()],
-            &root,
-        );
-        assert!(size.status.success(), "{}", String::from_utf8_lossy(&size.stderr));
-        let gds = dir.path().join("devices.gds");
-        let run = common::devices_py(&dir.path().join("design/devices.json"), &gds, dir.path());
-        assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
-        (dir, gds)
-    });
-    path
-}
 
 fn view(command: &str, design: &Path, devices: &Path, output: &Path) -> std::process::Output {
     let mut args = vec![command, "--design", design.to_str().unwrap(), "--output", output.to_str().unwrap()];
@@ -43,7 +23,7 @@ fn same_inputs_give_same_bytes() {
         let first = out.path().join(format!("{command}.1"));
         let second = out.path().join(format!("{command}.2"));
         for path in [&first, &second] {
-            let run = view(command, &design(), devices(), path);
+            let run = view(command, &design(), common::devices(), path);
             assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
         }
         assert_eq!(std::fs::read(&first).unwrap(), std::fs::read(&second).unwrap(), "{command}");
@@ -54,7 +34,7 @@ fn same_inputs_give_same_bytes() {
 fn lef_macro_line_has_no_semicolon() {
     let out = tempfile::tempdir().unwrap();
     let lef = out.path().join("cell.lef");
-    assert!(view("lef", &design(), devices(), &lef).status.success());
+    assert!(view("lef", &design(), common::devices(), &lef).status.success());
     let text = std::fs::read_to_string(&lef).unwrap();
     assert!(text.lines().any(|l| l == "MACRO hh_tripler"), "{text}");
     assert!(!text.contains("MACRO hh_tripler ;"));
@@ -74,23 +54,23 @@ fn fails_and_writes_nothing(design: &Path, devices: &Path, expected: &str) {
 
 #[test]
 fn garbled_design_fails() {
-    fails_and_writes_nothing(&common::root().join("tests/cases/design/garbled.toml"), devices(), "not valid");
+    fails_and_writes_nothing(&common::root().join("tests/cases/design/garbled.toml"), common::devices(), "not valid");
 }
 
 #[test]
 fn missing_design_fails() {
-    fails_and_writes_nothing(&common::root().join("tests/cases/design/absent.toml"), devices(), "cannot read");
+    fails_and_writes_nothing(&common::root().join("tests/cases/design/absent.toml"), common::devices(), "cannot read");
 }
 
 #[test]
 fn unknown_kit_fails() {
-    fails_and_writes_nothing(&common::root().join("tests/cases/design/nokit.toml"), devices(), "nokit");
+    fails_and_writes_nothing(&common::root().join("tests/cases/design/nokit.toml"), common::devices(), "nokit");
 }
 
 #[test]
 fn device_gds_without_a_cell_fails() {
     let out = tempfile::tempdir().unwrap();
-    let mut library = hone_harmonic::layout::device::load(devices()).unwrap();
+    let mut library = hone_harmonic::layout::device::load(common::devices()).unwrap();
     library.structs.retain(|s| s.name != "npn13G2_nx4");
     let partial = out.path().join("partial.gds");
     library.save(&partial).unwrap();

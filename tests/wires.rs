@@ -8,31 +8,12 @@ use hone_harmonic::layout::{self, Drawn};
 use hone_harmonic::rules::Layer;
 use hone_harmonic::{circuit::Cell, design::Design, tripler};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
-use std::sync::OnceLock;
-
-/// One device GDS for every test here, drawn from the committed design.
-fn devices() -> &'static Path {
-    static DEVICES: OnceLock<(tempfile::TempDir, PathBuf)> = OnceLock::new();
-    let (_, path) = DEVICES.get_or_init(|| {
-        let dir = tempfile::tempdir().unwrap();
-        let size = common::tool(
-            &["size", "design/tripler.toml", "--out", dir.path().join("design").to_str().unwrap()],
-            &common::root(),
-        );
-        assert!(size.status.success(), "{}", String::from_utf8_lossy(&size.stderr));
-        let gds = dir.path().join("devices.gds");
-        let run = common::devices_py(&dir.path().join("design/devices.json"), &gds, dir.path());
-        assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
-        (dir, gds)
-    });
-    path
-}
+use std::path::Path;
 
 fn drawn() -> (Cell, Drawn, BTreeMap<String, DeviceCell>) {
     let design = Design::load(&common::root().join("design/tripler.toml")).unwrap();
     let cell = tripler::build(&design);
-    let devices = device::read(devices()).unwrap();
+    let devices = device::read(common::devices()).unwrap();
     let plan = tripler::floorplan(&cell, &devices).unwrap();
     let drawn = layout::draw(&cell, &devices, &plan).unwrap();
     (cell, drawn, devices)
@@ -92,7 +73,7 @@ fn missing_ends_fail() {
 
 #[test]
 fn command_prints_every_feed() {
-    let run = wires(&common::root().join("design/tripler.toml"), devices());
+    let run = wires(&common::root().join("design/tripler.toml"), common::devices());
     let stdout = String::from_utf8_lossy(&run.stdout);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     let lines: Vec<&str> = stdout.lines().collect();
@@ -120,7 +101,7 @@ fn command_fails_and_prints_nothing() {
     assert!(run.stdout.is_empty());
     assert_eq!(stderr.lines().count(), 1, "{stderr}");
     assert!(stderr.contains("cannot read the device GDS"), "{stderr}");
-    let run = wires(&garbled, devices());
+    let run = wires(&garbled, common::devices());
     assert!(!run.status.success());
     assert!(run.stdout.is_empty(), "{}", String::from_utf8_lossy(&run.stdout));
 }

@@ -2,6 +2,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+use std::sync::OnceLock;
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -30,4 +31,20 @@ pub fn devices_py(input: &Path, output: &Path, scratch: &Path) -> Output {
 #[allow(dead_code)]
 pub fn tool(args: &[&str], dir: &Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_hone-harmonic")).args(args).current_dir(dir).output().unwrap()
+}
+
+/// One device GDS for every test of a binary, drawn from the committed design.
+#[allow(dead_code)]
+pub fn devices() -> &'static Path {
+    static DEVICES: OnceLock<(tempfile::TempDir, PathBuf)> = OnceLock::new();
+    let (_, path) = DEVICES.get_or_init(|| {
+        let dir = tempfile::tempdir().unwrap();
+        let size = tool(&["size", "design/tripler.toml", "--out", dir.path().join("design").to_str().unwrap()], &root());
+        assert!(size.status.success(), "{}", String::from_utf8_lossy(&size.stderr));
+        let gds = dir.path().join("devices.gds");
+        let run = devices_py(&dir.path().join("design/devices.json"), &gds, dir.path());
+        assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+        (dir, gds)
+    });
+    path
 }
