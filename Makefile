@@ -44,8 +44,11 @@ gds: build/gds/hh_tripler.gds
 op: views
 	signoff sim signoff/tripler.toml op --corner typ
 
+# the drawn resistance of the RF feeds stands in for Magic's wire resistance, which
+# sign-off cannot use on this cell
 check: views
 	$(CARGO) test --release --locked
+	$(TOOL) wires
 	signoff run signoff/tripler.toml
 
 # harmonic bench against a quarter of its step, on the extracted cell; outside CI, about

@@ -200,8 +200,9 @@ what they say after layout.
 The kit's LVS deck
 ~~~~~~~~~~~~~~~~~~
 
-Besides sign-off's LVS by Magic and netgen, the cell passes the kit's own KLayout DRC
-deck, and we run the kit's KLayout LVS deck as a second opinion (not in CI)::
+Besides sign-off's checks, the cell passes the kit's own KLayout DRC deck without its
+density rules (``run_drc.py --no_density``, no violation, 81 s on two parts), and we
+run the kit's KLayout LVS deck as a second opinion, outside CI::
 
     python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
         --layout=build/gds/hh_tripler.gds --netlist=cells/hh_tripler.cdl \

@@ -67,10 +67,8 @@ pub fn size(design_path: &Path, out_dir: &Path) -> Result<()> {
 
 pub fn netlist(design_path: &Path, output: &Path, form: netlist::Form) -> Result<()> {
     let (_, cell) = sized(design_path)?;
-    let generator = match form {
-        netlist::Form::Simulation => format!("`hone-harmonic netlist` from {}", design_path.display()),
-        netlist::Form::Lvs => format!("`hone-harmonic netlist --form lvs` from {}", design_path.display()),
-    };
+    let option = if form == netlist::Form::Lvs { " --form lvs" } else { "" };
+    let generator = format!("`hone-harmonic netlist{option}` from {}", design_path.display());
     let text = netlist::subckt(&cell, &generator, form)?;
     write(output, &text)
 }

@@ -32,8 +32,9 @@ enum Command {
         design: PathBuf,
         #[arg(long, default_value = "build/cells/hh_tripler.spice")]
         output: PathBuf,
-        #[arg(long, value_enum, default_value_t = NetlistForm::Simulation)]
-        form: NetlistForm,
+        /// simulation for ngspice, lvs for the LVS view
+        #[arg(long, value_enum, default_value_t = Form::Simulation)]
+        form: Form,
     },
     /// Drive of the core: base amplitude and RFIN impedance from an AC run of the cell
     Drive {
@@ -104,12 +105,6 @@ enum Command {
     },
 }
 
-#[derive(Clone, Copy, clap::ValueEnum)]
-enum NetlistForm {
-    Simulation,
-    Lvs,
-}
-
 #[derive(Subcommand)]
 enum Bench {
     /// i3_ma, imax_ma, i3_opt_pct and settle_pct from a harmonic bench run folder
@@ -128,13 +123,7 @@ fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Angle { plot } => hone_harmonic::harmonic::run_angle_command(&plot),
         Command::Size { design, out } => commands::size(&design, &out),
-        Command::Netlist { design, output, form } => {
-            let form = match form {
-                NetlistForm::Simulation => Form::Simulation,
-                NetlistForm::Lvs => Form::Lvs,
-            };
-            commands::netlist(&design, &output, form)
-        }
+        Command::Netlist { design, output, form } => commands::netlist(&design, &output, form),
         Command::Drive { design, netlist, out } => commands::drive(&design, &netlist, &out),
         Command::Bias { design, netlist, corner, temp, out } => commands::bias(&design, &netlist, &corner, temp, &out),
         Command::Layout { design, devices, output } => commands::layout(&design, &devices, &output),

@@ -13,7 +13,7 @@ const NPN13G2_EMITTER: &str = "we=0.07u le=0.9u";
 /// ngspice needs every device as an X call of the kit's model subcircuit, while the kit's
 /// KLayout LVS reader takes an X line as a call of an undefined subcircuit and drops the device.
 /// We therefore write the simulation form for ngspice and the LVS form for the kit's deck.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, clap::ValueEnum)]
 pub enum Form {
     Simulation,
     Lvs,
