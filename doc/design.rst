@@ -466,9 +466,9 @@ review's point and the worst cold and hot points of the first release's sign-off
 The bench's runs in the record give the same i3_opt_pct as sign-off's runs of the
 same points to every printed digit. Sign-off's header also loads the kit's MOS and
 diode libraries, which the cell does not use. The tighter tolerance costs time. One run at slow, -40 C and
-25 GHz, alone on one core, took TIME_SETTLED s against TIME_DEFAULT s with the default
-options, median of three each; the 20 s budget waits for the start from the predicted
-driven point.
+25 GHz, one after another on one core of this release's machine, took 39.0 s (31.2 to
+40.0 s) against 15.1 s (14.7 to 18.2 s) with the default options, median of three
+each. The 20 s budget of one run waits for the start from the predicted driven point.
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -609,6 +609,14 @@ Imax and 0.2 mV in the base DC.
      -
      - 85.5 %
      - 1.623 V
+
+Candidate 4 also ran at all 66 points with the settled bench (``signoff sim
+signoff/tripler.toml harmonic`` in its copy). It reached 80 % or more at 60 of them,
+against 52 with the default options. The six misses are all at -40 C, at fast,
+hbt_bcs_res_bcs, res_bcs and hbt_bcs, from 76.4 % (fast, 28 GHz) to 79.5 % (hbt_bcs,
+28 GHz). Every point at 25 and 125 C reached 80 %, the least 80.1 % at fast, 125 C and
+28 GHz. vce_peak_v reached 2.008 V at fast, -40 C and 25 GHz, 8 mV over the 2.0 V
+row, and stayed under it everywhere else.
 
 Candidate 2 could not be rerun. With today's router its layout no longer matches its
 schematic (the layout has one net and one rppd fewer, around VB4, HELPER and VBS), so
