@@ -192,7 +192,7 @@ These resistances are in no signed-off figure. To see what they cost, we put the
 series at the four feeds of the capacitance-only netlist and ran the harmonic bench
 (``hone-harmonic convergence`` on that netlist). At typ, 25 C and 25 GHz i3 fell from
 2.417 to 1.586 mA and i3_opt_pct from 80.8 to 64.2 %. At fast, -40 C and 28 GHz i3
-fell to 0.79 mA and did not settle between the windows. By hand, the bench's peak
+fell to 0.79 mA and did not settle between the windows. As an estimate, the bench's peak
 collector current there, 27 mA, would drop 1.7 V across the 63 Ohm of the C3 and
 RFOUT feeds, more than the 1.07 V of quiescent Vce that the core has, so we take the
 collapse for saturation; we did not probe it. The RF feeds need via arrays and wide

@@ -27,8 +27,8 @@ fn wires(design: &Path, devices: &Path) -> std::process::Output {
 }
 
 #[test]
-fn rfin_feed_matches_the_hand_figure() {
-    // Hand figure from the drawn rectangles listed below, in the cell's nm. CIN's terminal on
+fn rfin_feed_matches_the_sum_of_its_drawn_pieces() {
+    // Sum of the drawn rectangles listed below, in the cell's nm. CIN's terminal on
     // RFIN is its bottom plate, MINUS on Metal5.
     //   pin RFIN, Metal3  (0, 14010) to (1190, 14390), held at one potential
     //   Via3, one cut     (905, 14105) to (1095, 14295)                              9 Ohm
@@ -41,12 +41,12 @@ fn rfin_feed_matches_the_hand_figure() {
     //                     = 2.21 squares of 0.088 Ohm                            0.195 Ohm
     //   CIN.MINUS         the plate from x = -600 in its cell, placed at dx = 4840, held
     // Sum 18.33 Ohm. The spreading from the cuts into the band and the tab is left out.
-    let hand = 9.0 + 1.52 * 0.088 + 9.0 + 2.21 * 0.088;
+    let pieces = 9.0 + 1.52 * 0.088 + 9.0 + 2.21 * 0.088;
     let (cell, drawn, devices) = drawn();
 
     // the sum holds while RFIN is still drawn with one cut of each
     let cuts = |layer: Layer| drawn.shapes.iter().filter(|(l, _, n)| *l == layer && n == "RFIN").count();
-    assert_eq!((cuts(Layer::Via3), cuts(Layer::Via4)), (1, 1), "RFIN is drawn anew; work out the hand figure again");
+    assert_eq!((cuts(Layer::Via3), cuts(Layer::Via4)), (1, 1), "RFIN is drawn anew; list its pieces again");
     let (_, pin) = resistance::electrodes(&cell, &drawn, &devices, "RFIN", End::Pin).unwrap();
     let (label, plate) = resistance::electrodes(&cell, &drawn, &devices, "RFIN", End::Device("CIN")).unwrap();
     assert_eq!(label, "CIN.MINUS");
@@ -54,7 +54,7 @@ fn rfin_feed_matches_the_hand_figure() {
     assert_eq!(plate[0].rect.x0, 4240);
 
     let figure = resistance::between(&drawn.shapes, "RFIN", &pin, &plate).unwrap();
-    assert!((figure.ohm / hand - 1.0).abs() < 0.10, "{} Ohm against {hand} Ohm by hand", figure.ohm);
+    assert!((figure.ohm / pieces - 1.0).abs() < 0.10, "{} Ohm against {pieces} Ohm from the pieces", figure.ohm);
 }
 
 #[test]
