@@ -154,13 +154,6 @@ pub fn read_figures(folder: &Path) -> Result<Figures> {
     Ok(Figures { i3_ma: harmonic.i3_ma, imax_ma: harmonic.imax_ma, base_dc_v: settings.get("base_dc_v")? })
 }
 
-/// One finished point: its runs' figures and wall times
-struct Outcome {
-    bench: Figures,
-    reference: Figures,
-    seconds: [f64; 2],
-}
-
 /// `hone-harmonic convergence`: runs every point, prints the comparisons and fails past a limit
 pub fn run(bench_path: &Path, points_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
     let bench = std::fs::read_to_string(bench_path).with_context(|| format!("cannot read {}", bench_path.display()))?;
@@ -188,20 +181,20 @@ pub fn run(bench_path: &Path, points_path: &Path, netlist: &Path, out_dir: &Path
     let mut comparisons = Vec::new();
     let mut failures = Vec::new();
     for (point, pair) in points.iter().zip(results.chunks(2)) {
-        let outcome = Outcome { bench: pair[0].0, reference: pair[1].0, seconds: [pair[0].1, pair[1].1] };
-        let comparison = compare(&outcome.bench, &outcome.reference)?;
+        let [(bench, bench_seconds), (reference, reference_seconds)] = [pair[0], pair[1]];
+        let comparison = compare(&bench, &reference)?;
         let label = point.label();
         let rows = [
-            ("i3 mA", outcome.bench.i3_ma, outcome.reference.i3_ma, format!("{:+.3} %", comparison.i3_pct), format!("{I3_LIMIT_PCT} %")),
-            ("Imax mA", outcome.bench.imax_ma, outcome.reference.imax_ma, format!("{:+.3} %", comparison.imax_pct), format!("{IMAX_LIMIT_PCT} %")),
-            ("base V", outcome.bench.base_dc_v, outcome.reference.base_dc_v, format!("{:+.3} mV", comparison.base_mv), format!("{BASE_LIMIT_MV} mV")),
+            ("i3 mA", bench.i3_ma, reference.i3_ma, format!("{:+.3} %", comparison.i3_pct), format!("{I3_LIMIT_PCT} %")),
+            ("Imax mA", bench.imax_ma, reference.imax_ma, format!("{:+.3} %", comparison.imax_pct), format!("{IMAX_LIMIT_PCT} %")),
+            ("base V", bench.base_dc_v, reference.base_dc_v, format!("{:+.3} mV", comparison.base_mv), format!("{BASE_LIMIT_MV} mV")),
         ];
         for (figure, bench_value, reference_value, difference, limit) in rows {
             println!("{label:<24} {figure:<10} {bench_value:>12.5} {reference_value:>12.5} {difference:>12} {limit:>8}");
         }
         println!(
-            "{label:<24} {:<10} {:>11.1}s {:>11.1}s",
-            "wall time", outcome.seconds[0], outcome.seconds[1]
+            "{label:<24} {:<10} {bench_seconds:>11.1}s {reference_seconds:>11.1}s",
+            "wall time"
         );
         failures.extend(comparison.failures().into_iter().map(|f| format!("{label}: {f}")));
         comparisons.push(comparison);

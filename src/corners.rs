@@ -37,9 +37,7 @@ impl Corner {
             ("cornerMOShv.lib", format!("mos_{}", self.process)),
         ]
     }
-}
 
-impl Corner {
     /// The `.lib` lines that load this corner's models.
     pub fn lib_lines(&self) -> String {
         self.sections().iter().map(|(file, section)| format!(".lib {file} {section}\n")).collect()
