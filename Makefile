@@ -6,9 +6,9 @@ CARGO ?= cargo
 TOOL := target/release/hone-harmonic
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: all tool views gds op check convergence update-views clean
+.PHONY: all tool views gds angle op check convergence update-views clean
 
-all: views op
+all: views angle op
 
 tool: $(TOOL)
 
@@ -16,7 +16,7 @@ $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
 
 build/design/devices.json: design/tripler.toml $(TOOL)
-	$(TOOL) size design/tripler.toml --out build/design
+	$(TOOL) size --design design/tripler.toml --output build/design
 
 # The kit's PCell library writes a fixed file name in the temporary folder, so two runs
 # side by side (the fault builds) need folders of their own.
@@ -36,9 +36,14 @@ build/gds/hh_tripler.gds: build/pcells/devices.gds design/tripler.toml $(TOOL)
 build/lef/hh_tripler.lef: build/pcells/devices.gds design/tripler.toml $(TOOL)
 	$(TOOL) lef --design design/tripler.toml --devices $< --output $@
 
+build/angle/i3_vs_angle.png: $(TOOL)
+	$(TOOL) angle --output $@
+
 views: build/cells/hh_tripler.spice build/cells/hh_tripler.cdl build/gds/hh_tripler.gds build/lef/hh_tripler.lef
 
 gds: build/gds/hh_tripler.gds
+
+angle: build/angle/i3_vs_angle.png
 
 # quiescent point at the typical corner, on the extracted cell
 op: views
@@ -55,7 +60,7 @@ check: views
 # 80 s on six cores
 convergence: views
 	signoff extract signoff/tripler.toml hh_tripler
-	$(TOOL) convergence --netlist build/extracted/hh_tripler.spice --out build/convergence
+	$(TOOL) convergence --netlist build/extracted/hh_tripler.spice --output build/convergence
 
 # committed views follow the design only through this target
 update-views: views

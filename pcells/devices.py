@@ -439,6 +439,7 @@ def main():
         if os.path.exists(target):
             os.remove(target)
         raise
+    print(f"wrote {target}")
 
 
 # klayout -zz -r does not turn every Python exception into a non-zero exit,

@@ -76,6 +76,14 @@ pub struct Capacitors {
     pub decoupling_pf: f64,
 }
 
+impl Targets {
+    /// Band edges and centre, in Hz
+    pub fn band_points_hz(&self) -> Vec<f64> {
+        let [low, high] = self.band_ghz;
+        [low, 0.5 * (low + high), high].iter().map(|g| g * 1e9).collect()
+    }
+}
+
 impl Design {
     pub fn load(path: &Path) -> Result<Design> {
         let text = std::fs::read_to_string(path)
@@ -183,6 +191,12 @@ mod tests {
         assert_eq!(Design::parse(&committed()).unwrap().core.cascode_units, 1);
         let text = committed().replace("cascode_nx = 4", "cascode_nx = 4\ncascode_units = 0");
         assert!(Design::parse(&text).is_err());
+    }
+
+    #[test]
+    fn band_points_are_the_edges_and_the_centre() {
+        let design = Design::parse(&committed()).unwrap();
+        assert_eq!(design.targets.band_points_hz(), vec![25e9, 26.5e9, 28e9]);
     }
 
     #[test]

@@ -10,6 +10,8 @@ use std::io::Write;
 use std::path::Path;
 
 use anyhow::{anyhow, ensure, Context, Result};
+
+use crate::solve;
 use plotters::prelude::*;
 
 /// Optimum conduction angle that the paper reads off its figure, printed for comparison only
@@ -26,7 +28,6 @@ const LOBE_START_DUTY: f64 = 0.0;
 const LOBE_END_DUTY: f64 = 0.5;
 
 const SEARCH_TOLERANCE: f64 = 1e-12;
-const BISECTION_LIMIT: usize = 200;
 
 // angle table
 const TABLE_FIRST_DEG: f64 = 10.0;
@@ -86,36 +87,12 @@ pub struct Optimum {
 
 /// Optimum duty by golden-section search over the first lobe, 0 to 180 degrees
 pub fn optimum() -> Optimum {
-    let duty = golden_section_maximum(third_ratio, LOBE_START_DUTY, LOBE_END_DUTY);
+    let duty = solve::golden_section_maximum(third_ratio, LOBE_START_DUTY, LOBE_END_DUTY, SEARCH_TOLERANCE);
     Optimum {
         duty,
         angle_deg: conduction_angle_deg(duty),
         ratio: third_ratio(duty),
     }
-}
-
-fn golden_section_maximum(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> f64 {
-    let inverse_phi = (5f64.sqrt() - 1.0) / 2.0;
-    let mut left = high - inverse_phi * (high - low);
-    let mut right = low + inverse_phi * (high - low);
-    let mut left_value = function(left);
-    let mut right_value = function(right);
-    while high - low > SEARCH_TOLERANCE {
-        if left_value < right_value {
-            low = left;
-            left = right;
-            left_value = right_value;
-            right = low + inverse_phi * (high - low);
-            right_value = function(right);
-        } else {
-            high = right;
-            right = left;
-            right_value = left_value;
-            left = high - inverse_phi * (high - low);
-            left_value = function(left);
-        }
-    }
-    (low + high) / 2.0
 }
 
 /// Conduction angles where I3/Imax falls to a fraction of the optimum
@@ -133,37 +110,14 @@ pub fn window(optimum: &Optimum, fraction: f64) -> Result<Window> {
         "window fraction {fraction} is not between 0 and 1"
     );
     let level = fraction * optimum.ratio;
-    let excess = |duty: f64| third_ratio(duty) - level;
-    let low = bisect(excess, LOBE_START_DUTY, optimum.duty).context("rising side of the window")?;
-    let high = bisect(excess, optimum.duty, LOBE_END_DUTY).context("falling side of the window")?;
+    let excess = |duty: f64| Ok(third_ratio(duty) - level);
+    let low = solve::bisect(excess, LOBE_START_DUTY, optimum.duty, SEARCH_TOLERANCE).context("rising side of the window")?;
+    let high = solve::bisect(excess, optimum.duty, LOBE_END_DUTY, SEARCH_TOLERANCE).context("falling side of the window")?;
     Ok(Window {
         fraction,
         low_deg: conduction_angle_deg(low),
         high_deg: conduction_angle_deg(high),
     })
-}
-
-fn bisect(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64) -> Result<f64> {
-    let mut low_value = function(low);
-    let high_value = function(high);
-    ensure!(
-        low_value.signum() != high_value.signum(),
-        "no crossing between duties {low} and {high} ({low_value:e} and {high_value:e})"
-    );
-    for _ in 0..BISECTION_LIMIT {
-        let middle = (low + high) / 2.0;
-        if high - low <= SEARCH_TOLERANCE {
-            return Ok(middle);
-        }
-        let middle_value = function(middle);
-        if middle_value.signum() == low_value.signum() {
-            low = middle;
-            low_value = middle_value;
-        } else {
-            high = middle;
-        }
-    }
-    Ok((low + high) / 2.0)
 }
 
 /// One row of the angle table
@@ -190,17 +144,6 @@ pub fn table(first_deg: f64, last_deg: f64, step_deg: f64) -> Vec<TableRow> {
             }
         })
         .collect()
-}
-
-/// `hone-harmonic angle`: the table, the optimum, the window and the plot
-pub fn run_angle_command(plot_path: &Path) -> Result<()> {
-    let optimum = optimum();
-    let window = window(&optimum, WINDOW_FRACTION)?;
-    write_plot(plot_path, &optimum, &window)?;
-    let mut out = std::io::stdout().lock();
-    write_angle_report(&mut out, &optimum, &window)?;
-    writeln!(out, "plot: {}", plot_path.display())?;
-    Ok(())
 }
 
 /// Angle table and summary as printed by `hone-harmonic angle`

@@ -1,18 +1,13 @@
 //! Sizing, netlisting and layout of millimetre-wave multiplier cells on IHP SG13G2.
 
-pub mod harmonic;
-pub mod spectrum;
-pub mod ngspice;
-pub mod measure;
-pub mod design;
 pub mod circuit;
-pub mod tripler;
-pub mod netlist;
-pub mod rules;
+pub mod commands;
+pub mod design;
+pub mod harmonic;
 pub mod layout;
 pub mod lef;
-pub mod commands;
-pub mod drive;
-pub mod bias;
-pub mod corners;
-pub mod convergence;
+pub mod netlist;
+pub mod rules;
+pub mod sim;
+pub mod solve;
+pub mod tripler;

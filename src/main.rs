@@ -1,6 +1,6 @@
 use anyhow::Result;
 use clap::{Parser, Subcommand};
-use hone_harmonic::commands;
+use hone_harmonic::commands::{self, DESIGN, DEVICES, NETLIST};
 use hone_harmonic::netlist::Form;
 use std::path::PathBuf;
 
@@ -13,67 +13,94 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Table of I3/Imax against conduction angle, and the optimum
-    Angle {
-        /// Path of the I3/Imax plot
-        #[arg(long, default_value = hone_harmonic::harmonic::DEFAULT_PLOT_PATH)]
-        plot: std::path::PathBuf,
-    },
     /// Sizes the cell; writes its summary and the device request for pcells/devices.py
     Size {
-        #[arg(default_value = hone_harmonic::commands::DESIGN)]
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
         design: PathBuf,
+        /// Folder of tripler.json and devices.json
         #[arg(long, default_value = "build/design")]
-        out: PathBuf,
+        output: PathBuf,
     },
     /// Writes the cell's SPICE subcircuit, for ngspice or for the kit's KLayout LVS
     Netlist {
-        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
         design: PathBuf,
-        #[arg(long, default_value = "build/cells/hh_tripler.spice")]
+        /// Netlist file
+        #[arg(long, default_value = NETLIST)]
         output: PathBuf,
         /// simulation for ngspice, lvs for the LVS view
         #[arg(long, value_enum, default_value_t = Form::Simulation)]
         form: Form,
     },
-    /// Drive of the core: base amplitude and RFIN impedance from an AC run of the cell
-    Drive {
-        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
-        design: PathBuf,
-        #[arg(long, default_value = "cells/hh_tripler.spice")]
-        netlist: PathBuf,
-        #[arg(long, default_value = "build/design")]
-        out: PathBuf,
-    },
-    /// Self-bias of the core under drive at one corner and temperature
-    Bias {
-        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
-        design: PathBuf,
-        #[arg(long, default_value = "cells/hh_tripler.spice")]
-        netlist: PathBuf,
-        #[arg(long, default_value = "typ")]
-        corner: String,
-        #[arg(long, default_value_t = 25.0, allow_hyphen_values = true)]
-        temp: f64,
-        #[arg(long, default_value = "build/design")]
-        out: PathBuf,
-    },
     /// Places and routes the cell and writes its GDS
     Layout {
-        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
         design: PathBuf,
-        #[arg(long, default_value = hone_harmonic::commands::DEVICES)]
+        /// Device GDS that pcells/devices.py drew
+        #[arg(long, default_value = DEVICES)]
         devices: PathBuf,
+        /// GDS file
         #[arg(long, default_value = "build/gds/hh_tripler.gds")]
         output: PathBuf,
     },
     /// Writes the cell's LEF abstract
     Lef {
-        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
         design: PathBuf,
-        #[arg(long, default_value = hone_harmonic::commands::DEVICES)]
+        /// Device GDS that pcells/devices.py drew
+        #[arg(long, default_value = DEVICES)]
         devices: PathBuf,
+        /// LEF file
         #[arg(long, default_value = "build/lef/hh_tripler.lef")]
+        output: PathBuf,
+    },
+    /// Drawn resistance of the RF feeds, from the cell's own metal and cuts
+    Wires {
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
+        design: PathBuf,
+        /// Device GDS that pcells/devices.py drew
+        #[arg(long, default_value = DEVICES)]
+        devices: PathBuf,
+    },
+    /// Table of I3/Imax against conduction angle, the optimum, and its plot
+    Angle {
+        /// PNG plot of I3/Imax
+        #[arg(long, default_value = hone_harmonic::harmonic::DEFAULT_PLOT_PATH)]
+        output: PathBuf,
+    },
+    /// Drive of the core: base amplitude and RFIN impedance from an AC run of the cell
+    Drive {
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
+        design: PathBuf,
+        /// Netlist of the cell to simulate
+        #[arg(long, default_value = NETLIST)]
+        netlist: PathBuf,
+        /// Folder of drive.json and the run
+        #[arg(long, default_value = "build/design")]
+        output: PathBuf,
+    },
+    /// Self-bias of the core under drive at one corner and temperature
+    Bias {
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
+        design: PathBuf,
+        /// Netlist of the cell to simulate
+        #[arg(long, default_value = NETLIST)]
+        netlist: PathBuf,
+        /// Corner of signoff/tripler.limits.toml
+        #[arg(long, default_value = "typ")]
+        corner: String,
+        /// Temperature in degrees Celsius
+        #[arg(long, default_value_t = 25.0, allow_hyphen_values = true)]
+        temp: f64,
+        /// Folder of the JSON summary and the runs
+        #[arg(long, default_value = "build/design")]
         output: PathBuf,
     },
     /// Harmonic bench against a quarter of its step at reltol = 1e-5, at fixed points
@@ -89,16 +116,9 @@ enum Command {
         netlist: PathBuf,
         /// Folder of the runs
         #[arg(long, default_value = "build/convergence")]
-        out: PathBuf,
+        output: PathBuf,
     },
-    /// Drawn resistance of the RF feeds, from the cell's own metal and cuts
-    Wires {
-        #[arg(long, default_value = hone_harmonic::commands::DESIGN)]
-        design: PathBuf,
-        #[arg(long, default_value = hone_harmonic::commands::DEVICES)]
-        devices: PathBuf,
-    },
-    /// Post steps for signoff's benches, printing name = value figures
+    /// Post steps for sign-off's benches, printing name = value figures
     Measure {
         #[command(subcommand)]
         bench: Bench,
@@ -108,7 +128,10 @@ enum Command {
 #[derive(Subcommand)]
 enum Bench {
     /// i3_ma, imax_ma, i3_opt_pct and settle_pct from a harmonic bench run folder
-    Harmonic { dir: std::path::PathBuf },
+    Harmonic {
+        /// Run folder of the bench
+        folder: PathBuf,
+    },
 }
 
 fn main() {
@@ -121,19 +144,19 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Angle { plot } => hone_harmonic::harmonic::run_angle_command(&plot),
-        Command::Size { design, out } => commands::size(&design, &out),
+        Command::Size { design, output } => commands::size(&design, &output),
         Command::Netlist { design, output, form } => commands::netlist(&design, &output, form),
-        Command::Drive { design, netlist, out } => commands::drive(&design, &netlist, &out),
-        Command::Bias { design, netlist, corner, temp, out } => commands::bias(&design, &netlist, &corner, temp, &out),
         Command::Layout { design, devices, output } => commands::layout(&design, &devices, &output),
         Command::Lef { design, devices, output } => commands::lef(&design, &devices, &output),
-        Command::Convergence { bench, points, netlist, out } => {
-            hone_harmonic::convergence::run(&bench, &points, &netlist, &out)
-        }
         Command::Wires { design, devices } => commands::wires(&design, &devices),
-        Command::Measure { bench } => match bench {
-            Bench::Harmonic { dir } => hone_harmonic::measure::run_harmonic(&dir),
-        },
+        Command::Angle { output } => commands::angle(&output),
+        Command::Drive { design, netlist, output } => commands::drive(&design, &netlist, &output),
+        Command::Bias { design, netlist, corner, temp, output } => {
+            commands::bias(&design, &netlist, &corner, temp, &output)
+        }
+        Command::Convergence { bench, points, netlist, output } => {
+            commands::convergence(&bench, &points, &netlist, &output)
+        }
+        Command::Measure { bench: Bench::Harmonic { folder } } => commands::measure_harmonic(&folder),
     }
 }

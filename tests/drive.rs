@@ -2,11 +2,11 @@
 
 mod common;
 
-use hone_harmonic::drive;
+use hone_harmonic::sim::drive;
 use std::path::Path;
 
-fn typ() -> hone_harmonic::corners::Corner {
-    hone_harmonic::corners::find(&common::root().join(hone_harmonic::corners::LIMITS), "typ").unwrap()
+fn typ() -> hone_harmonic::sim::corners::Corner {
+    hone_harmonic::sim::corners::find(&common::root().join(hone_harmonic::sim::corners::LIMITS), "typ").unwrap()
 }
 
 fn case(name: &str) -> std::path::PathBuf {
@@ -43,7 +43,7 @@ fn unconverged_operating_point_fails() {
 fn garbled_division_file_fails() {
     let dir = tempfile::tempdir().unwrap();
     std::fs::write(dir.path().join("drive.txt"), "division_re_0 = 0.5\ndivision_im_0 : 0.1\n").unwrap();
-    assert!(hone_harmonic::ngspice::read_values(&dir.path().join("drive.txt")).is_err());
+    assert!(hone_harmonic::sim::ngspice::read_values(&dir.path().join("drive.txt")).is_err());
 }
 
 #[test]
@@ -57,7 +57,7 @@ fn missing_netlist_fails() {
 fn self_bias_of_the_committed_cell_pulls_the_base_down() {
     let out = tempfile::tempdir().unwrap();
     let run = common::tool(
-        &["bias", "--netlist", "cells/hh_tripler.spice", "--out", out.path().to_str().unwrap()],
+        &["bias", "--netlist", "cells/hh_tripler.spice", "--output", out.path().to_str().unwrap()],
         &common::root(),
     );
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
@@ -74,7 +74,7 @@ fn self_bias_of_the_committed_cell_pulls_the_base_down() {
 fn self_bias_at_an_unknown_corner_fails() {
     let out = tempfile::tempdir().unwrap();
     let run = common::tool(
-        &["bias", "--corner", "nokit", "--out", out.path().to_str().unwrap()],
+        &["bias", "--corner", "nokit", "--output", out.path().to_str().unwrap()],
         &common::root(),
     );
     assert!(!run.status.success());

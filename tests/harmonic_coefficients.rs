@@ -6,7 +6,7 @@ use hone_harmonic::harmonic::{
     conduction_angle_deg, dc_ratio, duty_from_angle, fundamental_ratio, harmonic_ratio, optimum,
     table, third_ratio,
 };
-use hone_harmonic::measure::specified_optimum_ratio;
+use hone_harmonic::sim::measure::specified_optimum_ratio;
 
 fn equation_2(duty: f64) -> f64 {
     (4.0 / PI) * duty * ((3.0 * PI * duty).cos() / (1.0 - (6.0 * duty).powi(2))).abs()

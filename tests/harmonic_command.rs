@@ -37,7 +37,7 @@ fn png_size(path: &Path) -> (u32, u32) {
 #[test]
 fn angle_prints_table_optimum_window_and_paper_figure() {
     let folder = tempfile::tempdir().unwrap();
-    let output = angle(folder.path(), &["--plot", "plots/i3.png"]);
+    let output = angle(folder.path(), &["--output", "plots/i3.png"]);
     let text = String::from_utf8(output.stdout).unwrap();
     let computed = optimum();
     let edges = window(&computed, WINDOW_FRACTION).unwrap();
@@ -61,7 +61,7 @@ fn angle_prints_table_optimum_window_and_paper_figure() {
         "{text}"
     );
     assert!(text.contains("paper: about 80 deg"), "{text}");
-    assert!(text.contains("plot: plots/i3.png"), "{text}");
+    assert!(text.contains("wrote plots/i3.png"), "{text}");
     assert_eq!(png_size(&folder.path().join("plots/i3.png")), (900, 600));
 }
 
@@ -84,7 +84,7 @@ fn angle_fails_when_the_plot_cannot_be_written() {
     )
     .unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_hone-harmonic"))
-        .args(["angle", "--plot", "occupied/i3.png"])
+        .args(["angle", "--output", "occupied/i3.png"])
         .current_dir(folder.path())
         .output()
         .unwrap();

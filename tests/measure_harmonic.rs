@@ -5,10 +5,10 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use hone_harmonic::harmonic::third_ratio;
-use hone_harmonic::measure::{
+use hone_harmonic::sim::measure::{
     check_settled, harmonic_figures, settle_pct, specified_optimum_ratio,
 };
-use hone_harmonic::spectrum::{coherent_dft, Spectrum};
+use hone_harmonic::sim::spectrum::{coherent_dft, Spectrum};
 
 const FIN: f64 = 28e9;
 const POINTS: usize = 64;

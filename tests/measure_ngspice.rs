@@ -2,8 +2,8 @@
 
 use std::process::Command;
 
-use hone_harmonic::ngspice::{read_values, read_wrdata};
-use hone_harmonic::spectrum::coherent_dft;
+use hone_harmonic::sim::ngspice::{read_values, read_wrdata};
+use hone_harmonic::sim::spectrum::coherent_dft;
 
 // 20 periods of 28 GHz from 300 ns at 64 points per period, where wrdata's eight decimals
 // round the time to about 0.2 % of a step. The internal step is held to a quarter of the output

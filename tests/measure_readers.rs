@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use hone_harmonic::ngspice::{parse_values, parse_wrdata, read_values, read_wrdata};
+use hone_harmonic::sim::ngspice::{parse_values, parse_wrdata, read_values, read_wrdata};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))

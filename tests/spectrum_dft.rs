@@ -3,7 +3,7 @@
 use std::f64::consts::PI;
 
 use hone_harmonic::harmonic::{dc_ratio, fundamental_ratio, third_ratio};
-use hone_harmonic::spectrum::coherent_dft;
+use hone_harmonic::sim::spectrum::coherent_dft;
 
 const FIN: f64 = 28e9;
 

@@ -84,7 +84,7 @@ pub fn write(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>, path: &Path)
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::layout::route::{Grid, Node, Router};
+    use crate::layout::route::{Grid, Metal, Node, Router};
     use crate::layout::Label;
     use crate::rules::Geometry;
 
@@ -112,8 +112,8 @@ mod tests {
         let grid = Grid::over(Rect::new(0, 0, 10 * p, 10 * p), p);
         let mut router = Router::new(grid, geometry, &[]);
         // an L from Metal2 column 1 to Metal3 at column 6, up the column to row 7
-        let a = Node { layer: 0, column: 1, row: 2 };
-        let b = Node { layer: 1, column: 6, row: 7 };
+        let a = Node { layer: Metal::Metal2, column: 1, row: 2 };
+        let b = Node { layer: Metal::Metal3, column: 6, row: 7 };
         let routed = router.route(0, &[a, b]).unwrap();
         let shapes: Vec<_> = router.shapes(&routed).into_iter().map(|(l, r)| (l, r, "A".to_string())).collect();
         let outline = Rect::new(-1000, -1000, 10 * p + 1000, 10 * p + 1000);

@@ -5,6 +5,7 @@
 //! grid router joins the nets on Metal2 to Metal4. The result is a flat list of shapes and
 //! device references that the GDS and LEF writers share.
 
+pub mod access;
 pub mod device;
 pub mod geom;
 pub mod gds;
@@ -14,18 +15,17 @@ pub mod route;
 use crate::circuit::{Cell, Kind};
 use crate::rules::{value, Geometry, Layer, RuleKind};
 use anyhow::{bail, Context, Result};
+use serde::Serialize;
+use access::{lift, plate_cuts, Access, MIM_PAD, MIM_PAD_GAP};
 use device::{DeviceCell, Terminal};
+
+pub use access::lifted;
 use geom::Rect;
-use route::{Grid, Node, Obstacle, Router, LAYERS};
+use route::{Grid, Metal, Node, Obstacle, Router};
 use std::collections::BTreeMap;
 
 /// Margin between the outermost shape and the cell outline.
 const OUTLINE_MARGIN: i64 = 1_000;
-/// Metal2 bar of a Metal1 access stack, long enough for Mn.d.
-const BAR_LENGTH: i64 = 740;
-/// Gap between the bottom-plate metal and a MIM landing pad.
-const MIM_PAD_GAP: i64 = 600;
-const MIM_PAD: i64 = 1_000;
 
 /// A device instance placed at an offset of its cell's origin.
 #[derive(Debug, Clone)]
@@ -85,32 +85,58 @@ pub fn variant(kind: &Kind) -> String {
     }
 }
 
-/// PCell parameters for devices.py, as the PCell takes them.
-pub fn pcell_parameters(kind: &Kind) -> serde_json::Value {
-    let um = |v: f64| format!("{}u", crate::netlist::micro_number(v));
-    match kind {
-        Kind::Npn13g2 { nx } => serde_json::json!({ "Nx": nx }),
+/// PCell parameters for devices.py, under the names the PCells take.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct PcellParameters {
+    #[serde(rename = "Nx", skip_serializing_if = "Option::is_none")]
+    pub emitters: Option<u32>,
+    #[serde(rename = "b", skip_serializing_if = "Option::is_none")]
+    pub bends: Option<u32>,
+    #[serde(rename = "l", skip_serializing_if = "Option::is_none")]
+    pub length: Option<String>,
+    #[serde(rename = "w", skip_serializing_if = "Option::is_none")]
+    pub width: Option<String>,
+}
+
+pub fn pcell_parameters(kind: &Kind) -> PcellParameters {
+    let um = |v: f64| Some(format!("{}u", crate::netlist::micro_number(v)));
+    let none = PcellParameters { emitters: None, bends: None, length: None, width: None };
+    match *kind {
+        Kind::Npn13g2 { nx } => PcellParameters { emitters: Some(nx), ..none },
         Kind::Rppd { width_um, length_um, bends } => {
-            serde_json::json!({ "w": um(*width_um), "l": um(*length_um), "b": bends })
+            PcellParameters { bends: Some(bends), length: um(length_um), width: um(width_um), ..none }
         }
-        Kind::Cmim { width_um, length_um } => serde_json::json!({ "w": um(*width_um), "l": um(*length_um) }),
-        Kind::Ptap1 { width_um, length_um } => serde_json::json!({ "w": um(*width_um), "l": um(*length_um) }),
+        Kind::Cmim { width_um, length_um } | Kind::Ptap1 { width_um, length_um } => {
+            PcellParameters { length: um(length_um), width: um(width_um), ..none }
+        }
     }
 }
 
+/// One device cell that devices.py draws.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct RequestedCell {
+    pub cell: String,
+    pub params: PcellParameters,
+    pub pcell: &'static str,
+}
+
 /// The request that devices.py reads: one entry for each distinct device.
-pub fn device_request(cell: &Cell) -> serde_json::Value {
-    let mut entries: BTreeMap<String, serde_json::Value> = BTreeMap::new();
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct DeviceRequest {
+    pub cells: Vec<RequestedCell>,
+    pub kit: &'static str,
+}
+
+pub fn device_request(cell: &Cell) -> DeviceRequest {
+    let mut entries: BTreeMap<String, RequestedCell> = BTreeMap::new();
     for device in &cell.devices {
-        entries.entry(variant(&device.kind)).or_insert_with(|| {
-            serde_json::json!({
-                "cell": variant(&device.kind),
-                "pcell": device.kind.pcell(),
-                "params": pcell_parameters(&device.kind),
-            })
+        entries.entry(variant(&device.kind)).or_insert_with(|| RequestedCell {
+            cell: variant(&device.kind),
+            params: pcell_parameters(&device.kind),
+            pcell: device.kind.pcell(),
         });
     }
-    serde_json::json!({ "kit": crate::design::KIT, "cells": entries.into_values().collect::<Vec<_>>() })
+    DeviceRequest { cells: entries.into_values().collect(), kit: crate::design::KIT }
 }
 
 /// Where each port leaves the cell.
@@ -303,8 +329,8 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
         let (node, rect) = port_pin(&router, outline, side, along);
         router.claim(node, net).with_context(|| format!("pin of port {}", port.name))?;
         entries.entry(net).or_default().push(node);
-        shapes.push((LAYERS[node.layer], rect, port.name.clone()));
-        pins.push(Label { net: port.name.clone(), layer: LAYERS[node.layer], rect });
+        shapes.push((node.layer.layer(), rect, port.name.clone()));
+        pins.push(Label { net: port.name.clone(), layer: node.layer.layer(), rect });
     }
 
     for (net, terminals) in &entries {
@@ -332,19 +358,6 @@ fn snap_up(v: i64) -> i64 {
     -snap_down(-v)
 }
 
-/// The terminal of a name that its access stack lifts, the widest where the device marks several.
-pub fn lifted<'a>(device_cell: &'a DeviceCell, name: &str) -> Result<&'a Terminal> {
-    Ok(widest(&device_cell.terminal(name)?))
-}
-
-fn widest<'a>(terminals: &[&'a Terminal]) -> &'a Terminal {
-    terminals
-        .iter()
-        .copied()
-        .max_by_key(|t| (t.rect.width() * t.rect.height(), std::cmp::Reverse(t.rect)))
-        .expect("terminal() returns at least one")
-}
-
 fn check_overlaps(placements: &[Placement], devices: &BTreeMap<String, DeviceCell>) -> Result<()> {
     // MIM capacitors live on Metal5 and TopMetal1 and may sit over other devices
     let is_mim = |p: &Placement| p.cell.starts_with("cmim");
@@ -361,213 +374,6 @@ fn check_overlaps(placements: &[Placement], devices: &BTreeMap<String, DeviceCel
         }
     }
     Ok(())
-}
-
-struct Access {
-    device: String,
-    net: String,
-    terminal: Terminal,
-    /// The device's Metal5, the bottom plate of a MIM.
-    plate: Option<Rect>,
-}
-
-/// The shapes that lift one terminal to its entry node, and the nodes they take.
-struct Stack {
-    label: String,
-    entry: Node,
-    shapes: Vec<(Layer, Rect)>,
-    /// Shapes off the grid, fenced off from every net but at the entry.
-    fenced: Vec<(Layer, Rect)>,
-    /// Further nodes over a Metal2 terminal, each taking a cut if still free once every
-    /// stack is in place.
-    optional: Vec<Node>,
-}
-
-fn lift(router: &Router, access: &Access, taken: &[Node]) -> Result<Stack> {
-    let label = format!("{}.{}", access.device, access.terminal.name);
-    match access.terminal.layer {
-        Layer::Metal1 => lift_metal1(router, &access.terminal, label),
-        Layer::Metal2 => lift_metal2(router, &access.terminal, label),
-        Layer::Metal5 => lift_bottom_plate(router, &access.terminal, taken, label),
-        Layer::TopMetal1 => {
-            let plate = access.plate.with_context(|| format!("{label} has a top plate but no bottom plate"))?;
-            lift_top_plate(router, &access.terminal, plate, taken, label)
-        }
-        other => bail!("no access stack for a terminal on {}", other.name()),
-    }
-}
-
-/// Via1 inside the Metal1 terminal, a Metal2 bar, Via2 and Metal3 over to the nearest node.
-fn lift_metal1(router: &Router, terminal: &Terminal, label: String) -> Result<Stack> {
-    let g = router.geometry;
-    let grid = router.grid;
-    let r = terminal.rect;
-    let end = value(Layer::Metal1, RuleKind::EndEnclosure);
-    let side = value(Layer::Metal1, RuleKind::Enclosure);
-    if r.width().min(r.height()) < g.cut + 2 * side || r.width().max(r.height()) < g.cut + 2 * end {
-        bail!("Metal1 terminal {label} is too small for Via1");
-    }
-    let (xc, yc) = r.centre();
-    let horizontal = r.width() >= r.height();
-    // a track across the terminal keeps the jog straight; otherwise the via sits at the centre
-    let columns = grid.columns_within(r.x0 + g.cut / 2 + end, r.x1 - g.cut / 2 - end);
-    let rows = grid.rows_within(r.y0 + g.cut / 2 + end, r.y1 - g.cut / 2 - end);
-    let across_column = closest(&columns, |c| (grid.point(*c, 0).0 - xc).abs()).map(|c| (grid.point(*c, 0).0, yc));
-    let across_row = closest(&rows, |k| (grid.point(0, *k).1 - yc).abs()).map(|k| (xc, grid.point(0, *k).1));
-    let (x, y) = if horizontal { across_column.or(across_row) } else { across_row.or(across_column) }.unwrap_or((xc, yc));
-    let entry = Node { layer: 1, column: grid.nearest_column(x), row: grid.nearest_row(y) };
-    let (ex, ey) = grid.point(entry.column, entry.row);
-    // as many cuts along the terminal as fit, for the current of a core collector
-    let step = g.cut + value(Layer::Via1, RuleKind::MinSpace);
-    let (low, high, along) = if horizontal {
-        (r.x0 + g.cut / 2 + end, r.x1 - g.cut / 2 - end, x)
-    } else {
-        (r.y0 + g.cut / 2 + end, r.y1 - g.cut / 2 - end, y)
-    };
-    let mut positions = vec![along];
-    for k in 1.. {
-        let (before, after) = (along - k * step, along + k * step);
-        if before < low && after > high {
-            break;
-        }
-        positions.extend([before, after].into_iter().filter(|p| (low..=high).contains(p)));
-    }
-    positions.sort();
-    let (first, last) = (positions[0], positions[positions.len() - 1]);
-    let cuts: Vec<Rect> = positions
-        .iter()
-        .map(|p| if horizontal { Rect::centred(*p, y, g.cut, g.cut) } else { Rect::centred(x, *p, g.cut, g.cut) })
-        .collect();
-    let reach = (g.cut / 2 + value(Layer::Metal2, RuleKind::EndEnclosure)).max(BAR_LENGTH / 2);
-    let (bar, strip) = if horizontal {
-        (Rect::new(first.min(x) - reach, y - g.wire / 2, last.max(x) + reach, y + g.wire / 2),
-         Rect::new(first - g.pad / 2, y - g.pad / 2, last + g.pad / 2, y + g.pad / 2))
-    } else {
-        (Rect::new(x - g.wire / 2, first.min(y) - reach, x + g.wire / 2, last.max(y) + reach),
-         Rect::new(x - g.pad / 2, first - g.pad / 2, x + g.pad / 2, last + g.pad / 2))
-    };
-    // one Metal3 block over the cuts and the entry, so that a wire leaving the entry merges with it
-    let block = strip.union(&Rect::centred(ex, ey, g.pad, g.pad));
-    let mut fenced: Vec<(Layer, Rect)> = cuts.iter().map(|c| (Layer::Via1, *c)).collect();
-    fenced.extend(cuts.iter().map(|c| (Layer::Via2, *c)));
-    fenced.extend([(Layer::Metal2, bar), (Layer::Metal3, block)]);
-    Ok(Stack { label, entry, shapes: Vec::new(), fenced, optional: Vec::new() })
-}
-
-/// Via2 on a track node inside a Metal2 terminal.
-fn lift_metal2(router: &Router, terminal: &Terminal, label: String) -> Result<Stack> {
-    let g = router.geometry;
-    let grid = router.grid;
-    let inset = g.cut / 2 + value(Layer::Metal2, RuleKind::EndEnclosure);
-    let r = terminal.rect;
-    let (xc, yc) = r.centre();
-    let columns = grid.columns_within(r.x0 + inset, r.x1 - inset);
-    let rows = grid.rows_within(r.y0 + inset, r.y1 - inset);
-    let column = *closest(&columns, |c| (grid.point(*c, 0).0 - xc).abs())
-        .with_context(|| format!("no track crosses Metal2 terminal {label}"))?;
-    let row = *closest(&rows, |k| (grid.point(0, *k).1 - yc).abs())
-        .with_context(|| format!("no track crosses Metal2 terminal {label}"))?;
-    let (x, y) = grid.point(column, row);
-    let entry = Node { layer: 1, column, row };
-    let shapes = vec![
-        (Layer::Via2, Rect::centred(x, y, g.cut, g.cut)),
-        (Layer::Metal3, Rect::centred(x, y, g.pad, g.pad)),
-    ];
-    // the other nodes over the plate take more cuts where they are free
-    let optional = columns
-        .iter()
-        .flat_map(|c| rows.iter().map(move |k| Node { layer: 1, column: *c, row: *k }))
-        .filter(|n| *n != entry)
-        .collect();
-    Ok(Stack { label, entry, shapes, fenced: Vec::new(), optional })
-}
-
-/// A Metal5 tab off the left edge of the bottom plate, Via4 down to a Metal4 node.
-fn lift_bottom_plate(router: &Router, terminal: &Terminal, taken: &[Node], label: String) -> Result<Stack> {
-    let g = router.geometry;
-    let grid = router.grid;
-    let r = terminal.shape;
-    let end = value(Layer::Metal5, RuleKind::EndEnclosure);
-    let columns = grid.columns_within(r.x0 - MIM_PAD, r.x0 - g.cut / 2 - end - g.wire);
-    let column = *columns.last().with_context(|| format!("no track left of the bottom plate of {label}"))?;
-    let row = clear_row(router, column, r.centre().1, taken);
-    let (x, y) = grid.point(column, row);
-    let tab = Rect::new(x - g.pad / 2, y - g.pad / 2, r.x0 + g.pad, y + g.pad / 2);
-    let entry = Node { layer: 2, column, row };
-    let shapes = vec![
-        (Layer::Metal5, tab),
-        (Layer::Via4, Rect::centred(x, y, g.cut, g.cut)),
-        (Layer::Metal4, Rect::centred(x, y, g.pad, g.pad)),
-    ];
-    Ok(Stack { label, entry, shapes, fenced: Vec::new(), optional: Vec::new() })
-}
-
-/// A TopMetal1 feed off the right edge of the top plate to a Metal5 landing pad clear of the
-/// bottom plate, TopVia1 and Via4 down to a Metal4 node.
-fn lift_top_plate(router: &Router, terminal: &Terminal, plate: Rect, taken: &[Node], label: String) -> Result<Stack> {
-    let g = router.geometry;
-    let grid = router.grid;
-    let r = terminal.shape;
-    let bottom_plate_edge = plate.x1;
-    let columns = grid.columns_within(bottom_plate_edge + MIM_PAD_GAP + MIM_PAD / 2, i64::MAX);
-    let column = *columns.first().with_context(|| format!("no track right of the top plate of {label}"))?;
-    let row = clear_row(router, column, r.centre().1, taken);
-    let (x, y) = grid.point(column, row);
-    let top_via = value(Layer::TopVia1, RuleKind::ExactWidth);
-    let top_enclosure = value(Layer::TopMetal1, RuleKind::EndEnclosure);
-    let feed_width = value(Layer::TopMetal1, RuleKind::MinWidth);
-    let feed = Rect::new(r.x1 - feed_width, y - feed_width / 2, x + top_via / 2 + top_enclosure, y + feed_width / 2);
-    let entry = Node { layer: 2, column, row };
-    let shapes = vec![
-        (Layer::TopMetal1, feed),
-        (Layer::TopVia1, Rect::centred(x, y, top_via, top_via)),
-        (Layer::Metal5, Rect::centred(x, y, MIM_PAD, MIM_PAD)),
-        (Layer::Via4, Rect::centred(x, y, g.cut, g.cut)),
-        (Layer::Metal4, Rect::centred(x, y, g.pad, g.pad)),
-    ];
-    Ok(Stack { label, entry, shapes, fenced: Vec::new(), optional: Vec::new() })
-}
-
-/// Via2 cuts and Metal3 pads on the taken nodes over a plate, with Metal3 links between
-/// neighbours so that every cut reaches the entry.
-fn plate_cuts(router: &Router, taken: &[Node]) -> Vec<(Layer, Rect)> {
-    let g = router.geometry;
-    let mut shapes = Vec::new();
-    for node in &taken[1..] {
-        let (x, y) = router.grid.point(node.column, node.row);
-        shapes.push((Layer::Via2, Rect::centred(x, y, g.cut, g.cut)));
-        shapes.push((Layer::Metal3, Rect::centred(x, y, g.pad, g.pad)));
-    }
-    for (i, a) in taken.iter().enumerate() {
-        for b in &taken[i + 1..] {
-            if a.column.abs_diff(b.column) + a.row.abs_diff(b.row) == 1 {
-                let (xa, ya) = router.grid.point(a.column, a.row);
-                let (xb, yb) = router.grid.point(b.column, b.row);
-                shapes.push((Layer::Metal3, Rect::new(xa, ya, xb, yb).expand(g.wire / 2)));
-            }
-        }
-    }
-    shapes
-}
-
-/// The row nearest `y` on a column where a Metal4 landing leaves a terminal entry below it
-/// and its neighbours along the column free.
-fn clear_row(router: &Router, column: usize, y: i64, taken: &[Node]) -> usize {
-    let grid = router.grid;
-    let centre = grid.nearest_row(y);
-    let crowds = |row: usize| {
-        taken.iter().any(|n| n.column.abs_diff(column) <= 1 && n.row.abs_diff(row) <= 1)
-    };
-    (0..grid.rows)
-        .flat_map(|k| [centre.checked_sub(k), centre.checked_add(k)])
-        .flatten()
-        .filter(|row| *row < grid.rows)
-        .find(|row| !crowds(*row))
-        .unwrap_or(centre)
-}
-
-fn closest<T, F: Fn(&T) -> i64>(items: &[T], distance: F) -> Option<&T> {
-    items.iter().min_by_key(|item| distance(item))
 }
 
 /// The edge node nearest `along` on a side, and the Metal3 pin from it to the outline.
@@ -588,5 +394,5 @@ fn port_pin(router: &Router, outline: Rect, side: Side, along: i64) -> (Node, Re
         Side::Bottom => Rect::new(x - half, outline.y0, x + half, y + half),
         Side::Top => Rect::new(x - half, y - half, x + half, outline.y1),
     };
-    (Node { layer: 1, column, row }, rect)
+    (Node { layer: Metal::Metal3, column, row }, rect)
 }

@@ -12,9 +12,47 @@ use anyhow::{bail, Result};
 use std::cmp::Reverse;
 use std::collections::BinaryHeap;
 
-/// Routing layers, lowest first, with their preferred direction.
-pub const LAYERS: [Layer; 3] = [Layer::Metal2, Layer::Metal3, Layer::Metal4];
-const HORIZONTAL: [bool; 3] = [true, false, true];
+/// A routing metal, lowest first.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Metal {
+    Metal2,
+    Metal3,
+    Metal4,
+}
+
+impl Metal {
+    pub const ALL: [Metal; 3] = [Metal::Metal2, Metal::Metal3, Metal::Metal4];
+
+    pub fn layer(self) -> Layer {
+        match self {
+            Metal::Metal2 => Layer::Metal2,
+            Metal::Metal3 => Layer::Metal3,
+            Metal::Metal4 => Layer::Metal4,
+        }
+    }
+
+    /// The routing metal drawn on a layer, if any.
+    pub fn of(layer: Layer) -> Option<Metal> {
+        Metal::ALL.into_iter().find(|metal| metal.layer() == layer)
+    }
+
+    /// Preferred direction.
+    fn horizontal(self) -> bool {
+        self != Metal::Metal3
+    }
+
+    fn index(self) -> usize {
+        self as usize
+    }
+
+    pub fn below(self) -> Option<Metal> {
+        self.index().checked_sub(1).map(|index| Metal::ALL[index])
+    }
+
+    pub fn above(self) -> Option<Metal> {
+        Metal::ALL.get(self.index() + 1).copied()
+    }
+}
 
 const STEP_COST: u32 = 10;
 const AGAINST_COST: u32 = 30;
@@ -22,7 +60,7 @@ const VIA_COST: u32 = 40;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Node {
-    pub layer: usize,
+    pub layer: Metal,
     pub column: usize,
     pub row: usize,
 }
@@ -98,7 +136,7 @@ pub struct Router {
     owner: Vec<Option<usize>>,
     blocked: Vec<Vec<usize>>,
     /// Widened bands so far: net, layer and node ranges (first and last column and row).
-    bands: Vec<(usize, usize, [usize; 4])>,
+    bands: Vec<(usize, Metal, [usize; 4])>,
 }
 
 /// What one routed net drew: its paths, node by node.
@@ -109,7 +147,7 @@ pub struct Routed {
 
 impl Router {
     pub fn new(grid: Grid, geometry: Geometry, obstacles: &[Obstacle]) -> Router {
-        let count = LAYERS.len() * grid.rows * grid.columns;
+        let count = Metal::ALL.len() * grid.rows * grid.columns;
         let mut router =
             Router { grid, geometry, owner: vec![None; count], blocked: vec![Vec::new(); count], bands: Vec::new() };
         for obstacle in obstacles {
@@ -119,7 +157,7 @@ impl Router {
     }
 
     fn index(&self, node: Node) -> usize {
-        (node.layer * self.grid.rows + node.row) * self.grid.columns + node.column
+        (node.layer.index() * self.grid.rows + node.row) * self.grid.columns + node.column
     }
 
     pub fn pad(&self, node: Node) -> Rect {
@@ -129,7 +167,7 @@ impl Router {
 
     /// Marks every node whose pad would come within spacing of the obstacle.
     pub fn add_obstacle(&mut self, obstacle: &Obstacle) {
-        let Some(layer) = LAYERS.iter().position(|l| *l == obstacle.layer) else { return };
+        let Some(layer) = Metal::of(obstacle.layer) else { return };
         let space = value(obstacle.layer, RuleKind::MinSpace);
         let reach = obstacle.rect.expand(space + self.geometry.pad / 2);
         let tag = obstacle.net.unwrap_or(usize::MAX);
@@ -146,12 +184,12 @@ impl Router {
     /// Keeps every net, the owner too, off the nodes near an off-grid shape, but for the
     /// owner's entry node. Same-net shapes off the grid would otherwise leave notches.
     pub fn add_fence(&mut self, layer: Layer, rect: Rect, net: usize, entry: Node) {
-        let Some(index_layer) = LAYERS.iter().position(|l| *l == layer) else { return };
+        let Some(metal) = Metal::of(layer) else { return };
         let space = value(layer, RuleKind::MinSpace);
         let reach = rect.expand(space + self.geometry.pad / 2);
         for column in self.grid.columns_within(reach.x0 + 1, reach.x1 - 1) {
             for row in self.grid.rows_within(reach.y0 + 1, reach.y1 - 1) {
-                let node = Node { layer: index_layer, column, row };
+                let node = Node { layer: metal, column, row };
                 let tag = if node == entry { net } else { usize::MAX };
                 let index = self.index(node);
                 if !self.blocked[index].contains(&tag) {
@@ -171,7 +209,7 @@ impl Router {
     pub fn claim(&mut self, node: Node, net: usize) -> Result<()> {
         if !self.usable(node, net) {
             let (x, y) = self.grid.point(node.column, node.row);
-            bail!("node on {} at ({x}, {y}) nm is taken", LAYERS[node.layer].name());
+            bail!("node on {} at ({x}, {y}) nm is taken", node.layer.layer().name());
         }
         let index = self.index(node);
         self.owner[index] = Some(net);
@@ -202,7 +240,7 @@ impl Router {
 
     fn neighbours(&self, node: Node) -> Vec<(Node, u32)> {
         let mut out = Vec::with_capacity(6);
-        let horizontal = HORIZONTAL[node.layer];
+        let horizontal = node.layer.horizontal();
         let step = |along: bool| if along { STEP_COST } else { AGAINST_COST };
         if node.column > 0 {
             out.push((Node { column: node.column - 1, ..node }, step(horizontal)));
@@ -216,11 +254,11 @@ impl Router {
         if node.row + 1 < self.grid.rows {
             out.push((Node { row: node.row + 1, ..node }, step(!horizontal)));
         }
-        if node.layer > 0 {
-            out.push((Node { layer: node.layer - 1, ..node }, VIA_COST));
+        if let Some(below) = node.layer.below() {
+            out.push((Node { layer: below, ..node }, VIA_COST));
         }
-        if node.layer + 1 < LAYERS.len() {
-            out.push((Node { layer: node.layer + 1, ..node }, VIA_COST));
+        if let Some(above) = node.layer.above() {
+            out.push((Node { layer: above, ..node }, VIA_COST));
         }
         out
     }
@@ -264,7 +302,7 @@ impl Router {
             }
         }
         let (x, y) = self.grid.point(open[0].column, open[0].row);
-        bail!("no route reaches the terminal at ({x}, {y}) nm on {}", LAYERS[open[0].layer].name())
+        bail!("no route reaches the terminal at ({x}, {y}) nm on {}", open[0].layer.layer().name())
     }
 
     /// Wire rectangles, via cuts and pads that a routed net draws.
@@ -275,13 +313,13 @@ impl Router {
             for pair in path.windows(2) {
                 if pair[0].layer != pair[1].layer {
                     let (x, y) = self.grid.point(pair[0].column, pair[0].row);
-                    shapes.extend(self.via(LAYERS[pair[0].layer.min(pair[1].layer)], x, y));
+                    shapes.extend(self.via(pair[0].layer.min(pair[1].layer).layer(), x, y));
                 }
             }
             for (a, b) in runs(path) {
                 let (xa, ya) = self.grid.point(a.column, a.row);
                 let (xb, yb) = self.grid.point(b.column, b.row);
-                shapes.push((LAYERS[a.layer], Rect::new(xa, ya, xb, yb).expand(half)));
+                shapes.push((a.layer.layer(), Rect::new(xa, ya, xb, yb).expand(half)));
             }
         }
         shapes.sort();
@@ -295,7 +333,7 @@ impl Router {
     pub fn widen(&mut self, net: usize, routed: &Routed, tracks: usize) -> Vec<(Layer, Rect)> {
         let g = self.geometry;
         let mut shapes = Vec::new();
-        let mut bands: Vec<(usize, [usize; 4])> = Vec::new();
+        let mut bands: Vec<(Metal, [usize; 4])> = Vec::new();
         for path in &routed.paths {
             for (a, b) in runs(path) {
                 let (c0, c1) = (a.column.min(b.column), a.column.max(b.column));
@@ -317,17 +355,17 @@ impl Router {
                 }
                 let (x0, y0) = self.grid.point(band[0], band[2]);
                 let (x1, y1) = self.grid.point(band[1], band[3]);
-                shapes.push((LAYERS[a.layer], Rect::new(x0, y0, x1, y1).expand(g.pad / 2)));
+                shapes.push((a.layer.layer(), Rect::new(x0, y0, x1, y1).expand(g.pad / 2)));
                 bands.push((a.layer, band));
                 self.bands.push((net, a.layer, band));
             }
         }
         for (i, (layer, low)) in bands.iter().enumerate() {
             for (other, high) in &bands[i + 1..] {
-                if layer.abs_diff(*other) != 1 {
+                if layer.index().abs_diff(other.index()) != 1 {
                     continue;
                 }
-                let lower = LAYERS[(*layer).min(*other)];
+                let lower = (*layer).min(*other).layer();
                 let cut = lower.via_above().expect("a routing metal has a via above");
                 for column in low[0].max(high[0])..=low[1].min(high[1]) {
                     for row in low[2].max(high[2])..=low[3].min(high[3]) {
@@ -344,7 +382,7 @@ impl Router {
 
     /// True where a band would run one track from another of the net's bands without
     /// joining it, a gap under the wide-metal spacing of Mn.e.
-    fn crowds_a_band(&self, net: usize, layer: usize, band: [usize; 4]) -> bool {
+    fn crowds_a_band(&self, net: usize, layer: Metal, band: [usize; 4]) -> bool {
         let meets = |a: [usize; 4], b: [usize; 4], grow: usize| {
             a[0] <= b[1] + grow && b[0] <= a[1] + grow && a[2] <= b[3] + grow && b[2] <= a[3] + grow
         };
@@ -402,8 +440,8 @@ mod tests {
     #[test]
     fn straight_route_on_preferred_layer() {
         let mut r = router(&[]);
-        let a = Node { layer: 0, column: 2, row: 5 };
-        let b = Node { layer: 0, column: 12, row: 5 };
+        let a = Node { layer: Metal::Metal2, column: 2, row: 5 };
+        let b = Node { layer: Metal::Metal2, column: 12, row: 5 };
         let routed = r.route(0, &[a, b]).unwrap();
         assert_eq!(routed.paths.len(), 1);
         assert_eq!(routed.paths[0].len(), 11);
@@ -418,11 +456,11 @@ mod tests {
         let p = geometry.pitch;
         let wall = Obstacle { layer: Layer::Metal2, rect: Rect::new(7 * p, 0, 8 * p, 10 * p), net: None };
         let mut r = router(&[wall]);
-        let a = Node { layer: 0, column: 2, row: 5 };
-        let b = Node { layer: 0, column: 12, row: 5 };
+        let a = Node { layer: Metal::Metal2, column: 2, row: 5 };
+        let b = Node { layer: Metal::Metal2, column: 12, row: 5 };
         let routed = r.route(0, &[a, b]).unwrap();
-        let layers: Vec<usize> = routed.paths[0].iter().map(|n| n.layer).collect();
-        assert!(layers.iter().any(|l| *l > 0));
+        let layers: Vec<Metal> = routed.paths[0].iter().map(|n| n.layer).collect();
+        assert!(layers.iter().any(|l| *l > Metal::Metal2));
         for (layer, rect) in r.shapes(&routed) {
             if layer == Layer::Metal2 {
                 assert!(!rect.expand(210).overlaps(&wall.rect), "{rect:?}");
@@ -433,35 +471,35 @@ mod tests {
     #[test]
     fn other_nets_keep_out() {
         let mut r = router(&[]);
-        let a = Node { layer: 0, column: 2, row: 5 };
-        let b = Node { layer: 0, column: 12, row: 5 };
+        let a = Node { layer: Metal::Metal2, column: 2, row: 5 };
+        let b = Node { layer: Metal::Metal2, column: 12, row: 5 };
         r.route(0, &[a, b]).unwrap();
-        assert!(!r.usable(Node { layer: 0, column: 7, row: 5 }, 1));
-        assert!(r.usable(Node { layer: 0, column: 7, row: 6 }, 1));
-        assert!(r.usable(Node { layer: 0, column: 7, row: 5 }, 0));
+        assert!(!r.usable(Node { layer: Metal::Metal2, column: 7, row: 5 }, 1));
+        assert!(r.usable(Node { layer: Metal::Metal2, column: 7, row: 6 }, 1));
+        assert!(r.usable(Node { layer: Metal::Metal2, column: 7, row: 5 }, 0));
     }
 
     #[test]
     fn free_run_widens_and_claims_its_band() {
         let mut r = router(&[]);
-        let a = Node { layer: 0, column: 2, row: 5 };
-        let b = Node { layer: 0, column: 12, row: 5 };
+        let a = Node { layer: Metal::Metal2, column: 2, row: 5 };
+        let b = Node { layer: Metal::Metal2, column: 12, row: 5 };
         let routed = r.route(0, &[a, b]).unwrap();
         let wide = r.widen(0, &routed, 1);
         let p = r.geometry.pitch;
         let half = r.geometry.pad / 2;
         assert_eq!(wide, vec![(Layer::Metal2, Rect::new(2 * p - half, 4 * p - half, 12 * p + half, 6 * p + half))]);
-        assert!(!r.usable(Node { layer: 0, column: 7, row: 6 }, 1));
-        assert!(r.usable(Node { layer: 0, column: 7, row: 7 }, 1));
+        assert!(!r.usable(Node { layer: Metal::Metal2, column: 7, row: 6 }, 1));
+        assert!(r.usable(Node { layer: Metal::Metal2, column: 7, row: 7 }, 1));
     }
 
     #[test]
     fn crowded_run_stays_narrow() {
         let mut r = router(&[]);
-        let other = [Node { layer: 0, column: 2, row: 6 }, Node { layer: 0, column: 12, row: 6 }];
+        let other = [Node { layer: Metal::Metal2, column: 2, row: 6 }, Node { layer: Metal::Metal2, column: 12, row: 6 }];
         r.route(1, &other).unwrap();
-        let a = Node { layer: 0, column: 2, row: 5 };
-        let b = Node { layer: 0, column: 12, row: 5 };
+        let a = Node { layer: Metal::Metal2, column: 2, row: 5 };
+        let b = Node { layer: Metal::Metal2, column: 12, row: 5 };
         let routed = r.route(0, &[a, b]).unwrap();
         assert!(r.widen(0, &routed, 1).is_empty());
     }
@@ -470,13 +508,13 @@ mod tests {
     fn boxed_in_terminal_fails() {
         let geometry = Geometry::from_rules().unwrap();
         let p = geometry.pitch;
-        let walls: Vec<Obstacle> = LAYERS
+        let walls: Vec<Obstacle> = Metal::ALL
             .iter()
-            .map(|l| Obstacle { layer: *l, rect: Rect::new(7 * p, 0, 8 * p, 10 * p), net: None })
+            .map(|m| Obstacle { layer: m.layer(), rect: Rect::new(7 * p, 0, 8 * p, 10 * p), net: None })
             .collect();
         let mut r = router(&walls);
-        let a = Node { layer: 0, column: 2, row: 5 };
-        let b = Node { layer: 0, column: 12, row: 5 };
+        let a = Node { layer: Metal::Metal2, column: 2, row: 5 };
+        let b = Node { layer: Metal::Metal2, column: 12, row: 5 };
         assert!(r.route(0, &[a, b]).is_err());
     }
 

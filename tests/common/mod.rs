@@ -39,7 +39,7 @@ pub fn devices() -> &'static Path {
     static DEVICES: OnceLock<(tempfile::TempDir, PathBuf)> = OnceLock::new();
     let (_, path) = DEVICES.get_or_init(|| {
         let dir = tempfile::tempdir().unwrap();
-        let size = tool(&["size", "design/tripler.toml", "--out", dir.path().join("design").to_str().unwrap()], &root());
+        let size = tool(&["size", "--design", "design/tripler.toml", "--output", dir.path().join("design").to_str().unwrap()], &root());
         assert!(size.status.success(), "{}", String::from_utf8_lossy(&size.stderr));
         let gds = dir.path().join("devices.gds");
         let run = devices_py(&dir.path().join("design/devices.json"), &gds, dir.path());

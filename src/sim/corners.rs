@@ -46,7 +46,7 @@ impl Corner {
 
 /// Every corner of the limits file.
 pub fn read(path: &Path) -> Result<Vec<Corner>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the limits file {}", path.display()))?;
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the limits file {}; the tool runs from the repository root", path.display()))?;
     let limits: Limits = toml::from_str(&text).with_context(|| format!("the limits file {} is not valid", path.display()))?;
     Ok(limits.corner)
 }

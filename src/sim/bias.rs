@@ -5,14 +5,19 @@
 //! unit's quiescent Vce, with self-heating held at the quiescent rise; the fixed point is found
 //! by bisection, since the averaged current rises monotonically with VB.
 
-use crate::corners::Corner;
-use crate::ngspice;
+use crate::sim::corners::Corner;
+use crate::sim::drive::{self, Drive};
+use crate::sim::{measure, ngspice};
+use crate::solve;
+use crate::tripler::probes::{CORE_BASE, PROBES, CORE_COLLECTOR, CORE_CURRENT, MIRROR_OUTPUT};
+use serde::Serialize;
 use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
 
 /// Samples of the drive period for the average.
 const PERIOD_POINTS: usize = 256;
-const BISECTION_STEPS: usize = 100;
+/// Driven base voltage to 1 nV, far below the sweep's interpolation
+const BIAS_TOLERANCE_V: f64 = 1e-9;
 
 /// Ic and Ib of one unit against Vbe, from a DC sweep.
 #[derive(Debug, Clone, PartialEq)]
@@ -80,7 +85,7 @@ pub fn predict(curve: &Curve, vb: f64, amplitude: f64, units: u32, fin_hz: f64) 
         let phase = 2.0 * std::f64::consts::PI * t / period;
         current.push(units as f64 * curve.collector_current(vb + amplitude * phase.cos())?);
     }
-    let spectrum = crate::spectrum::coherent_dft(&time, &current, fin_hz, 3)?;
+    let spectrum = crate::sim::spectrum::coherent_dft(&time, &current, fin_hz, 3)?;
     Ok(Prediction {
         i3: spectrum.harmonic(3)?.magnitude,
         peak: spectrum.peak,
@@ -103,8 +108,8 @@ pub fn self_bias(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, amplitude: f6
     let residual = |vb: f64| -> Result<f64> {
         Ok(vnb - r4_ohm * units as f64 * curve.average_base_current(vb, amplitude)? - vb)
     };
-    let mut high = vnb.min(curve.vbe[curve.vbe.len() - 1] - amplitude);
-    let mut low = curve.vbe[0] + amplitude;
+    let high = vnb.min(curve.vbe[curve.vbe.len() - 1] - amplitude);
+    let low = curve.vbe[0] + amplitude;
     ensure!(low < high, "a drive of {amplitude:.3} V spans more than the sweep");
     let (r_low, r_high) = (residual(low)?, residual(high)?);
     if r_low < 0.0 || r_high > 0.0 {
@@ -113,15 +118,87 @@ pub fn self_bias(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, amplitude: f6
              widen the sweep"
         );
     }
-    for _ in 0..BISECTION_STEPS {
-        let middle = 0.5 * (low + high);
-        if residual(middle)? > 0.0 {
-            low = middle;
-        } else {
-            high = middle;
-        }
+    if r_high == 0.0 {
+        return Ok(high);
     }
-    Ok(0.5 * (low + high))
+    solve::bisect(residual, low, high, BIAS_TOLERANCE_V)
+}
+
+/// The cell's quiescent point, as the self-bias reads it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Quiescent {
+    pub vnb_v: f64,
+    pub vb3_v: f64,
+    pub vce3_v: f64,
+    pub iq_a: f64,
+}
+
+/// Thermal resistance of one npn13G2 of `nx` emitters in K/W: the model's 3.26 kK/W at
+/// Nx = 4, scaled as (4 / Nx)^0.9 as the model scales it
+pub fn thermal_resistance(nx: u32) -> f64 {
+    3.26e3 * (4.0 / nx as f64).powf(0.9)
+}
+
+impl Quiescent {
+    /// Temperature rise of one of the core's units.
+    pub fn unit_rise_k(&self, units: u32, nx: u32) -> f64 {
+        thermal_resistance(nx) * self.vce3_v * self.iq_a / units as f64
+    }
+
+    /// R4 as the quiescent drop across it and the sweep's base current give it.
+    pub fn base_feed_ohm(&self, curve: &Curve, units: u32) -> Result<f64> {
+        Ok((self.vnb_v - self.vb3_v) / (units as f64 * curve.base_current(self.vb3_v)?))
+    }
+}
+
+/// The operating point of the cell with the port's resistance on RFIN and RFOUT held at VCC.
+pub fn quiescent_deck(netlist: &Path, corner: &Corner, temp_c: f64) -> String {
+    let mut deck = String::from("hh_tripler quiescent point for the self-bias\n");
+    deck.push_str(&drive::cell_setup(netlist, corner, temp_c));
+    deck.push_str(&format!("Rport RFIN 0 {}\nVtank VCC RFOUT 0\n.control\nset num_threads = 1\nop\n", drive::PORT_OHM));
+    for probe in PROBES {
+        deck.push_str(&probe.let_line());
+    }
+    let names: Vec<&str> = PROBES.iter().map(|p| p.name).collect();
+    deck.push_str(&format!("print {} > op.txt\n.endc\n.end\n", names.join(" ")));
+    deck
+}
+
+/// Runs the quiescent deck in `dir` and reads its point.
+pub fn measure_quiescent(dir: &Path, netlist: &Path, corner: &Corner, temp_c: f64) -> Result<Quiescent> {
+    ngspice::run_deck(dir, &quiescent_deck(netlist, corner, temp_c))?;
+    let op = ngspice::read_values(&dir.join("op.txt"))?;
+    Ok(Quiescent {
+        vnb_v: op.get(MIRROR_OUTPUT.name)?,
+        vb3_v: op.get(CORE_BASE.name)?,
+        vce3_v: op.get(CORE_COLLECTOR.name)?,
+        iq_a: op.get(CORE_CURRENT.name)?,
+    })
+}
+
+/// The self-bias and predicted harmonic at one frequency of the drive.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+pub struct DrivenPoint {
+    pub fin_hz: f64,
+    pub base_amplitude_v: f64,
+    pub base_dc_v: f64,
+    pub core_dc_ma: f64,
+    pub i3_ma: f64,
+    pub i3_opt_pct: f64,
+}
+
+pub fn driven_point(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, drive: &Drive) -> Result<DrivenPoint> {
+    let amplitude = drive.base_amplitude_v();
+    let vb = self_bias(curve, vnb, r4_ohm, units, amplitude)?;
+    let predicted = predict(curve, vb, amplitude, units, drive.frequency_hz)?;
+    Ok(DrivenPoint {
+        fin_hz: drive.frequency_hz,
+        base_amplitude_v: amplitude,
+        base_dc_v: vb,
+        core_dc_ma: predicted.mean * 1e3,
+        i3_ma: predicted.i3 * 1e3,
+        i3_opt_pct: 100.0 * predicted.i3 / (measure::specified_optimum_ratio() * predicted.peak),
+    })
 }
 
 /// A DC sweep deck for one unit at a fixed Vce, at a corner and temperature.
@@ -204,6 +281,23 @@ mod tests {
         assert!(curve.collector_current(1.3).is_err());
         assert!(curve.collector_current(0.1).is_err());
         assert!(self_bias(&curve, 1.2, 115e3, 4, 0.7).is_err());
+    }
+
+    #[test]
+    fn quiescent_deck_reads_the_probes() {
+        let typ = Corner { name: "typ".into(), process: "tt".into(), vdd: 2.5, temp: 25.0, hbt: None, res: None, cap: None };
+        let deck = quiescent_deck(Path::new("/cell.spice"), &typ, 25.0);
+        assert!(deck.contains("Xdut VCC 0 RFIN RFOUT hh_tripler\nVcc VCC 0 2.5\n"), "{deck}");
+        assert!(deck.contains("Rport RFIN 0 50\n"), "{deck}");
+        assert!(deck.contains("let iq = -@q.xdut.xq4.qnpn13g2[ie]\n"), "{deck}");
+        assert!(deck.contains("print vnb vb3 vce3 iq > op.txt\n"), "{deck}");
+    }
+
+    #[test]
+    fn thermal_resistance_scales_from_four_emitters() {
+        // (4 / 1)^0.9 = 3.482, so one emitter has 11.35 kK/W
+        assert!((thermal_resistance(4) - 3260.0).abs() < 1e-9);
+        assert!((thermal_resistance(1) / 11_351.0 - 1.0).abs() < 1e-3, "{}", thermal_resistance(1));
     }
 
     #[test]

@@ -7,8 +7,8 @@ use std::path::Path;
 use anyhow::{ensure, Context, Result};
 
 use crate::harmonic;
-use crate::ngspice;
-use crate::spectrum::{self, Spectrum};
+use crate::sim::ngspice;
+use crate::sim::spectrum::{self, Spectrum};
 
 // Run folder of the harmonic bench:
 //   window1.txt, window2.txt  wrdata of time and Q3 collector current in A; several x/y pairs,
@@ -120,11 +120,4 @@ fn window_spectrum(path: &Path, fundamental_hz: f64) -> Result<Spectrum> {
     let data = ngspice::read_wrdata(path)?;
     spectrum::coherent_dft(&data.scale, &data.sum_of_traces(), fundamental_hz, THIRD)
         .with_context(|| format!("window {}", path.display()))
-}
-
-/// `hone-harmonic measure harmonic DIR`
-pub fn run_harmonic(folder: &Path) -> Result<()> {
-    let figures = measure_harmonic(folder)?;
-    print!("{}", figures.lines());
-    Ok(())
 }

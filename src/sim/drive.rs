@@ -2,8 +2,9 @@
 //! port resistance, CIN and the cell's input at the quiescent point. The division comes from an
 //! ngspice AC run of the cell with the port's 50 ohm on RFIN, read at the core's base B3.
 
-use crate::corners::Corner;
-use crate::ngspice;
+use crate::sim::corners::Corner;
+use crate::sim::ngspice;
+use crate::tripler::probes::{CORE_BASE, INSTANCE};
 use anyhow::{ensure, Context, Result};
 use num_complex::Complex64;
 use std::path::Path;
@@ -46,7 +47,8 @@ pub fn deck(netlist: &Path, corner: &Corner, temp_c: f64, frequencies_hz: &[f64]
     deck.push_str(".control\nset num_threads = 1\n");
     for (index, frequency) in frequencies_hz.iter().enumerate() {
         deck.push_str(&format!("ac lin 1 {frequency:e} {frequency:e}\n"));
-        deck.push_str(&format!("let division_re_{index} = real(v(xdut.b3))\nlet division_im_{index} = imag(v(xdut.b3))\n"));
+        let base = CORE_BASE.expression;
+        deck.push_str(&format!("let division_re_{index} = real({base})\nlet division_im_{index} = imag({base})\n"));
         deck.push_str(&format!("let input_re_{index} = real(v(rfin) / (1 - v(rfin)) * {PORT_OHM})\n"));
         deck.push_str(&format!("let input_im_{index} = imag(v(rfin) / (1 - v(rfin)) * {PORT_OHM})\n"));
         let redirect = if index == 0 { ">" } else { ">>" };
@@ -63,7 +65,7 @@ pub fn cell_setup(netlist: &Path, corner: &Corner, temp_c: f64) -> String {
     let mut text = corner.lib_lines();
     text.push_str(ngspice::OPTIONS);
     text.push_str(&format!(".temp {temp_c}\n.include {}\n", netlist.display()));
-    text.push_str(&format!("Xdut VCC 0 RFIN RFOUT hh_tripler\nVcc VCC 0 {}\n", corner.vdd));
+    text.push_str(&format!("{INSTANCE}\nVcc VCC 0 {}\n", corner.vdd));
     text
 }
 

@@ -8,8 +8,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, ensure, Context, Result};
 use serde::Deserialize;
 
-use crate::corners::{self, Corner};
-use crate::{measure, ngspice};
+use crate::sim::corners::{self, Corner};
+use crate::sim::{measure, ngspice};
 
 pub const I3_LIMIT_PCT: f64 = 1.0;
 pub const IMAX_LIMIT_PCT: f64 = 1.0;

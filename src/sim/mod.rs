@@ -1,0 +1,10 @@
+//! Simulation: ngspice runs of the tool's own decks, the corners they run at, and the post
+//! steps of the benches that sign-off runs.
+
+pub mod bias;
+pub mod convergence;
+pub mod corners;
+pub mod drive;
+pub mod measure;
+pub mod ngspice;
+pub mod spectrum;
