@@ -18,11 +18,34 @@ follows.
 | RFIN | fundamental input, DC-blocked inside the cell |
 | RFOUT | collector of the cascode Q4, fed with DC by the tank outside the cell |
 
+## Getting started
+
+Work from the repository root. The tool reads design/tripler.toml and the locked corners of
+signoff/tripler.limits.toml by paths relative to it, and `drive` or `bias` run from another
+folder stop with `cannot read the limits file`. On a machine with the tools listed under Tools:
+
+    make            size the cell, write its views and the angle plot, and run the op bench
+    make check      the tool's tests (cargo test) and the whole sign-off run, as CI runs them
+
+The first `make` compiles the tool, which takes about three minutes. Its outputs:
+
+| output | written by |
+|---|---|
+| build/design/tripler.json, build/design/devices.json | `hone-harmonic size`: the sizing and the request for the device GDS |
+| build/pcells/devices.gds | pcells/devices.py: one cell for each distinct device |
+| build/cells/hh_tripler.spice, build/cells/hh_tripler.cdl | `hone-harmonic netlist`: the simulation and LVS views |
+| build/gds/hh_tripler.gds | `hone-harmonic layout` |
+| build/lef/hh_tripler.lef | `hone-harmonic lef` |
+| build/angle/i3_vs_angle.png | `hone-harmonic angle`: I3/Imax against conduction angle |
+| build/signoff/tripler.sim.op/ | `signoff sim`: the op bench on the extracted cell |
+
+Each step ends with a line `wrote PATH`. When all is well, `make` ends with the op bench at
+the typical corner and -40, 25 and 125 C, two lines `row iq, met: 2.517327 mA (at least
+2.25, at most 2.75) at typ` and `row vce_quiescent, met: ...`, and the note `Not a
+sign-off.` Only `make check`, through `signoff run`, signs off.
+
 ## Commands
 
-    make            size the cell, write its netlist, device GDS, cell GDS and LEF, and print
-                    the quiescent core current (iq) from the op bench at the typical corner
-    make check      the tool's tests (cargo test) and the whole sign-off run
     make convergence
                     the harmonic bench against a quarter of its step at reltol = 1e-5, at
                     the points of benches/convergence.toml; outside CI, about 80 s on six
@@ -30,16 +53,18 @@ follows.
 
 `make update-views` copies the rebuilt netlists and LEF over the committed ones in cells/ and
 lef/ after a change of the design; the sign-off run checks that they agree. The cell has two
-netlists: cells/hh_tripler.spice, which ngspice and the tool's own decks simulate, and
-cells/hh_tripler.cdl, the LVS view that both sign-off's LVS and the kit's KLayout LVS deck
-read (doc/design.rst, The kit's LVS deck).
+netlists: cells/hh_tripler.spice, which ngspice simulates, and cells/hh_tripler.cdl, the LVS
+view that both sign-off's LVS and the kit's KLayout LVS deck read (doc/design.rst, The kit's
+LVS deck). The tool's own decks (`drive`, `bias`) read the built netlist in build/cells, so
+they follow the design before `make update-views`.
 
 The tool's commands are `hone-harmonic size`, `netlist` (with `--form lvs` for the LVS
-view), `layout`, `lef`, `convergence` (the bench's convergence record), `angle` (the
+view), `layout`, `lef`, `wires` (the drawn resistance of the RF feeds), `angle` (the
 third-harmonic table and the optimum conduction angle), `drive` (the base amplitude from an
-AC run of the cell), `bias` (the core's DC base voltage and mean current under drive), `wires`
-(the drawn resistance of the RF feeds) and `measure harmonic DIR` (the harmonic bench's post
-step). `hone-harmonic help` lists their options.
+AC run of the cell), `bias` (the core's DC base voltage and mean current under drive),
+`convergence` (the bench's convergence record) and `measure harmonic FOLDER` (the harmonic
+bench's post step). Each takes its input as `--design` and its output as `--output`, with
+the defaults that the Makefile uses; `hone-harmonic help COMMAND` lists the options.
 
 ## Tools
 
@@ -51,7 +76,7 @@ needed. It is the project's only sign-off: a run is signed off only when its las
 
 The crates are the ones named in Cargo.toml: clap, serde, toml and serde_json for the command
 line and inputs, gds21 and lef21 for the layout views, chrono for the fixed GDS dates,
-rust_decimal for LEF numbers, num-complex for the drive's impedances, and plotters with the
+num-complex for the drive's impedances, and plotters with the
 DejaVu font for the angle plot.
 
 ## Layout of the repository
@@ -59,7 +84,7 @@ DejaVu font for the angle plot.
 | folder | holds |
 |---|---|
 | design/ | targets and first-cut sizes (tripler.toml) |
-| src/ | the tool |
+| src/ | the tool: the cell's schematic, floorplan and probe names in tripler/, placement and routing in layout/, ngspice decks and bench post steps in sim/, and the subcommands in commands.rs |
 | pcells/ | devices.py, which draws the kit's PCells into one device GDS |
 | cells/, lef/ | committed netlists (simulation and LVS views) and LEF, written by the tool |
 | benches/ | ngspice decks that sign-off runs on the extracted cell, and the points of the convergence record |
