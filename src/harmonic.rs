@@ -221,23 +221,76 @@ pub fn write_angle_report(out: &mut impl Write, optimum: &Optimum, window: &Wind
     writeln!(out)?;
     writeln!(
         out,
-        "optimum: {:.2} deg (t0/T = {:.5}), I3/Imax = {:.5}, by golden-section search from 0 to 180 deg",
-        optimum.angle_deg, optimum.duty, optimum.ratio
+        "optimum: {} (t0/T = {:.5}), I3/Imax = {}, by golden-section search from 0 to 180 deg",
+        angle_text(optimum.angle_deg),
+        optimum.duty,
+        ratio_text(optimum.ratio)
     )?;
     writeln!(
         out,
-        "{:.0} % window: {:.2} to {:.2} deg, by bisection",
-        100.0 * window.fraction,
-        window.low_deg,
-        window.high_deg
+        "{} window: {}, by bisection",
+        window_percent_text(window),
+        window_edges_text(window)
     )?;
     writeln!(
         out,
-        "paper: about {:.0} deg from its figure, {:+.2} deg from the computed optimum (comparison only)",
-        PAPER_OPTIMUM_ANGLE_DEG,
-        PAPER_OPTIMUM_ANGLE_DEG - optimum.angle_deg
+        "paper: {} from its figure, {} from the computed optimum (comparison only)",
+        paper_angle_text(),
+        paper_difference_text(optimum)
     )?;
     Ok(())
+}
+
+// figures shared by the report and the legend
+fn angle_text(angle_deg: f64) -> String {
+    format!("{angle_deg:.2} deg")
+}
+
+fn ratio_text(ratio: f64) -> String {
+    format!("{ratio:.5}")
+}
+
+fn window_percent_text(window: &Window) -> String {
+    format!("{:.0} %", 100.0 * window.fraction)
+}
+
+fn window_edges_text(window: &Window) -> String {
+    format!("{:.2} to {:.2} deg", window.low_deg, window.high_deg)
+}
+
+fn paper_angle_text() -> String {
+    format!("about {PAPER_OPTIMUM_ANGLE_DEG:.0} deg")
+}
+
+fn paper_difference_text(optimum: &Optimum) -> String {
+    format!("{:+.2} deg", PAPER_OPTIMUM_ANGLE_DEG - optimum.angle_deg)
+}
+
+/// Legend entries of the plot, one for each drawn series
+#[derive(Debug, Clone, PartialEq)]
+pub struct PlotLegend {
+    pub curve: String,
+    pub optimum: String,
+    pub window: String,
+    pub paper: String,
+}
+
+/// Legend of the plot, with the figures as the report prints them
+pub fn plot_legend(optimum: &Optimum, window: &Window) -> PlotLegend {
+    PlotLegend {
+        curve: "I3 / Imax".to_string(),
+        optimum: format!(
+            "optimum {}, {}",
+            angle_text(optimum.angle_deg),
+            ratio_text(optimum.ratio)
+        ),
+        window: format!(
+            "{} window {}",
+            window_percent_text(window),
+            window_edges_text(window)
+        ),
+        paper: format!("paper, {}", paper_angle_text()),
+    }
 }
 
 /// PNG of I3/Imax against the conduction angle, with the optimum and the window marked
@@ -266,8 +319,21 @@ fn draw_plot(
     window: &Window,
 ) -> std::result::Result<(), Box<dyn std::error::Error>> {
     let root = BitMapBackend::new(path, (900, 600)).into_drawing_area();
+    draw_chart(&root, optimum, window)
+}
+
+// Generic over the backend so that a unit test can record the drawn text.
+fn draw_chart<Backend: DrawingBackend>(
+    root: &DrawingArea<Backend, plotters::coord::Shift>,
+    optimum: &Optimum,
+    window: &Window,
+) -> std::result::Result<(), Box<dyn std::error::Error>>
+where
+    Backend::ErrorType: 'static,
+{
+    let legend = plot_legend(optimum, window);
     root.fill(&WHITE)?;
-    let mut chart = ChartBuilder::on(&root)
+    let mut chart = ChartBuilder::on(root)
         .caption("Third harmonic of a cosine-pulse train", ("sans-serif", 26))
         .margin(20)
         .x_label_area_size(55)
@@ -288,33 +354,26 @@ fn draw_plot(
     });
     chart
         .draw_series(LineSeries::new(curve, BLUE.stroke_width(2)))?
-        .label("I3 / Imax")
+        .label(legend.curve)
         .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], BLUE.stroke_width(2)));
 
     // optimum
-    let optimum_label = format!("optimum {:.1} deg, {:.5}", optimum.angle_deg, optimum.ratio);
     chart
         .draw_series(LineSeries::new(
             vec![(optimum.angle_deg, 0.0), (optimum.angle_deg, optimum.ratio)],
             RED.stroke_width(2),
         ))?
-        .label(optimum_label)
+        .label(legend.optimum)
         .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], RED.stroke_width(2)));
 
     // window
     let level = window.fraction * optimum.ratio;
-    let window_label = format!(
-        "{:.0} % window {:.1} to {:.1} deg",
-        100.0 * window.fraction,
-        window.low_deg,
-        window.high_deg
-    );
     chart
         .draw_series(LineSeries::new(
             vec![(window.low_deg, level), (window.high_deg, level)],
             GREEN.stroke_width(2),
         ))?
-        .label(window_label)
+        .label(legend.window)
         .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], GREEN.stroke_width(2)));
 
     // paper's figure
@@ -329,7 +388,7 @@ fn draw_plot(
             6,
             paper_style,
         ))?
-        .label(format!("paper, about {PAPER_OPTIMUM_ANGLE_DEG:.0} deg"))
+        .label(legend.paper)
         .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], paper_style));
 
     chart
@@ -341,4 +400,75 @@ fn draw_plot(
         .draw()?;
     root.present()?;
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use std::cell::RefCell;
+    use std::convert::Infallible;
+    use std::rc::Rc;
+
+    use plotters_backend::{BackendColor, BackendCoord, BackendTextStyle, DrawingErrorKind};
+
+    use super::*;
+
+    /// Backend of the plot's size that keeps each drawn text, in drawing order
+    struct TextRecorder {
+        texts: Rc<RefCell<Vec<String>>>,
+    }
+
+    impl DrawingBackend for TextRecorder {
+        type ErrorType = Infallible;
+
+        fn get_size(&self) -> (u32, u32) {
+            (900, 600)
+        }
+
+        fn ensure_prepared(&mut self) -> Result<(), DrawingErrorKind<Infallible>> {
+            Ok(())
+        }
+
+        fn present(&mut self) -> Result<(), DrawingErrorKind<Infallible>> {
+            Ok(())
+        }
+
+        fn draw_pixel(
+            &mut self,
+            _point: BackendCoord,
+            _color: BackendColor,
+        ) -> Result<(), DrawingErrorKind<Infallible>> {
+            Ok(())
+        }
+
+        fn draw_text<Style: BackendTextStyle>(
+            &mut self,
+            text: &str,
+            _style: &Style,
+            _position: BackendCoord,
+        ) -> Result<(), DrawingErrorKind<Infallible>> {
+            self.texts.borrow_mut().push(text.to_string());
+            Ok(())
+        }
+    }
+
+    #[test]
+    fn plot_draws_its_legend_from_plot_legend() {
+        // text extents for the legend box come from the registered font
+        register_plot_font().unwrap();
+        let computed = optimum();
+        let edges = window(&computed, WINDOW_FRACTION).unwrap();
+        let texts = Rc::new(RefCell::new(Vec::new()));
+        let root = TextRecorder {
+            texts: Rc::clone(&texts),
+        }
+        .into_drawing_area();
+        draw_chart(&root, &computed, &edges).unwrap();
+
+        let legend = plot_legend(&computed, &edges);
+        let expected = [legend.curve, legend.optimum, legend.window, legend.paper];
+        let drawn = texts.borrow();
+        // the legend box is drawn last
+        assert!(drawn.len() > expected.len(), "{drawn:?}");
+        assert_eq!(drawn[drawn.len() - expected.len()..], expected, "{drawn:?}");
+    }
 }

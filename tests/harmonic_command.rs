@@ -3,7 +3,7 @@
 use std::path::Path;
 use std::process::{Command, Output};
 
-use hone_harmonic::harmonic::{optimum, window, WINDOW_FRACTION};
+use hone_harmonic::harmonic::{optimum, plot_legend, window, write_angle_report, WINDOW_FRACTION};
 
 fn angle(folder: &Path, arguments: &[&str]) -> Output {
     let output = Command::new(env!("CARGO_BIN_EXE_hone-harmonic"))
@@ -63,6 +63,65 @@ fn angle_prints_table_optimum_window_and_paper_figure() {
     assert!(text.contains("paper: about 80 deg"), "{text}");
     assert!(text.contains("plot: plots/i3.png"), "{text}");
     assert_eq!(png_size(&folder.path().join("plots/i3.png")), (900, 600));
+}
+
+#[test]
+fn angle_prints_the_paper_figure_less_the_optimum() {
+    let folder = tempfile::tempdir().unwrap();
+    let output = angle(folder.path(), &[]);
+    let text = String::from_utf8(output.stdout).unwrap();
+    let computed = optimum();
+    // the computed optimum lies above the paper's 80 deg, so the difference is negative
+    assert!(computed.angle_deg > 80.0, "{computed:?}");
+    let paper_line = format!(
+        "paper: about 80 deg from its figure, {:+.2} deg from the computed optimum (comparison only)",
+        80.0 - computed.angle_deg
+    );
+    assert!(text.lines().any(|line| line == paper_line), "{text}");
+}
+
+#[test]
+fn plot_legend_carries_the_reports_figures() {
+    let computed = optimum();
+    let edges = window(&computed, WINDOW_FRACTION).unwrap();
+    let mut report = Vec::new();
+    write_angle_report(&mut report, &computed, &edges).unwrap();
+    let report = String::from_utf8(report).unwrap();
+    let legend = plot_legend(&computed, &edges);
+
+    let optimum_angle = format!("{:.2} deg", computed.angle_deg);
+    let optimum_ratio = format!("{:.5}", computed.ratio);
+    let percent = format!("{:.0} %", 100.0 * WINDOW_FRACTION);
+    let window_edges = format!("{:.2} to {:.2} deg", edges.low_deg, edges.high_deg);
+    assert_eq!(percent, "80 %");
+
+    // as printed
+    assert!(
+        report.contains(&format!("optimum: {optimum_angle} ")),
+        "{report}"
+    );
+    assert!(
+        report.contains(&format!("I3/Imax = {optimum_ratio},")),
+        "{report}"
+    );
+    assert!(
+        report.contains(&format!("{percent} window: {window_edges},")),
+        "{report}"
+    );
+    assert!(
+        report.contains("paper: about 80 deg from its figure"),
+        "{report}"
+    );
+
+    // as drawn
+    assert!(legend.optimum.contains(&optimum_angle), "{legend:?}");
+    assert!(legend.optimum.contains(&optimum_ratio), "{legend:?}");
+    assert!(
+        legend.window.starts_with(&format!("{percent} window")),
+        "{legend:?}"
+    );
+    assert!(legend.window.contains(&window_edges), "{legend:?}");
+    assert!(legend.paper.contains("about 80 deg"), "{legend:?}");
 }
 
 #[test]
