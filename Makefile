@@ -6,6 +6,9 @@ CARGO ?= cargo
 TOOL := target/release/hone-harmonic
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
+# a recipe that fails removes its target, so that the next make runs it again
+.DELETE_ON_ERROR:
+
 .PHONY: all tool views gds op check convergence update-views clean
 
 all: views op

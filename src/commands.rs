@@ -3,19 +3,13 @@
 use crate::circuit::Cell;
 use crate::design::Design;
 use crate::layout::{self, device, resistance, Drawn};
+use crate::output::write;
 use crate::{lef, netlist, tripler};
 use anyhow::{Context, Result};
 use std::path::Path;
 
 pub const DESIGN: &str = "design/tripler.toml";
 pub const DEVICES: &str = "build/pcells/devices.gds";
-
-fn write(path: &Path, text: &str) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
-    }
-    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
-}
 
 fn sized(design_path: &Path) -> Result<(Design, Cell)> {
     let design = Design::load(design_path)?;

@@ -242,17 +242,33 @@ pub fn write_angle_report(out: &mut impl Write, optimum: &Optimum, window: &Wind
 
 /// PNG of I3/Imax against the conduction angle, with the optimum and the window marked
 pub fn write_plot(path: &Path, optimum: &Optimum, window: &Window) -> Result<()> {
-    if let Some(folder) = path
-        .parent()
-        .filter(|folder| !folder.as_os_str().is_empty())
-    {
-        std::fs::create_dir_all(folder)
-            .with_context(|| format!("cannot create {}", folder.display()))?;
-    }
     register_plot_font()?;
-    draw_plot(path, optimum, window)
-        .map_err(|error| anyhow!("{error}"))
-        .with_context(|| format!("cannot write the plot {}", path.display()))
+    crate::output::write_with(path, |temporary| {
+        draw_plot(temporary, optimum, window).map_err(plot_error)?;
+        // The PNG encoder drops its buffered file without flushing it, so a failure in the
+        // last bytes shows only as a file that stops short of its end chunk.
+        let bytes = std::fs::read(temporary)?;
+        ensure!(
+            bytes.ends_with(PNG_END),
+            "the PNG stops short of its end chunk"
+        );
+        Ok(())
+    })
+}
+
+// IEND chunk, empty, with its CRC
+const PNG_END: &[u8] = b"\0\0\0\0IEND\xae\x42\x60\x82";
+
+/// plotters shows its bitmap errors in debug form; we keep the message underneath
+fn plot_error(error: Box<dyn std::error::Error>) -> anyhow::Error {
+    use plotters_backend::DrawingErrorKind::DrawingError;
+    use plotters_bitmap::BitMapBackendError::{IOError, ImageError};
+    use DrawingAreaErrorKind::BackendError;
+    match error.downcast_ref::<DrawingAreaErrorKind<plotters_bitmap::BitMapBackendError>>() {
+        Some(BackendError(DrawingError(IOError(inner)))) => anyhow!("{inner}"),
+        Some(BackendError(DrawingError(ImageError(inner)))) => anyhow!("{inner}"),
+        _ => anyhow!("{error}"),
+    }
 }
 
 fn register_plot_font() -> Result<()> {

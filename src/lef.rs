@@ -6,8 +6,8 @@ use crate::layout::geom::Rect;
 use crate::layout::Drawn;
 use anyhow::{anyhow, Context, Result};
 use lef21::{
-    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
-    LefPinUse, LefPoint, LefPort, LefShape,
+    LefDecimal, LefError, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 use std::collections::BTreeMap;
 
@@ -85,7 +85,7 @@ pub fn text(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) 
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
     library.macros.push(abstract_);
-    let written = library.to_string().map_err(|e| anyhow!("{e:?}")).context("lef21 cannot write the abstract")?;
+    let written = library.to_string().map_err(lef_error).context("lef21 cannot write the abstract")?;
     // lef21 ends the MACRO line with a semicolon, which the LEF syntax does not have
     let bad = format!("MACRO {} ; ", cell.name);
     Ok(written
@@ -94,4 +94,13 @@ pub fn text(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) 
         .collect::<Vec<_>>()
         .join("\n")
         + "\n")
+}
+
+/// lef21 shows its errors in debug form; we keep the message underneath
+fn lef_error(error: LefError) -> anyhow::Error {
+    match error {
+        LefError::Boxed(inner) => anyhow!("{inner}"),
+        LefError::Str(message) => anyhow!(message),
+        LefError::Lex { .. } | LefError::Parse { .. } => anyhow!("lef21 reports a read error"),
+    }
 }

@@ -12,6 +12,7 @@ pub mod rules;
 pub mod layout;
 pub mod lef;
 pub mod commands;
+pub mod output;
 pub mod drive;
 pub mod bias;
 pub mod corners;

@@ -5,7 +5,7 @@ use super::geom::Rect;
 use super::Drawn;
 use crate::rules::Layer;
 use anyhow::{anyhow, Context, Result};
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsError, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
@@ -73,12 +73,24 @@ pub fn library(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) -> Result<
     Ok(library)
 }
 
+/// Writes the library's bytes, encoded in memory first.
+/// gds21's own save drops its buffered file without flushing it, so a failure in the last bytes
+/// would go unreported and leave a short GDS.
 pub fn write(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>, path: &Path) -> Result<()> {
     let library = library(drawn, devices)?;
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(gds_error).context("gds21 cannot encode the library")?;
+    crate::output::write_with(path, |temporary| Ok(std::fs::write(temporary, &bytes)?))
+}
+
+/// gds21 shows its errors in debug form; we keep the message underneath
+fn gds_error(error: GdsError) -> anyhow::Error {
+    match error {
+        GdsError::Boxed(inner) => anyhow!("{inner}"),
+        GdsError::Str(message) => anyhow!(message),
+        GdsError::RecordLen(length) => anyhow!("a record of {length} bytes is too long for GDS"),
+        _ => anyhow!("gds21 reports a read error"),
     }
-    library.save(path).map_err(|e| anyhow!("{e:?}")).with_context(|| format!("cannot write {}", path.display()))
 }
 
 #[cfg(test)]
