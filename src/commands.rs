@@ -5,6 +5,7 @@ use crate::circuit::{Cell, Kind};
 use crate::design::Design;
 use crate::harmonic;
 use crate::layout::{self, device, resistance, Drawn, PcellParameters};
+use crate::output::write;
 use crate::sim::{bias, convergence, corners, drive, measure};
 use crate::{lef, netlist, tripler};
 use anyhow::{Context, Result};
@@ -16,13 +17,6 @@ pub const DESIGN: &str = "design/tripler.toml";
 pub const DEVICES: &str = "build/pcells/devices.gds";
 /// The netlist that `make` builds, which follows the design without `make update-views`
 pub const NETLIST: &str = "build/cells/hh_tripler.spice";
-
-fn write(path: &Path, text: &str) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
-    }
-    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
-}
 
 fn write_json(path: &Path, value: &impl Serialize) -> Result<()> {
     write(path, &(serde_json::to_string_pretty(value)? + "\n"))

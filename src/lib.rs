@@ -7,6 +7,7 @@ pub mod harmonic;
 pub mod layout;
 pub mod lef;
 pub mod netlist;
+pub mod output;
 pub mod rules;
 pub mod sim;
 pub mod solve;

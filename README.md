@@ -77,7 +77,7 @@ needed. It is the project's only sign-off: a run is signed off only when its las
 The crates are the ones named in Cargo.toml: clap, serde, toml and serde_json for the command
 line and inputs, gds21 and lef21 for the layout views, chrono for the fixed GDS dates,
 num-complex for the drive's impedances, and plotters with the
-DejaVu font for the angle plot.
+DejaVu font for the angle plot (plotters-backend and plotters-bitmap name its error types).
 
 ## Layout of the repository
 
