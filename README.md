@@ -28,9 +28,8 @@ folder stop with `cannot read the limits file`. On a machine with the tools list
     make check      the tool's tests (cargo test) and the whole sign-off run, as CI runs them
 
 The first `make` downloads the crates and compiles the tool, about 40 s of its 44 s on eight
-cores. Where HOME is not the
-toolchain owner's (an empty HOME, as in CI), cargo needs `export RUSTUP_HOME=/root/.rustup`
-first, which .ci/run also sets. Its outputs:
+cores. With a HOME other than the toolchain owner's (an empty one, as in CI), cargo needs
+`export RUSTUP_HOME=/root/.rustup` first, which .ci/run also sets. The outputs:
 
 | output | written by |
 |---|---|
