@@ -178,9 +178,44 @@ pub fn measure_harmonic(folder: &Path) -> Result<()> {
     Ok(())
 }
 
-/// The harmonic bench against a quarter of its step, at the record's points.
+/// The harmonic bench against a quarter of its step at the record's points; fails past a limit.
 pub fn convergence(bench: &Path, points: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
-    convergence::run(bench, points, netlist, out_dir)
+    use convergence::{BASE_LIMIT_MV, I3_LIMIT_PCT, IMAX_LIMIT_PCT};
+    let runs = convergence::record(bench, points, netlist, out_dir)?;
+    println!("harmonic bench against a quarter of its step at reltol = 1e-5, netlist {}", netlist.display());
+    println!(
+        "{:<24} {:<10} {:>12} {:>12} {:>12} {:>8}",
+        "point", "figure", "bench", "reference", "difference", "limit"
+    );
+    let mut comparisons = Vec::new();
+    let mut failures = Vec::new();
+    for run in &runs {
+        let (bench, reference) = (&run.bench, &run.reference);
+        let comparison = convergence::compare(bench, reference)?;
+        let label = run.point.label();
+        let rows = [
+            ("i3 mA", bench.i3_ma, reference.i3_ma, format!("{:+.3} %", comparison.i3_pct), format!("{I3_LIMIT_PCT} %")),
+            ("Imax mA", bench.imax_ma, reference.imax_ma, format!("{:+.3} %", comparison.imax_pct), format!("{IMAX_LIMIT_PCT} %")),
+            ("base V", bench.base_dc_v, reference.base_dc_v, format!("{:+.3} mV", comparison.base_mv), format!("{BASE_LIMIT_MV} mV")),
+        ];
+        for (figure, bench_value, reference_value, difference, limit) in rows {
+            println!("{label:<24} {figure:<10} {bench_value:>12.5} {reference_value:>12.5} {difference:>12} {limit:>8}");
+        }
+        println!("{label:<24} {:<10} {:>11.1}s {:>11.1}s", "wall time", run.bench_seconds, run.reference_seconds);
+        failures.extend(comparison.failures().into_iter().map(|f| format!("{label}: {f}")));
+        comparisons.push(comparison);
+    }
+    let worst = convergence::worst(&comparisons)?;
+    println!(
+        "worst: i3 {:+.3} %, Imax {:+.3} %, base DC {:+.3} mV over {} points; runs in {}",
+        worst.i3_pct,
+        worst.imax_pct,
+        worst.base_mv,
+        runs.len(),
+        out_dir.display()
+    );
+    anyhow::ensure!(failures.is_empty(), "the bench is not converged: {}", failures.join("; "));
+    Ok(())
 }
 
 /// One frequency of drive.json

@@ -5,7 +5,7 @@
 
 use std::path::{Path, PathBuf};
 
-use anyhow::{bail, ensure, Context, Result};
+use anyhow::{ensure, Context, Result};
 use serde::Deserialize;
 
 use crate::sim::corners::{self, Corner};
@@ -154,8 +154,18 @@ pub fn read_figures(folder: &Path) -> Result<Figures> {
     Ok(Figures { i3_ma: harmonic.i3_ma, imax_ma: harmonic.imax_ma, base_dc_v: settings.get("base_dc_v")? })
 }
 
-/// `hone-harmonic convergence`: runs every point, prints the comparisons and fails past a limit
-pub fn run(bench_path: &Path, points_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
+/// The bench and its reference at one point, with the wall time of each run
+#[derive(Debug, Clone, PartialEq)]
+pub struct Run {
+    pub point: Point,
+    pub bench: Figures,
+    pub reference: Figures,
+    pub bench_seconds: f64,
+    pub reference_seconds: f64,
+}
+
+/// Runs the bench and its reference at every point of the record on `netlist`.
+pub fn record(bench_path: &Path, points_path: &Path, netlist: &Path, out_dir: &Path) -> Result<Vec<Run>> {
     let bench = std::fs::read_to_string(bench_path).with_context(|| format!("cannot read {}", bench_path.display()))?;
     let reference = reference_body(&bench)?;
     let points = read_points(points_path)?;
@@ -172,46 +182,17 @@ pub fn run(bench_path: &Path, points_path: &Path, netlist: &Path, out_dir: &Path
         jobs.push((folder.join("reference"), deck("hh_tripler harmonic reference", &reference, &corner, point, &netlist)?));
     }
     let results = run_all(&jobs)?;
-
-    println!("harmonic bench against a quarter of its step at reltol = 1e-5, netlist {}", netlist.display());
-    println!(
-        "{:<24} {:<10} {:>12} {:>12} {:>12} {:>8}",
-        "point", "figure", "bench", "reference", "difference", "limit"
-    );
-    let mut comparisons = Vec::new();
-    let mut failures = Vec::new();
-    for (point, pair) in points.iter().zip(results.chunks(2)) {
-        let [(bench, bench_seconds), (reference, reference_seconds)] = [pair[0], pair[1]];
-        let comparison = compare(&bench, &reference)?;
-        let label = point.label();
-        let rows = [
-            ("i3 mA", bench.i3_ma, reference.i3_ma, format!("{:+.3} %", comparison.i3_pct), format!("{I3_LIMIT_PCT} %")),
-            ("Imax mA", bench.imax_ma, reference.imax_ma, format!("{:+.3} %", comparison.imax_pct), format!("{IMAX_LIMIT_PCT} %")),
-            ("base V", bench.base_dc_v, reference.base_dc_v, format!("{:+.3} mV", comparison.base_mv), format!("{BASE_LIMIT_MV} mV")),
-        ];
-        for (figure, bench_value, reference_value, difference, limit) in rows {
-            println!("{label:<24} {figure:<10} {bench_value:>12.5} {reference_value:>12.5} {difference:>12} {limit:>8}");
-        }
-        println!(
-            "{label:<24} {:<10} {bench_seconds:>11.1}s {reference_seconds:>11.1}s",
-            "wall time"
-        );
-        failures.extend(comparison.failures().into_iter().map(|f| format!("{label}: {f}")));
-        comparisons.push(comparison);
-    }
-    let worst = worst(&comparisons)?;
-    println!(
-        "worst: i3 {:+.3} %, Imax {:+.3} %, base DC {:+.3} mV over {} points; runs in {}",
-        worst.i3_pct,
-        worst.imax_pct,
-        worst.base_mv,
-        points.len(),
-        out_dir.display()
-    );
-    if !failures.is_empty() {
-        bail!("the bench is not converged: {}", failures.join("; "));
-    }
-    Ok(())
+    Ok(points
+        .into_iter()
+        .zip(results.chunks(2))
+        .map(|(point, pair)| Run {
+            point,
+            bench: pair[0].0,
+            reference: pair[1].0,
+            bench_seconds: pair[0].1,
+            reference_seconds: pair[1].1,
+        })
+        .collect())
 }
 
 /// Runs every deck, as many at once as the machine has cores, each on one thread
@@ -374,7 +355,7 @@ mod tests {
         let missing = out.path().join("missing");
         let cell = root.join("cells/hh_tripler.spice");
         for (bench, points, netlist) in [(&missing, &points, &cell), (&bench, &missing, &cell), (&bench, &points, &missing)] {
-            assert!(run(bench, points, netlist, out.path()).is_err());
+            assert!(record(bench, points, netlist, out.path()).is_err());
         }
         assert_eq!(std::fs::read_dir(out.path()).unwrap().count(), 0, "a failed record left runs behind");
     }

@@ -5,4 +5,4 @@ pub mod probes;
 pub mod schematic;
 
 pub use floorplan::floorplan;
-pub use schematic::{build, mirror_segments, RF_FEEDS, SUBSTRATE_TIES, TIE_LENGTH_UM, TIE_WIDTH_UM};
+pub use schematic::{build, RF_FEEDS};
