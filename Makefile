@@ -9,9 +9,9 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 # a recipe that fails removes its target, so that the next make runs it again
 .DELETE_ON_ERROR:
 
-.PHONY: all tool views gds angle op check convergence update-views clean
+.PHONY: all tool views gds angle op predict check convergence update-views clean
 
-all: views angle op
+all: views angle op predict
 
 tool: $(TOOL)
 
@@ -48,21 +48,30 @@ gds: build/gds/hh_tripler.gds
 
 angle: build/angle/i3_vs_angle.png
 
+# the cell as sign-off extracts it
+build/extracted/hh_tripler.spice: build/gds/hh_tripler.gds build/cells/hh_tripler.cdl
+	signoff extract signoff/tripler.toml hh_tripler
+
+# the picked bias under drive and the prediction that the harmonic bench starts from and
+# compares with; outside CI, about 3 minutes on eight cores
+build/predict/prediction.toml: build/extracted/hh_tripler.spice design/tripler.toml signoff/tripler.limits.toml benches/op.sp benches/helper_loop.sp $(TOOL)
+	$(TOOL) pick --design design/tripler.toml --netlist $< --output build/predict
+
+predict: build/predict/prediction.toml
+
 # quiescent point at the typical corner, on the extracted cell
 op: views
 	signoff sim signoff/tripler.toml op --corner typ
 
 # the drawn resistance of the RF feeds stands in for Magic's wire resistance, which
 # sign-off cannot use on this cell
-check: views
+check: views predict
 	$(CARGO) test --release --locked
 	$(TOOL) wires
 	signoff run signoff/tripler.toml
 
-# harmonic bench against a quarter of its step, on the extracted cell; outside CI, about
-# 80 s on six cores
-convergence: views
-	signoff extract signoff/tripler.toml hh_tripler
+# harmonic bench against a quarter of its step, on the extracted cell
+convergence: predict
 	$(TOOL) convergence --netlist build/extracted/hh_tripler.spice --output build/convergence
 
 # committed views follow the design only through this target

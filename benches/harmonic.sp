@@ -13,26 +13,32 @@ Rload VCC RFOUT 50
 * which builds up into a false DC shift, so a finer step with default options is worse.
 * The record of make convergence holds these options against a quarter of the step.
 .options reltol=1e-5 abstol=1e-12 vntol=1e-6 trtol=7
-.save @q.xdut.xq3.qnpn13g2[ic] v(xdut.c3) v(xdut.c1) v(xdut.helper) v(xdut.nb) v(xdut.b3) v(rfout) v(vcc) v(xdut.vbs) v(xdut.vd)
+.save v(xdut.c3) v(xdut.c1) v(xdut.helper) v(xdut.nb) v(xdut.b3) v(rfout) v(vcc) v(xdut.vbs) v(xdut.vd) v(xdut.vb4)
 .control
 set num_threads = 1
-* windows of 20 periods at 64 points, 12 ns apart, the last ending near 60 ns; the slowest
-* corner settles with a time constant of about 7 ns
+* Two windows of 20 periods at 64 points, the second one settling time constant after the
+* first. The run starts at the predicted driven point, whose base voltage is up to 13 mV off
+* at the hot slow corners, and that error decays with about 6 ns, as the self-heating does
+* (rth cth is 5.2 ns), so the first window waits 8 ns.
 let points = 64
 let period = 1 / fin_hz
 let step = period / points
-let tau = 12n
+let lead = 8n
+let tau = 7n
 let periods = 20
-let second = floor(60n / period) - periods
-let first = second - periods - ceil(tau / period)
+let first = ceil(lead / period)
+let second = first + periods + ceil(tau / period)
 let tstop = (second + periods) * period
 let tstart = first * period
 tran $&step $&tstop $&tstart $&step
 linearize
 set source = $curplot
 let npts = periods * points
-* the core current, the collector current of the Q3 units
-let core = {$source}.@q.xdut.xq3.qnpn13g2[ic]
+* the core current, summed over the units whose transport currents the tool lists
+let core = 0 * {$source}.time
+foreach unit $core_units
+  let core = core + {$source}.$unit
+end
 let vce_q3 = {$source}.v(xdut.c3)
 let vce_q4 = {$source}.v(rfout) - {$source}.v(xdut.c3)
 let vce_q1 = {$source}.v(xdut.c1)
@@ -53,7 +59,7 @@ let core_dc_ma = 1000 * mean(core[k2, k2 + npts - 1])
 print vce_peak_v base_dc_v core_dc_ma
 echo fin = $&fin_hz > harmonic.txt
 echo tau_settle = $&tau >> harmonic.txt
-print base_dc_v >> harmonic.txt
+print vce_peak_v base_dc_v core_dc_ma >> harmonic.txt
 setplot new
 let t1 = {$source}.time[0, {$source}.npts - 1]
 let w1 = {$source}.core[0, {$source}.npts - 1]

@@ -97,10 +97,9 @@ as four instances, the units came out of extraction merged into one renamed devi
 so no bench could probe the core's collector current by name. Written with m = 4,
 the extracted device keeps the name XQ3 for this layout. Sign-off does not promise
 that name for a device drawn as several units, and in study copies with other
-layouts it left the units unnamed (X10 to X13) or merged them under a new name, so a
-bench that probes XQ3 breaks, loudly, when the layout changes. A command bench that
-finds the units in the extracted netlist would remove that hazard, and is not built
-yet.
+layouts it left the units unnamed (X10 to X13) or merged them under a new name. The
+harmonic bench therefore finds the units in the extracted netlist by their place in
+the circuit (The harmonic bench, below) and names none.
 
 R3 and R4 use the same width and nearly the same segment length, so their ratio
 holds over the resistor corners. The VB4 stack puts two diode-connected units under
@@ -221,7 +220,7 @@ SUBSTRATE and each tie is written as a ptap1. The deck compares every parameter 
 extracts and takes a missing one as zero, so the npn13G2 lines carry the PCell's fixed
 emitter (we = 0.07 um, le = 0.9 um) and the bent rppd lines carry ps = 0.18 um.
 Instance names keep their element letter once, so that sign-off's extracted netlist
-keeps the names XQ3 and XQ4 that the benches probe.
+keeps the name XQ4 that the op bench probes.
 
 With this view the deck pairs every device and net. What remains is a property of the
 deck. It reports the length of each bent rppd as the outer edge of its first stripe
@@ -281,11 +280,15 @@ Results
      - at least 0.77
      - same run, project row helper_loop_margin
    * - Largest HBT Vce under drive
-     - 2.168 V, fast, -40 C, 25 GHz
+     - 2.165 V, fast, -40 C, 25 GHz
      - 2.0 V, open
      - same run, project row vce_driven
+   * - i3_dev_pct, worst of 66 points
+     - -5.13 %, res_bcs, 125 C, 25 GHz
+     - within 20 %
+     - same run, row i3_prediction
    * - i3_opt_pct, worst of 66 points
-     - 72.6 %, fast, -40 C, 28 GHz
+     - 72.8 %, fast, -40 C, 28 GHz
      - at least 80 %, open
      - same run, row i3_optimum
    * - DRC, LVS, extraction, LEF
@@ -342,74 +345,174 @@ the extracted ones from the same command on the netlist of ``signoff extract
 signoff/tripler.toml hh_tripler``. The extracted cell loads the base with its wiring
 capacitance, so it divides about 9 % more.
 
-Self-bias under drive
----------------------
+Base bias under drive and the I3 prediction
+-------------------------------------------
 
-Under drive the core's base-emitter junctions rectify, and the base feed R4 carries
-the rectified base current, so the DC base voltage falls to VB = Vnb - R4 Ib,drive.
-``hone-harmonic bias`` takes Vnb and the quiescent Vce of the core from an operating
-point of the cell, the base amplitude from the drive run, and the base and collector
-currents of one unit from an ngspice DC sweep at that Vce, held at the unit's quiescent
-temperature rise. It averages the base current over one period of VB + A cos(wt) and
-finds VB by bisection. The averaged collector current of the units is the predicted
-mean core current under drive.
+``hone-harmonic pick`` works on the netlist that sign-off extracts. At each of the 33
+corner and temperature points it runs the cell's operating point, a DC sweep of the
+core's device, the drive's AC runs and a driven grid, each in its own folder under
+build/predict. From the operating point and the sweep it takes Vnb, the quiescent base
+VBq, R4 as the corner makes it and the quiescent base current. ``make`` runs it, and it
+takes about 3 minutes on eight cores.
 
-.. list-table:: Self-bias of the extracted first cut at the typical corner, 25 GHz
+The driven grid is one ngspice transient of 51 copies of the core as the netlist holds
+it, each under its own cascode and the bench's tank, with the cascode's base held at
+the cell's VB4. Each copy's base is driven through the port's 50 Ohm, with the base's
+wiring capacitance from the netlist, by a source whose DC level is one grid point from
+0.15 to 0.65 V. The 50 Ohm gives the base the harmonic voltages that the cell's input
+network gives it, which flatten the pulse's top. At typ, 25 C and 25 GHz the copy near
+the bench's base voltage shows 31 and 20 mV at 2 f0 and 3 f0, against the bench's 30
+and 19 mV. Each copy runs four periods to settle and keeps two, at 256 points a period,
+and its self-heating is held at the rise of its own average power.
+
+Three passes set the amplitude of each copy's source. The drive's AC runs give the
+cell's input as a Thevenin source at the base, with the core's small-signal admittance
+taken out. Each pass sets the amplitude that puts on the copy's base the fundamental
+that this source gives against the copy's large-signal input admittance, the base
+current's fundamental over the base voltage's, and the rise that the copy's power gave.
+Under drive the core takes less charge than at rest, so the base swings about 7 %
+above the small-signal division.
+
+The grid's transient sets reltol = 1e-5, as the bench does. We ran the last pass at
+typ, 25 C and 25 GHz once more with a quarter of its step (T/1024) by hand. At the copies
+at 0.25, 0.40 and 0.55 V, i3, Imax and the base's fundamental moved by at most 0.07 %
+and the mean collector current by 0.01 %. The rectified base current, a small mean of
+large charging currents, moved by 0.2, 0.3 and 1.0 %, which moves the self-bias point
+by about 0.1 mV near 0.4 V.
+
+The coherent DFT of each copy gives i3, Imax, the mean collector current and the
+rectified base current against the DC base voltage. The self-bias under drive is
+VB = Vnb - R4 Ib,drive(VB), with the rectified base current of the grid, and the
+prediction is the grid read at that point. Equation 2 at the predicted Imax and angle
+is printed beside it.
+
+The conduction angle of a pulse that is not a cosine pulse is the angle of the cosine
+pulse train with the same peak and the same mean, 180 pi I0 / Imax degrees. The bench's
+post step prints the angle of its later window by the same rule. At typ, 25 C and
+25 GHz the prediction gives 108.5 degrees and the bench 110.4 degrees.
+
+Picked bias
+~~~~~~~~~~~
+
+The picker reads off each grid the DC base voltage under drive for the optimum angle of
+82.03 degrees at 26.5 GHz, and the window of base voltages where i3 is at least 80 % of
+the optimum at 25 and 28 GHz. An exponential pulse of small angle has a high I3/Imax,
+so the window runs from below the grid up to an upper edge, where i3 is largest. The
+82 degree angle lies at 0.24 V at typ and 25 C, where i3 is only 0.45 mA, and below the
+grid at 125 C at six of the eleven corners.
+
+.. list-table:: Picked bias and today's R4 feed at the typical corner (``hone-harmonic pick``, runs in build/predict/typ_TEMP)
    :header-rows: 1
 
    * - Temperature
-     - Base DC, predicted
-     - Base DC, bench
-     - Core DC, predicted
-     - Core DC, bench
+     - VB for 82 degrees, 26.5 GHz
+     - Upper edge, 25 and 28 GHz
+     - R4 lands, 26.5 GHz
+     - R4 for the upper edges
    * - -40 C
-     - 0.502 V
-     - 0.483 V
-     - 3.99 mA
-     - 4.17 mA
+     - 0.297 V
+     - 0.494 and 0.494 V
+     - 0.494 V
+     - 127.5 kOhm
    * - 25 C
-     - 0.424 V
-     - 0.404 V
-     - 3.08 mA
-     - 3.21 mA
+     - 0.241 V
+     - 0.434 and 0.432 V
+     - 0.419 V
+     - 98.2 kOhm
    * - 125 C
-     - 0.326 V
-     - 0.306 V
-     - 2.47 mA
-     - 2.56 mA
+     - below 0.150 V
+     - 0.327 and 0.316 V
+     - 0.322 V
+     - 182.5 kOhm
 
-The predictions come from ``hone-harmonic bias --netlist
-build/extracted/hh_tripler.spice --temp T`` on the netlist that ``signoff extract``
-wrote, and the bench figures from ``signoff sim signoff/tripler.toml harmonic
---corner typ --at fin=25e9`` with the bench's settled tolerances, both on this release.
-At 25 C the quiescent base sits at 0.854 V, so the bench shifts it by 0.450 V and the
-model by 0.430 V. The model reads the base about 20 mV high at every temperature, which
-matches a driven amplitude a few per cent above the small-signal division that it
-uses.
+R4 fixes the quiescent base through the mirror, so the base under drive is VBq - R4
+(Ib,drive - Ib,q), and R4 can lower the base only while the rectified base current
+exceeds the quiescent one. No R4 reaches the 82 degree angle at typ and 25 C, where the
+core draws 0.45 uA of base current under drive against 3.61 uA at rest. The picker
+therefore sizes R4 for the band, as the least R4 that keeps both 25 and 28 GHz at or
+under the window's upper edge at typ and 25 C. That is 98.2 kOhm, and its check on
+the schematic with R3 = 4 R4 keeps iq, vce_quiescent and helper_loop_margin.
 
-The same command also runs the driven base waveform through the unit's DC collector
-current and takes i3 and the peak by the bench's coherent DFT. This quasi-static
-prediction ignores the charge that the junctions store at 25 to 28 GHz, and it reads
-high: 3.00 mA against the bench's 2.42 mA at 25 C (92.9 % against 80.8 % of the
-optimum), 3.53 against 2.89 mA at -40 C and 2.47 against 1.89 mA at 125 C, all at
-the typical corner and 25 GHz. As the row i3_prediction takes it, 100 (i3 / predicted
-i3 - 1), the bench reads -19.4, -18.0 and -23.5 %, at or past the row's 20 %, so the
-row stays open until the prediction includes the device's dynamics.
+The R4 that each point needs runs from 84.9 kOhm (slow, 25 C) to 816 kOhm
+(hbt_wcs_res_bcs, 125 C). The hot points of slow and the hbt_wcs corners need 186 to
+816 kOhm, against 107 to 146 kOhm at the same corners cold. As in the ideal-bias probe,
+the hot end at slow and hbt_wcs is where a flat mirror's R4 falls short. The
+largest of these, 816 kOhm, would put every point at or under its window's upper edge,
+at 80.0 % or more by the grids, but the picker refuses it: on the schematic with R3 =
+4 R4 the helper node rises so far that RREF starves the mirror, and iq falls to
+0.83 mA at typ and 25 C (run build/predict/sized_every/op_typ_25).
+The cell keeps 115 kOhm in this release, since the compensated reference resizes R4
+for headroom and the driven bias replaces the feed under drive.
+
+I3 prediction
+~~~~~~~~~~~~~
+
+``make`` writes the prediction for every corner, temperature and frequency of the
+specification to build/predict/prediction.toml, with the driven start of each point.
+The harmonic bench prints i3_dev_pct = 100 (i3 / predicted i3 - 1) against it. On this
+release the row i3_prediction is met at all 66 points, from -5.13 to -1.03 %.
+
+.. list-table:: Prediction against the bench (``hone-harmonic pick`` and ``signoff run signoff/tripler.toml`` on this release)
+   :header-rows: 1
+
+   * - Point
+     - Base DC, predicted and bench
+     - i3, predicted and bench
+     - Equation 2
+     - i3_dev_pct
+   * - res_bcs, 125 C, 25 GHz, worst i3_dev_pct
+     - 0.3236 and 0.3151 V
+     - 2.068 and 1.962 mA
+     - 2.250 mA
+     - -5.13 %
+   * - fast, -40 C, 28 GHz, worst i3_opt_pct
+     - 0.5114 and 0.5063 V
+     - 3.697 and 3.571 mA
+     - 3.591 mA
+     - -3.40 %
+   * - typ, 25 C, 25 GHz
+     - 0.4111 and 0.4039 V
+     - 2.521 and 2.416 mA
+     - 2.686 mA
+     - -4.16 %
+   * - slow, 125 C, 28 GHz, least i3_dev_pct
+     - 0.3103 and 0.2974 V
+     - 1.235 and 1.223 mA
+     - 1.397 mA
+     - -1.03 %
+
+The prediction reads the base 4 to 13 mV above the bench at all 66 points. The base's
+fundamental comes out 1.3 to 1.8 % below the bench's at the two points we compared
+(0.6578 against 0.6666 V at typ, 25 C and 25 GHz, and 0.6414 against 0.6531 V at slow,
+125 C and 28 GHz), and that error, not the device model, accounts for most of the
+offset. The quasi-static prediction of the earlier release read 3.00 mA at typ, 25 C
+and 25 GHz against the same bench's 2.42 mA.
 
 The harmonic bench
 ------------------
 
 ``benches/harmonic.sp`` drives RFIN with 2 dBm from an ideal 50 Ohm port and
-loads RFOUT with an ideal tank at 3 fin (150 pH) in parallel with 50 Ohm. It
-saves the collector current of the Q3 units, which the netlist writes as one
-instance with m = 4 so that its name survives extraction, and writes two windows of
-20 periods at 64 points, 12 ns apart, ending near 60 ns. Runs of the first release to
-300 ns found i3 settling with a time constant of about 5.6 ns at typ, 25 C and about
-7 ns at hbt_bcs, -40 C (both at 25 GHz), so the later window lies within 0.1 % of the
-settled value. The tool's post step, ``hone-harmonic measure harmonic``, takes the
-coherent DFT of each window and prints i3_ma, imax_ma, i3_opt_pct and settle_pct. The
-deck itself prints vce_peak_v, the largest Vce of every HBT over the later window,
-and the mean base voltage and core current under drive.
+loads RFOUT with an ideal tank at 3 fin (150 pH) in parallel with 50 Ohm. Sign-off
+runs it as a command, ``hone-harmonic bench harmonic``. The tool finds the core's units
+in the extracted netlist by their place in the circuit, every npn13G2 whose collector is
+the emitter of the npn13G2 on RFOUT, so no bench names a device. It writes the deck from
+the bench's body with the units' collector currents and the driven start of the
+prediction file, an .ic on the base, on CIN's port side and on the thermal node of every
+core unit and of the cascode. The figures are taken on the units' transport current,
+@q[ic] of each VBIC device without its charge currents, which is what the pulse train of
+equation 2 models.
+
+The run writes two windows of 20 periods at 64 points, the first 8 ns after the start
+and the second 7 ns after the first ends. The post step takes the coherent DFT of each
+window and prints i3_ma, imax_ma, i3_opt_pct, settle_pct, angle_deg, predicted_i3_ma
+and i3_dev_pct, and the deck prints vce_peak_v, the largest Vce of every HBT over the
+later window, and the mean base voltage and core current under drive. From the driven
+start i3 settles with about 6 ns, as the self-heating does (rth cth is 5.2 ns). At slow,
+125 C and 28 GHz, where the start's base is furthest off, i3 was 2.4 % off its settled
+value at 2 ns, 0.8 % at 8.6 ns and 0.1 % at 20 ns, in a run of this release to 34 ns.
+The worst settle_pct over the 66 points is 0.61 %, at that point. One run at slow,
+-40 C and 25 GHz takes 10.7 s on one core, the median of five runs one after another on
+this release's machine (9.9 to 10.8 s).
 
 Tolerances
 ~~~~~~~~~~
@@ -424,8 +527,8 @@ same point gives 80.8 to 80.9 % at T/64, T/128 and T/256. A looser trtol of 50 s
 about 40 % of the time but moved i3 by -0.5 to -0.7 % against the reference at the
 three points of the record below, so trtol stays at its default.
 
-``make convergence`` keeps the record. It takes the netlist of ``signoff extract``,
-runs the bench deck as written and a reference copy with a quarter of its step
+``make convergence`` keeps the record. It takes the netlist of ``signoff extract`` and
+the prediction file, runs the bench deck as written and a reference copy with a quarter of its step
 (T/256) at reltol = 1e-5, both on the same header of models, temperature and
 parameters, and fails when i3 or Imax differ by more than 1 % or the mean base
 voltage by more than 2 mV. Its points are in ``benches/convergence.toml``: the
@@ -442,44 +545,41 @@ review's point and the worst cold and hot points of the first release's sign-off
      - Base DC, bench
      - Base DC, reference
    * - typ, 25 C, 25 GHz
-     - 2.4169 mA
-     - 2.4221 mA (-0.22 %)
-     - 16.442 mA
-     - 16.448 mA (-0.03 %)
-     - 0.40422 V
-     - 0.40426 V (-0.03 mV)
+     - 2.4158 mA
+     - 2.4212 mA (-0.22 %)
+     - 16.428 mA
+     - 16.434 mA (-0.04 %)
+     - 0.40393 V
+     - 0.40396 V (-0.03 mV)
    * - fast, -40 C, 28 GHz
-     - 3.5644 mA
-     - 3.5692 mA (-0.13 %)
-     - 26.964 mA
-     - 26.989 mA (-0.09 %)
-     - 0.50687 V
-     - 0.50705 V (-0.18 mV)
+     - 3.5711 mA
+     - 3.5762 mA (-0.14 %)
+     - 26.953 mA
+     - 26.981 mA (-0.10 %)
+     - 0.50633 V
+     - 0.50645 V (-0.12 mV)
    * - fast, 125 C, 28 GHz
-     - 2.5815 mA
-     - 2.5876 mA (-0.24 %)
-     - 18.822 mA
-     - 18.886 mA (-0.34 %)
-     - 0.33816 V
-     - 0.33816 V (+0.01 mV)
+     - 2.5819 mA
+     - 2.5879 mA (-0.23 %)
+     - 18.816 mA
+     - 18.882 mA (-0.35 %)
+     - 0.33798 V
+     - 0.33798 V (+0.01 mV)
 
-The bench's runs in the record give the same i3_opt_pct as sign-off's runs of the
-same points to every printed digit. Sign-off's header also loads the kit's MOS and
-diode libraries, which the cell does not use. The tighter tolerance costs time. One run at slow, -40 C and
-25 GHz, one after another on one core of this release's machine, took 39.0 s (31.2 to
-40.0 s) against 15.1 s (14.7 to 18.2 s) with the default options, median of three
-each. The 20 s budget of one run waits for the start from the predicted driven point.
+The record's runs start from the same driven point as sign-off's. Sign-off's header
+also loads the kit's MOS and diode libraries, which the cell does not use.
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the extracted first cut the settled bench gives i3_opt_pct from 72.6 % (fast,
+On the extracted first cut the settled bench gives i3_opt_pct from 72.8 % (fast,
 -40 C, 28 GHz) to 83.0 % (slow, 25 C, 25 GHz) over the 66 points of the
-specification, with 20 points at 80 % or more, and vce_peak_v up to 2.168 V (fast,
--40 C, 25 GHz). With the default options the same release had read 67.9 % at worst,
+specification, with 20 points at 80 % or more, and vce_peak_v up to 2.165 V (fast,
+-40 C, 25 GHz), over 2.0 V at 10 points. The earlier release's bench, started at rest
+and run to 60 ns, gave 72.6 % and 2.168 V at the same points. With the default options the same release had read 67.9 % at worst,
 16 points at 80 % or more and 2.18 V. Cold and at the fast corners the core is
 overdriven: at fast, -40 C and 28 GHz the mean core current under drive is 6.04 mA
-against 2.5 mA quiescent (convergence record). These figures come from ``signoff run
+against 2.5 mA quiescent (bench run of the convergence record). These figures come from ``signoff run
 signoff/tripler.toml`` on this release, and they are on the capacitance-only
 extraction (Wire resistance, above). The rows i3_optimum and vce_driven stay open for
 the driven bias.

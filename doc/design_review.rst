@@ -44,16 +44,21 @@ First review
      - VB = Vnb - R4 Ib,drive with the large-signal base current under drive
      - harmonic bench at typ, 25 C, 26.5 GHz with predicted and measured base
        voltage
-     - in part: ``hone-harmonic bias`` predicts the driven base voltage from the
-       large-signal base current, and at typ, 25 C and 25 GHz it gives 0.424 V where
-       the harmonic bench gives 0.405 V (a shift of 0.430 V against 0.449 V); the
-       bias picker is not built
+     - yes, at the specification's 25 and 28 GHz, where the bench runs:
+       ``hone-harmonic pick`` finds VB from the rectified base current of its
+       driven grid, and the bench prints base_dc_v. At typ, 25 C and 25 GHz the
+       prediction gives 0.4111 V and the bench 0.4039 V, and over the 66 points the
+       prediction is 4 to 13 mV high (``make predict`` and ``signoff run
+       signoff/tripler.toml`` on the picker's release)
    * - DR-4
      - The clipped-cosine prediction of I3 erred by -38 %.
      - blocks the release
      - predict from the device's own Ic(Vbe) law along the driven base waveform
      - harmonic bench at typ, 25 C, 25 and 28 GHz against the prediction
-     - no, comes with the prediction
+     - yes: the prediction drives copies of the core in an ngspice transient, so it
+       keeps the device's charge, and the bench's i3_dev_pct is -4.16 % at 25 GHz and
+       -3.71 % at 28 GHz at typ and 25 C, and -5.13 to -1.03 % over the 66 points
+       (same runs as DR-3)
    * - DR-5
      - i3_opt_pct fell to 76.5 to 77.8 % at 125 C with an Nx = 8 core.
      - breaks a row at some corner
@@ -68,11 +73,10 @@ First review
      - start from the predicted driven point; the angle fault caught by the tool's
        own test, not by a transient
      - timed CI run on a clean clone, one harmonic run timed at slow and -40 C
-     - in part: the angle fault is the command fault angle_doubled. The bench runs
-       from the quiescent point, and one run to 50 ns at slow and -40 C took 23.5 s
-       on one core (median of five), over the 20 s budget; the 60 ns run that the
-       slowest corner needs is longer still. The start from the predicted driven point
-       is not built
+     - yes: the bench starts at the picker's driven point, and one run at slow,
+       -40 C and 25 GHz takes 10.7 s on one core (median of five, 9.9 to 10.8 s).
+       ``taskset -c 0,1 bash .ci/run`` on a clean clone of the picker's release took
+       CI_MINUTES minutes. The angle fault is the command fault angle_doubled
    * - DR-7
      - Two neighbouring windows agreed within 0.5 % while i3 was still 9 % off.
      - costs a rework
@@ -85,8 +89,8 @@ First review
        with a time constant of about 5.6 ns, and a 50 ns run read 2.8906, 2.4049 and
        1.8801 mA against 2.8909, 2.4046 and 1.8801 mA at 300 ns (-40, 25, 125 C). At
        hbt_bcs and -40 C it settles with about 7 ns and was still 1.5 % off between
-       windows ending at 40 and 50 ns, so the bench now ends at 60 ns with its windows
-       12 ns apart
+       windows ending at 40 and 50 ns. The bench now starts at the predicted driven
+       point, where i3 settles with about 6 ns, and its windows lie 7 ns apart
    * - DR-8
      - As a spec fault, a doubled angle broke the build and a halved one passed.
      - costs a rework
@@ -208,8 +212,10 @@ release builds the test or run of each.
        tool's DC and AC decks set the same reltol
      - ``make convergence``, the bench against a quarter of its step at reltol = 1e-5
        at three points, within 1 % in i3 and Imax and 2 mV in the base DC
-     - yes: worst differences -0.24 % in i3, -0.34 % in Imax and -0.18 mV, table in
-       the design notes. The first cut's worst point moved from 67.9 to 72.6 %
+     - yes: worst differences -0.23 % in i3, -0.35 % in Imax and -0.12 mV from the
+       driven start, table in the design notes. The first cut's worst point moved
+       from 67.9 to 72.6 % when the tolerances were set, and reads 72.8 % from the
+       driven start
    * - DR-13
      - The base feed R4 from a flat mirror keeps the mean core current under drive at or
        above the quiescent current, so no R4 meets i3_optimum hot at slow and hbt_wcs,
@@ -226,9 +232,10 @@ release builds the test or run of each.
      - the core current taken where extraction cannot rename it, or the units found
        by the tool
      - harmonic bench on a changed layout
-     - no, comes with the picker's core probe. The LVS view keeps the names XQ3 and
-       XQ4 in the extracted netlist, and a study copy with Q4 as two units still
-       lost them
+     - in part: the bench names no unit, and the tool finds the units as every
+       npn13G2 whose collector is the emitter of the npn13G2 on RFOUT. A unit case
+       finds them in a netlist with the units unnamed (X10 to X13), the form that a
+       study copy's extraction gave; no bench has run on a changed layout
    * - DR-15
      - The specification asks for RC extraction; the configuration extracted
        capacitance only.

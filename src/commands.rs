@@ -6,7 +6,8 @@ use crate::design::Design;
 use crate::harmonic;
 use crate::layout::{self, device, resistance, Drawn, PcellParameters};
 use crate::output::write;
-use crate::sim::{bias, convergence, corners, drive, measure};
+use crate::sim::{bench, convergence, corners, drive, measure, pick, sizing, workers};
+use crate::tripler::probes;
 use crate::{lef, netlist, tripler};
 use anyhow::{Context, Result};
 use serde::Serialize;
@@ -172,16 +173,27 @@ pub fn angle(plot_path: &Path) -> Result<()> {
 }
 
 /// The harmonic bench's post step: `name = value` lines for sign-off, nothing written.
-pub fn measure_harmonic(folder: &Path) -> Result<()> {
-    let figures = measure::measure_harmonic(folder)?;
-    print!("{}", figures.lines());
+pub fn measure_harmonic(folder: &Path, prediction: &Path, corner: &str, temp_c: f64) -> Result<()> {
+    print!("{}", bench::report(folder, prediction, corner, temp_c)?.lines());
+    Ok(())
+}
+
+/// The harmonic bench at the point that sign-off's environment names
+pub fn bench_harmonic(body: &Path, prediction: &Path) -> Result<()> {
+    let point = bench::Point::from_environment()?;
+    let report = bench::run(&point, body, prediction)?;
+    let settings = crate::sim::ngspice::read_values(&point.folder.join(measure::SETTINGS_FILE))?;
+    for name in ["vce_peak_v", "base_dc_v", "core_dc_ma"] {
+        println!("{name} = {:.6}", settings.get(name)?);
+    }
+    print!("{}", report.lines());
     Ok(())
 }
 
 /// The harmonic bench against a quarter of its step at the record's points; fails past a limit.
-pub fn convergence(bench: &Path, points: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
+pub fn convergence(bench: &Path, points: &Path, netlist: &Path, prediction: &Path, out_dir: &Path) -> Result<()> {
     use convergence::{BASE_LIMIT_MV, I3_LIMIT_PCT, IMAX_LIMIT_PCT};
-    let runs = convergence::record(bench, points, netlist, out_dir)?;
+    let runs = convergence::record(bench, points, netlist, prediction, out_dir)?;
     println!("harmonic bench against a quarter of its step at reltol = 1e-5, netlist {}", netlist.display());
     println!(
         "{:<24} {:<10} {:>12} {:>12} {:>12} {:>8}",
@@ -277,84 +289,196 @@ pub fn drive(design_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
     Ok(())
 }
 
-/// bias_CORNER_TEMP.json
-#[derive(Serialize)]
-struct BiasReport {
-    corner: String,
-    temp_c: f64,
-    netlist: String,
-    vnb_v: f64,
-    vb3_v: f64,
-    vce3_v: f64,
-    iq_ma: f64,
-    unit_rise_k: f64,
-    r4_ohm: f64,
-    r4_seen_ohm: f64,
-    driven: Vec<bias::DrivenPoint>,
+/// Checks a new R4 on the schematic and prints where it lands at every corner and temperature.
+fn check_and_land(design: &Design, studies: &[pick::Study], r4: f64, frequencies: &[f64], dir: &Path) -> Result<()> {
+    let design_r4 = design.mirror.base_feed_kohm * 1e3;
+    let broken = sizing::check_base_feed(design, r4, dir)?;
+    if broken.is_empty() {
+        println!("it keeps iq, vce_quiescent and helper_loop_margin on the schematic (runs in {})", dir.display());
+    } else {
+        println!("refused: {}", broken.join("; "));
+    }
+    print!("{:<20}", "run");
+    for fin in frequencies {
+        print!(" {:>9} {:>6}", format!("lands {}", fin / 1e9), "opt");
+    }
+    println!();
+    for study in studies {
+        print!("{:<20}", format!("{}_{}", study.corner, study.temp_c));
+        for fin in frequencies {
+            match study.landing_with(*fin, r4, design_r4) {
+                Ok(point) => print!(" {:>9.4} {:>6.1}", point.base_v, point.opt_pct()),
+                Err(_) => print!(" {:>9} {:>6}", "off grid", "-"),
+            }
+        }
+        println!();
+    }
+    Ok(())
 }
 
-/// The core's self-bias under drive at one corner and temperature, from the quiescent point,
-/// the drive and a DC sweep of one unit of a netlist of the cell.
-pub fn bias(design_path: &Path, netlist: &Path, corner_name: &str, temp_c: f64, out_dir: &Path) -> Result<()> {
-    let (design, cell) = sized(design_path)?;
-    let corner = corners::find(Path::new(corners::LIMITS), corner_name)?;
-    let run_dir = out_dir.join(format!("bias_{corner_name}_{temp_c}"));
+/// Where the prediction file goes in the output folder of `pick`
+pub const PREDICTION_FILE: &str = "prediction.toml";
+/// The prediction file that `make` writes and the harmonic bench reads
+pub const PREDICTION: &str = "build/predict/prediction.toml";
+
+/// The picked base bias under drive at every corner and temperature, where today's R4 feed
+/// lands against it, and the prediction of the harmonic bench, from ngspice runs of a netlist
+/// of the cell.
+pub fn pick(design_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
+    let design = Design::load(design_path)?;
+    let limits = Path::new(corners::LIMITS);
+    let corners = corners::read(limits)?;
+    let (temps, fins) = corners::row_points(limits, "i3_prediction")?;
+    anyhow::ensure!(!fins.is_empty(), "row i3_prediction names no input frequencies");
     anyhow::ensure!(netlist.exists(), "no netlist at {}", netlist.display());
     let netlist = netlist.canonicalize()?;
+    let core = probes::read_core(&netlist)?;
+    let band = design.targets.band_points_hz();
+    let (low, centre, high) = (band[0], band[1], band[2]);
+    let mut frequencies = band.clone();
+    for fin in &fins {
+        if !frequencies.iter().any(|f| (f / fin - 1.0).abs() < 1e-9) {
+            frequencies.push(*fin);
+        }
+    }
+    let jobs: Vec<(corners::Corner, f64)> =
+        corners.iter().flat_map(|c| temps.iter().map(move |t| (c.clone(), *t))).collect();
+    let studies = workers::map(
+        &jobs,
+        |(corner, temp)| format!("{} at {temp} C", corner.name),
+        |(corner, temp)| {
+            let dir = out_dir.join(format!("{}_{temp}", corner.name));
+            pick::study(&dir, &netlist, &core, corner, *temp, design.targets.input_power_dbm, &frequencies)
+        },
+    )?;
 
-    let quiescent = bias::measure_quiescent(&run_dir.join("op"), &netlist, &corner, temp_c)?;
-    let units = design.core.units;
-    let nx = design.core.unit_nx;
-    let rise = quiescent.unit_rise_k(units, nx);
-    let curve = bias::measure_curve(&run_dir.join("sweep"), &corner, temp_c, quiescent.vce3_v, nx, rise)?;
-    let r4 = cell.device("R4").and_then(|d| d.kind.resistance_ohm()).context("the cell has no R4")?;
-    let r4_seen = quiescent.base_feed_ohm(&curve, units)?;
-    let frequencies = design.targets.band_points_hz();
-    let drives = drive::measure(&netlist, &run_dir.join("drive"), &corner, temp_c, design.targets.input_power_dbm, &frequencies)?;
-    let driven = drives
-        .iter()
-        .map(|d| bias::driven_point(&curve, quiescent.vnb_v, r4, units, d))
-        .collect::<Result<Vec<_>>>()?;
-
-    println!("self-bias at {corner_name}, {temp_c} C, from {} (runs in {})", netlist.display(), run_dir.display());
+    let optimum = harmonic::optimum();
+    let units: Vec<String> = core.units.iter().map(|u| format!("{} (Nx={} m={})", u.name, u.nx, u.m)).collect();
+    println!("netlist {}, core {}, cascode {}", netlist.display(), units.join(", "), core.cascode.name);
+    println!("each row's figures come from the runs in {}/RUN: op, sweep, drive, admittance and grid_GHZ", out_dir.display());
+    println!();
     println!(
-        "quiescent: Vnb {:.4} V, VB3 {:.4} V, Vce3 {:.4} V, core {:.4} mA, unit rise {rise:.2} K",
-        quiescent.vnb_v,
-        quiescent.vb3_v,
-        quiescent.vce3_v,
-        quiescent.iq_a * 1e3
+        "base under drive for the optimum angle ({:.2} deg) at {} GHz, the {} % window at {} and {} GHz, and where today's R4 lands",
+        optimum.angle_deg,
+        centre / 1e9,
+        pick::WINDOW_PCT,
+        low / 1e9,
+        high / 1e9
     );
-    println!("R4 {:.1} kOhm typical, {:.1} kOhm as the quiescent drop and the sweep's Ib give it", r4 / 1e3, r4_seen / 1e3);
     println!(
-        "{:>8} {:>10} {:>12} {:>14} {:>8} {:>11}",
-        "fin GHz", "base amp V", "driven VB V", "driven core mA", "i3 mA", "i3_opt_pct"
+        "{:<20} {:>7} {:>7} {:>8} {:>16} {:>16} {:>8} {:>6} {:>6} {:>6} {:>10}",
+        "run", "R4 kOhm", "VBq V", "82 deg V", "window 25 V", "window 28 V", "lands V", "angle", "opt25", "opt28", "R4 window"
     );
-    for point in &driven {
+    for study in &studies {
+        let landing = study.landing(centre)?;
+        let window = |fin: f64| -> Result<String> { Ok(study.window(fin)?.map_or("none".to_string(), |w| w.to_string())) };
+        let needed = study.base_feed_for_window(&[low, high])?;
         println!(
-            "{:>8.2} {:>10.4} {:>12.4} {:>14.4} {:>8.4} {:>11.2}",
-            point.fin_hz / 1e9,
-            point.base_amplitude_v,
-            point.base_dc_v,
-            point.core_dc_ma,
-            point.i3_ma,
-            point.i3_opt_pct
+            "{:<20} {:>7.1} {:>7.4} {:>8} {:>16} {:>16} {:>8.4} {:>6.1} {:>6.1} {:>6.1} {:>10}",
+            format!("{}_{}", study.corner, study.temp_c),
+            study.r4_ohm / 1e3,
+            study.quiescent.vb3_v,
+            study.optimum_base(centre)?.map_or_else(|| study.below_grid(centre), |v| format!("{v:.4}")),
+            window(low)?,
+            window(high)?,
+            landing.base_v,
+            landing.angle_deg(),
+            study.landing(low)?.opt_pct(),
+            study.landing(high)?.opt_pct(),
+            needed.map_or("none".to_string(), |r| format!("{:.1}", r / 1e3)),
         );
     }
-    let report = BiasReport {
-        corner: corner_name.to_string(),
-        temp_c,
-        netlist: netlist.display().to_string(),
-        vnb_v: quiescent.vnb_v,
-        vb3_v: quiescent.vb3_v,
-        vce3_v: quiescent.vce3_v,
-        iq_ma: quiescent.iq_a * 1e3,
-        unit_rise_k: rise,
-        r4_ohm: r4,
-        r4_seen_ohm: r4_seen,
-        driven,
-    };
-    let path = out_dir.join(format!("bias_{corner_name}_{temp_c}.json"));
-    write_json(&path, &report)?;
+
+    // R4 for the band at the design's corner and 25 C
+    let sizing = studies
+        .iter()
+        .find(|s| s.corner == design.targets.corner && s.temp_c == 25.0)
+        .with_context(|| format!("no study at {} and 25 C", design.targets.corner))?;
+    println!();
+    match sizing.optimum_base(centre)? {
+        Some(target) => {
+            let point = sizing.grid_at(centre, target)?;
+            match sizing.base_feed_for(centre, target)? {
+                Some(r4) => println!("R4 for the optimum angle at {} GHz: {:.1} kOhm (run {})", centre / 1e9, r4 / 1e3, sizing.run.display()),
+                None => println!(
+                    "R4 for the optimum angle at {} GHz: none; at {target:.4} V the core draws {:.3} uA of base current under drive against {:.3} uA quiescent (run {})",
+                    centre / 1e9,
+                    1e6 * point.base_current,
+                    1e6 * sizing.quiescent_base_current,
+                    sizing.run.display()
+                ),
+            }
+        }
+        None => println!("R4 for the optimum angle at {} GHz: none; the grid holds no such angle (run {})", centre / 1e9, sizing.run.display()),
+    }
+    let band = sizing.base_feed_for_window(&[low, high])?;
+    match band {
+        None => println!(
+            "R4 for the band: none; at {} and 25 C no R4 keeps {} and {} GHz inside the window (run {})",
+            design.targets.corner,
+            low / 1e9,
+            high / 1e9,
+            sizing.run.display()
+        ),
+        Some(r4) => {
+            println!(
+                "R4 for the band: {:.1} kOhm puts {} and {} GHz at or under the window's upper edge at {} and 25 C (run {})",
+                r4 / 1e3,
+                low / 1e9,
+                high / 1e9,
+                design.targets.corner,
+                sizing.run.display()
+            );
+            check_and_land(&design, &studies, r4, &[low, high], &out_dir.join("sized_band"))?;
+        }
+    }
+    // the same for every corner and temperature at once
+    let every: Option<Vec<f64>> = studies.iter().map(|s| s.base_feed_for_window(&[low, high])).collect::<Result<Vec<_>>>()?.into_iter().collect();
+    let every = every.map(|all| all.into_iter().fold(0.0, f64::max));
+    println!();
+    match every {
+        None => println!("R4 for every corner and temperature: none; some window is open at the top or out of R4's reach"),
+        Some(r4) => {
+            println!(
+                "R4 for every corner and temperature: {:.1} kOhm, the largest of the column R4 window",
+                r4 / 1e3
+            );
+            check_and_land(&design, &studies, r4, &[low, high], &out_dir.join("sized_every"))?;
+        }
+    }
+
+    println!();
+    println!("prediction of the harmonic bench where today's R4 feed lands, beside equation 2 at the predicted Imax and angle");
+    println!(
+        "{:<20} {:>6} {:>8} {:>8} {:>8} {:>8} {:>7} {:>8} {:>8} {:>8}",
+        "run", "GHz", "amp V", "VB V", "core mA", "Imax mA", "angle", "i3 mA", "eq.2 mA", "opt %"
+    );
+    let mut predicted = Vec::new();
+    for study in &studies {
+        for fin in &frequencies {
+            let p = study.predicted(*fin).with_context(|| format!("{} at {} C", study.corner, study.temp_c))?;
+            println!(
+                "{:<20} {:>6.2} {:>8.4} {:>8.4} {:>8.3} {:>8.3} {:>7.2} {:>8.4} {:>8.4} {:>8.2}",
+                format!("{}_{}", p.corner, p.temp),
+                p.fin / 1e9,
+                p.base_amplitude_v,
+                p.base_dc_v,
+                p.core_dc_ma,
+                p.imax_ma,
+                p.angle_deg,
+                p.i3_ma,
+                p.equation_i3_ma,
+                p.i3_opt_pct
+            );
+            if fins.iter().any(|f| (f / fin - 1.0).abs() < 1e-9) {
+                predicted.push(p);
+            }
+        }
+    }
+    let predictions = pick::Predictions { netlist: netlist.display().to_string(), point: predicted };
+    let path = out_dir.join(PREDICTION_FILE);
+    let header = format!("# written by `hone-harmonic pick` from {}; runs in {}\n", netlist.display(), out_dir.display());
+    write(&path, &(header + &toml::to_string(&predictions)?))?;
     println!("wrote {}", path.display());
     Ok(())
 }

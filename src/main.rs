@@ -1,6 +1,7 @@
 use anyhow::Result;
 use clap::{Parser, Subcommand};
-use hone_harmonic::commands::{self, DESIGN, DEVICES, NETLIST};
+use hone_harmonic::commands::{self, DESIGN, DEVICES, NETLIST, PREDICTION};
+use hone_harmonic::sim::bench::BENCH;
 use hone_harmonic::netlist::Form;
 use std::path::PathBuf;
 
@@ -85,22 +86,16 @@ enum Command {
         #[arg(long, default_value = "build/design")]
         output: PathBuf,
     },
-    /// Self-bias of the core under drive at one corner and temperature
-    Bias {
+    /// Base bias under drive for the optimum angle, and the prediction of the harmonic bench
+    Pick {
         /// Targets and first-cut sizes
         #[arg(long, default_value = DESIGN)]
         design: PathBuf,
         /// Netlist of the cell to simulate
-        #[arg(long, default_value = NETLIST)]
+        #[arg(long, default_value = "build/extracted/hh_tripler.spice")]
         netlist: PathBuf,
-        /// Corner of signoff/tripler.limits.toml
-        #[arg(long, default_value = "typ")]
-        corner: String,
-        /// Temperature in degrees Celsius
-        #[arg(long, default_value_t = 25.0, allow_hyphen_values = true)]
-        temp: f64,
-        /// Folder of the JSON summary and the runs
-        #[arg(long, default_value = "build/design")]
+        /// Folder of the prediction file and the runs
+        #[arg(long, default_value = "build/predict")]
         output: PathBuf,
     },
     /// Harmonic bench against a quarter of its step at reltol = 1e-5, at fixed points
@@ -114,6 +109,9 @@ enum Command {
         /// Extracted netlist of the cell, as `signoff extract` writes it
         #[arg(long, default_value = "build/extracted/hh_tripler.spice")]
         netlist: PathBuf,
+        /// Prediction file that `pick` wrote, for the driven start
+        #[arg(long, default_value = PREDICTION)]
+        prediction: PathBuf,
         /// Folder of the runs
         #[arg(long, default_value = "build/convergence")]
         output: PathBuf,
@@ -123,14 +121,41 @@ enum Command {
         #[command(subcommand)]
         bench: Bench,
     },
+    /// Benches that sign-off runs as commands, at the point its environment names
+    Bench {
+        #[command(subcommand)]
+        bench: CommandBench,
+    },
 }
 
 #[derive(Subcommand)]
 enum Bench {
-    /// i3_ma, imax_ma, i3_opt_pct and settle_pct from a harmonic bench run folder
+    /// i3_ma, imax_ma, i3_opt_pct, settle_pct, angle_deg and i3_dev_pct from a harmonic bench run folder
     Harmonic {
         /// Run folder of the bench
         folder: PathBuf,
+        /// Prediction file that `pick` wrote
+        #[arg(long, default_value = PREDICTION)]
+        prediction: PathBuf,
+        /// Corner of the run
+        #[arg(long)]
+        corner: String,
+        /// Temperature of the run in degrees Celsius
+        #[arg(long, allow_hyphen_values = true)]
+        temp: f64,
+    },
+}
+
+#[derive(Subcommand)]
+enum CommandBench {
+    /// The harmonic bench, started at the predicted driven point
+    Harmonic {
+        /// Body of the bench deck
+        #[arg(long, default_value = BENCH)]
+        body: PathBuf,
+        /// Prediction file that `pick` wrote
+        #[arg(long, default_value = PREDICTION)]
+        prediction: PathBuf,
     },
 }
 
@@ -151,12 +176,13 @@ fn run(cli: Cli) -> Result<()> {
         Command::Wires { design, devices } => commands::wires(&design, &devices),
         Command::Angle { output } => commands::angle(&output),
         Command::Drive { design, netlist, output } => commands::drive(&design, &netlist, &output),
-        Command::Bias { design, netlist, corner, temp, output } => {
-            commands::bias(&design, &netlist, &corner, temp, &output)
+        Command::Pick { design, netlist, output } => commands::pick(&design, &netlist, &output),
+        Command::Convergence { bench, points, netlist, prediction, output } => {
+            commands::convergence(&bench, &points, &netlist, &prediction, &output)
         }
-        Command::Convergence { bench, points, netlist, output } => {
-            commands::convergence(&bench, &points, &netlist, &output)
+        Command::Measure { bench: Bench::Harmonic { folder, prediction, corner, temp } } => {
+            commands::measure_harmonic(&folder, &prediction, &corner, temp)
         }
-        Command::Measure { bench: Bench::Harmonic { folder } } => commands::measure_harmonic(&folder),
+        Command::Bench { bench: CommandBench::Harmonic { body, prediction } } => commands::bench_harmonic(&body, &prediction),
     }
 }

@@ -23,13 +23,17 @@ fn ngspice_division_matches_the_hand_value() {
     assert!((base / 0.5291 - 1.0).abs() < 0.01, "{base}");
     let z = found[0].input_impedance;
     assert!((z.re - 100.0).abs() < 1.0 && (z.im + 12.01).abs() < 0.2, "{z}");
+    // with the port at zero, B3 sees 100 ohm in parallel with 0.5 pF in series with 50 ohm
+    let port = num_complex::Complex64::new(50.0, -12.01);
+    let hand = 100.0 * port / (100.0 + port);
+    assert!((found[0].base_impedance - hand).norm() < 0.3, "{} against {hand}", found[0].base_impedance);
 }
 
 #[test]
 fn missing_base_node_fails() {
     let dir = tempfile::tempdir().unwrap();
     let error = drive::measure(&case("no_base.spice"), dir.path(), &typ(), 25.0, 2.0, &[26.5e9]).unwrap_err();
-    assert!(format!("{error:#}").contains("ngspice failed"), "{error:#}");
+    assert!(format!("{error:#}").contains("no drive reaches v(xdut.b3)"), "{error:#}");
 }
 
 #[test]
@@ -54,29 +58,14 @@ fn missing_netlist_fails() {
 }
 
 #[test]
-fn self_bias_of_the_committed_cell_pulls_the_base_down() {
+fn pick_without_a_netlist_or_a_core_fails_before_any_run() {
     let out = tempfile::tempdir().unwrap();
-    let run = common::tool(
-        &["bias", "--netlist", "cells/hh_tripler.spice", "--output", out.path().to_str().unwrap()],
-        &common::root(),
-    );
-    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
-    let summary: serde_json::Value =
-        serde_json::from_str(&std::fs::read_to_string(out.path().join("bias_typ_25.json")).unwrap()).unwrap();
-    let quiescent = summary["vb3_v"].as_f64().unwrap();
-    for row in summary["driven"].as_array().unwrap() {
-        let driven = row["base_dc_v"].as_f64().unwrap();
-        assert!(driven > 0.0 && driven < quiescent - 0.2, "{driven} against {quiescent}");
+    let output = out.path().join("predict");
+    for (netlist, phrase) in [("/nonexistent/cell.spice", "no netlist"), ("tests/cases/drive/no_base.spice", "no npn13G2")] {
+        let run = common::tool(&["pick", "--netlist", netlist, "--output", output.to_str().unwrap()], &common::root());
+        assert!(!run.status.success());
+        let message = String::from_utf8_lossy(&run.stderr);
+        assert!(message.contains(phrase), "{message}");
     }
-}
-
-#[test]
-fn self_bias_at_an_unknown_corner_fails() {
-    let out = tempfile::tempdir().unwrap();
-    let run = common::tool(
-        &["bias", "--corner", "nokit", "--output", out.path().to_str().unwrap()],
-        &common::root(),
-    );
-    assert!(!run.status.success());
-    assert!(String::from_utf8_lossy(&run.stderr).contains("no corner nokit"));
+    assert!(!output.exists(), "a failed pick left runs behind");
 }

@@ -238,9 +238,16 @@ impl RunFolder {
     }
 
     fn run(&self) -> Output {
+        self.run_against(&case("prediction.toml"), "typ")
+    }
+
+    fn run_against(&self, prediction: &Path, corner: &str) -> Output {
         Command::new(env!("CARGO_BIN_EXE_hone-harmonic"))
             .args(["measure", "harmonic"])
             .arg(self.folder.path())
+            .arg("--prediction")
+            .arg(prediction)
+            .args(["--corner", corner, "--temp", "25"])
             .output()
             .expect("hone-harmonic runs")
     }
@@ -279,7 +286,7 @@ fn command_prints_figures_of_a_settled_run() {
         run.settled(second_start, units);
         let printed = figures(&run.run());
         let names: Vec<&str> = printed.iter().map(|(name, _)| name.as_str()).collect();
-        assert_eq!(names, ["i3_ma", "imax_ma", "i3_opt_pct", "settle_pct"]);
+        assert_eq!(names, ["i3_ma", "imax_ma", "i3_opt_pct", "settle_pct", "angle_deg", "predicted_i3_ma", "i3_dev_pct"]);
         let ratio = third_ratio(82.0 / 360.0);
         assert!(
             (printed[0].1 / (1e3 * IMAX * ratio) - 1.0).abs() < 2e-3,
@@ -294,6 +301,43 @@ fn command_prints_figures_of_a_settled_run() {
             "{printed:?}"
         );
         assert!(printed[3].1 < 1e-3, "{printed:?}");
+        // a cosine pulse train reads its own angle
+        assert!((printed[4].1 - 82.0).abs() < 0.5, "{printed:?}");
+        // 20 mA at 82 degrees has i3 = 3.6404 mA, 4.01 % above the case's 3.5 mA
+        assert_eq!(printed[5].1, 3.5);
+        assert!((printed[6].1 - 4.01).abs() < 0.2, "{printed:?}");
+    }
+}
+
+#[test]
+fn command_fails_without_a_prediction_for_the_run() {
+    let run = RunFolder::new();
+    run.settled(second_start(), 1);
+    let missing = run.folder.path().join("missing.toml");
+    assert!(failure(&run.run_against(&missing, "typ")).contains("cannot read the prediction file"));
+    // another corner, and another frequency
+    assert!(failure(&run.run_against(&case("prediction.toml"), "fast")).contains("no prediction for fast at 25 C and 28 GHz"));
+    std::fs::write(run.folder.path().join("harmonic.txt"), "fin = 2.5e10\ntau_settle = 5e-09\n").unwrap();
+    assert!(failure(&run.run()).contains("no prediction for typ at 25 C and 25 GHz"));
+}
+
+#[test]
+fn command_fails_on_a_garbled_or_zero_prediction() {
+    let text = std::fs::read_to_string(case("prediction.toml")).unwrap();
+    let cases = [
+        (text.replace("i3_ma = 3.5", "i3_ma = three"), "garbled"),
+        (text.replace("i3_ma = 3.5\n", ""), "garbled"),
+        (text.replace("i3_ma = 3.5", "i3_ma = 3.5\nslope = 1"), "garbled"),
+        (text.replace("i3_ma = 3.5", "i3_ma = 0.0"), "not a positive current"),
+        ("netlist = \"x\"\npoint = []\n".to_string(), "holds no point"),
+    ];
+    for (prediction, phrase) in cases {
+        let run = RunFolder::new();
+        run.settled(second_start(), 1);
+        let path = run.folder.path().join("prediction.toml");
+        std::fs::write(&path, &prediction).unwrap();
+        let message = failure(&run.run_against(&path, "typ"));
+        assert!(message.contains(phrase), "{phrase}: {message}");
     }
 }
 

@@ -1,23 +1,18 @@
-//! Self-bias of the core under drive. The DC base voltage VB of the core settles where the
-//! base feed R4 carries the rectified base current: VB = Vnb - R4 Ib,drive, with Ib,drive the
-//! base current of the units averaged over one period of VB + A cos(wt). The base current law
-//! Ib(Vbe) is a DC sweep of one core unit in ngspice at the corner, the temperature and the
-//! unit's quiescent Vce, with self-heating held at the quiescent rise; the fixed point is found
-//! by bisection, since the averaged current rises monotonically with VB.
+//! The cell's quiescent point and the core's DC law. The law Ic(Vbe), Ib(Vbe) is a DC sweep of
+//! the core's device in ngspice at the corner, the temperature and the quiescent Vce, with
+//! self-heating held at the quiescent rise. It gives R4 as the corner makes it, and the first
+//! guess of each copy's rise in the driven grid.
 
 use crate::sim::corners::Corner;
-use crate::sim::drive::{self, Drive};
-use crate::sim::{measure, ngspice};
-use crate::solve;
-use crate::tripler::probes::{CORE_BASE, PROBES, CORE_COLLECTOR, CORE_CURRENT, MIRROR_OUTPUT};
-use serde::Serialize;
+use crate::sim::drive;
+use crate::sim::ngspice;
+use crate::sim::predict::Form;
+use crate::tripler::probes::{CASCODE_BASE, CORE_BASE, CORE_COLLECTOR, CORE_CURRENT, MIRROR_OUTPUT, PROBES};
 use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
 
 /// Samples of the drive period for the average.
 const PERIOD_POINTS: usize = 256;
-/// Driven base voltage to 1 nV, far below the sweep's interpolation
-const BIAS_TOLERANCE_V: f64 = 1e-9;
 
 /// Ic and Ib of one unit against Vbe, from a DC sweep.
 #[derive(Debug, Clone, PartialEq)]
@@ -66,62 +61,9 @@ impl Curve {
         Ok(sum / PERIOD_POINTS as f64)
     }
 
-    pub fn average_base_current(&self, vb: f64, amplitude: f64) -> Result<f64> {
-        self.average(&self.ib, vb, amplitude)
-    }
-
     pub fn average_collector_current(&self, vb: f64, amplitude: f64) -> Result<f64> {
         self.average(&self.ic, vb, amplitude)
     }
-}
-
-/// Third harmonic and peak of the units' collector current along VB + A cos(wt), through the
-/// same coherent DFT that the bench's post step uses.
-pub fn predict(curve: &Curve, vb: f64, amplitude: f64, units: u32, fin_hz: f64) -> Result<Prediction> {
-    let period = 1.0 / fin_hz;
-    let time: Vec<f64> = (0..PERIOD_POINTS).map(|k| k as f64 * period / PERIOD_POINTS as f64).collect();
-    let mut current = Vec::with_capacity(PERIOD_POINTS);
-    for t in &time {
-        let phase = 2.0 * std::f64::consts::PI * t / period;
-        current.push(units as f64 * curve.collector_current(vb + amplitude * phase.cos())?);
-    }
-    let spectrum = crate::sim::spectrum::coherent_dft(&time, &current, fin_hz, 3)?;
-    Ok(Prediction {
-        i3: spectrum.harmonic(3)?.magnitude,
-        peak: spectrum.peak,
-        mean: spectrum.harmonic(0)?.magnitude,
-    })
-}
-
-/// A predicted collector current: third harmonic, peak and mean, in amperes.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Prediction {
-    pub i3: f64,
-    pub peak: f64,
-    pub mean: f64,
-}
-
-/// The driven DC base voltage: the root of Vnb - R4 units Ib,avg(VB) - VB between `low`
-/// and Vnb, where `low` keeps the waveform's trough inside the sweep.
-pub fn self_bias(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, amplitude: f64) -> Result<f64> {
-    ensure!(r4_ohm > 0.0 && amplitude >= 0.0 && units > 0, "self-bias needs a positive R4, units and a drive");
-    let residual = |vb: f64| -> Result<f64> {
-        Ok(vnb - r4_ohm * units as f64 * curve.average_base_current(vb, amplitude)? - vb)
-    };
-    let high = vnb.min(curve.vbe[curve.vbe.len() - 1] - amplitude);
-    let low = curve.vbe[0] + amplitude;
-    ensure!(low < high, "a drive of {amplitude:.3} V spans more than the sweep");
-    let (r_low, r_high) = (residual(low)?, residual(high)?);
-    if r_low < 0.0 || r_high > 0.0 {
-        bail!(
-            "no self-bias point between {low:.3} and {high:.3} V (residuals {r_low:.4} and {r_high:.4} V); \
-             widen the sweep"
-        );
-    }
-    if r_high == 0.0 {
-        return Ok(high);
-    }
-    solve::bisect(residual, low, high, BIAS_TOLERANCE_V)
 }
 
 /// The cell's quiescent point, as the self-bias reads it.
@@ -131,6 +73,7 @@ pub struct Quiescent {
     pub vb3_v: f64,
     pub vce3_v: f64,
     pub iq_a: f64,
+    pub vb4_v: f64,
 }
 
 /// Thermal resistance of one npn13G2 of `nx` emitters in K/W: the model's 3.26 kK/W at
@@ -140,14 +83,12 @@ pub fn thermal_resistance(nx: u32) -> f64 {
 }
 
 impl Quiescent {
-    /// Temperature rise of one of the core's units.
-    pub fn unit_rise_k(&self, units: u32, nx: u32) -> f64 {
-        thermal_resistance(nx) * self.vce3_v * self.iq_a / units as f64
-    }
-
-    /// R4 as the quiescent drop across it and the sweep's base current give it.
-    pub fn base_feed_ohm(&self, curve: &Curve, units: u32) -> Result<f64> {
-        Ok((self.vnb_v - self.vb3_v) / (units as f64 * curve.base_current(self.vb3_v)?))
+    /// R4 as the quiescent drop across it and the core's base current in the sweep give it, so
+    /// with the corner's and the temperature's sheet resistance
+    pub fn base_feed_ohm(&self, curve: &Curve) -> Result<f64> {
+        let current = curve.base_current(self.vb3_v)?;
+        ensure!(current > 0.0, "the sweep gives no base current at {:.4} V", self.vb3_v);
+        Ok((self.vnb_v - self.vb3_v) / current)
     }
 }
 
@@ -173,53 +114,31 @@ pub fn measure_quiescent(dir: &Path, netlist: &Path, corner: &Corner, temp_c: f6
         vb3_v: op.get(CORE_BASE.name)?,
         vce3_v: op.get(CORE_COLLECTOR.name)?,
         iq_a: op.get(CORE_CURRENT.name)?,
+        vb4_v: op.get(CASCODE_BASE.name)?,
     })
 }
 
-/// The self-bias and predicted harmonic at one frequency of the drive.
-#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
-pub struct DrivenPoint {
-    pub fin_hz: f64,
-    pub base_amplitude_v: f64,
-    pub base_dc_v: f64,
-    pub core_dc_ma: f64,
-    pub i3_ma: f64,
-    pub i3_opt_pct: f64,
-}
-
-pub fn driven_point(curve: &Curve, vnb: f64, r4_ohm: f64, units: u32, drive: &Drive) -> Result<DrivenPoint> {
-    let amplitude = drive.base_amplitude_v();
-    let vb = self_bias(curve, vnb, r4_ohm, units, amplitude)?;
-    let predicted = predict(curve, vb, amplitude, units, drive.frequency_hz)?;
-    Ok(DrivenPoint {
-        fin_hz: drive.frequency_hz,
-        base_amplitude_v: amplitude,
-        base_dc_v: vb,
-        core_dc_ma: predicted.mean * 1e3,
-        i3_ma: predicted.i3 * 1e3,
-        i3_opt_pct: 100.0 * predicted.i3 / (measure::specified_optimum_ratio() * predicted.peak),
-    })
-}
-
-/// A DC sweep deck for one unit at a fixed Vce, at a corner and temperature.
-pub fn sweep_deck(corner: &Corner, temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> String {
-    let mut deck = String::from("one core unit, Ic and Ib against Vbe\n");
+/// A DC sweep deck for the core's device at a fixed Vce, at a corner and temperature.
+pub fn sweep_deck(corner: &Corner, temp_c: f64, vce: f64, form: Form, dtemp: f64) -> String {
+    let mut deck = String::from("the core's device, Ic and Ib against Vbe\n");
     deck.push_str(&corner.lib_lines());
     deck.push_str(ngspice::OPTIONS);
     deck.push_str(&format!(".temp {temp_c}\n"));
     deck.push_str(&format!("Vc c 0 {vce}\nVb b 0 0.8\n"));
-    deck.push_str(&format!("XQ c b 0 0 npn13G2 Nx={nx} selft=0 dtemp={dtemp}\n"));
+    deck.push_str(&format!("XQ c b 0 0 npn13G2 Nx={} m={} selft=0 dtemp={dtemp}\n", form.nx, form.m));
     deck.push_str(".control\nset num_threads = 1\ndc Vb -0.6 1.4 0.0025\n");
     deck.push_str("let ic = -i(vc)\nlet ib = -i(vb)\nwrdata curve.txt ic ib\n.endc\n.end\n");
     deck
 }
 
-/// Runs the sweep in `dir` and reads the curve.
-pub fn measure_curve(dir: &Path, corner: &Corner, temp_c: f64, vce: f64, nx: u32, dtemp: f64) -> Result<Curve> {
-    ngspice::run_deck(dir, &sweep_deck(corner, temp_c, vce, nx, dtemp))?;
+/// Runs the sweep in `dir` and reads the curve of the whole core.
+pub fn measure_curve(dir: &Path, corner: &Corner, temp_c: f64, vce: f64, form: Form, dtemp: f64) -> Result<Curve> {
+    ngspice::run_deck(dir, &sweep_deck(corner, temp_c, vce, form, dtemp))?;
     let data = ngspice::read_wrdata(&dir.join("curve.txt")).context("the DC sweep wrote no curve")?;
     ensure!(data.traces.len() == 2, "the DC sweep wrote {} traces, not Ic and Ib", data.traces.len());
-    Curve::new(data.scale.clone(), data.traces[0].clone(), data.traces[1].clone())
+    let devices = f64::from(form.devices);
+    let scaled = |trace: &[f64]| trace.iter().map(|i| devices * i).collect();
+    Curve::new(data.scale.clone(), scaled(&data.traces[0]), scaled(&data.traces[1]))
 }
 
 #[cfg(test)]
@@ -237,13 +156,14 @@ mod tests {
     }
 
     #[test]
-    fn undriven_point_matches_a_hand_solution() {
-        // with no drive, Vnb - VB = R4 units Is exp(VB/Vt) / beta; the test computes that residual itself
+    fn base_feed_is_the_drop_over_the_base_current() {
+        // 1e-17 exp(0.8 / 0.025) / 500 = 1.579 uA, and 0.18 V over it is 114.0 kOhm
         let curve = ideal(500.0);
-        let vb = self_bias(&curve, 1.2, 115e3, 4, 0.0).unwrap();
-        let ib = 1e-17 * (vb / 0.025_f64).exp() / 500.0;
-        // 0.5 mV covers the interpolation of the 1 mV sweep; a factor of 2 in R4 moves VB 17 mV
-        assert!((1.2 - vb - 115e3 * 4.0 * ib).abs() < 5e-4, "{vb}");
+        let quiescent = Quiescent { vnb_v: 0.98, vb3_v: 0.8, vce3_v: 1.0, iq_a: 2.5e-3, vb4_v: 1.9 };
+        let r4 = quiescent.base_feed_ohm(&curve).unwrap();
+        assert!((r4 / 114.0e3 - 1.0).abs() < 2e-3, "{r4}");
+        let outside = Quiescent { vb3_v: 1.2, ..quiescent };
+        assert!(outside.base_feed_ohm(&curve).is_err());
     }
 
     #[test]
@@ -256,31 +176,11 @@ mod tests {
     }
 
     #[test]
-    fn drive_pulls_the_base_down_and_beta_weakens_the_pull() {
-        let low_beta = self_bias(&ideal(200.0), 1.2, 115e3, 4, 0.3).unwrap();
-        let high_beta = self_bias(&ideal(2000.0), 1.2, 115e3, 4, 0.3).unwrap();
-        let undriven = self_bias(&ideal(200.0), 1.2, 115e3, 4, 0.0).unwrap();
-        assert!(low_beta < undriven);
-        assert!(high_beta > low_beta, "{high_beta} {low_beta}");
-    }
-
-    #[test]
-    fn prediction_matches_the_bessel_harmonics() {
-        // exp(x cos) has harmonics 2 In(x) times its DC factor and peak exp(x); at x = 8,
-        // I3(8) = 236.075 and exp(8) = 2980.96, so I3 / Imax = 0.15839
-        let curve = ideal(100.0);
-        let found = predict(&curve, 0.6, 0.2, 4, 25e9).unwrap();
-        assert!((found.i3 / found.peak / 0.15839 - 1.0).abs() < 2e-3, "{}", found.i3 / found.peak);
-        let mean = curve.average_collector_current(0.6, 0.2).unwrap() * 4.0;
-        assert!((found.mean / mean - 1.0).abs() < 1e-9);
-    }
-
-    #[test]
     fn vbe_outside_the_sweep_fails() {
         let curve = ideal(100.0);
         assert!(curve.collector_current(1.3).is_err());
         assert!(curve.collector_current(0.1).is_err());
-        assert!(self_bias(&curve, 1.2, 115e3, 4, 0.7).is_err());
+        assert!(curve.average_collector_current(0.8, 0.7).is_err());
     }
 
     #[test]
@@ -290,7 +190,7 @@ mod tests {
         assert!(deck.contains("Xdut VCC 0 RFIN RFOUT hh_tripler\nVcc VCC 0 2.5\n"), "{deck}");
         assert!(deck.contains("Rport RFIN 0 50\n"), "{deck}");
         assert!(deck.contains("let iq = -@q.xdut.xq4.qnpn13g2[ie]\n"), "{deck}");
-        assert!(deck.contains("print vnb vb3 vce3 iq > op.txt\n"), "{deck}");
+        assert!(deck.contains("print vnb vb3 vce3 iq vb4 > op.txt\n"), "{deck}");
     }
 
     #[test]

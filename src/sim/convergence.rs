@@ -9,7 +9,9 @@ use anyhow::{ensure, Context, Result};
 use serde::Deserialize;
 
 use crate::sim::corners::{self, Corner};
-use crate::sim::{measure, ngspice};
+use crate::sim::pick::Predictions;
+use crate::sim::{bench, measure, ngspice, workers};
+use crate::tripler::probes;
 
 pub const I3_LIMIT_PCT: f64 = 1.0;
 pub const IMAX_LIMIT_PCT: f64 = 1.0;
@@ -135,16 +137,9 @@ pub fn reference_body(bench: &str) -> Result<String> {
     Ok(body)
 }
 
-/// A run deck: the bench's body after the corner's models, temperature, supply, fin and the cell
-pub fn deck(title: &str, body: &str, corner: &Corner, point: &Point, netlist: &Path) -> Result<String> {
-    let (first, rest) = body.split_once('\n').context("the bench has no line after its title")?;
-    ensure!(!first.trim().is_empty(), "the bench has no title line");
-    let mut deck = format!("{title}\n");
-    deck.push_str(&corner.lib_lines());
-    deck.push_str(&format!(".temp {}\n.param vdd = {}\n.param fin = {:e}\n", point.temp, corner.vdd, point.fin));
-    deck.push_str(&format!(".include {}\n", netlist.display()));
-    deck.push_str(rest);
-    Ok(deck)
+/// The corner's models, the temperature, the supply and fin, as sign-off heads a run
+pub fn head(corner: &Corner, point: &Point) -> String {
+    format!("{}.param fin = {:e}\n", corner.bench_head(point.temp), point.fin)
 }
 
 /// Figures of a finished harmonic run folder
@@ -164,22 +159,27 @@ pub struct Run {
     pub reference_seconds: f64,
 }
 
-/// Runs the bench and its reference at every point of the record on `netlist`.
-pub fn record(bench_path: &Path, points_path: &Path, netlist: &Path, out_dir: &Path) -> Result<Vec<Run>> {
+/// Runs the bench and its reference at every point of the record on `netlist`, both from the
+/// driven start of the prediction file.
+pub fn record(bench_path: &Path, points_path: &Path, netlist: &Path, prediction: &Path, out_dir: &Path) -> Result<Vec<Run>> {
     let bench = std::fs::read_to_string(bench_path).with_context(|| format!("cannot read {}", bench_path.display()))?;
     let reference = reference_body(&bench)?;
     let points = read_points(points_path)?;
     ensure!(netlist.exists(), "no netlist at {}", netlist.display());
     let netlist = netlist.canonicalize().with_context(|| format!("cannot resolve {}", netlist.display()))?;
+    let core = probes::read_core(&netlist)?;
+    let predictions = Predictions::read(prediction)?;
     let limits = Path::new(corners::LIMITS);
 
     // one ngspice run a worker, bench and reference side by side
     let mut jobs: Vec<(PathBuf, String)> = Vec::new();
     for point in &points {
         let corner = corners::find(limits, &point.corner)?;
+        let predicted = predictions.find(&point.corner, point.temp, point.fin)?;
         let folder = out_dir.join(point.folder());
-        jobs.push((folder.join("bench"), deck("hh_tripler harmonic bench", &bench, &corner, point, &netlist)?));
-        jobs.push((folder.join("reference"), deck("hh_tripler harmonic reference", &reference, &corner, point, &netlist)?));
+        let head = head(&corner, point);
+        jobs.push((folder.join("bench"), bench::deck(&bench, &head, &netlist, &core, predicted)?));
+        jobs.push((folder.join("reference"), bench::deck(&reference, &head, &netlist, &core, predicted)?));
     }
     let results = run_all(&jobs)?;
     Ok(points
@@ -195,34 +195,17 @@ pub fn record(bench_path: &Path, points_path: &Path, netlist: &Path, out_dir: &P
         .collect())
 }
 
-/// Runs every deck, as many at once as the machine has cores, each on one thread
+/// Runs every deck side by side, each on one thread, with its wall time
 fn run_all(jobs: &[(PathBuf, String)]) -> Result<Vec<(Figures, f64)>> {
-    let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).min(jobs.len());
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let slots: Vec<std::sync::Mutex<Option<Result<(Figures, f64)>>>> = jobs.iter().map(|_| std::sync::Mutex::new(None)).collect();
-    std::thread::scope(|scope| {
-        for _ in 0..workers {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some((folder, deck)) = jobs.get(index) else { break };
-                let start = std::time::Instant::now();
-                let result = ngspice::run_deck(folder, deck)
-                    .and_then(|_| read_figures(folder))
-                    .map(|figures| (figures, start.elapsed().as_secs_f64()));
-                *slots[index].lock().unwrap() = Some(result);
-            });
-        }
-    });
-    slots
-        .into_iter()
-        .zip(jobs)
-        .map(|(slot, (folder, _))| {
-            slot.into_inner()
-                .unwrap()
-                .with_context(|| format!("no result from {}", folder.display()))?
-                .with_context(|| format!("run in {}", folder.display()))
-        })
-        .collect()
+    workers::map(
+        jobs,
+        |(folder, _)| format!("run in {}", folder.display()),
+        |(folder, deck)| {
+            let start = std::time::Instant::now();
+            ngspice::run_deck(folder, deck)?;
+            Ok((read_figures(folder)?, start.elapsed().as_secs_f64()))
+        },
+    )
 }
 
 #[cfg(test)]
@@ -354,20 +337,24 @@ mod tests {
         let points = root.join("benches/convergence.toml");
         let missing = out.path().join("missing");
         let cell = root.join("cells/hh_tripler.spice");
-        for (bench, points, netlist) in [(&missing, &points, &cell), (&bench, &missing, &cell), (&bench, &points, &missing)] {
-            assert!(record(bench, points, netlist, out.path()).is_err());
+        let prediction = root.join("tests/cases/harmonic/prediction.toml");
+        for (bench, points, netlist, prediction) in [
+            (&missing, &points, &cell, &prediction),
+            (&bench, &missing, &cell, &prediction),
+            (&bench, &points, &missing, &prediction),
+            (&bench, &points, &cell, &missing),
+        ] {
+            assert!(record(bench, points, netlist, prediction, out.path()).is_err());
         }
         assert_eq!(std::fs::read_dir(out.path()).unwrap().count(), 0, "a failed record left runs behind");
     }
 
     #[test]
-    fn deck_heads_the_bench_with_the_point() {
+    fn head_names_the_point() {
         let corner = corners::find(&Path::new(env!("CARGO_MANIFEST_DIR")).join(corners::LIMITS), "fast").unwrap();
         let point = Point { corner: "fast".into(), temp: -40.0, fin: 28e9 };
-        let text = deck("run", "bench title\nXdut a b\n", &corner, &point, Path::new("/cell.spice")).unwrap();
-        assert!(text.starts_with("run\n.lib cornerHBT.lib hbt_bcs\n"), "{text}");
-        assert!(text.contains(".temp -40\n.param vdd = 2.625\n.param fin = 2.8e10\n.include /cell.spice\nXdut a b\n"), "{text}");
-        assert!(!text.contains("bench title"));
-        assert!(deck("run", "only a title", &corner, &point, Path::new("/cell.spice")).is_err());
+        let text = head(&corner, &point);
+        assert!(text.starts_with(".lib cornerHBT.lib hbt_bcs\n"), "{text}");
+        assert!(text.ends_with(".temp -40\n.param vdd = 2.625\n.param fin = 2.8e10\n"), "{text}");
     }
 }

@@ -1,6 +1,7 @@
 //! Drive of the core: port power to the open-circuit amplitude, and its division by the
 //! port resistance, CIN and the cell's input at the quiescent point. The division comes from an
-//! ngspice AC run of the cell with the port's 50 ohm on RFIN, read at the core's base B3.
+//! ngspice AC run of the cell with the port's 50 ohm on RFIN, read at the core's base B3, and a
+//! second run with the port at zero and a test current into B3 gives the impedance there.
 
 use crate::sim::corners::Corner;
 use crate::sim::ngspice;
@@ -31,6 +32,8 @@ pub struct Drive {
     /// v(B3) over the open-circuit voltage.
     pub division: Complex64,
     pub input_impedance: Complex64,
+    /// Impedance at B3 with the port at zero, the core included
+    pub base_impedance: Complex64,
 }
 
 impl Drive {
@@ -43,11 +46,12 @@ impl Drive {
 pub fn deck(netlist: &Path, corner: &Corner, temp_c: f64, frequencies_hz: &[f64]) -> String {
     let mut deck = String::from("hh_tripler input division\n");
     deck.push_str(&cell_setup(netlist, corner, temp_c));
-    deck.push_str(&format!("Vport port 0 DC 0 AC 1\nRport port RFIN {PORT_OHM}\nVtank VCC RFOUT 0\n"));
+    let base = CORE_BASE.expression;
+    let node = base.trim_start_matches("v(").trim_end_matches(')');
+    deck.push_str(&format!("Vport port 0 DC 0 AC 1\nRport port RFIN {PORT_OHM}\nVtank VCC RFOUT 0\nItest 0 {node} DC 0 AC 0\n"));
     deck.push_str(".control\nset num_threads = 1\n");
     for (index, frequency) in frequencies_hz.iter().enumerate() {
         deck.push_str(&format!("ac lin 1 {frequency:e} {frequency:e}\n"));
-        let base = CORE_BASE.expression;
         deck.push_str(&format!("let division_re_{index} = real({base})\nlet division_im_{index} = imag({base})\n"));
         deck.push_str(&format!("let input_re_{index} = real(v(rfin) / (1 - v(rfin)) * {PORT_OHM})\n"));
         deck.push_str(&format!("let input_im_{index} = imag(v(rfin) / (1 - v(rfin)) * {PORT_OHM})\n"));
@@ -55,6 +59,9 @@ pub fn deck(netlist: &Path, corner: &Corner, temp_c: f64, frequencies_hz: &[f64]
         deck.push_str(&format!(
             "print division_re_{index} division_im_{index} input_re_{index} input_im_{index} {redirect} drive.txt\n"
         ));
+        deck.push_str(&format!("alter vport acmag = 0\nalter itest acmag = 1\nac lin 1 {frequency:e} {frequency:e}\n"));
+        deck.push_str(&format!("let base_re_{index} = real({base})\nlet base_im_{index} = imag({base})\n"));
+        deck.push_str(&format!("print base_re_{index} base_im_{index} >> drive.txt\nalter vport acmag = 1\nalter itest acmag = 0\n"));
     }
     deck.push_str(".endc\n.end\n");
     deck
@@ -88,11 +95,20 @@ pub fn measure(
         .enumerate()
         .map(|(index, frequency)| {
             let get = |name: &str| values.get(&format!("{name}_{index}"));
+            let division = Complex64::new(get("division_re")?, get("division_im")?);
+            // a test current into a node that the cell lacks makes a node of its own
+            ensure!(
+                division.norm() > 0.0,
+                "no drive reaches {} at {} GHz; the cell has no such node",
+                CORE_BASE.expression,
+                frequency / 1e9
+            );
             Ok(Drive {
                 frequency_hz: *frequency,
                 open_circuit_v,
-                division: Complex64::new(get("division_re")?, get("division_im")?),
+                division,
                 input_impedance: Complex64::new(get("input_re")?, get("input_im")?),
+                base_impedance: Complex64::new(get("base_re")?, get("base_im")?),
             })
         })
         .collect()

@@ -30,16 +30,27 @@ pub struct HarmonicFigures {
     pub imax_ma: f64,
     pub i3_opt_pct: f64,
     pub settle_pct: f64,
+    /// Conduction angle of the later window, as the cosine pulse train of the same mean over peak
+    pub angle_deg: f64,
 }
 
 impl HarmonicFigures {
     /// `name = value` lines for signoff
     pub fn lines(&self) -> String {
         format!(
-            "i3_ma = {:.6}\nimax_ma = {:.6}\ni3_opt_pct = {:.6}\nsettle_pct = {:.6}\n",
-            self.i3_ma, self.imax_ma, self.i3_opt_pct, self.settle_pct
+            "i3_ma = {:.6}\nimax_ma = {:.6}\ni3_opt_pct = {:.6}\nsettle_pct = {:.6}\nangle_deg = {:.4}\n",
+            self.i3_ma, self.imax_ma, self.i3_opt_pct, self.settle_pct, self.angle_deg
         )
     }
+}
+
+/// i3 against its prediction in percent, 100 (i3 / predicted - 1)
+pub fn deviation_pct(i3_ma: f64, predicted_i3_ma: f64) -> Result<f64> {
+    ensure!(
+        predicted_i3_ma.is_finite() && predicted_i3_ma > 0.0,
+        "the predicted i3 is {predicted_i3_ma} mA, not a positive current"
+    );
+    Ok(100.0 * (i3_ma / predicted_i3_ma - 1.0))
 }
 
 /// Optimum I3/Imax rounded to five places, as the specification writes it
@@ -99,15 +110,21 @@ pub fn harmonic_figures(
         imax_ma: 1e3 * peak,
         i3_opt_pct: 100.0 * i3 / (specified_optimum_ratio() * peak),
         settle_pct,
+        angle_deg: crate::sim::predict::conduction_angle_deg(second.harmonic(0)?.magnitude, peak),
     })
+}
+
+/// The input frequency that a harmonic bench run folder records
+pub fn fundamental_hz(folder: &Path) -> Result<f64> {
+    ngspice::read_values(&folder.join(SETTINGS_FILE))?
+        .get("fin")
+        .with_context(|| folder.join(SETTINGS_FILE).display().to_string())
 }
 
 /// Figures from a harmonic bench run folder
 pub fn measure_harmonic(folder: &Path) -> Result<HarmonicFigures> {
     let settings = ngspice::read_values(&folder.join(SETTINGS_FILE))?;
-    let fundamental_hz = settings
-        .get("fin")
-        .with_context(|| folder.join(SETTINGS_FILE).display().to_string())?;
+    let fundamental_hz = fundamental_hz(folder)?;
     let tau_settle_s = settings
         .get("tau_settle")
         .with_context(|| folder.join(SETTINGS_FILE).display().to_string())?;

@@ -1,0 +1,176 @@
+//! The harmonic bench as sign-off runs it. The tool writes the deck from the body in
+//! benches/harmonic.sp, the core's units that it finds in the netlist and the driven start of the
+//! prediction file, runs ngspice in the run folder and prints the figures with i3_dev_pct.
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{ensure, Context, Result};
+
+use crate::sim::measure::{self, HarmonicFigures};
+use crate::sim::ngspice;
+use crate::sim::pick::{Predicted, Predictions};
+use crate::tripler::probes::{self, Core};
+
+pub const BENCH: &str = "benches/harmonic.sp";
+/// The port side of CIN, a node of the bench
+const INPUT_NODE: &str = "rfin";
+/// The instance path of the cell in the bench
+const INSTANCE_PATH: &str = "xdut";
+
+/// The lines that start the bench at the predicted driven point and name the core's units:
+/// .ic on the base, CIN's port side and every thermal node of the core and its cascode, the
+/// units' collector currents saved, and their names in the control variable core_units
+pub fn start_lines(core: &Core, predicted: &Predicted) -> String {
+    let base = format!("{INSTANCE_PATH}.{}", core.units[0].base.to_ascii_lowercase());
+    let mut conditions = vec![format!("v({base})={}", predicted.base_dc_v), format!("v({INPUT_NODE})=0")];
+    for unit in &core.units {
+        conditions.push(format!("v({})={}", unit.thermal_node(), predicted.unit_rise_k));
+    }
+    conditions.push(format!("v({})={}", core.cascode.thermal_node(), predicted.cascode_rise_k));
+    let vectors: Vec<String> = core.units.iter().map(|u| u.collector_vector()).collect();
+    let mut lines = format!(
+        "* driven start of {} at {} C and {} GHz, from `hone-harmonic pick` (run {})\n",
+        predicted.corner,
+        predicted.temp,
+        predicted.fin / 1e9,
+        predicted.run
+    );
+    lines.push_str(&format!(".ic {}\n", conditions.join(" ")));
+    lines.push_str(&format!(".save {}\n", vectors.join(" ")));
+    lines.push_str(&format!(".control\nset core_units = ( {} )\n.endc\n", vectors.join(" ")));
+    lines
+}
+
+/// A run deck: the body's title, the head that loads models, temperature and parameters, the
+/// netlist, the driven start and the rest of the body
+pub fn deck(body: &str, head: &str, netlist: &Path, core: &Core, predicted: &Predicted) -> Result<String> {
+    let (title, rest) = body.split_once('\n').context("the bench has no line after its title")?;
+    ensure!(!title.trim().is_empty(), "the bench has no title line");
+    let mut deck = format!("{title}\n{head}");
+    deck.push_str(&format!(".include {}\n", netlist.display()));
+    deck.push_str(&start_lines(core, predicted));
+    deck.push_str(rest);
+    Ok(deck)
+}
+
+/// The figures of a finished run folder with the prediction for its point
+#[derive(Debug, Clone, PartialEq)]
+pub struct Report {
+    pub figures: HarmonicFigures,
+    pub predicted_i3_ma: f64,
+    pub i3_dev_pct: f64,
+}
+
+impl Report {
+    pub fn lines(&self) -> String {
+        format!(
+            "{}predicted_i3_ma = {:.6}\ni3_dev_pct = {:.6}\n",
+            self.figures.lines(),
+            self.predicted_i3_ma,
+            self.i3_dev_pct
+        )
+    }
+}
+
+/// The post step: the figures of a run folder against the prediction for its corner,
+/// temperature and frequency
+pub fn report(folder: &Path, predictions: &Path, corner: &str, temp_c: f64) -> Result<Report> {
+    let fin = measure::fundamental_hz(folder)?;
+    let predictions = Predictions::read(predictions)?;
+    let predicted = predictions.find(corner, temp_c, fin)?;
+    let figures = measure::measure_harmonic(folder)?;
+    let i3_dev_pct = measure::deviation_pct(figures.i3_ma, predicted.i3_ma)?;
+    Ok(Report { figures, predicted_i3_ma: predicted.i3_ma, i3_dev_pct })
+}
+
+/// What sign-off hands a command bench
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub folder: PathBuf,
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+    pub corner: String,
+    pub temp_c: f64,
+    pub fin_hz: f64,
+}
+
+impl Point {
+    /// From sign-off's environment
+    pub fn from_environment() -> Result<Point> {
+        let get = |name: &str| std::env::var(name).with_context(|| format!("{name} is not set; sign-off runs this bench"));
+        let number = |name: &str| -> Result<f64> {
+            let text = get(name)?;
+            text.trim().parse().with_context(|| format!("{name} = {text:?} is not a number"))
+        };
+        Ok(Point {
+            folder: PathBuf::from(get("SIGNOFF_DIR")?),
+            header: PathBuf::from(get("SIGNOFF_HEADER")?),
+            netlist: PathBuf::from(get("SIGNOFF_NETLIST")?),
+            corner: get("SIGNOFF_CORNER")?,
+            temp_c: number("SIGNOFF_TEMP")?,
+            fin_hz: number("SIGNOFF_FIN")?,
+        })
+    }
+}
+
+/// Writes and runs the deck at one point and reports its figures
+pub fn run(point: &Point, bench: &Path, predictions: &Path) -> Result<Report> {
+    let body = std::fs::read_to_string(bench).with_context(|| format!("cannot read {}", bench.display()))?;
+    let core = probes::read_core(&point.netlist)?;
+    let predicted = Predictions::read(predictions)?;
+    let predicted = predicted.find(&point.corner, point.temp_c, point.fin_hz)?;
+    let head = format!(".include {}\n", point.header.display());
+    let text = deck(&body, &head, &point.netlist, &core, predicted)?;
+    ngspice::run_deck(&point.folder, &text)?;
+    report(&point.folder, predictions, &point.corner, point.temp_c)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn predicted() -> Predicted {
+        Predicted {
+            corner: "typ".into(),
+            temp: 25.0,
+            fin: 25e9,
+            run: "build/predict/typ_25".into(),
+            base_amplitude_v: 0.658,
+            base_dc_v: 0.4111,
+            core_dc_ma: 3.19,
+            i3_ma: 2.52,
+            imax_ma: 16.6,
+            angle_deg: 108.5,
+            equation_i3_ma: 2.69,
+            i3_opt_pct: 83.2,
+            unit_rise_k: 11.5,
+            cascode_rise_k: 15.25,
+        }
+    }
+
+    #[test]
+    fn start_sets_the_base_cin_and_every_thermal_node() {
+        let core = probes::find_core(
+            ".subckt hh_tripler VCC VSS RFIN RFOUT\nX10 c3 b3 VSS VSS npn13g2 nx=1\nX11 c3 b3 VSS VSS npn13g2 nx=1\n\
+             XQ4 RFOUT vb4 c3 VSS npn13g2 nx=4\n.ends\n",
+        )
+        .unwrap();
+        let lines = start_lines(&core, &predicted());
+        assert!(
+            lines.contains(".ic v(xdut.b3)=0.4111 v(rfin)=0 v(xdut.x10.t)=11.5 v(xdut.x11.t)=11.5 v(xdut.xq4.t)=15.25\n"),
+            "{lines}"
+        );
+        assert!(lines.contains(".save @q.xdut.x10.qnpn13g2[ic] @q.xdut.x11.qnpn13g2[ic]\n"), "{lines}");
+        assert!(lines.contains("set core_units = ( @q.xdut.x10.qnpn13g2[ic] @q.xdut.x11.qnpn13g2[ic] )\n"), "{lines}");
+    }
+
+    #[test]
+    fn the_committed_body_sums_the_named_units() {
+        let body = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(BENCH)).unwrap();
+        assert!(body.contains("foreach unit $core_units"), "the bench does not read the units that the tool names");
+        assert!(!body.contains("xq3"), "the bench names a core unit itself");
+        let core = probes::read_core(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/hh_tripler.spice")).unwrap();
+        let text = deck(&body, ".include head.spice\n", Path::new("/cell.spice"), &core, &predicted()).unwrap();
+        assert!(text.starts_with("hh_tripler third harmonic under 2 dBm drive\n.include head.spice\n.include /cell.spice\n"), "{text}");
+    }
+}

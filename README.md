@@ -21,10 +21,11 @@ follows.
 ## Getting started
 
 Work from the repository root. The tool reads design/tripler.toml and the locked corners of
-signoff/tripler.limits.toml by paths relative to it, and `drive` or `bias` run from another
+signoff/tripler.limits.toml by paths relative to it, and `drive` or `pick` run from another
 folder stop with `cannot read the limits file`. On a machine with the tools listed under Tools:
 
-    make            size the cell, write its views and the angle plot, and run the op bench
+    make            size the cell, write its views and the angle plot, run the op bench, and
+                    pick the base bias and predict the harmonic bench
     make check      the tool's tests (cargo test) and the whole sign-off run, as CI runs them
 
 The first `make` downloads the crates and compiles the tool, about 40 s of its 44 s on eight
@@ -40,32 +41,36 @@ cores. With a HOME other than the toolchain owner's (an empty one, as in CI), ca
 | build/lef/hh_tripler.lef | `hone-harmonic lef` |
 | build/angle/i3_vs_angle.png | `hone-harmonic angle`: I3/Imax against conduction angle |
 | build/signoff/tripler.sim.op/ | `signoff sim`: the op bench on the extracted cell |
+| build/extracted/hh_tripler.spice | `signoff extract`: the cell as sign-off simulates it |
+| build/predict/prediction.toml and its runs | `hone-harmonic pick`: the picked bias, the prediction and the driven start of the harmonic bench |
 
-Each step ends with a line `wrote PATH`. When all is well, `make` ends with the op bench at
-the typical corner and -40, 25 and 125 C, two lines `row iq, met: 2.517327 mA (at least
-2.25, at most 2.75) at typ` and `row vce_quiescent, met: ...`, and the note `Not a
-sign-off.` Only `make check`, through `signoff run`, signs off.
+Each step ends with a line `wrote PATH`. When all is well, the op bench prints two lines
+`row iq, met: 2.517327 mA (at least 2.25, at most 2.75) at typ` and `row vce_quiescent, met:
+...` and the note `Not a sign-off.`, and `make` ends with the picker's tables and `wrote
+build/predict/prediction.toml`. Only `make check`, through `signoff run`, signs off.
 
 ## Commands
 
+    make predict    the picked base bias under drive and the prediction that the harmonic
+                    bench starts from, in build/predict; part of `make`, about 3 minutes on
+                    eight cores
     make convergence
                     the harmonic bench against a quarter of its step at reltol = 1e-5, at
-                    the points of benches/convergence.toml; outside CI, about 80 s on six
-                    cores
+                    the points of benches/convergence.toml
 
 `make update-views` copies the rebuilt netlists and LEF over the committed ones in cells/ and
 lef/ after a change of the design; the sign-off run checks that they agree. The cell has two
 netlists: cells/hh_tripler.spice, which ngspice simulates, and cells/hh_tripler.cdl, the LVS
 view that both sign-off's LVS and the kit's KLayout LVS deck read (doc/design.rst, The kit's
-LVS deck). The tool's own decks (`drive`, `bias`) read the built netlist in build/cells, so
-they follow the design before `make update-views`.
+LVS deck). `drive` reads the built netlist in build/cells, so it follows the design before
+`make update-views`; `pick` and `convergence` read the extracted netlist in build/extracted.
 
 The tool's commands are `hone-harmonic size`, `netlist` (with `--form lvs` for the LVS
 view), `layout`, `lef`, `wires` (the drawn resistance of the RF feeds), `angle` (the
 third-harmonic table and the optimum conduction angle), `drive` (the base amplitude from an
-AC run of the cell), `bias` (the core's DC base voltage and mean current under drive),
-`convergence` (the bench's convergence record) and `measure harmonic FOLDER` (the harmonic
-bench's post step). Each takes its input as `--design` and its output as `--output`, with
+AC run of the cell), `pick` (the base bias under drive and the prediction of the harmonic
+bench), `convergence` (the bench's convergence record), `bench harmonic` (the harmonic bench as
+sign-off runs it) and `measure harmonic FOLDER` (its post step on a finished run). Each takes its input as `--design` and its output as `--output`, with
 the defaults that the Makefile uses; `hone-harmonic help COMMAND` lists the options.
 
 ## Tools
