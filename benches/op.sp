@@ -6,10 +6,12 @@ Rport RFIN 0 50
 Vtank VCC RFOUT 0
 .control
 op
-* core current, taken at the cascode's emitter, which carries all of Q3's collector current at
-* DC and keeps its name however extraction groups the Q3 units
-let iq_ma = -1000 * @q.xdut.xq4.qnpn13g2[ie]
-print iq_ma
+* core current, summed over the units whose collector currents the tool lists
+let iq_ma = 0
+foreach unit $core_units
+  let iq_ma = iq_ma + 1000 * $unit
+end
+print iq_ma > op.txt
 * collector-emitter voltage of every HBT
 let vce_q3 = v(xdut.c3)
 let vce_q4 = v(rfout) - v(xdut.c3)
@@ -25,7 +27,7 @@ let vce_max_v = (vce_max_v + vce_q1c + abs(vce_max_v - vce_q1c)) / 2
 let vce_max_v = (vce_max_v + vce_q2 + abs(vce_max_v - vce_q2)) / 2
 let vce_max_v = (vce_max_v + vce_qd1 + abs(vce_max_v - vce_qd1)) / 2
 let vce_max_v = (vce_max_v + vce_qd2 + abs(vce_max_v - vce_qd2)) / 2
-print vce_q3 vce_q4 vce_q1 vce_q1c vce_q2 vce_qd1 vce_qd2
-print vce_max_v
+print vce_q3 vce_q4 vce_q1 vce_q1c vce_q2 vce_qd1 vce_qd2 >> op.txt
+print vce_max_v >> op.txt
 .endc
 .end

@@ -98,8 +98,8 @@ so no bench could probe the core's collector current by name. Written with m = 4
 the extracted device keeps the name XQ3 for this layout. Sign-off does not promise
 that name for a device drawn as several units, and in study copies with other
 layouts it left the units unnamed (X10 to X13) or merged them under a new name. The
-harmonic bench therefore finds the units in the extracted netlist by their place in
-the circuit (The harmonic bench, below) and names none.
+op and harmonic benches therefore take the units that the tool finds in the extracted
+netlist by their place in the circuit (The harmonic bench, below) and name none.
 
 R3 and R4 use the same width and nearly the same segment length, so their ratio
 holds over the resistor corners. The VB4 stack puts two diode-connected units under
@@ -220,7 +220,7 @@ SUBSTRATE and each tie is written as a ptap1. The deck compares every parameter 
 extracts and takes a missing one as zero, so the npn13G2 lines carry the PCell's fixed
 emitter (we = 0.07 um, le = 0.9 um) and the bent rppd lines carry ps = 0.18 um.
 Instance names keep their element letter once, so that sign-off's extracted netlist
-keeps the name XQ4 that the op bench probes.
+keeps names such as XQ3 and XQ4, though no bench relies on them.
 
 With this view the deck pairs every device and net. What remains is a property of the
 deck. It reports the length of each bent rppd as the outer edge of its first stripe
@@ -373,8 +373,8 @@ current's fundamental over the base voltage's, and the rise that the copy's powe
 Under drive the core takes less charge than at rest, so the base swings about 7 %
 above the small-signal division.
 
-The grid's transient sets reltol = 1e-5, as the bench does. We ran the last pass at
-typ, 25 C and 25 GHz once more with a quarter of its step (T/1024) by hand. At the copies
+The grid's transient sets reltol = 1e-5, as the bench does. We ran a copy of the deck
+of the last pass at typ, 25 C and 25 GHz with a quarter of its step (T/1024). At the copies
 at 0.25, 0.40 and 0.55 V, i3, Imax and the base's fundamental moved by at most 0.07 %
 and the mean collector current by 0.01 %. The rectified base current, a small mean of
 large charging currents, moved by 0.2, 0.3 and 1.0 %, which moves the self-bias point
@@ -493,7 +493,8 @@ The harmonic bench
 
 ``benches/harmonic.sp`` drives RFIN with 2 dBm from an ideal 50 Ohm port and
 loads RFOUT with an ideal tank at 3 fin (150 pH) in parallel with 50 Ohm. Sign-off
-runs it as a command, ``hone-harmonic bench harmonic``. The tool finds the core's units
+runs it as a command, ``hone-harmonic bench harmonic``, as it runs the op bench through
+``hone-harmonic bench op``. The tool finds the core's units
 in the extracted netlist by their place in the circuit, every npn13G2 whose collector is
 the emitter of the npn13G2 on RFOUT, so no bench names a device. It writes the deck from
 the bench's body with the units' collector currents and the driven start of the

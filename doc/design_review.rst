@@ -232,8 +232,10 @@ release builds the test or run of each.
      - the core current taken where extraction cannot rename it, or the units found
        by the tool
      - harmonic bench on a changed layout
-     - in part: the bench names no unit, and the tool finds the units as every
-       npn13G2 whose collector is the emitter of the npn13G2 on RFOUT. A unit case
+     - in part: the op and harmonic benches name no device, and the tool finds the
+       units as every npn13G2 whose collector is the emitter of the npn13G2 on RFOUT.
+       The op bench's iq, now the sum of the units' collector currents, reads
+       2.517327 mA at typ and 25 C, as the cascode's emitter current read before. A unit case
        finds them in a netlist with the units unnamed (X10 to X13), the form that a
        study copy's extraction gave; no bench has run on a changed layout
    * - DR-15

@@ -181,12 +181,18 @@ pub fn measure_harmonic(folder: &Path, prediction: &Path, corner: &str, temp_c: 
 /// The harmonic bench at the point that sign-off's environment names
 pub fn bench_harmonic(body: &Path, prediction: &Path) -> Result<()> {
     let point = bench::Point::from_environment()?;
-    let report = bench::run(&point, body, prediction)?;
+    let report = bench::run_harmonic(&point, bench::fundamental_from_environment()?, body, prediction)?;
     let settings = crate::sim::ngspice::read_values(&point.folder.join(measure::SETTINGS_FILE))?;
     for name in ["vce_peak_v", "base_dc_v", "core_dc_ma"] {
         println!("{name} = {:.6}", settings.get(name)?);
     }
     print!("{}", report.lines());
+    Ok(())
+}
+
+/// The op bench at the point that sign-off's environment names
+pub fn bench_op(body: &Path) -> Result<()> {
+    print!("{}", bench::run_op(&bench::Point::from_environment()?, body)?);
     Ok(())
 }
 
@@ -433,10 +439,8 @@ pub fn pick(design_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
         }
     }
     // the same for every corner and temperature at once
-    let every: Option<Vec<f64>> = studies.iter().map(|s| s.base_feed_for_window(&[low, high])).collect::<Result<Vec<_>>>()?.into_iter().collect();
-    let every = every.map(|all| all.into_iter().fold(0.0, f64::max));
     println!();
-    match every {
+    match pick::base_feed_for_every(&studies, &[low, high])? {
         None => println!("R4 for every corner and temperature: none; some window is open at the top or out of R4's reach"),
         Some(r4) => {
             println!(

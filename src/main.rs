@@ -1,7 +1,7 @@
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 use hone_harmonic::commands::{self, DESIGN, DEVICES, NETLIST, PREDICTION};
-use hone_harmonic::sim::bench::BENCH;
+use hone_harmonic::sim::bench::{BENCH, OP_BENCH};
 use hone_harmonic::netlist::Form;
 use std::path::PathBuf;
 
@@ -148,6 +148,12 @@ enum Bench {
 
 #[derive(Subcommand)]
 enum CommandBench {
+    /// The op bench: quiescent core current and the Vce of every HBT
+    Op {
+        /// Body of the bench deck
+        #[arg(long, default_value = OP_BENCH)]
+        body: PathBuf,
+    },
     /// The harmonic bench, started at the predicted driven point
     Harmonic {
         /// Body of the bench deck
@@ -184,5 +190,6 @@ fn run(cli: Cli) -> Result<()> {
             commands::measure_harmonic(&folder, &prediction, &corner, temp)
         }
         Command::Bench { bench: CommandBench::Harmonic { body, prediction } } => commands::bench_harmonic(&body, &prediction),
+        Command::Bench { bench: CommandBench::Op { body } } => commands::bench_op(&body),
     }
 }

@@ -1,6 +1,7 @@
-//! The harmonic bench as sign-off runs it. The tool writes the deck from the body in
-//! benches/harmonic.sp, the core's units that it finds in the netlist and the driven start of the
-//! prediction file, runs ngspice in the run folder and prints the figures with i3_dev_pct.
+//! The benches that sign-off runs as commands. The tool writes each deck from its body in
+//! benches/, with the core's units that it finds in the netlist, runs ngspice in the run folder
+//! and prints the figures. The harmonic bench also starts from the driven point of the
+//! prediction file and prints i3_dev_pct against it.
 
 use std::path::{Path, PathBuf};
 
@@ -12,14 +13,28 @@ use crate::sim::pick::{Predicted, Predictions};
 use crate::tripler::probes::{self, Core};
 
 pub const BENCH: &str = "benches/harmonic.sp";
+pub const OP_BENCH: &str = "benches/op.sp";
+/// Where the op bench writes its figures in its run folder
+const OP_FIGURES: &str = "op.txt";
 /// The port side of CIN, a node of the bench
 const INPUT_NODE: &str = "rfin";
 /// The instance path of the cell in the bench
 const INSTANCE_PATH: &str = "xdut";
 
-/// The lines that start the bench at the predicted driven point and name the core's units:
-/// .ic on the base, CIN's port side and every thermal node of the core and its cascode, the
-/// units' collector currents saved, and their names in the control variable core_units
+/// The lines that name the core's units' collector currents in the control variable
+/// core_units
+pub fn unit_lines(core: &Core) -> String {
+    format!(".control\nset core_units = ( {} )\n.endc\n", core.collector_vectors().join(" "))
+}
+
+/// The line that saves the units' collector currents in a transient, whose saved vectors the
+/// bench lists
+pub fn save_line(core: &Core) -> String {
+    format!(".save {}\n", core.collector_vectors().join(" "))
+}
+
+/// The lines that start the harmonic bench at the predicted driven point: .ic on the base, on
+/// CIN's port side and on every thermal node of the core and its cascode
 pub fn start_lines(core: &Core, predicted: &Predicted) -> String {
     let base = format!("{INSTANCE_PATH}.{}", core.units[0].base.to_ascii_lowercase());
     let mut conditions = vec![format!("v({base})={}", predicted.base_dc_v), format!("v({INPUT_NODE})=0")];
@@ -27,30 +42,27 @@ pub fn start_lines(core: &Core, predicted: &Predicted) -> String {
         conditions.push(format!("v({})={}", unit.thermal_node(), predicted.unit_rise_k));
     }
     conditions.push(format!("v({})={}", core.cascode.thermal_node(), predicted.cascode_rise_k));
-    let vectors: Vec<String> = core.units.iter().map(|u| u.collector_vector()).collect();
-    let mut lines = format!(
-        "* driven start of {} at {} C and {} GHz, from `hone-harmonic pick` (run {})\n",
+    format!(
+        "* driven start of {} at {} C and {} GHz, from `hone-harmonic pick` (run {})\n.ic {}\n",
         predicted.corner,
         predicted.temp,
         predicted.fin / 1e9,
-        predicted.run
-    );
-    lines.push_str(&format!(".ic {}\n", conditions.join(" ")));
-    lines.push_str(&format!(".save {}\n", vectors.join(" ")));
-    lines.push_str(&format!(".control\nset core_units = ( {} )\n.endc\n", vectors.join(" ")));
-    lines
+        predicted.run,
+        conditions.join(" ")
+    )
 }
 
 /// A run deck: the body's title, the head that loads models, temperature and parameters, the
-/// netlist, the driven start and the rest of the body
-pub fn deck(body: &str, head: &str, netlist: &Path, core: &Core, predicted: &Predicted) -> Result<String> {
+/// netlist, the tool's lines and the rest of the body
+pub fn deck(body: &str, head: &str, netlist: &Path, lines: &str) -> Result<String> {
     let (title, rest) = body.split_once('\n').context("the bench has no line after its title")?;
     ensure!(!title.trim().is_empty(), "the bench has no title line");
-    let mut deck = format!("{title}\n{head}");
-    deck.push_str(&format!(".include {}\n", netlist.display()));
-    deck.push_str(&start_lines(core, predicted));
-    deck.push_str(rest);
-    Ok(deck)
+    Ok(format!("{title}\n{head}.include {}\n{lines}{rest}", netlist.display()))
+}
+
+/// The harmonic bench's deck at a predicted point
+pub fn harmonic_deck(body: &str, head: &str, netlist: &Path, core: &Core, predicted: &Predicted) -> Result<String> {
+    deck(body, head, netlist, &(save_line(core) + &unit_lines(core) + &start_lines(core, predicted)))
 }
 
 /// The figures of a finished run folder with the prediction for its point
@@ -91,38 +103,62 @@ pub struct Point {
     pub netlist: PathBuf,
     pub corner: String,
     pub temp_c: f64,
-    pub fin_hz: f64,
+}
+
+fn environment(name: &str) -> Result<String> {
+    std::env::var(name).with_context(|| format!("{name} is not set; sign-off runs this bench"))
+}
+
+fn environment_number(name: &str) -> Result<f64> {
+    let text = environment(name)?;
+    text.trim().parse().with_context(|| format!("{name} = {text:?} is not a number"))
 }
 
 impl Point {
     /// From sign-off's environment
     pub fn from_environment() -> Result<Point> {
-        let get = |name: &str| std::env::var(name).with_context(|| format!("{name} is not set; sign-off runs this bench"));
-        let number = |name: &str| -> Result<f64> {
-            let text = get(name)?;
-            text.trim().parse().with_context(|| format!("{name} = {text:?} is not a number"))
-        };
         Ok(Point {
-            folder: PathBuf::from(get("SIGNOFF_DIR")?),
-            header: PathBuf::from(get("SIGNOFF_HEADER")?),
-            netlist: PathBuf::from(get("SIGNOFF_NETLIST")?),
-            corner: get("SIGNOFF_CORNER")?,
-            temp_c: number("SIGNOFF_TEMP")?,
-            fin_hz: number("SIGNOFF_FIN")?,
+            folder: PathBuf::from(environment("SIGNOFF_DIR")?),
+            header: PathBuf::from(environment("SIGNOFF_HEADER")?),
+            netlist: PathBuf::from(environment("SIGNOFF_NETLIST")?),
+            corner: environment("SIGNOFF_CORNER")?,
+            temp_c: environment_number("SIGNOFF_TEMP")?,
         })
+    }
+
+    fn head(&self) -> String {
+        format!(".include {}\n", self.header.display())
     }
 }
 
-/// Writes and runs the deck at one point and reports its figures
-pub fn run(point: &Point, bench: &Path, predictions: &Path) -> Result<Report> {
+/// The input frequency that sign-off's environment names
+pub fn fundamental_from_environment() -> Result<f64> {
+    environment_number("SIGNOFF_FIN")
+}
+
+/// Writes and runs the harmonic deck at one point and reports its figures
+pub fn run_harmonic(point: &Point, fin_hz: f64, bench: &Path, predictions: &Path) -> Result<Report> {
     let body = std::fs::read_to_string(bench).with_context(|| format!("cannot read {}", bench.display()))?;
     let core = probes::read_core(&point.netlist)?;
     let predicted = Predictions::read(predictions)?;
-    let predicted = predicted.find(&point.corner, point.temp_c, point.fin_hz)?;
-    let head = format!(".include {}\n", point.header.display());
-    let text = deck(&body, &head, &point.netlist, &core, predicted)?;
+    let predicted = predicted.find(&point.corner, point.temp_c, fin_hz)?;
+    let text = harmonic_deck(&body, &point.head(), &point.netlist, &core, predicted)?;
     ngspice::run_deck(&point.folder, &text)?;
     report(&point.folder, predictions, &point.corner, point.temp_c)
+}
+
+/// Writes and runs the op deck at one point and returns the `name = value` lines it wrote
+pub fn run_op(point: &Point, bench: &Path) -> Result<String> {
+    let body = std::fs::read_to_string(bench).with_context(|| format!("cannot read {}", bench.display()))?;
+    let core = probes::read_core(&point.netlist)?;
+    let text = deck(&body, &point.head(), &point.netlist, &unit_lines(&core))?;
+    ngspice::run_deck(&point.folder, &text)?;
+    let values = ngspice::read_values(&point.folder.join(OP_FIGURES))?;
+    let mut lines = String::new();
+    for name in values.names() {
+        lines.push_str(&format!("{name} = {:.9}\n", values.get(name)?));
+    }
+    Ok(lines)
 }
 
 #[cfg(test)]
@@ -160,17 +196,23 @@ mod tests {
             lines.contains(".ic v(xdut.b3)=0.4111 v(rfin)=0 v(xdut.x10.t)=11.5 v(xdut.x11.t)=11.5 v(xdut.xq4.t)=15.25\n"),
             "{lines}"
         );
-        assert!(lines.contains(".save @q.xdut.x10.qnpn13g2[ic] @q.xdut.x11.qnpn13g2[ic]\n"), "{lines}");
+        assert_eq!(save_line(&core), ".save @q.xdut.x10.qnpn13g2[ic] @q.xdut.x11.qnpn13g2[ic]\n");
+        let lines = unit_lines(&core);
         assert!(lines.contains("set core_units = ( @q.xdut.x10.qnpn13g2[ic] @q.xdut.x11.qnpn13g2[ic] )\n"), "{lines}");
     }
 
     #[test]
-    fn the_committed_body_sums_the_named_units() {
-        let body = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(BENCH)).unwrap();
-        assert!(body.contains("foreach unit $core_units"), "the bench does not read the units that the tool names");
-        assert!(!body.contains("xq3"), "the bench names a core unit itself");
-        let core = probes::read_core(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/hh_tripler.spice")).unwrap();
-        let text = deck(&body, ".include head.spice\n", Path::new("/cell.spice"), &core, &predicted()).unwrap();
-        assert!(text.starts_with("hh_tripler third harmonic under 2 dBm drive\n.include head.spice\n.include /cell.spice\n"), "{text}");
+    fn the_committed_bodies_sum_the_named_units() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for bench in [BENCH, OP_BENCH] {
+            let body = std::fs::read_to_string(root.join(bench)).unwrap();
+            assert!(body.contains("foreach unit $core_units"), "{bench} does not read the units that the tool names");
+            assert!(!body.contains("@q."), "{bench} names a device itself");
+        }
+        let body = std::fs::read_to_string(root.join(BENCH)).unwrap();
+        let core = probes::read_core(&root.join("cells/hh_tripler.spice")).unwrap();
+        let text = harmonic_deck(&body, ".include head.spice\n", Path::new("/cell.spice"), &core, &predicted()).unwrap();
+        assert!(text.starts_with("hh_tripler third harmonic under 2 dBm drive\n.include head.spice\n.include /cell.spice\n.save "), "{text}");
+        assert!(deck("", "", Path::new("/cell.spice"), "").is_err());
     }
 }

@@ -7,10 +7,12 @@ use crate::sim::corners::Corner;
 use crate::sim::drive;
 use crate::sim::ngspice;
 use crate::sim::predict::Form;
-use crate::tripler::probes::{CASCODE_BASE, CORE_BASE, CORE_COLLECTOR, CORE_CURRENT, MIRROR_OUTPUT, PROBES};
+use crate::tripler::probes::{Core, CASCODE_BASE, CORE_BASE, CORE_COLLECTOR, MIRROR_OUTPUT, PROBES};
 use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
 
+/// The quiescent deck's name for the core current, the sum of the units' collector currents
+const CORE_CURRENT: &str = "iq";
 /// Samples of the drive period for the average.
 const PERIOD_POINTS: usize = 256;
 
@@ -93,27 +95,28 @@ impl Quiescent {
 }
 
 /// The operating point of the cell with the port's resistance on RFIN and RFOUT held at VCC.
-pub fn quiescent_deck(netlist: &Path, corner: &Corner, temp_c: f64) -> String {
+pub fn quiescent_deck(netlist: &Path, core: &Core, corner: &Corner, temp_c: f64) -> String {
     let mut deck = String::from("hh_tripler quiescent point for the self-bias\n");
     deck.push_str(&drive::cell_setup(netlist, corner, temp_c));
     deck.push_str(&format!("Rport RFIN 0 {}\nVtank VCC RFOUT 0\n.control\nset num_threads = 1\nop\n", drive::PORT_OHM));
     for probe in PROBES {
         deck.push_str(&probe.let_line());
     }
+    deck.push_str(&format!("let {CORE_CURRENT} = {}\n", core.collector_vectors().join(" + ")));
     let names: Vec<&str> = PROBES.iter().map(|p| p.name).collect();
-    deck.push_str(&format!("print {} > op.txt\n.endc\n.end\n", names.join(" ")));
+    deck.push_str(&format!("print {} {CORE_CURRENT} > op.txt\n.endc\n.end\n", names.join(" ")));
     deck
 }
 
 /// Runs the quiescent deck in `dir` and reads its point.
-pub fn measure_quiescent(dir: &Path, netlist: &Path, corner: &Corner, temp_c: f64) -> Result<Quiescent> {
-    ngspice::run_deck(dir, &quiescent_deck(netlist, corner, temp_c))?;
+pub fn measure_quiescent(dir: &Path, netlist: &Path, core: &Core, corner: &Corner, temp_c: f64) -> Result<Quiescent> {
+    ngspice::run_deck(dir, &quiescent_deck(netlist, core, corner, temp_c))?;
     let op = ngspice::read_values(&dir.join("op.txt"))?;
     Ok(Quiescent {
         vnb_v: op.get(MIRROR_OUTPUT.name)?,
         vb3_v: op.get(CORE_BASE.name)?,
         vce3_v: op.get(CORE_COLLECTOR.name)?,
-        iq_a: op.get(CORE_CURRENT.name)?,
+        iq_a: op.get(CORE_CURRENT)?,
         vb4_v: op.get(CASCODE_BASE.name)?,
     })
 }
@@ -186,11 +189,15 @@ mod tests {
     #[test]
     fn quiescent_deck_reads_the_probes() {
         let typ = Corner { name: "typ".into(), process: "tt".into(), vdd: 2.5, temp: 25.0, hbt: None, res: None, cap: None };
-        let deck = quiescent_deck(Path::new("/cell.spice"), &typ, 25.0);
+        let core = crate::tripler::probes::find_core(
+            ".subckt hh_tripler VCC VSS RFIN RFOUT\nX1 c3 b3 VSS VSS npn13g2\nX2 c3 b3 VSS VSS npn13g2\nX3 RFOUT vb4 c3 VSS npn13g2\n.ends\n",
+        )
+        .unwrap();
+        let deck = quiescent_deck(Path::new("/cell.spice"), &core, &typ, 25.0);
         assert!(deck.contains("Xdut VCC 0 RFIN RFOUT hh_tripler\nVcc VCC 0 2.5\n"), "{deck}");
         assert!(deck.contains("Rport RFIN 0 50\n"), "{deck}");
-        assert!(deck.contains("let iq = -@q.xdut.xq4.qnpn13g2[ie]\n"), "{deck}");
-        assert!(deck.contains("print vnb vb3 vce3 iq vb4 > op.txt\n"), "{deck}");
+        assert!(deck.contains("let iq = @q.xdut.x1.qnpn13g2[ic] + @q.xdut.x2.qnpn13g2[ic]\n"), "{deck}");
+        assert!(deck.contains("print vnb vb3 vce3 vb4 iq > op.txt\n"), "{deck}");
     }
 
     #[test]

@@ -178,8 +178,8 @@ pub fn record(bench_path: &Path, points_path: &Path, netlist: &Path, prediction:
         let predicted = predictions.find(&point.corner, point.temp, point.fin)?;
         let folder = out_dir.join(point.folder());
         let head = head(&corner, point);
-        jobs.push((folder.join("bench"), bench::deck(&bench, &head, &netlist, &core, predicted)?));
-        jobs.push((folder.join("reference"), bench::deck(&reference, &head, &netlist, &core, predicted)?));
+        jobs.push((folder.join("bench"), bench::harmonic_deck(&bench, &head, &netlist, &core, predicted)?));
+        jobs.push((folder.join("reference"), bench::harmonic_deck(&reference, &head, &netlist, &core, predicted)?));
     }
     let results = run_all(&jobs)?;
     Ok(points

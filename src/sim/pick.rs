@@ -37,7 +37,7 @@ pub fn study(dir: &Path, netlist: &Path, core: &Core, corner: &Corner, temp_c: f
     let (nx, m) = core.form()?;
     let form = Form { nx, m, devices: core.units.len() as u32 };
     let cascode = Form { nx: core.cascode.nx, m: core.cascode.m, devices: 1 };
-    let quiescent = bias::measure_quiescent(&dir.join("op"), netlist, corner, temp_c)?;
+    let quiescent = bias::measure_quiescent(&dir.join("op"), netlist, core, corner, temp_c)?;
     let rise = form.rise_k(quiescent.vce3_v * quiescent.iq_a);
     let curve = bias::measure_curve(&dir.join("sweep"), corner, temp_c, quiescent.vce3_v, form, rise)?;
     let r4_ohm = quiescent.base_feed_ohm(&curve)?;
@@ -188,6 +188,17 @@ impl Study {
     }
 }
 
+/// One R4 for every study: the largest that any of them needs for its window's upper edges,
+/// or None where one of them has no such R4
+pub fn base_feed_for_every(studies: &[Study], frequencies_hz: &[f64]) -> Result<Option<f64>> {
+    let mut largest: Option<f64> = None;
+    for study in studies {
+        let Some(r4) = study.base_feed_for_window(frequencies_hz)? else { return Ok(None) };
+        largest = Some(largest.map_or(r4, |l: f64| l.max(r4)));
+    }
+    Ok(largest)
+}
+
 /// The base voltages under drive that give at least 80 % of the optimum. An edge is None
 /// where the window runs past that end of the settled grid.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -328,6 +339,21 @@ mod tests {
         }
         // a window open at the top has no edge to land on
         assert_eq!(study_of(&levels, &[70.0, 90.0, 90.0], 1.0).base_feed_for_window(&[25e9, 28e9]).unwrap(), None);
+    }
+
+    #[test]
+    fn every_corner_takes_the_largest_r4_in_either_order() {
+        // 270 kOhm for a study whose 28 GHz grid draws twice the current, 900 kOhm for one
+        // that draws half, as in the band's test
+        let levels = [70.0, 90.0, 90.0, 70.0];
+        let (hot, cold) = (study_of(&levels, &levels, 2.0), study_of(&levels, &levels, 0.5));
+        for pair in [[hot.clone(), cold.clone()], [cold.clone(), hot.clone()]] {
+            let r4 = base_feed_for_every(&pair, &[25e9, 28e9]).unwrap().unwrap();
+            assert!((r4 / 900e3 - 1.0).abs() < 1e-3, "{r4}");
+        }
+        let open = study_of(&levels, &[70.0, 90.0, 90.0], 1.0);
+        assert_eq!(base_feed_for_every(&[hot, open], &[25e9, 28e9]).unwrap(), None);
+        assert!(base_feed_for_every(&[], &[25e9]).unwrap().is_none());
     }
 
     #[test]

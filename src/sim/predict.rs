@@ -26,6 +26,9 @@ pub const GRID_STEP_V: f64 = 0.01;
 /// Runs of the grid: the first at the small-signal amplitude, each later one at the amplitude
 /// and rise that the one before gives
 pub const PASSES: usize = 3;
+/// Largest change of a copy's source amplitude into the last pass; the passes of this release
+/// moved it by 2 to 4 % into the second and under 0.1 % into the third
+pub const AMPLITUDE_SETTLE_PCT: f64 = 0.5;
 /// The bench's tank at RFOUT: 150 pH tuned to 3 fin, in parallel with 50 Ohm
 pub const TANK_HENRY: f64 = 150e-12;
 pub const LOAD_OHM: f64 = 50.0;
@@ -108,8 +111,6 @@ pub fn conduction_angle_deg(mean: f64, peak: f64) -> f64 {
 pub struct Grid {
     pub fin_hz: f64,
     pub points: Vec<Point>,
-    /// Largest change of a copy's source amplitude in the last pass, in percent
-    pub amplitude_change_pct: f64,
 }
 
 impl Grid {
@@ -129,7 +130,7 @@ impl Grid {
         }
         let points = points[best.0..best.1].to_vec();
         ensure!(points.len() >= 2, "the grid has {} settled points in a row", points.len());
-        Ok(Grid { fin_hz, points, amplitude_change_pct: 0.0 })
+        Ok(Grid { fin_hz, points })
     }
 
     fn first(&self) -> f64 {
@@ -425,6 +426,7 @@ pub fn settled_grid(dir: &Path, setup: &Setup, drive: &Drive, core_admittance: C
     for pass in 0..PASSES {
         let figures = run_grid(&dir.join(format!("pass{pass}")), setup, fin_hz, &copies)?;
         if pass + 1 == PASSES {
+            amplitude_settled(change).with_context(|| format!("grid in {}", dir.display()))?;
             let points = figures
                 .iter()
                 .zip(&copies)
@@ -440,9 +442,7 @@ pub fn settled_grid(dir: &Path, setup: &Setup, drive: &Drive, core_admittance: C
                     settle_pct: f.settle_pct,
                 })
                 .collect();
-            let mut grid = Grid::new(fin_hz, points).with_context(|| format!("grid in {}", dir.display()))?;
-            grid.amplitude_change_pct = change;
-            return Ok(grid);
+            return Grid::new(fin_hz, points).with_context(|| format!("grid in {}", dir.display()));
         }
         change = 0.0;
         let largest = figures.iter().map(|f| f.i3).fold(0.0, f64::max);
@@ -458,6 +458,15 @@ pub fn settled_grid(dir: &Path, setup: &Setup, drive: &Drive, core_admittance: C
         }
     }
     bail!("the grid ran no pass")
+}
+
+/// Fails where a copy's amplitude moved more than AMPLITUDE_SETTLE_PCT into the last pass
+pub fn amplitude_settled(change_pct: f64) -> Result<()> {
+    ensure!(
+        change_pct <= AMPLITUDE_SETTLE_PCT,
+        "a copy's amplitude moved {change_pct:.3} % into the last pass, above {AMPLITUDE_SETTLE_PCT} %"
+    );
+    Ok(())
 }
 
 /// Runs the admittance deck in `dir` and reads the core's input admittance at each frequency
@@ -617,6 +626,13 @@ mod tests {
         assert_eq!(Grid::new(FIN, points).unwrap().points[0].base_v, grid.points[4].base_v);
         let unsettled: Vec<Point> = grid.points.iter().map(|p| Point { settle_pct: 1.0, ..*p }).collect();
         assert!(Grid::new(FIN, unsettled).is_err());
+    }
+
+    #[test]
+    fn amplitude_passes_settle_just_inside_the_limit() {
+        assert!(amplitude_settled(0.499).is_ok());
+        assert!(amplitude_settled(0.501).is_err());
+        assert!(amplitude_settled(f64::NAN).is_err());
     }
 
     #[test]

@@ -28,12 +28,10 @@ pub const MIRROR_OUTPUT: Probe = Probe { name: "vnb", expression: "v(xdut.nb)" }
 pub const CORE_BASE: Probe = Probe { name: "vb3", expression: "v(xdut.b3)" };
 /// Core collector C3, which is also the core's Vce
 pub const CORE_COLLECTOR: Probe = Probe { name: "vce3", expression: "v(xdut.c3)" };
-/// Core current, read as the emitter current of the cascode Q4
-pub const CORE_CURRENT: Probe = Probe { name: "iq", expression: "-@q.xdut.xq4.qnpn13g2[ie]" };
 /// The cascode's base VB4
 pub const CASCODE_BASE: Probe = Probe { name: "vb4", expression: "v(xdut.vb4)" };
 
-pub const PROBES: [Probe; 5] = [MIRROR_OUTPUT, CORE_BASE, CORE_COLLECTOR, CORE_CURRENT, CASCODE_BASE];
+pub const PROBES: [Probe; 4] = [MIRROR_OUTPUT, CORE_BASE, CORE_COLLECTOR, CASCODE_BASE];
 
 /// Port of the cell that the cascode's collector drives
 const OUTPUT_PORT: &str = "RFOUT";
@@ -85,6 +83,11 @@ impl Core {
             self.units.iter().map(|u| format!("{} Nx={} m={}", u.name, u.nx, u.m)).collect::<Vec<_>>().join(", ")
         );
         Ok((first.nx, first.m))
+    }
+
+    /// The units' transport currents, as ngspice names them
+    pub fn collector_vectors(&self) -> Vec<String> {
+        self.units.iter().map(Hbt::collector_vector).collect()
     }
 
     /// Emitters of the whole core

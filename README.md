@@ -69,8 +69,9 @@ The tool's commands are `hone-harmonic size`, `netlist` (with `--form lvs` for t
 view), `layout`, `lef`, `wires` (the drawn resistance of the RF feeds), `angle` (the
 third-harmonic table and the optimum conduction angle), `drive` (the base amplitude from an
 AC run of the cell), `pick` (the base bias under drive and the prediction of the harmonic
-bench), `convergence` (the bench's convergence record), `bench harmonic` (the harmonic bench as
-sign-off runs it) and `measure harmonic FOLDER` (its post step on a finished run). Each takes its input as `--design` and its output as `--output`, with
+bench), `convergence` (the bench's convergence record), `bench op` and `bench harmonic` (the two
+benches as sign-off runs them) and `measure harmonic FOLDER` (the harmonic bench's post step on
+a finished run). Each takes its input as `--design` and its output as `--output`, with
 the defaults that the Makefile uses; `hone-harmonic help COMMAND` lists the options.
 
 ## Tools
