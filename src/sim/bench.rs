@@ -15,7 +15,7 @@ use crate::tripler::probes::{self, Core};
 pub const BENCH: &str = "benches/harmonic.sp";
 pub const OP_BENCH: &str = "benches/op.sp";
 /// Where the op bench writes its figures in its run folder
-const OP_FIGURES: &str = "op.txt";
+pub const OP_FIGURES: &str = "op.txt";
 /// The port side of CIN, a node of the bench
 const INPUT_NODE: &str = "rfin";
 /// The instance path of the cell in the bench

@@ -10,20 +10,12 @@ use anyhow::{bail, ensure, Context, Result};
 use crate::design::Design;
 use crate::output::write;
 use crate::sim::corners::{self, Corner};
-use crate::sim::{ngspice, workers};
+use crate::sim::{bench, ngspice, workers};
+use crate::tripler::probes;
 use crate::{netlist, tripler};
 
-pub const OP_BENCH: &str = "benches/op.sp";
 pub const LOOP_BENCH: &str = "benches/helper_loop.sp";
 const PROJECT_ROWS: &str = "signoff/tripler.toml";
-
-/// A bench deck at one corner and temperature on a netlist: the bench's body after the corner's
-/// models, the temperature and the supply
-pub fn bench_deck(body: &str, corner: &Corner, temp_c: f64, netlist: &Path) -> Result<String> {
-    let (title, rest) = body.split_once('\n').context("the bench has no line after its title")?;
-    ensure!(!title.trim().is_empty(), "the bench has no title line");
-    Ok(format!("{title}\n{}.include {}\n{rest}", corner.bench_head(temp_c), netlist.display()))
-}
 
 /// The value printed as `name = number` in an ngspice log; a figure printed twice with two
 /// values, or not at all, is an error
@@ -64,6 +56,7 @@ pub fn check_base_feed(design: &Design, r4_ohm: f64, dir: &Path) -> Result<Vec<S
     let generator = format!("hone-harmonic pick, R4 = {:.1} kOhm", r4_ohm / 1e3);
     write(&netlist_path, &netlist::subckt(&cell, &generator, netlist::Form::Simulation)?)?;
     let netlist_path = netlist_path.canonicalize()?;
+    let units = bench::unit_lines(&probes::read_core(&netlist_path)?);
 
     let limits = Path::new(corners::LIMITS);
     let project = Path::new(PROJECT_ROWS);
@@ -72,18 +65,20 @@ pub fn check_base_feed(design: &Design, r4_ohm: f64, dir: &Path) -> Result<Vec<S
     let loop_bounds = corners::row_bounds(project, "helper_loop_margin")?;
     let (vce_temps, _) = corners::row_points(project, "vce_quiescent")?;
     let read = |path: &str| std::fs::read_to_string(path).with_context(|| format!("cannot read {path}"));
-    let (op_body, loop_body) = (read(OP_BENCH)?, read(LOOP_BENCH)?);
+    let (op_body, loop_body) = (read(bench::OP_BENCH)?, read(LOOP_BENCH)?);
     let jobs: Vec<(Corner, f64)> =
         corners::read(limits)?.into_iter().flat_map(|c| vce_temps.iter().map(move |t| (c.clone(), *t))).collect();
     let results = workers::map(
         &jobs,
         |(corner, temp)| format!("the check of R4 at {} and {temp} C", corner.name),
         |(corner, temp)| -> Result<(PathBuf, f64, f64, PathBuf, f64)> {
+            let head = corner.bench_head(*temp);
             let op_dir = dir.join(format!("op_{}_{temp}", corner.name));
-            let op_log = ngspice::run_deck(&op_dir, &bench_deck(&op_body, corner, *temp, &netlist_path)?)?;
+            ngspice::run_deck(&op_dir, &bench::deck(&op_body, &head, &netlist_path, &units)?)?;
+            let op = ngspice::read_values(&op_dir.join(bench::OP_FIGURES))?;
             let loop_dir = dir.join(format!("loop_{}_{temp}", corner.name));
-            let loop_log = ngspice::run_deck(&loop_dir, &bench_deck(&loop_body, corner, *temp, &netlist_path)?)?;
-            Ok((op_dir, printed(&op_log, "iq_ma")?, printed(&op_log, "vce_max_v")?, loop_dir, printed(&loop_log, "modulus_margin")?))
+            let loop_log = ngspice::run_deck(&loop_dir, &bench::deck(&loop_body, &head, &netlist_path, "")?)?;
+            Ok((op_dir, op.get("iq_ma")?, op.get("vce_max_v")?, loop_dir, printed(&loop_log, "modulus_margin")?))
         },
     )?;
     let mut broken = Vec::new();
@@ -123,14 +118,5 @@ mod tests {
         assert!(judge("iq", 2.7501, (Some(2.25), Some(2.75)), run).unwrap().contains("over 2.75"));
         assert_eq!(judge("margin", 0.7701, (Some(0.77), None), run), None);
         assert!(judge("vce", 1.6001, (None, Some(1.6)), run).is_some());
-    }
-
-    #[test]
-    fn bench_deck_heads_the_body() {
-        let corner = corners::find(&Path::new(env!("CARGO_MANIFEST_DIR")).join(corners::LIMITS), "slow").unwrap();
-        let deck = bench_deck("op bench\nXdut a b\n", &corner, 125.0, Path::new("/cell.spice")).unwrap();
-        assert!(deck.starts_with("op bench\n.lib cornerHBT.lib hbt_wcs\n"), "{deck}");
-        assert!(deck.ends_with(".temp 125\n.param vdd = 2.375\n.include /cell.spice\nXdut a b\n"), "{deck}");
-        assert!(bench_deck("", &corner, 25.0, Path::new("/cell.spice")).is_err());
     }
 }
