@@ -28,8 +28,8 @@ folder stop with `cannot read the limits file`. On a machine with the tools list
                     pick the base bias and predict the harmonic bench
     make check      the tool's tests (cargo test) and the whole sign-off run, as CI runs them
 
-The first `make` downloads the crates and compiles the tool, about 40 s of its 44 s on eight
-cores. With a HOME other than the toolchain owner's (an empty one, as in CI), cargo needs
+The first `make` took 249 s on six cores of this machine. Downloading the crates and compiling
+the tool take about 40 s of that, and the picker's ngspice runs most of the rest. With a HOME other than the toolchain owner's (an empty one, as in CI), cargo needs
 `export RUSTUP_HOME=/root/.rustup` first, which .ci/run also sets. The outputs:
 
 | output | written by |
@@ -52,8 +52,7 @@ build/predict/prediction.toml`. Only `make check`, through `signoff run`, signs 
 ## Commands
 
     make predict    the picked base bias under drive and the prediction that the harmonic
-                    bench starts from, in build/predict; part of `make`, about 3 minutes on
-                    eight cores
+                    bench starts from, in build/predict; part of `make`
     make convergence
                     the harmonic bench against a quarter of its step at reltol = 1e-5, at
                     the points of benches/convergence.toml
