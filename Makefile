@@ -53,7 +53,7 @@ build/extracted/hh_tripler.spice: build/gds/hh_tripler.gds build/cells/hh_triple
 	signoff extract signoff/tripler.toml hh_tripler
 
 # the picked bias under drive and the prediction that the harmonic bench starts from and
-# compares with; about 3.5 minutes on six cores
+# compares with; about 4 minutes on six cores
 build/predict/prediction.toml: build/extracted/hh_tripler.spice design/tripler.toml signoff/tripler.limits.toml benches/op.sp benches/helper_loop.sp $(TOOL)
 	$(TOOL) pick --design design/tripler.toml --netlist $< --output build/predict
 

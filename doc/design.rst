@@ -352,8 +352,8 @@ Base bias under drive and the I3 prediction
 corner and temperature points it runs the cell's operating point, a DC sweep of the
 core's device, the drive's AC runs and a driven grid, each in its own folder under
 build/predict. From the operating point and the sweep it takes Vnb, the quiescent base
-VBq, R4 as the corner makes it and the quiescent base current. ``make`` runs it, in about
-3.5 minutes on six cores (``make predict`` on this release, extraction included).
+VBq, R4 as the corner makes it and the quiescent base current. ``make`` runs it. ``make predict`` took 3 minutes 51 s on six cores of this machine,
+with the views and the extraction that it needs.
 
 The driven grid is one ngspice transient of 51 copies of the core as the netlist holds
 it, each under its own cascode and the bench's tank, with the cascode's base held at
