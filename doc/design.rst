@@ -512,8 +512,9 @@ start i3 settles with about 6 ns, as the self-heating does (rth cth is 5.2 ns). 
 125 C and 28 GHz, where the start's base is furthest off, i3 was 2.4 % off its settled
 value at 2 ns, 0.8 % at 8.6 ns and 0.1 % at 20 ns, in a run of this release to 34 ns.
 The worst settle_pct over the 66 points is 0.61 %, at that point. One run at slow,
--40 C and 25 GHz takes 10.7 s on one core, the median of five runs one after another on
-this release's machine (9.9 to 10.8 s).
+-40 C and 25 GHz takes about 11 s on one core. Five runs one after another on one core
+of this machine took 10.7 s at the median (9.9 to 10.8 s), and five more while CI ran on
+two other cores took 11.1 s (9.6 to 11.2 s).
 
 Tolerances
 ~~~~~~~~~~

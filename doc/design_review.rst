@@ -74,9 +74,9 @@ First review
        own test, not by a transient
      - timed CI run on a clean clone, one harmonic run timed at slow and -40 C
      - yes: the bench starts at the picker's driven point, and one run at slow,
-       -40 C and 25 GHz takes 10.7 s on one core (median of five, 9.9 to 10.8 s).
+       -40 C and 25 GHz takes 10.7 to 11.1 s on one core (medians of two sets of five).
        ``taskset -c 0,1 bash .ci/run`` on a clean clone of the picker's release took
-       CI_MINUTES minutes. The angle fault is the command fault angle_doubled
+       23.1 minutes (1386 s). The angle fault is the command fault angle_doubled
    * - DR-7
      - Two neighbouring windows agreed within 0.5 % while i3 was still 9 % off.
      - costs a rework
