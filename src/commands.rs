@@ -174,7 +174,8 @@ pub fn angle(plot_path: &Path) -> Result<()> {
 
 /// The harmonic bench's post step: `name = value` lines for sign-off, nothing written.
 pub fn measure_harmonic(folder: &Path, prediction: &Path, corner: &str, temp_c: f64) -> Result<()> {
-    print!("{}", bench::report(folder, prediction, corner, temp_c)?.lines());
+    let predictions = pick::Predictions::read(prediction)?;
+    print!("{}", bench::report(folder, &predictions, corner, temp_c)?.lines());
     Ok(())
 }
 

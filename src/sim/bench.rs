@@ -86,9 +86,8 @@ impl Report {
 
 /// The post step: the figures of a run folder against the prediction for its corner,
 /// temperature and frequency
-pub fn report(folder: &Path, predictions: &Path, corner: &str, temp_c: f64) -> Result<Report> {
+pub fn report(folder: &Path, predictions: &Predictions, corner: &str, temp_c: f64) -> Result<Report> {
     let fin = measure::fundamental_hz(folder)?;
-    let predictions = Predictions::read(predictions)?;
     let predicted = predictions.find(corner, temp_c, fin)?;
     let figures = measure::measure_harmonic(folder)?;
     let i3_dev_pct = measure::deviation_pct(figures.i3_ma, predicted.i3_ma)?;
@@ -140,11 +139,11 @@ pub fn fundamental_from_environment() -> Result<f64> {
 pub fn run_harmonic(point: &Point, fin_hz: f64, bench: &Path, predictions: &Path) -> Result<Report> {
     let body = std::fs::read_to_string(bench).with_context(|| format!("cannot read {}", bench.display()))?;
     let core = probes::read_core(&point.netlist)?;
-    let predicted = Predictions::read(predictions)?;
-    let predicted = predicted.find(&point.corner, point.temp_c, fin_hz)?;
+    let predictions = Predictions::read(predictions)?;
+    let predicted = predictions.find(&point.corner, point.temp_c, fin_hz)?;
     let text = harmonic_deck(&body, &point.head(), &point.netlist, &core, predicted)?;
     ngspice::run_deck(&point.folder, &text)?;
-    report(&point.folder, predictions, &point.corner, point.temp_c)
+    report(&point.folder, &predictions, &point.corner, point.temp_c)
 }
 
 /// Writes and runs the op deck at one point and returns the `name = value` lines it wrote

@@ -295,6 +295,7 @@ mod tests {
         let extracted = read_core(&root.join("tests/cases/netlist/extracted_form.spice")).unwrap();
         assert_eq!((extracted.units.len(), extracted.emitters()), (1, 4));
         assert_eq!(schematic.base_capacitance_f, 0.0);
+        assert!((extracted.base_capacitance_f - 1e-14).abs() < 1e-21);
     }
 
     #[test]
