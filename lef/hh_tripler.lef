@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO hh_tripler
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 109.400 BY 67.400 ;
+    SIZE 143.000 BY 46.400 ;
     PIN VCC 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER Metal3 ;
-                RECT 86.010 66.210 86.390 67.400 ; 
+                RECT 120.210 45.210 120.590 46.400 ; 
         END 
     END VCC 
     PIN VSS 
@@ -16,530 +16,455 @@ MACRO hh_tripler
         USE GROUND ; 
         PORT 
             LAYER Metal3 ;
-                RECT 40.410 0.000 40.790 1.190 ; 
+                RECT 10.410 0.000 10.790 1.190 ; 
         END 
     END VSS 
     PIN RFIN 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
-            LAYER Metal3 ;
-                RECT 0.000 14.010 1.190 14.390 ; 
+            LAYER Metal5 ;
+                RECT 24.050 0.000 32.050 1.000 ; 
         END 
     END RFIN 
     PIN RFOUT 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
         PORT 
-            LAYER Metal3 ;
-                RECT 108.210 7.410 109.400 7.790 ; 
+            LAYER Metal2 ;
+                RECT 24.350 45.400 31.750 46.400 ; 
         END 
     END RFOUT 
     OBS 
         LAYER Metal1 ;
-            RECT 25.755 4.440 26.595 8.100 ; 
-            RECT 25.755 4.490 26.595 8.050 ; 
-            RECT 28.925 25.865 29.385 26.165 ; 
-            RECT 31.080 6.310 33.030 6.550 ; 
-            RECT 31.080 15.420 33.030 15.660 ; 
-            RECT 31.130 8.580 32.980 8.820 ; 
-            RECT 31.130 17.690 32.980 17.930 ; 
-            RECT 31.705 6.785 32.405 8.340 ; 
-            RECT 31.705 15.895 32.405 17.450 ; 
-            RECT 33.685 25.825 34.145 26.125 ; 
-            RECT 36.585 25.865 37.045 26.165 ; 
-            RECT 39.780 6.310 41.730 6.550 ; 
-            RECT 39.780 15.420 41.730 15.660 ; 
-            RECT 39.830 8.580 41.680 8.820 ; 
-            RECT 39.830 17.690 41.680 17.930 ; 
-            RECT 40.405 6.785 41.105 8.340 ; 
-            RECT 40.405 15.895 41.105 17.450 ; 
-            RECT 48.480 6.310 50.430 6.550 ; 
-            RECT 48.480 15.420 50.430 15.660 ; 
-            RECT 48.530 8.580 50.380 8.820 ; 
-            RECT 48.530 17.690 50.380 17.930 ; 
-            RECT 49.105 6.785 49.805 8.340 ; 
-            RECT 49.105 15.895 49.805 17.450 ; 
-            RECT 54.915 4.440 55.755 8.100 ; 
-            RECT 54.915 4.490 55.755 8.050 ; 
-            RECT 57.665 25.825 58.125 26.125 ; 
-            RECT 60.240 6.310 67.740 6.550 ; 
-            RECT 60.290 8.590 67.690 9.030 ; 
-            RECT 60.565 25.825 62.525 26.125 ; 
-            RECT 60.565 32.535 62.525 32.835 ; 
-            RECT 60.865 6.785 61.565 8.340 ; 
-            RECT 62.715 6.785 63.415 8.340 ; 
-            RECT 64.565 6.785 65.265 8.340 ; 
-            RECT 64.965 25.825 65.925 26.125 ; 
-            RECT 66.415 6.785 67.115 8.340 ; 
-            RECT 67.325 40.550 68.285 40.850 ; 
-            RECT 70.725 25.825 71.685 26.125 ; 
-            RECT 71.905 25.825 72.865 26.125 ; 
-            RECT 75.195 25.845 76.035 29.505 ; 
-            RECT 75.195 25.895 76.035 29.455 ; 
-            RECT 80.520 27.715 82.470 27.955 ; 
-            RECT 80.570 29.985 82.420 30.225 ; 
-            RECT 81.145 28.190 81.845 29.745 ; 
-            RECT 89.220 27.715 91.170 27.955 ; 
-            RECT 89.270 29.985 91.120 30.225 ; 
-            RECT 89.845 28.190 90.545 29.745 ; 
-            RECT 97.920 27.715 99.870 27.955 ; 
-            RECT 97.970 29.985 99.820 30.225 ; 
-            RECT 98.545 28.190 99.245 29.745 ; 
-            RECT 104.355 25.845 105.195 29.505 ; 
-            RECT 104.355 25.895 105.195 29.455 ; 
+            RECT 4.350 25.850 5.190 29.510 ; 
+            RECT 4.350 25.900 5.190 29.460 ; 
+            RECT 9.675 26.080 11.625 27.960 ; 
+            RECT 9.675 27.720 11.625 27.960 ; 
+            RECT 9.725 29.990 11.575 30.230 ; 
+            RECT 9.725 29.990 11.575 31.680 ; 
+            RECT 10.300 28.195 11.000 29.750 ; 
+            RECT 18.375 26.080 20.325 27.960 ; 
+            RECT 18.375 27.720 20.325 27.960 ; 
+            RECT 18.425 29.990 20.275 30.230 ; 
+            RECT 18.425 29.990 20.275 31.680 ; 
+            RECT 19.000 28.195 19.700 29.750 ; 
+            RECT 24.300 36.170 31.800 37.070 ; 
+            RECT 24.300 36.830 31.800 37.070 ; 
+            RECT 24.350 39.110 31.750 39.550 ; 
+            RECT 24.350 39.110 31.750 40.950 ; 
+            RECT 24.925 37.305 25.625 38.860 ; 
+            RECT 26.775 37.305 27.475 38.860 ; 
+            RECT 27.075 27.720 29.025 27.960 ; 
+            RECT 27.125 29.990 28.975 30.230 ; 
+            RECT 27.700 28.195 28.400 29.750 ; 
+            RECT 28.625 37.305 29.325 38.860 ; 
+            RECT 30.475 37.305 31.175 38.860 ; 
+            RECT 35.775 26.080 37.725 27.960 ; 
+            RECT 35.775 27.720 37.725 27.960 ; 
+            RECT 35.825 29.990 37.675 30.230 ; 
+            RECT 35.825 29.990 37.675 31.680 ; 
+            RECT 36.400 28.195 37.100 29.750 ; 
+            RECT 44.475 26.080 46.425 27.960 ; 
+            RECT 44.475 27.720 46.425 27.960 ; 
+            RECT 44.525 29.990 46.375 30.230 ; 
+            RECT 44.525 29.990 46.375 31.680 ; 
+            RECT 45.100 28.195 45.800 29.750 ; 
+            RECT 53.175 27.720 55.125 27.960 ; 
+            RECT 53.225 29.990 55.075 30.230 ; 
+            RECT 53.800 28.195 54.500 29.750 ; 
+            RECT 59.610 25.850 60.450 29.510 ; 
+            RECT 59.610 25.900 60.450 29.460 ; 
+            RECT 62.780 4.465 63.240 4.765 ; 
+            RECT 67.540 4.425 68.000 4.725 ; 
+            RECT 70.440 4.465 70.900 4.765 ; 
+            RECT 91.520 4.425 91.980 4.725 ; 
+            RECT 94.420 4.425 96.380 4.725 ; 
+            RECT 94.420 11.135 96.380 11.435 ; 
+            RECT 98.820 4.425 99.780 4.725 ; 
+            RECT 101.180 19.150 102.140 19.450 ; 
+            RECT 104.580 4.425 105.540 4.725 ; 
+            RECT 105.760 4.425 106.720 4.725 ; 
+            RECT 109.050 4.445 109.890 8.105 ; 
+            RECT 109.050 4.495 109.890 8.055 ; 
+            RECT 114.375 6.315 116.325 6.555 ; 
+            RECT 114.425 8.585 116.275 8.825 ; 
+            RECT 115.000 6.790 115.700 8.345 ; 
+            RECT 123.075 6.315 125.025 6.555 ; 
+            RECT 123.125 8.585 124.975 8.825 ; 
+            RECT 123.700 6.790 124.400 8.345 ; 
+            RECT 131.775 6.315 133.725 6.555 ; 
+            RECT 131.825 8.585 133.675 8.825 ; 
+            RECT 132.400 6.790 133.100 8.345 ; 
+            RECT 138.210 4.445 139.050 8.105 ; 
+            RECT 138.210 4.495 139.050 8.055 ; 
         LAYER Metal2 ;
-            RECT 26.075 4.390 26.275 8.000 ; 
-            RECT 28.830 25.915 29.570 26.115 ; 
-            RECT 31.010 6.330 32.980 6.530 ; 
-            RECT 31.010 8.600 32.980 8.800 ; 
-            RECT 31.010 15.440 32.980 15.640 ; 
-            RECT 31.010 17.710 32.980 17.910 ; 
-            RECT 31.130 6.785 32.980 8.340 ; 
-            RECT 31.130 15.895 32.980 17.450 ; 
-            RECT 33.630 25.875 34.370 26.075 ; 
-            RECT 36.445 25.915 37.185 26.115 ; 
-            RECT 39.820 6.330 41.790 6.530 ; 
-            RECT 39.820 8.600 41.790 8.800 ; 
-            RECT 39.820 15.440 41.790 15.640 ; 
-            RECT 39.820 17.710 41.790 17.910 ; 
-            RECT 39.830 6.785 41.680 8.340 ; 
-            RECT 39.830 15.895 41.680 17.450 ; 
-            RECT 40.410 14.610 40.790 14.990 ; 
-            RECT 40.500 14.700 70.700 14.900 ; 
-            RECT 48.410 6.330 50.380 6.530 ; 
-            RECT 48.410 8.600 50.380 8.800 ; 
-            RECT 48.410 15.440 50.380 15.640 ; 
-            RECT 48.410 17.710 50.380 17.910 ; 
-            RECT 48.530 6.785 50.380 8.340 ; 
-            RECT 48.530 15.895 50.380 17.450 ; 
-            RECT 55.235 4.390 55.435 8.000 ; 
-            RECT 57.525 25.875 58.265 26.075 ; 
-            RECT 60.290 6.785 67.690 8.340 ; 
-            RECT 60.350 6.330 67.650 6.530 ; 
-            RECT 60.350 8.710 67.650 8.910 ; 
-            RECT 60.410 25.875 62.380 26.075 ; 
-            RECT 60.410 32.585 62.380 32.785 ; 
-            RECT 64.830 25.875 65.980 26.075 ; 
-            RECT 67.230 40.600 68.380 40.800 ; 
-            RECT 70.410 14.610 70.790 14.990 ; 
-            RECT 70.830 25.875 71.570 26.075 ; 
-            RECT 72.030 25.875 72.770 26.075 ; 
-            RECT 75.515 25.800 75.715 29.410 ; 
-            RECT 80.570 28.190 82.420 29.745 ; 
-            RECT 80.620 27.735 82.590 27.935 ; 
-            RECT 80.620 30.005 82.590 30.205 ; 
-            RECT 89.210 27.735 91.180 27.935 ; 
-            RECT 89.210 30.005 91.180 30.205 ; 
-            RECT 89.270 28.190 91.120 29.745 ; 
-            RECT 97.970 28.190 99.820 29.745 ; 
-            RECT 98.020 27.735 99.990 27.935 ; 
-            RECT 98.020 30.005 99.990 30.205 ; 
-            RECT 104.675 25.800 104.875 29.410 ; 
+            RECT 4.670 26.025 4.870 29.185 ; 
+            RECT 9.675 26.080 11.625 27.985 ; 
+            RECT 9.725 28.195 11.575 29.750 ; 
+            RECT 9.725 29.960 11.575 31.680 ; 
+            RECT 18.375 26.080 20.325 27.985 ; 
+            RECT 18.425 28.195 20.275 29.750 ; 
+            RECT 18.425 29.960 20.275 31.680 ; 
+            RECT 24.300 36.170 31.800 37.095 ; 
+            RECT 24.350 37.305 31.750 38.860 ; 
+            RECT 24.350 39.070 31.750 42.350 ; 
+            RECT 24.350 39.070 31.750 46.400 ; 
+            RECT 27.125 28.195 28.975 29.750 ; 
+            RECT 27.445 27.740 28.965 27.940 ; 
+            RECT 27.445 30.010 28.965 30.210 ; 
+            RECT 31.590 35.695 33.200 37.095 ; 
+            RECT 32.100 36.300 47.300 36.500 ; 
+            RECT 35.010 24.210 35.390 24.590 ; 
+            RECT 35.100 24.300 91.700 24.500 ; 
+            RECT 35.775 26.080 37.725 27.985 ; 
+            RECT 35.825 28.195 37.675 29.750 ; 
+            RECT 35.825 29.960 37.675 31.680 ; 
+            RECT 44.475 26.080 46.425 27.985 ; 
+            RECT 44.525 28.195 46.375 29.750 ; 
+            RECT 44.525 29.960 46.375 31.680 ; 
+            RECT 46.215 26.080 47.825 27.480 ; 
+            RECT 47.010 36.210 47.390 36.590 ; 
+            RECT 47.100 25.500 47.300 26.900 ; 
+            RECT 47.100 25.500 67.700 25.700 ; 
+            RECT 53.225 28.195 55.075 29.750 ; 
+            RECT 53.435 27.740 54.955 27.940 ; 
+            RECT 53.435 30.010 54.955 30.210 ; 
+            RECT 59.930 26.025 60.130 29.185 ; 
+            RECT 62.640 4.515 63.380 4.715 ; 
+            RECT 67.400 4.475 68.140 4.675 ; 
+            RECT 67.410 25.410 67.790 25.790 ; 
+            RECT 70.230 4.515 70.970 4.715 ; 
+            RECT 91.380 4.475 92.120 4.675 ; 
+            RECT 91.410 24.210 91.790 24.590 ; 
+            RECT 94.645 4.475 96.165 4.675 ; 
+            RECT 94.645 11.185 96.165 11.385 ; 
+            RECT 98.825 4.475 99.565 4.675 ; 
+            RECT 101.225 19.200 101.965 19.400 ; 
+            RECT 104.635 4.475 105.375 4.675 ; 
+            RECT 105.835 4.475 106.575 4.675 ; 
+            RECT 109.370 4.615 109.570 7.775 ; 
+            RECT 114.425 6.790 116.275 8.345 ; 
+            RECT 114.635 6.335 116.155 6.535 ; 
+            RECT 114.635 8.605 116.155 8.805 ; 
+            RECT 123.125 6.790 124.975 8.345 ; 
+            RECT 123.445 6.335 124.965 6.535 ; 
+            RECT 123.445 8.605 124.965 8.805 ; 
+            RECT 131.825 6.790 133.675 8.345 ; 
+            RECT 132.035 6.335 133.555 6.535 ; 
+            RECT 132.035 8.605 133.555 8.805 ; 
+            RECT 138.530 4.615 138.730 7.775 ; 
         LAYER Metal3 ;
-            RECT 0.810 14.010 1.190 14.390 ; 
-            RECT 25.985 4.570 26.390 7.820 ; 
-            RECT 26.100 6.300 26.900 6.500 ; 
-            RECT 26.610 7.410 26.990 7.790 ; 
-            RECT 26.700 6.300 26.900 7.700 ; 
-            RECT 29.010 25.825 29.390 26.390 ; 
-            RECT 29.010 27.210 29.390 27.590 ; 
-            RECT 29.100 26.100 29.300 27.500 ; 
-            RECT 30.210 7.410 30.590 7.790 ; 
-            RECT 30.210 44.010 30.590 44.390 ; 
-            RECT 30.300 7.500 30.500 16.700 ; 
-            RECT 30.300 16.500 30.500 44.300 ; 
-            RECT 30.300 16.500 32.300 16.700 ; 
-            RECT 31.190 6.210 32.800 6.620 ; 
-            RECT 31.190 8.510 32.800 8.990 ; 
-            RECT 31.190 15.210 32.800 15.730 ; 
-            RECT 31.190 17.610 32.800 18.000 ; 
-            RECT 31.410 7.410 31.790 7.790 ; 
-            RECT 31.410 16.410 31.790 16.790 ; 
-            RECT 31.410 17.010 31.790 17.390 ; 
-            RECT 31.500 7.500 32.300 7.700 ; 
-            RECT 31.500 16.500 31.700 17.300 ; 
-            RECT 31.500 16.500 32.300 16.700 ; 
-            RECT 31.500 17.100 32.300 17.300 ; 
-            RECT 32.010 7.410 32.390 7.790 ; 
-            RECT 32.010 15.210 32.390 15.590 ; 
-            RECT 32.010 16.410 32.390 16.790 ; 
-            RECT 32.010 17.010 32.390 17.390 ; 
-            RECT 32.100 5.700 32.300 6.500 ; 
-            RECT 32.100 5.700 33.500 5.900 ; 
-            RECT 32.100 7.500 32.900 7.700 ; 
-            RECT 32.100 8.700 32.300 14.900 ; 
-            RECT 32.100 14.700 33.500 14.900 ; 
-            RECT 32.100 16.500 32.300 17.300 ; 
-            RECT 32.100 16.500 32.900 16.700 ; 
-            RECT 32.100 17.100 32.900 17.300 ; 
-            RECT 32.100 17.700 32.300 18.500 ; 
-            RECT 32.100 18.300 33.500 18.500 ; 
-            RECT 32.610 7.410 32.990 7.790 ; 
-            RECT 32.610 16.410 32.990 16.790 ; 
-            RECT 32.610 17.010 32.990 17.390 ; 
-            RECT 32.700 16.500 32.900 17.300 ; 
-            RECT 33.210 14.010 33.590 14.390 ; 
-            RECT 33.210 17.610 33.590 17.990 ; 
-            RECT 33.300 5.700 33.500 14.300 ; 
-            RECT 33.300 14.100 34.100 14.300 ; 
-            RECT 33.300 14.700 33.500 18.500 ; 
-            RECT 33.300 24.900 33.500 26.300 ; 
-            RECT 33.300 24.900 34.100 25.100 ; 
-            RECT 33.300 26.100 34.100 26.300 ; 
-            RECT 33.810 25.785 34.190 26.390 ; 
-            RECT 33.900 14.100 34.100 25.100 ; 
-            RECT 36.625 25.825 37.190 26.390 ; 
-            RECT 36.810 27.210 37.190 27.590 ; 
-            RECT 36.900 26.100 37.100 27.500 ; 
-            RECT 39.210 0.810 40.790 1.790 ; 
-            RECT 39.210 7.410 39.590 7.790 ; 
-            RECT 39.300 0.900 39.500 7.700 ; 
-            RECT 39.300 0.900 40.700 1.100 ; 
-            RECT 39.300 14.700 39.500 16.700 ; 
-            RECT 39.300 14.700 40.100 14.900 ; 
-            RECT 39.300 16.500 40.700 16.700 ; 
-            RECT 39.810 7.410 40.190 7.790 ; 
-            RECT 39.810 16.410 40.190 16.790 ; 
-            RECT 39.810 17.010 40.190 17.390 ; 
-            RECT 39.900 7.500 40.700 7.700 ; 
-            RECT 39.900 14.100 40.100 14.900 ; 
-            RECT 39.900 14.100 40.700 14.300 ; 
-            RECT 39.900 16.500 40.100 17.300 ; 
-            RECT 39.900 16.500 40.700 16.700 ; 
-            RECT 39.900 17.100 40.700 17.300 ; 
-            RECT 40.000 6.210 41.610 6.620 ; 
-            RECT 40.000 8.510 41.610 8.990 ; 
-            RECT 40.000 15.210 41.610 15.730 ; 
-            RECT 40.000 17.610 41.610 18.000 ; 
-            RECT 40.410 5.610 40.790 5.990 ; 
-            RECT 40.410 7.410 40.790 7.790 ; 
-            RECT 40.410 14.610 40.790 14.990 ; 
-            RECT 40.410 16.410 40.790 16.790 ; 
-            RECT 40.410 17.010 40.790 17.390 ; 
-            RECT 40.410 32.610 40.790 32.990 ; 
-            RECT 40.500 5.700 40.700 6.500 ; 
-            RECT 40.500 7.500 41.300 7.700 ; 
-            RECT 40.500 8.700 40.700 14.300 ; 
-            RECT 40.500 14.700 40.700 15.500 ; 
-            RECT 40.500 16.500 40.700 17.300 ; 
-            RECT 40.500 16.500 41.300 16.700 ; 
-            RECT 40.500 17.100 41.300 17.300 ; 
-            RECT 40.500 17.700 40.700 32.900 ; 
-            RECT 41.010 7.410 41.390 7.790 ; 
-            RECT 41.010 16.410 41.390 16.790 ; 
-            RECT 41.010 17.010 41.390 17.390 ; 
-            RECT 41.100 16.500 41.300 17.300 ; 
-            RECT 47.010 6.210 47.390 6.590 ; 
-            RECT 47.010 15.210 47.390 15.590 ; 
-            RECT 47.100 6.300 47.300 15.500 ; 
-            RECT 47.610 7.410 47.990 7.790 ; 
-            RECT 47.700 7.500 47.900 16.700 ; 
-            RECT 47.700 16.500 49.700 16.700 ; 
-            RECT 48.590 6.210 50.200 6.620 ; 
-            RECT 48.590 8.510 50.200 8.990 ; 
-            RECT 48.590 15.210 50.200 15.730 ; 
-            RECT 48.590 17.610 50.200 18.000 ; 
-            RECT 48.810 7.410 49.190 7.790 ; 
-            RECT 48.810 16.410 49.190 16.790 ; 
-            RECT 48.810 17.010 49.190 17.390 ; 
-            RECT 48.900 7.500 49.700 7.700 ; 
-            RECT 48.900 16.500 49.100 17.300 ; 
-            RECT 48.900 16.500 49.700 16.700 ; 
-            RECT 48.900 17.100 49.700 17.300 ; 
-            RECT 49.410 6.210 49.790 6.590 ; 
-            RECT 49.410 7.410 49.790 7.790 ; 
-            RECT 49.410 15.210 49.790 15.590 ; 
-            RECT 49.410 16.410 49.790 16.790 ; 
-            RECT 49.410 17.010 49.790 17.390 ; 
-            RECT 49.410 17.610 49.790 17.990 ; 
-            RECT 49.500 7.500 50.300 7.700 ; 
-            RECT 49.500 8.700 49.700 9.500 ; 
-            RECT 49.500 9.300 50.900 9.500 ; 
-            RECT 49.500 16.500 49.700 17.300 ; 
-            RECT 49.500 16.500 50.300 16.700 ; 
-            RECT 49.500 17.100 50.300 17.300 ; 
-            RECT 50.010 7.410 50.390 7.790 ; 
-            RECT 50.010 16.410 50.390 16.790 ; 
-            RECT 50.010 17.010 50.390 17.390 ; 
-            RECT 50.100 16.500 50.300 17.300 ; 
-            RECT 50.610 7.410 50.990 7.790 ; 
-            RECT 50.610 17.610 50.990 17.990 ; 
-            RECT 50.700 7.500 50.900 9.500 ; 
-            RECT 50.700 9.300 50.900 17.900 ; 
-            RECT 55.145 4.570 55.790 7.820 ; 
-            RECT 55.410 6.210 55.790 6.590 ; 
-            RECT 57.705 25.785 58.190 26.390 ; 
-            RECT 57.900 26.100 58.700 26.300 ; 
-            RECT 58.410 5.610 58.790 5.990 ; 
-            RECT 58.500 5.700 58.700 26.300 ; 
-            RECT 60.530 6.210 67.470 6.620 ; 
-            RECT 60.530 8.610 67.470 9.000 ; 
-            RECT 60.590 25.785 62.200 26.390 ; 
-            RECT 60.590 32.495 62.200 32.990 ; 
-            RECT 60.810 7.410 61.190 7.790 ; 
-            RECT 60.810 40.410 61.190 40.790 ; 
-            RECT 60.810 44.010 61.190 44.390 ; 
-            RECT 60.900 7.500 61.700 7.700 ; 
-            RECT 60.900 40.500 61.100 44.300 ; 
-            RECT 61.410 7.410 61.790 7.790 ; 
-            RECT 61.410 26.010 61.790 26.390 ; 
-            RECT 61.410 32.610 61.790 32.990 ; 
-            RECT 61.500 7.500 62.300 7.700 ; 
-            RECT 62.010 7.410 62.390 7.790 ; 
-            RECT 62.100 7.500 62.900 7.700 ; 
-            RECT 62.610 7.410 62.990 7.790 ; 
-            RECT 62.700 7.500 63.500 7.700 ; 
-            RECT 63.210 7.410 63.590 7.790 ; 
-            RECT 63.300 7.500 64.100 7.700 ; 
-            RECT 63.810 6.210 64.190 6.590 ; 
-            RECT 63.810 7.410 64.190 7.790 ; 
-            RECT 63.810 8.610 64.190 8.990 ; 
-            RECT 63.900 7.500 64.700 7.700 ; 
-            RECT 64.410 7.410 64.790 7.790 ; 
-            RECT 64.500 7.500 65.300 7.700 ; 
-            RECT 65.010 7.410 65.390 7.790 ; 
-            RECT 65.010 25.785 65.800 26.390 ; 
-            RECT 65.010 26.010 65.390 26.390 ; 
-            RECT 65.010 30.210 65.390 30.590 ; 
-            RECT 65.100 7.500 65.900 7.700 ; 
-            RECT 65.100 26.100 65.300 30.500 ; 
-            RECT 65.610 7.410 65.990 7.790 ; 
-            RECT 65.700 7.500 66.500 7.700 ; 
-            RECT 66.210 7.410 66.590 7.790 ; 
-            RECT 66.300 7.500 67.100 7.700 ; 
-            RECT 66.810 7.410 67.190 7.790 ; 
-            RECT 67.410 40.410 67.790 40.790 ; 
-            RECT 67.410 40.410 68.200 40.890 ; 
-            RECT 70.410 6.210 70.790 6.590 ; 
-            RECT 70.410 14.610 70.790 14.990 ; 
-            RECT 70.410 40.410 70.790 40.790 ; 
-            RECT 70.500 6.300 70.700 26.300 ; 
-            RECT 70.500 26.100 70.700 40.700 ; 
-            RECT 70.500 26.100 71.300 26.300 ; 
-            RECT 71.010 25.785 71.390 26.390 ; 
-            RECT 72.210 25.785 72.590 26.390 ; 
-            RECT 72.210 26.610 72.590 26.990 ; 
-            RECT 72.300 26.100 72.500 26.900 ; 
-            RECT 74.610 29.010 74.990 29.390 ; 
-            RECT 74.610 43.410 74.990 43.790 ; 
-            RECT 74.700 27.300 74.900 43.700 ; 
-            RECT 74.700 27.300 75.500 27.500 ; 
-            RECT 75.210 25.980 75.805 29.230 ; 
-            RECT 79.410 27.810 79.790 28.190 ; 
-            RECT 79.410 32.610 79.790 32.990 ; 
-            RECT 79.500 27.900 79.700 32.900 ; 
-            RECT 80.010 27.210 80.390 27.590 ; 
-            RECT 80.100 27.300 80.300 28.700 ; 
-            RECT 80.100 28.500 81.500 28.700 ; 
-            RECT 80.610 28.410 80.990 28.790 ; 
-            RECT 80.610 29.010 80.990 29.390 ; 
-            RECT 80.700 28.500 80.900 29.300 ; 
-            RECT 80.700 28.500 81.500 28.700 ; 
-            RECT 80.700 29.100 81.500 29.300 ; 
-            RECT 80.800 27.645 82.410 28.190 ; 
-            RECT 80.800 29.915 82.410 30.590 ; 
-            RECT 81.210 27.810 81.590 28.190 ; 
-            RECT 81.210 28.410 81.590 28.790 ; 
-            RECT 81.210 29.010 81.590 29.390 ; 
-            RECT 81.210 30.210 81.590 30.590 ; 
-            RECT 81.210 44.010 81.590 44.390 ; 
-            RECT 81.300 28.500 81.500 29.300 ; 
-            RECT 81.300 28.500 82.100 28.700 ; 
-            RECT 81.300 29.100 82.100 29.300 ; 
-            RECT 81.300 30.300 81.500 44.300 ; 
-            RECT 81.810 28.410 82.190 28.790 ; 
-            RECT 81.810 29.010 82.190 29.390 ; 
-            RECT 81.900 28.500 82.100 29.300 ; 
-            RECT 85.410 44.010 86.990 66.590 ; 
-            RECT 86.010 44.010 86.390 44.390 ; 
-            RECT 86.100 44.100 86.300 66.500 ; 
-            RECT 88.410 30.210 88.790 30.590 ; 
-            RECT 88.500 29.100 88.700 30.500 ; 
-            RECT 88.500 29.100 90.500 29.300 ; 
-            RECT 89.390 27.645 91.000 28.190 ; 
-            RECT 89.390 29.915 91.000 30.590 ; 
-            RECT 89.610 28.410 89.990 28.790 ; 
-            RECT 89.610 29.010 89.990 29.390 ; 
-            RECT 89.700 28.500 89.900 29.300 ; 
-            RECT 89.700 28.500 90.500 28.700 ; 
-            RECT 89.700 29.100 90.500 29.300 ; 
-            RECT 90.210 27.810 90.590 28.190 ; 
-            RECT 90.210 28.410 90.590 28.790 ; 
-            RECT 90.210 29.010 90.590 29.390 ; 
-            RECT 90.300 28.500 90.500 29.300 ; 
-            RECT 90.300 30.300 90.500 31.100 ; 
-            RECT 90.300 30.900 91.700 31.100 ; 
-            RECT 91.410 27.810 91.790 28.190 ; 
-            RECT 91.500 27.900 91.700 31.100 ; 
+            RECT 3.810 29.010 4.190 29.390 ; 
+            RECT 3.900 27.300 4.100 29.300 ; 
+            RECT 3.900 27.300 4.700 27.500 ; 
+            RECT 4.410 25.980 4.960 29.230 ; 
+            RECT 8.610 0.810 10.790 1.790 ; 
+            RECT 8.610 29.010 8.990 29.390 ; 
+            RECT 8.700 0.900 8.900 29.300 ; 
+            RECT 8.700 0.900 10.700 1.100 ; 
+            RECT 9.675 26.080 11.625 27.985 ; 
+            RECT 9.725 29.960 11.575 31.680 ; 
+            RECT 9.725 29.960 20.275 31.680 ; 
+            RECT 9.810 28.410 10.190 28.790 ; 
+            RECT 9.810 29.010 10.190 29.390 ; 
+            RECT 9.900 28.500 10.100 29.300 ; 
+            RECT 9.900 28.500 10.700 28.700 ; 
+            RECT 9.900 29.100 10.700 29.300 ; 
+            RECT 10.410 28.410 10.790 28.790 ; 
+            RECT 10.410 29.010 10.790 29.390 ; 
+            RECT 10.500 28.500 10.700 29.300 ; 
+            RECT 10.500 28.500 11.300 28.700 ; 
+            RECT 10.500 29.100 11.300 29.300 ; 
+            RECT 11.010 28.410 11.390 28.790 ; 
+            RECT 11.010 29.010 11.390 29.390 ; 
+            RECT 11.100 28.500 11.300 29.300 ; 
+            RECT 18.375 26.080 20.325 27.985 ; 
+            RECT 18.425 29.960 20.275 31.680 ; 
+            RECT 18.810 28.410 19.190 28.790 ; 
+            RECT 18.810 29.010 19.190 29.390 ; 
+            RECT 18.900 28.500 19.100 29.300 ; 
+            RECT 18.900 28.500 19.700 28.700 ; 
+            RECT 18.900 29.100 19.700 29.300 ; 
+            RECT 19.410 28.410 19.790 28.790 ; 
+            RECT 19.410 29.010 19.790 29.390 ; 
+            RECT 19.500 28.500 19.700 29.300 ; 
+            RECT 24.350 37.305 31.750 38.860 ; 
+            RECT 27.210 28.410 27.590 28.790 ; 
+            RECT 27.210 29.010 27.590 29.390 ; 
+            RECT 27.300 28.500 27.500 29.300 ; 
+            RECT 27.300 28.500 28.100 28.700 ; 
+            RECT 27.300 29.100 28.100 29.300 ; 
+            RECT 27.400 27.650 29.010 28.190 ; 
+            RECT 27.400 29.920 29.010 30.590 ; 
+            RECT 27.810 27.810 28.190 28.190 ; 
+            RECT 27.810 28.410 28.190 28.790 ; 
+            RECT 27.810 29.010 28.190 29.390 ; 
+            RECT 27.900 28.500 28.100 29.300 ; 
+            RECT 27.900 28.500 28.700 28.700 ; 
+            RECT 27.900 29.100 28.700 29.300 ; 
+            RECT 27.900 30.300 28.100 31.100 ; 
+            RECT 27.900 30.900 29.900 31.100 ; 
+            RECT 28.410 28.410 28.790 28.790 ; 
+            RECT 28.410 29.010 28.790 29.390 ; 
+            RECT 28.500 28.500 28.700 29.300 ; 
+            RECT 29.610 28.410 29.990 28.790 ; 
+            RECT 29.700 28.500 29.900 31.100 ; 
+            RECT 35.010 24.210 35.390 24.590 ; 
+            RECT 35.010 27.810 35.390 28.190 ; 
+            RECT 35.100 24.300 35.300 28.100 ; 
+            RECT 35.775 26.080 37.725 27.985 ; 
+            RECT 35.825 29.960 37.675 31.680 ; 
+            RECT 35.825 29.960 46.375 31.680 ; 
+            RECT 36.210 28.410 36.590 28.790 ; 
+            RECT 36.210 29.010 36.590 29.390 ; 
+            RECT 36.300 28.500 36.500 29.300 ; 
+            RECT 36.300 28.500 37.100 28.700 ; 
+            RECT 36.300 29.100 37.100 29.300 ; 
+            RECT 36.810 28.410 37.190 28.790 ; 
+            RECT 36.810 29.010 37.190 29.390 ; 
+            RECT 36.900 28.500 37.100 29.300 ; 
+            RECT 44.475 26.080 46.425 27.985 ; 
+            RECT 44.525 29.960 46.375 31.680 ; 
+            RECT 44.610 28.410 44.990 28.790 ; 
+            RECT 44.610 29.010 44.990 29.390 ; 
+            RECT 44.700 28.500 44.900 29.300 ; 
+            RECT 44.700 28.500 45.500 28.700 ; 
+            RECT 44.700 29.100 45.500 29.300 ; 
+            RECT 45.210 28.410 45.590 28.790 ; 
+            RECT 45.210 29.010 45.590 29.390 ; 
+            RECT 45.300 28.500 45.500 29.300 ; 
+            RECT 45.300 28.500 46.100 28.700 ; 
+            RECT 45.300 29.100 46.100 29.300 ; 
+            RECT 45.810 28.410 46.190 28.790 ; 
+            RECT 45.810 29.010 46.190 29.390 ; 
+            RECT 45.900 28.500 46.100 29.300 ; 
+            RECT 47.010 27.810 47.390 28.190 ; 
+            RECT 47.010 36.210 47.390 36.590 ; 
+            RECT 47.100 27.900 47.300 36.500 ; 
+            RECT 53.390 27.650 55.000 28.190 ; 
+            RECT 53.390 29.920 55.000 30.590 ; 
+            RECT 53.610 28.410 53.990 28.790 ; 
+            RECT 53.610 29.010 53.990 29.390 ; 
+            RECT 53.700 28.500 53.900 29.300 ; 
+            RECT 53.700 28.500 54.500 28.700 ; 
+            RECT 53.700 29.100 54.500 29.300 ; 
+            RECT 54.210 27.810 54.590 28.190 ; 
+            RECT 54.210 28.410 54.590 28.790 ; 
+            RECT 54.210 29.010 54.590 29.390 ; 
+            RECT 54.300 28.500 54.500 29.300 ; 
+            RECT 54.300 30.300 54.500 31.100 ; 
+            RECT 54.300 30.900 55.700 31.100 ; 
+            RECT 55.410 11.010 55.790 11.390 ; 
+            RECT 55.500 11.100 55.700 31.100 ; 
+            RECT 59.010 23.010 59.390 23.390 ; 
+            RECT 59.010 29.010 59.390 29.390 ; 
+            RECT 59.100 23.100 59.300 27.500 ; 
+            RECT 59.100 27.300 59.300 29.300 ; 
+            RECT 59.100 27.300 59.900 27.500 ; 
+            RECT 59.610 25.980 60.220 29.230 ; 
+            RECT 62.610 4.410 62.990 4.790 ; 
+            RECT 62.610 4.410 63.200 4.805 ; 
+            RECT 67.410 4.385 67.960 4.790 ; 
+            RECT 67.410 25.410 67.790 25.790 ; 
+            RECT 67.500 4.500 67.700 25.700 ; 
+            RECT 70.410 4.410 70.790 4.790 ; 
+            RECT 70.410 4.410 70.790 4.805 ; 
+            RECT 70.500 4.500 71.300 4.700 ; 
+            RECT 71.010 5.610 71.390 5.990 ; 
+            RECT 71.100 4.500 71.300 5.900 ; 
+            RECT 91.410 4.385 91.940 4.790 ; 
+            RECT 91.410 24.210 91.790 24.590 ; 
+            RECT 91.500 4.500 91.700 24.500 ; 
+            RECT 94.600 4.385 96.210 4.790 ; 
+            RECT 94.600 11.010 96.210 11.475 ; 
+            RECT 95.010 4.410 95.390 4.790 ; 
+            RECT 95.010 6.210 95.390 6.590 ; 
+            RECT 95.010 11.010 95.390 11.390 ; 
+            RECT 95.100 6.300 95.300 11.300 ; 
+            RECT 97.410 19.410 97.790 19.790 ; 
+            RECT 97.410 23.010 97.790 23.390 ; 
             RECT 97.410 27.810 97.790 28.190 ; 
-            RECT 97.410 30.210 97.790 30.590 ; 
-            RECT 97.500 27.900 97.700 30.500 ; 
-            RECT 98.010 28.410 98.390 28.790 ; 
-            RECT 98.010 29.010 98.390 29.390 ; 
-            RECT 98.100 28.500 98.300 29.300 ; 
-            RECT 98.100 28.500 98.900 28.700 ; 
-            RECT 98.100 29.100 98.900 29.300 ; 
-            RECT 98.200 27.645 99.810 28.190 ; 
-            RECT 98.200 29.915 99.810 30.590 ; 
-            RECT 98.610 27.810 98.990 28.190 ; 
-            RECT 98.610 28.410 98.990 28.790 ; 
-            RECT 98.610 29.010 98.990 29.390 ; 
-            RECT 98.610 30.210 98.990 30.590 ; 
-            RECT 98.700 28.500 98.900 29.300 ; 
-            RECT 98.700 28.500 99.500 28.700 ; 
-            RECT 98.700 29.100 99.500 29.300 ; 
-            RECT 99.210 28.410 99.590 28.790 ; 
-            RECT 99.210 29.010 99.590 29.390 ; 
-            RECT 99.300 28.500 99.500 29.300 ; 
-            RECT 104.585 25.980 104.990 29.230 ; 
-            RECT 104.700 27.300 105.500 27.500 ; 
-            RECT 105.210 29.010 105.590 29.390 ; 
-            RECT 105.300 27.300 105.500 29.300 ; 
-            RECT 107.610 7.410 108.590 8.990 ; 
-            RECT 108.210 8.610 108.590 8.990 ; 
-            RECT 108.300 7.500 108.500 8.900 ; 
+            RECT 97.500 19.500 97.700 23.300 ; 
+            RECT 97.500 23.100 97.700 28.100 ; 
+            RECT 98.800 4.385 99.590 4.790 ; 
+            RECT 99.210 4.410 99.590 4.790 ; 
+            RECT 99.210 8.610 99.590 8.990 ; 
+            RECT 99.300 4.500 99.500 8.900 ; 
+            RECT 101.200 19.110 101.990 19.790 ; 
+            RECT 101.610 19.410 101.990 19.790 ; 
+            RECT 104.610 4.385 105.400 4.790 ; 
+            RECT 104.610 19.410 104.990 19.790 ; 
+            RECT 104.700 4.500 104.900 19.700 ; 
+            RECT 105.810 4.385 106.600 4.790 ; 
+            RECT 105.810 5.010 106.190 5.390 ; 
+            RECT 105.900 4.500 106.100 5.300 ; 
+            RECT 109.280 4.570 109.790 7.820 ; 
+            RECT 109.500 6.300 110.300 6.500 ; 
+            RECT 110.010 7.410 110.390 7.790 ; 
+            RECT 110.010 22.410 110.390 22.790 ; 
+            RECT 110.100 6.300 110.300 22.700 ; 
+            RECT 113.610 5.610 113.990 5.990 ; 
+            RECT 113.700 5.700 113.900 7.700 ; 
+            RECT 113.700 7.500 115.700 7.700 ; 
+            RECT 114.590 6.210 116.200 6.625 ; 
+            RECT 114.590 8.515 116.200 8.990 ; 
+            RECT 114.810 7.410 115.190 7.790 ; 
+            RECT 114.900 7.500 115.700 7.700 ; 
+            RECT 115.410 6.210 115.790 6.590 ; 
+            RECT 115.410 7.410 115.790 7.790 ; 
+            RECT 115.410 8.610 115.790 8.990 ; 
+            RECT 115.410 23.010 115.790 23.390 ; 
+            RECT 115.500 8.700 115.700 23.300 ; 
+            RECT 119.610 23.010 121.190 45.590 ; 
+            RECT 120.210 23.010 120.590 23.390 ; 
+            RECT 120.300 23.100 120.500 45.500 ; 
+            RECT 122.610 5.010 122.990 5.390 ; 
+            RECT 122.700 5.100 122.900 9.500 ; 
+            RECT 122.700 9.300 124.100 9.500 ; 
+            RECT 123.210 7.410 123.590 7.790 ; 
+            RECT 123.300 7.500 124.100 7.700 ; 
+            RECT 123.400 6.210 125.010 6.625 ; 
+            RECT 123.400 8.515 125.010 8.990 ; 
+            RECT 123.810 5.010 124.190 5.390 ; 
+            RECT 123.810 7.410 124.190 7.790 ; 
+            RECT 123.900 5.100 124.100 6.500 ; 
+            RECT 123.900 7.500 124.700 7.700 ; 
+            RECT 123.900 7.500 125.900 7.700 ; 
+            RECT 123.900 8.700 124.100 9.500 ; 
+            RECT 124.410 7.410 124.790 7.790 ; 
+            RECT 125.610 6.210 125.990 6.590 ; 
+            RECT 125.700 6.300 125.900 7.700 ; 
+            RECT 131.990 6.210 133.600 6.625 ; 
+            RECT 131.990 8.515 133.600 8.990 ; 
+            RECT 132.210 7.410 132.590 7.790 ; 
+            RECT 132.300 7.500 133.100 7.700 ; 
+            RECT 132.810 6.210 133.190 6.590 ; 
+            RECT 132.810 7.410 133.190 7.790 ; 
+            RECT 132.900 8.700 133.100 9.500 ; 
+            RECT 132.900 9.300 134.300 9.500 ; 
+            RECT 134.010 6.210 134.390 6.590 ; 
+            RECT 134.100 6.300 134.300 9.500 ; 
+            RECT 137.610 7.410 137.990 7.790 ; 
+            RECT 137.700 6.300 137.900 7.700 ; 
+            RECT 137.700 6.300 138.500 6.500 ; 
+            RECT 138.210 4.570 138.820 7.820 ; 
         LAYER Metal4 ;
-            RECT 0.810 13.410 3.590 14.990 ; 
-            RECT 0.810 14.010 1.190 14.390 ; 
-            RECT 0.900 14.100 3.500 14.300 ; 
-            RECT 3.210 14.010 3.590 14.390 ; 
-            RECT 21.210 43.410 30.590 44.990 ; 
-            RECT 21.210 44.010 21.590 44.390 ; 
-            RECT 21.300 44.100 30.500 44.300 ; 
-            RECT 24.810 13.410 32.390 14.990 ; 
-            RECT 24.810 14.010 25.190 14.390 ; 
-            RECT 24.900 14.100 32.300 14.300 ; 
-            RECT 26.610 6.810 32.390 8.390 ; 
-            RECT 26.610 7.410 26.990 7.790 ; 
-            RECT 26.700 7.500 32.300 7.700 ; 
-            RECT 29.010 27.210 29.390 27.590 ; 
-            RECT 29.100 27.300 37.100 27.500 ; 
-            RECT 30.210 7.410 30.590 7.790 ; 
-            RECT 30.210 43.410 60.590 44.990 ; 
-            RECT 30.210 44.010 30.590 44.390 ; 
-            RECT 30.300 44.100 60.500 44.300 ; 
-            RECT 31.410 14.010 32.990 15.590 ; 
-            RECT 32.010 6.810 40.790 8.390 ; 
-            RECT 32.010 7.410 32.390 7.790 ; 
-            RECT 32.010 13.410 33.590 14.990 ; 
-            RECT 32.010 14.610 49.790 16.190 ; 
-            RECT 32.010 15.210 32.390 15.590 ; 
-            RECT 32.100 7.500 40.700 7.700 ; 
-            RECT 32.100 14.100 32.300 15.500 ; 
-            RECT 32.100 14.100 33.500 14.300 ; 
-            RECT 32.100 15.300 49.700 15.500 ; 
-            RECT 33.210 14.010 33.590 14.390 ; 
-            RECT 33.210 17.010 49.790 18.590 ; 
-            RECT 33.210 17.610 33.590 17.990 ; 
-            RECT 33.300 17.700 49.700 17.900 ; 
-            RECT 36.810 27.210 37.190 27.590 ; 
-            RECT 36.900 27.300 80.300 27.500 ; 
-            RECT 39.210 7.410 39.590 7.790 ; 
-            RECT 40.410 5.610 40.790 5.990 ; 
-            RECT 40.410 6.810 49.790 8.390 ; 
-            RECT 40.410 7.410 40.790 7.790 ; 
-            RECT 40.410 32.610 40.790 32.990 ; 
-            RECT 40.500 5.700 58.700 5.900 ; 
-            RECT 40.500 7.500 49.700 7.700 ; 
-            RECT 40.500 32.700 61.700 32.900 ; 
-            RECT 47.010 6.210 47.390 6.590 ; 
-            RECT 47.010 15.210 47.390 15.590 ; 
-            RECT 47.100 6.300 49.700 6.500 ; 
-            RECT 47.610 7.410 47.990 7.790 ; 
-            RECT 49.410 6.210 49.790 6.590 ; 
-            RECT 49.410 6.810 50.390 8.390 ; 
-            RECT 49.410 7.410 49.790 7.790 ; 
-            RECT 49.410 15.210 49.790 15.590 ; 
-            RECT 49.410 17.010 50.990 18.590 ; 
-            RECT 49.410 17.610 49.790 17.990 ; 
-            RECT 49.500 7.500 50.300 7.700 ; 
-            RECT 49.500 17.700 50.900 17.900 ; 
-            RECT 50.100 6.300 50.300 7.700 ; 
-            RECT 50.100 6.300 55.700 6.500 ; 
-            RECT 50.610 6.810 64.190 8.390 ; 
-            RECT 50.610 7.410 50.990 7.790 ; 
-            RECT 50.610 17.610 50.990 17.990 ; 
-            RECT 50.700 7.500 64.100 7.700 ; 
-            RECT 55.410 6.210 55.790 6.590 ; 
-            RECT 58.410 5.610 58.790 5.990 ; 
-            RECT 60.300 43.500 60.500 44.300 ; 
-            RECT 60.300 43.500 67.100 43.700 ; 
-            RECT 60.810 40.410 61.190 40.790 ; 
-            RECT 60.810 44.010 61.190 44.390 ; 
-            RECT 60.900 40.500 67.700 40.700 ; 
-            RECT 61.410 25.410 65.390 26.990 ; 
-            RECT 61.410 26.010 61.790 26.390 ; 
-            RECT 61.410 32.610 61.790 32.990 ; 
-            RECT 61.500 26.100 65.300 26.300 ; 
-            RECT 61.500 32.700 79.700 32.900 ; 
-            RECT 63.810 6.210 64.190 6.590 ; 
-            RECT 63.810 7.410 64.190 7.790 ; 
-            RECT 63.810 8.610 64.190 8.990 ; 
-            RECT 63.900 6.300 70.700 6.500 ; 
-            RECT 63.900 8.700 108.500 8.900 ; 
-            RECT 65.010 26.010 65.390 26.390 ; 
-            RECT 65.010 30.210 65.390 30.590 ; 
-            RECT 65.100 30.300 81.500 30.500 ; 
-            RECT 66.210 43.410 67.790 44.390 ; 
-            RECT 66.810 42.810 74.990 44.390 ; 
-            RECT 66.810 44.010 67.190 44.390 ; 
-            RECT 66.900 43.500 67.100 44.300 ; 
-            RECT 66.900 43.500 74.900 43.700 ; 
-            RECT 67.410 40.410 67.790 40.790 ; 
-            RECT 67.500 40.500 70.700 40.700 ; 
-            RECT 70.410 6.210 70.790 6.590 ; 
-            RECT 70.410 40.410 70.790 40.790 ; 
-            RECT 72.210 26.610 72.590 26.990 ; 
-            RECT 72.300 26.700 90.500 26.900 ; 
-            RECT 74.610 28.410 98.990 29.990 ; 
-            RECT 74.610 29.010 74.990 29.390 ; 
-            RECT 74.610 43.410 74.990 43.790 ; 
-            RECT 74.700 29.100 98.900 29.300 ; 
-            RECT 79.410 27.810 79.790 28.190 ; 
-            RECT 79.410 32.610 79.790 32.990 ; 
-            RECT 79.500 27.900 81.500 28.100 ; 
-            RECT 80.010 27.210 80.390 27.590 ; 
-            RECT 81.210 27.810 81.590 28.190 ; 
-            RECT 81.210 30.210 81.590 30.590 ; 
-            RECT 81.210 43.410 106.790 44.990 ; 
-            RECT 81.210 44.010 81.590 44.390 ; 
-            RECT 81.300 44.100 106.700 44.300 ; 
-            RECT 86.010 44.010 86.390 44.390 ; 
-            RECT 88.410 30.210 88.790 30.590 ; 
-            RECT 88.500 30.300 98.900 30.500 ; 
-            RECT 90.210 27.810 90.590 28.190 ; 
-            RECT 90.300 26.700 90.500 28.100 ; 
-            RECT 90.300 27.900 91.700 28.100 ; 
-            RECT 91.410 27.810 91.790 28.190 ; 
+            RECT 3.810 29.010 4.190 29.390 ; 
+            RECT 3.900 29.100 10.700 29.300 ; 
+            RECT 8.610 29.010 8.990 29.390 ; 
+            RECT 9.675 26.080 11.625 27.985 ; 
+            RECT 9.725 29.960 46.375 34.490 ; 
+            RECT 10.410 29.010 10.790 29.390 ; 
+            RECT 10.500 29.100 19.700 29.300 ; 
+            RECT 18.375 26.080 20.325 27.985 ; 
+            RECT 19.410 29.010 19.790 29.390 ; 
+            RECT 19.500 29.100 28.100 29.300 ; 
+            RECT 24.350 31.690 31.750 38.860 ; 
+            RECT 27.810 27.810 28.190 28.190 ; 
+            RECT 27.810 29.010 28.190 29.390 ; 
+            RECT 27.900 27.900 35.300 28.100 ; 
+            RECT 27.900 29.100 37.100 29.300 ; 
+            RECT 29.610 28.410 29.990 28.790 ; 
+            RECT 29.700 28.500 54.500 28.700 ; 
+            RECT 35.010 27.810 35.390 28.190 ; 
+            RECT 35.775 26.080 37.725 27.985 ; 
+            RECT 36.810 29.010 37.190 29.390 ; 
+            RECT 36.900 29.100 45.500 29.300 ; 
+            RECT 44.475 26.080 46.425 27.985 ; 
+            RECT 45.210 29.010 45.590 29.390 ; 
+            RECT 45.300 29.100 59.300 29.300 ; 
+            RECT 47.010 27.810 47.390 28.190 ; 
+            RECT 47.100 27.900 54.500 28.100 ; 
+            RECT 54.210 27.810 54.590 28.190 ; 
+            RECT 54.210 28.410 54.590 28.790 ; 
+            RECT 54.300 27.900 97.700 28.100 ; 
+            RECT 55.410 11.010 55.790 11.390 ; 
+            RECT 55.500 11.100 95.300 11.300 ; 
+            RECT 57.810 22.410 59.390 23.990 ; 
+            RECT 57.810 23.010 58.190 23.390 ; 
+            RECT 57.900 23.100 59.300 23.300 ; 
+            RECT 59.010 22.410 97.190 23.990 ; 
+            RECT 59.010 23.010 59.390 23.390 ; 
+            RECT 59.010 29.010 59.390 29.390 ; 
+            RECT 59.100 23.100 97.100 23.300 ; 
+            RECT 62.610 4.410 62.990 4.790 ; 
+            RECT 62.700 4.500 70.700 4.700 ; 
+            RECT 70.410 4.410 70.790 4.790 ; 
+            RECT 71.010 5.610 71.390 5.990 ; 
+            RECT 71.100 5.700 113.900 5.900 ; 
+            RECT 95.010 3.810 99.590 5.390 ; 
+            RECT 95.010 4.410 95.390 4.790 ; 
+            RECT 95.010 6.210 95.390 6.590 ; 
+            RECT 95.010 11.010 95.390 11.390 ; 
+            RECT 95.100 4.500 99.500 4.700 ; 
+            RECT 95.100 6.300 115.700 6.500 ; 
+            RECT 96.900 22.500 97.100 23.300 ; 
+            RECT 96.900 22.500 100.700 22.700 ; 
+            RECT 97.410 19.410 97.790 19.790 ; 
+            RECT 97.410 23.010 97.790 23.390 ; 
             RECT 97.410 27.810 97.790 28.190 ; 
-            RECT 97.410 30.210 97.790 30.590 ; 
-            RECT 97.500 27.900 98.900 28.100 ; 
-            RECT 98.610 27.810 98.990 28.190 ; 
-            RECT 98.610 28.410 105.590 29.990 ; 
-            RECT 98.610 29.010 98.990 29.390 ; 
-            RECT 98.610 30.210 98.990 30.590 ; 
-            RECT 98.700 29.100 105.500 29.300 ; 
-            RECT 105.210 29.010 105.590 29.390 ; 
-            RECT 106.410 44.010 106.790 44.390 ; 
-            RECT 108.210 8.610 108.590 8.990 ; 
+            RECT 97.500 19.500 101.900 19.700 ; 
+            RECT 99.210 4.410 99.590 4.790 ; 
+            RECT 99.210 8.610 99.590 8.990 ; 
+            RECT 99.300 8.700 115.700 8.900 ; 
+            RECT 99.810 22.410 101.390 23.390 ; 
+            RECT 100.410 21.810 110.390 23.390 ; 
+            RECT 100.410 23.010 100.790 23.390 ; 
+            RECT 100.500 22.500 100.700 23.300 ; 
+            RECT 100.500 22.500 110.300 22.700 ; 
+            RECT 101.610 19.410 101.990 19.790 ; 
+            RECT 101.700 19.500 104.900 19.700 ; 
+            RECT 104.610 19.410 104.990 19.790 ; 
+            RECT 105.810 5.010 106.190 5.390 ; 
+            RECT 105.900 5.100 124.100 5.300 ; 
+            RECT 110.010 6.810 133.190 8.390 ; 
+            RECT 110.010 7.410 110.390 7.790 ; 
+            RECT 110.010 22.410 110.390 22.790 ; 
+            RECT 110.100 7.500 133.100 7.700 ; 
+            RECT 113.610 5.610 113.990 5.990 ; 
+            RECT 115.410 6.210 115.790 6.590 ; 
+            RECT 115.410 8.610 115.790 8.990 ; 
+            RECT 115.410 22.410 140.990 23.990 ; 
+            RECT 115.410 23.010 115.790 23.390 ; 
+            RECT 115.500 23.100 140.900 23.300 ; 
+            RECT 120.210 23.010 120.590 23.390 ; 
+            RECT 122.610 5.010 122.990 5.390 ; 
+            RECT 123.810 5.010 124.190 5.390 ; 
+            RECT 125.610 6.210 125.990 6.590 ; 
+            RECT 125.700 6.300 133.100 6.500 ; 
+            RECT 132.810 6.210 133.190 6.590 ; 
+            RECT 132.810 6.810 137.990 8.390 ; 
+            RECT 132.810 7.410 133.190 7.790 ; 
+            RECT 132.900 6.300 134.300 6.500 ; 
+            RECT 132.900 7.500 137.900 7.700 ; 
+            RECT 134.010 6.210 134.390 6.590 ; 
+            RECT 137.610 7.410 137.990 7.790 ; 
+            RECT 140.610 23.010 140.990 23.390 ; 
         LAYER Metal5 ;
-            RECT 3.210 14.010 4.620 14.390 ; 
-            RECT 4.240 4.240 23.645 23.645 ; 
-            RECT 21.210 44.010 22.365 44.390 ; 
-            RECT 21.985 25.645 59.645 63.305 ; 
-            RECT 24.500 13.700 25.500 14.700 ; 
-            RECT 60.500 43.700 61.500 44.700 ; 
-            RECT 66.810 44.010 68.025 44.390 ; 
-            RECT 67.645 25.645 105.305 63.305 ; 
-            RECT 106.100 43.700 107.100 44.700 ; 
+            RECT 9.675 26.080 11.625 27.985 ; 
+            RECT 9.675 26.080 20.325 27.985 ; 
+            RECT 18.350 4.245 37.755 23.650 ; 
+            RECT 18.375 26.080 20.325 27.985 ; 
+            RECT 24.050 0.000 32.050 5.645 ; 
+            RECT 24.050 4.245 32.050 5.645 ; 
+            RECT 35.775 26.080 37.725 27.985 ; 
+            RECT 35.775 26.080 46.425 27.985 ; 
+            RECT 44.475 26.080 46.425 27.985 ; 
+            RECT 57.810 23.010 58.940 23.390 ; 
+            RECT 58.560 4.245 96.220 41.905 ; 
+            RECT 97.100 22.700 98.100 23.700 ; 
+            RECT 100.410 23.010 101.880 23.390 ; 
+            RECT 101.500 4.245 139.160 41.905 ; 
+            RECT 140.300 22.700 141.300 23.700 ; 
         LAYER TopMetal1 ;
-            RECT 5.120 5.120 22.760 22.760 ; 
-            RECT 21.120 13.380 25.630 15.020 ; 
-            RECT 22.545 26.205 59.085 62.745 ; 
-            RECT 57.445 43.380 61.630 45.020 ; 
-            RECT 68.205 26.205 104.745 62.745 ; 
-            RECT 103.105 43.380 107.230 45.020 ; 
+            RECT 13.280 25.630 42.820 28.430 ; 
+            RECT 19.230 5.125 36.870 22.765 ; 
+            RECT 26.050 20.765 30.050 26.330 ; 
+            RECT 59.120 4.805 95.660 41.345 ; 
+            RECT 94.020 22.380 98.230 24.020 ; 
+            RECT 102.060 4.805 138.600 41.345 ; 
+            RECT 136.960 22.380 141.430 24.020 ; 
     END 
 END hh_tripler 
 END LIBRARY 

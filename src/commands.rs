@@ -16,6 +16,7 @@ use std::path::Path;
 
 pub const DESIGN: &str = "design/tripler.toml";
 pub const DEVICES: &str = "build/pcells/devices.gds";
+pub const GDS: &str = "build/gds/hh_tripler.gds";
 /// The netlist that `make` builds, which follows the design without `make update-views`
 pub const NETLIST: &str = "build/cells/hh_tripler.spice";
 
@@ -134,30 +135,44 @@ pub fn lef(design_path: &Path, devices_path: &Path, output: &Path) -> Result<()>
     Ok(())
 }
 
-/// Drawn resistance of each RF feed, from the top cell's metal and cuts.
+/// Drawn resistance and estimated inductance of each RF feed, as a table.
 pub fn wires(design_path: &Path, devices_path: &Path) -> Result<()> {
     let (cell, drawn, devices) = drawn(design_path, devices_path)?;
-    let mut rows = Vec::new();
-    for feed in &tripler::RF_FEEDS {
-        let (from, from_electrodes) = resistance::electrodes(&cell, &drawn, &devices, feed.net, feed.from)?;
-        let (to, to_electrodes) = resistance::electrodes(&cell, &drawn, &devices, feed.net, feed.to)?;
-        let figure = resistance::between(&drawn.shapes, feed.net, &from_electrodes, &to_electrodes)
-            .with_context(|| format!("{} from {from} to {to}", feed.net))?;
-        rows.push((feed.net, from, to, figure));
-    }
+    let report = tripler::wires::report(&cell, &drawn, &devices)?;
     println!(
-        "{} wires: raster of the top cell's metal at {} nm and its cuts, {}; metal inside the device cells is left out",
+        "{} wires: raster of the top cell's metal at {} nm and its cuts, {} and {}; metal inside the device cells is left out",
         drawn.name,
         resistance::PITCH_NM,
-        resistance::CORNER
+        resistance::CORNER,
+        resistance::HIGH_CORNER
     );
-    for (net, from, to, figure) in rows {
-        println!(
-            "{net:<6} {from:<10} {to:<10} {:>8} Ohm {:>8} cells",
-            resistance::significant(figure.ohm),
-            figure.cells
+    print!("{}", report.table()?);
+    Ok(())
+}
+
+/// The wires bench as sign-off runs it: the kit's values checked, the drawing checked against
+/// the GDS under sign-off, and `name = value` figures.
+pub fn bench_wires(design_path: &Path, devices_path: &Path, gds_path: &Path) -> Result<()> {
+    for (file, check) in [
+        (resistance::kit_file(), resistance::check_against_kit as fn(&str) -> Result<()>),
+        (layout::inductance::kit_file(), layout::inductance::check_against_kit),
+    ] {
+        let text = std::fs::read_to_string(&file).with_context(|| format!("cannot read the kit file {}", file.display()))?;
+        check(&text).with_context(|| format!("against {}", file.display()))?;
+    }
+    let (cell, drawn, devices) = drawn(design_path, devices_path)?;
+    let drawing = layout::gds::bytes(&drawn, &devices)?;
+    let signed = std::fs::read(gds_path).with_context(|| format!("cannot read the GDS {}", gds_path.display()))?;
+    if drawing != signed {
+        anyhow::bail!(
+            "{} is not the drawing of {} with {}; run make",
+            gds_path.display(),
+            design_path.display(),
+            devices_path.display()
         );
     }
+    let report = tripler::wires::report(&cell, &drawn, &devices)?;
+    print!("{}", report.lines()?);
     Ok(())
 }
 

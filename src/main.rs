@@ -1,6 +1,6 @@
 use anyhow::Result;
 use clap::{Parser, Subcommand};
-use hone_harmonic::commands::{self, DESIGN, DEVICES, NETLIST, PREDICTION};
+use hone_harmonic::commands::{self, DESIGN, DEVICES, GDS, NETLIST, PREDICTION};
 use hone_harmonic::sim::bench::{BENCH, OP_BENCH};
 use hone_harmonic::netlist::Form;
 use std::path::PathBuf;
@@ -44,7 +44,7 @@ enum Command {
         #[arg(long, default_value = DEVICES)]
         devices: PathBuf,
         /// GDS file
-        #[arg(long, default_value = "build/gds/hh_tripler.gds")]
+        #[arg(long, default_value = GDS)]
         output: PathBuf,
     },
     /// Writes the cell's LEF abstract
@@ -59,7 +59,7 @@ enum Command {
         #[arg(long, default_value = "build/lef/hh_tripler.lef")]
         output: PathBuf,
     },
-    /// Drawn resistance of the RF feeds, from the cell's own metal and cuts
+    /// Drawn resistance and estimated inductance of the RF feeds, from the cell's own metal and cuts
     Wires {
         /// Targets and first-cut sizes
         #[arg(long, default_value = DESIGN)]
@@ -163,6 +163,18 @@ enum CommandBench {
         #[arg(long, default_value = PREDICTION)]
         prediction: PathBuf,
     },
+    /// The wires bench: drawn resistance and estimated inductance of the RF feeds
+    Wires {
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
+        design: PathBuf,
+        /// Device GDS that pcells/devices.py drew
+        #[arg(long, default_value = DEVICES)]
+        devices: PathBuf,
+        /// The cell's GDS under sign-off, which must be this drawing
+        #[arg(long, default_value = GDS)]
+        gds: PathBuf,
+    },
 }
 
 fn main() {
@@ -191,5 +203,6 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Bench { bench: CommandBench::Harmonic { body, prediction } } => commands::bench_harmonic(&body, &prediction),
         Command::Bench { bench: CommandBench::Op { body } } => commands::bench_op(&body),
+        Command::Bench { bench: CommandBench::Wires { design, devices, gds } } => commands::bench_wires(&design, &devices, &gds),
     }
 }

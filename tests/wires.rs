@@ -1,11 +1,13 @@
-//! Drawn resistance of the RF feeds on the cell as drawn, and bad input that fails.
+//! Drawn resistance of the RF feeds on the cell as drawn, the wires bench, and bad input that fails.
 
 mod common;
 
 use hone_harmonic::layout::device::{self, DeviceCell};
-use hone_harmonic::layout::resistance::{self, End};
+use hone_harmonic::layout::geom::Rect;
+use hone_harmonic::layout::resistance::{self, Electrode, End};
 use hone_harmonic::layout::{self, Drawn};
 use hone_harmonic::rules::Layer;
+use hone_harmonic::tripler::wires::spread_pct;
 use hone_harmonic::{circuit::Cell, design::Design, tripler};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -26,35 +28,95 @@ fn wires(design: &Path, devices: &Path) -> std::process::Output {
     )
 }
 
+fn cuts_within(drawn: &Drawn, net: &str, layer: Layer, area: &Rect) -> usize {
+    drawn.shapes.iter().filter(|(l, r, n)| *l == layer && n == net && area.contains(r)).count()
+}
+
 #[test]
-fn rfin_feed_matches_the_sum_of_its_drawn_pieces() {
-    // Sum of the drawn rectangles listed below, in the cell's nm. CIN's terminal on
-    // RFIN is its bottom plate, MINUS on Metal5.
-    //   pin RFIN, Metal3  (0, 14010) to (1190, 14390), held at one potential
-    //   Via3, one cut     (905, 14105) to (1095, 14295)                              9 Ohm
-    //   Metal4 band       (810, 13410) to (3590, 14990), 1580 wide; from the Via3 cut's
-    //                     centre at x = 1000 to the Via4 cut's at x = 3400, 2400 / 1580
-    //                     = 1.52 squares of 0.088 Ohm                            0.134 Ohm
-    //   Via4, one cut     (3305, 14105) to (3495, 14295)                              9 Ohm
-    //   Metal5 tab        (3210, 14010) to (4620, 14390), 380 wide; from the cut's
-    //                     centre at x = 3400 to the plate's edge at x = 4240, 840 / 380
-    //                     = 2.21 squares of 0.088 Ohm                            0.195 Ohm
-    //   CIN.MINUS         the plate from x = -600 in its cell, placed at dx = 4840, held
-    // Sum 18.33 Ohm. The spreading from the cuts into the band and the tab is left out.
-    let pieces = 9.0 + 1.52 * 0.088 + 9.0 + 2.21 * 0.088;
+fn unit_base_feed_matches_a_count_of_its_cuts_and_squares() {
+    // Q3A's own base feed, from CIN's top plate to its base strip, counted by hand:
+    //   TopMetal1 stem, 4.265 um at 4.0 um wide, 1.07 squares
+    //   TopMetal1 bar from the root to the left node, 13.05 um at 2.8 um, 4.66 squares
+    //                                                   5.73 squares of 0.018 Ohm  0.103 Ohm
+    //   TopVia1, 6 cuts of 2.2 Ohm at the node                                    0.367 Ohm
+    //   Metal5 from the node to the unit, 4.35 um at 1.905 um, 2.28 squares
+    //                                                       of 0.088 Ohm          0.201 Ohm
+    //   Via4, Via3, Via2 and Via1, 20 cuts of 9 Ohm each                          1.800 Ohm
+    // Sum 2.471 Ohm. The spreading from the cuts into the bars and the base strip is left out.
+    let pieces = 5.73 * 0.018 + 2.2 / 6.0 + 2.28 * 0.088 + 4.0 * 9.0 / 20.0;
     let (cell, drawn, devices) = drawn();
 
-    // the sum holds while RFIN is still drawn with one cut of each
-    let cuts = |layer: Layer| drawn.shapes.iter().filter(|(l, _, n)| *l == layer && n == "RFIN").count();
-    assert_eq!((cuts(Layer::Via3), cuts(Layer::Via4)), (1, 1), "RFIN is drawn anew; list its pieces again");
-    let (_, pin) = resistance::electrodes(&cell, &drawn, &devices, "RFIN", End::Pin).unwrap();
-    let (label, plate) = resistance::electrodes(&cell, &drawn, &devices, "RFIN", End::Device("CIN")).unwrap();
-    assert_eq!(label, "CIN.MINUS");
-    assert_eq!(plate[0].layer, Layer::Metal5);
-    assert_eq!(plate[0].rect.x0, 4240);
+    // the count holds while the feed is drawn as counted
+    let base = drawn.feeds.iter().find(|f| f.name == "base").unwrap();
+    let (_, branch) = base.branches.iter().find(|(unit, _)| unit == "Q3A").unwrap();
+    let sizes: Vec<(Layer, i64, i64)> = branch.iter().map(|b| (b.layer, b.length_nm, b.width_nm)).collect();
+    assert_eq!(
+        sizes,
+        vec![(Layer::TopMetal1, 4_265, 4_000), (Layer::TopMetal1, 13_050, 2_800), (Layer::Metal5, 4_350, 1_905)],
+        "the base feed is drawn anew; count it again"
+    );
+    let (_, strips) = resistance::electrodes(&cell, &drawn, &devices, "B3", End::Device("Q3")).unwrap();
+    let strip = strips.iter().find(|e| e.name == "Q3A.B").unwrap().rect;
+    let stack = Rect::new(strip.x0, strip.y1 - 2_000, strip.x1, strip.y1 + 100);
+    for layer in [Layer::Via1, Layer::Via2, Layer::Via3, Layer::Via4] {
+        assert_eq!(cuts_within(&drawn, "B3", layer, &stack), 20, "{}", layer.name());
+    }
+    let node = Rect::new(strip.x0 + 4_350 - 1_300, stack.y0, strip.x0 + 4_350 + 3_300, stack.y1);
+    assert_eq!(cuts_within(&drawn, "B3", Layer::TopVia1, &node), 6);
 
-    let figure = resistance::between(&drawn.shapes, "RFIN", &pin, &plate).unwrap();
+    let (_, plate) = resistance::electrodes(&cell, &drawn, &devices, "B3", End::Device("CIN")).unwrap();
+    let one: Vec<Electrode> = strips.into_iter().filter(|e| e.name == "Q3A.B").collect();
+    let figure = resistance::between(&drawn.shapes, "B3", &plate, &one).unwrap();
     assert!((figure.ohm / pieces - 1.0).abs() < 0.10, "{} Ohm against {pieces} Ohm from the pieces", figure.ohm);
+}
+
+/// The wires rows of the sign-off configuration, each figure with its limit.
+fn wires_rows() -> Vec<(String, f64)> {
+    let text = std::fs::read_to_string(common::root().join("signoff/tripler.toml")).unwrap();
+    let config: toml::Value = toml::from_str(&text).unwrap();
+    config["spec"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .filter_map(|row| {
+            let figure = row["figure"].as_str()?.strip_prefix("wires.")?;
+            Some((figure.to_string(), row["max"].as_float().or_else(|| row["max"].as_integer().map(|v| v as f64))?))
+        })
+        .collect()
+}
+
+#[test]
+fn a_feed_just_past_each_limit_reads_past_it() {
+    let rows = wires_rows();
+    let names: Vec<&str> = rows.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(
+        names,
+        ["rfin_ohm", "base_ohm", "base_spread_pct", "base_length_spread_pct", "collector_ohm", "rfout_ohm"]
+    );
+    for (figure, limit) in rows {
+        if figure.ends_with("_ohm") {
+            // a Metal2 bar 1 um wide of 2 % more or fewer squares than the limit
+            for (factor, over) in [(1.02, true), (0.98, false)] {
+                let squares = factor * limit / 0.088;
+                let length = (squares * 1_000.0).round() as i64 + 1_000;
+                let shapes = vec![(Layer::Metal2, Rect::new(0, 0, length, 1_000), "N".to_string())];
+                let a = Electrode { name: "A".into(), layer: Layer::Metal2, rect: Rect::new(0, 0, 500, 1_000) };
+                let b = Electrode { name: "B".into(), layer: Layer::Metal2, rect: Rect::new(length - 500, 0, length, 1_000) };
+                let ohm = resistance::between(&shapes, "N", &[a], &[b]).unwrap().ohm;
+                assert_eq!(ohm > limit, over, "{figure}: {ohm} Ohm against {limit}");
+            }
+        } else {
+            // four units, one of them just past the limit, first and last
+            let past = 1.0 + (limit + 0.1) / 100.0;
+            let within = 1.0 + (limit - 0.1) / 100.0;
+            for values in [[past, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, past], [1.0 / past, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, 1.0 / past]] {
+                assert!(spread_pct(&values).unwrap() > limit, "{figure}: {values:?}");
+            }
+            for values in [[within, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, within]] {
+                assert!(spread_pct(&values).unwrap() < limit, "{figure}: {values:?}");
+            }
+        }
+    }
 }
 
 #[test]
@@ -72,22 +134,76 @@ fn missing_ends_fail() {
 }
 
 #[test]
+fn missing_layer_of_a_feed_fails() {
+    let (cell, mut drawn, devices) = drawn();
+    let (_, plate) = resistance::electrodes(&cell, &drawn, &devices, "B3", End::Device("CIN")).unwrap();
+    let (_, bases) = resistance::electrodes(&cell, &drawn, &devices, "B3", End::Device("Q3")).unwrap();
+    drawn.shapes.retain(|(layer, _, net)| !(*layer == Layer::Via2 && net == "B3"));
+    let message = format!("{:#}", resistance::between(&drawn.shapes, "B3", &plate, &bases).unwrap_err());
+    assert!(message.contains("not joined by metal"), "{message}");
+    drawn.shapes.retain(|(_, _, net)| net != "B3");
+    let message = format!("{:#}", resistance::between(&drawn.shapes, "B3", &plate, &bases).unwrap_err());
+    assert!(message.contains("no drawn shapes"), "{message}");
+}
+
+#[test]
 fn command_prints_every_feed() {
     let run = wires(&common::root().join("design/tripler.toml"), common::devices());
     let stdout = String::from_utf8_lossy(&run.stdout);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     let lines: Vec<&str> = stdout.lines().collect();
-    assert_eq!(lines.len(), 1 + tripler::RF_FEEDS.len(), "{stdout}");
-    assert!(lines[0].contains("raster") && lines[0].contains("typical") && lines[0].contains("left out"), "{}", lines[0]);
-    for (line, feed) in lines[1..].iter().zip(&tripler::RF_FEEDS) {
+    assert!(lines[0].contains("raster") && lines[0].contains("typical") && lines[0].contains("high"), "{}", lines[0]);
+    for (line, (name, feed)) in lines[2..].iter().zip(&tripler::RF_FEEDS) {
         let fields: Vec<&str> = line.split_whitespace().collect();
-        assert_eq!(fields[0], feed.net, "{line}");
-        let ohm: f64 = fields[3].parse().unwrap();
-        assert!(ohm > 0.0 && ohm.is_finite(), "{line}");
-        assert_eq!(fields[4], "Ohm", "{line}");
-        let cells: usize = fields[5].parse().unwrap();
-        assert!(cells > 0, "{line}");
+        assert_eq!((fields[0], fields[1]), (*name, feed.net), "{line}");
+        let typical: f64 = fields[4].parse().unwrap();
+        let high: f64 = fields[5].parse().unwrap();
+        assert!(typical > 0.0 && high > typical, "{line}");
     }
+    assert!(stdout.contains("base feed of each unit") && stdout.contains("Q3D"), "{stdout}");
+}
+
+#[test]
+fn bench_fails_on_a_gds_that_is_not_the_drawing() {
+    let dir = tempfile::tempdir().unwrap();
+    let gds = dir.path().join("cell.gds");
+    let design = common::root().join("design/tripler.toml");
+    let layout = common::tool(
+        &["layout", "--design", design.to_str().unwrap(), "--devices", common::devices().to_str().unwrap(), "--output", gds.to_str().unwrap()],
+        &common::root(),
+    );
+    assert!(layout.status.success(), "{}", String::from_utf8_lossy(&layout.stderr));
+    let bench = |gds: &Path| {
+        common::tool(
+            &[
+                "bench",
+                "wires",
+                "--design",
+                design.to_str().unwrap(),
+                "--devices",
+                common::devices().to_str().unwrap(),
+                "--gds",
+                gds.to_str().unwrap(),
+            ],
+            &common::root(),
+        )
+    };
+    let run = bench(&gds);
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    for (figure, _) in wires_rows() {
+        assert!(stdout.lines().any(|l| l.starts_with(&format!("{figure} = "))), "{figure}: {stdout}");
+    }
+    let mut bytes = std::fs::read(&gds).unwrap();
+    let last = bytes.len() - 10;
+    bytes[last] ^= 1;
+    std::fs::write(&gds, bytes).unwrap();
+    let run = bench(&gds);
+    assert!(!run.status.success());
+    assert!(run.stdout.is_empty());
+    assert!(String::from_utf8_lossy(&run.stderr).contains("is not the drawing"), "{}", String::from_utf8_lossy(&run.stderr));
+    let run = bench(&dir.path().join("absent.gds"));
+    assert!(!run.status.success() && run.stdout.is_empty());
 }
 
 #[test]

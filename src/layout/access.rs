@@ -100,14 +100,21 @@ fn lift_metal1(router: &Router, terminal: &Terminal, label: String) -> Result<St
         .iter()
         .map(|p| if horizontal { Rect::centred(*p, y, g.cut, g.cut) } else { Rect::centred(x, *p, g.cut, g.cut) })
         .collect();
-    let reach = (g.cut / 2 + value(Layer::Metal2, RuleKind::EndEnclosure)).max(BAR_LENGTH / 2);
+    // the bar covers the cuts with their end enclosure, and is at least BAR_LENGTH long
+    let reach = g.cut / 2 + value(Layer::Metal2, RuleKind::EndEnclosure);
+    let (low, high) = (first.min(along) - reach, last.max(along) + reach);
+    let short = (BAR_LENGTH - (high - low)).max(0);
+    let (low, high) = (low - short / 2, high + short - short / 2);
     let (bar, strip) = if horizontal {
-        (Rect::new(first.min(x) - reach, y - g.wire / 2, last.max(x) + reach, y + g.wire / 2),
+        (Rect::new(low, y - g.wire / 2, high, y + g.wire / 2),
          Rect::new(first - g.pad / 2, y - g.pad / 2, last + g.pad / 2, y + g.pad / 2))
     } else {
-        (Rect::new(x - g.wire / 2, first.min(y) - reach, x + g.wire / 2, last.max(y) + reach),
+        (Rect::new(x - g.wire / 2, low, x + g.wire / 2, high),
          Rect::new(x - g.pad / 2, first - g.pad / 2, x + g.pad / 2, last + g.pad / 2))
     };
+    // The bar stays over its terminal where the terminal is long enough, since two resistor
+    // heads side by side are only 0.22 um apart.
+    let bar = within(bar, r, horizontal);
     // one Metal3 block over the cuts and the entry, so that a wire leaving the entry merges with it
     let block = strip.union(&Rect::centred(ex, ey, g.pad, g.pad));
     let mut fenced: Vec<(Layer, Rect)> = cuts.iter().map(|c| (Layer::Via1, *c)).collect();
@@ -226,6 +233,26 @@ fn clear_row(router: &Router, column: usize, y: i64, taken: &[Node]) -> usize {
         .filter(|row| *row < grid.rows)
         .find(|row| !crowds(*row))
         .unwrap_or(centre)
+}
+
+/// A bar moved along its length to lie within a terminal that is at least as long.
+fn within(bar: Rect, terminal: Rect, horizontal: bool) -> Rect {
+    let shift = |low: i64, high: i64, floor: i64, ceiling: i64| {
+        if high - low > ceiling - floor {
+            0
+        } else if low < floor {
+            floor - low
+        } else if high > ceiling {
+            ceiling - high
+        } else {
+            0
+        }
+    };
+    if horizontal {
+        bar.translate(shift(bar.x0, bar.x1, terminal.x0, terminal.x1), 0)
+    } else {
+        bar.translate(0, shift(bar.y0, bar.y1, terminal.y0, terminal.y1))
+    }
 }
 
 fn closest<T, F: Fn(&T) -> i64>(items: &[T], distance: F) -> Option<&T> {

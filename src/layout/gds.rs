@@ -77,10 +77,16 @@ pub fn library(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) -> Result<
 /// gds21's own save drops its buffered file without flushing it, so a failure in the last bytes
 /// would go unreported and leave a short GDS.
 pub fn write(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>, path: &Path) -> Result<()> {
+    let bytes = bytes(drawn, devices)?;
+    crate::output::write_with(path, |temporary| Ok(std::fs::write(temporary, &bytes)?))
+}
+
+/// The GDS bytes of a drawn cell, as `write` writes them.
+pub fn bytes(drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) -> Result<Vec<u8>> {
     let library = library(drawn, devices)?;
     let mut bytes = Vec::new();
     library.write(&mut bytes).map_err(gds_error).context("gds21 cannot encode the library")?;
-    crate::output::write_with(path, |temporary| Ok(std::fs::write(temporary, &bytes)?))
+    Ok(bytes)
 }
 
 /// gds21 shows its errors in debug form; we keep the message underneath
@@ -130,7 +136,7 @@ mod tests {
         let shapes: Vec<_> = router.shapes(&routed).into_iter().map(|(l, r)| (l, r, "A".to_string())).collect();
         let outline = Rect::new(-1000, -1000, 10 * p + 1000, 10 * p + 1000);
         let pin = Label { net: "A".to_string(), layer: Layer::Metal3, rect: Rect::centred(6 * p, 7 * p, 380, 380) };
-        let drawn = Drawn { name: "top".to_string(), placements: vec![], shapes, pins: vec![pin], outline };
+        let drawn = Drawn { name: "top".to_string(), placements: vec![], shapes, pins: vec![pin], outline, feeds: vec![] };
         let dir = tempfile::tempdir().unwrap();
         let path = dir.path().join("top.gds");
         write(&drawn, &BTreeMap::new(), &path).unwrap();

@@ -7,8 +7,10 @@
 
 pub mod access;
 pub mod device;
+pub mod feeds;
 pub mod geom;
 pub mod gds;
+pub mod inductance;
 pub mod resistance;
 pub mod route;
 
@@ -52,6 +54,8 @@ pub struct Drawn {
     pub shapes: Vec<(Layer, Rect, String)>,
     pub pins: Vec<Label>,
     pub outline: Rect,
+    /// Bars of the RF feeds that the floorplan drew.
+    pub feeds: Vec<feeds::FeedBars>,
 }
 
 impl Drawn {
@@ -154,8 +158,10 @@ pub struct Floorplan {
     pub ports: BTreeMap<String, (Side, i64)>,
     /// Nets routed first, most critical first; the rest follow by name.
     pub net_order: Vec<String>,
-    /// Nets drawn three tracks wide where the band is free: supplies and the RF path.
+    /// Nets drawn three tracks wide where the band is free.
     pub wide_nets: Vec<String>,
+    /// RF feeds that the floorplan draws itself, in the same coordinates as the corners.
+    pub straps: feeds::Straps,
 }
 
 /// A net that the router could not finish.
@@ -184,6 +190,7 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Flo
             ports: floorplan.ports.clone(),
             net_order: order.clone(),
             wide_nets: floorplan.wide_nets.clone(),
+            straps: floorplan.straps.clone(),
         };
         match draw_once(cell, devices, &plan) {
             Ok(drawn) => return Ok(drawn),
@@ -239,7 +246,7 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
     for (device, placement) in unit_devices.iter().zip(&placements) {
         let device_cell = &devices[&placement.cell];
         for (terminal_name, net) in device.kind.terminals().iter().zip(&device.nets) {
-            if *terminal_name == "S" {
+            if *terminal_name == "S" || floorplan.straps.taken.iter().any(|(u, t)| *u == placement.device && t == terminal_name) {
                 continue;
             }
             let terminal = lifted(device_cell, terminal_name)?;
@@ -264,6 +271,9 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
         let bbox = devices[&placement.cell].bbox.translate(placement.dx, placement.dy);
         extent = Some(extent.map_or(bbox, |e| e.union(&bbox)));
     }
+    for (_, rect, _) in &floorplan.straps.shapes {
+        extent = extent.map(|e| e.union(rect));
+    }
     let extent = extent.context("the cell has no devices")?;
     let reach = MIM_PAD_GAP + MIM_PAD + value(Layer::TopMetal1, RuleKind::MinWidth);
     let outline = extent.expand(reach + OUTLINE_MARGIN);
@@ -278,6 +288,16 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
         for (layer, rect) in &devices[&placement.cell].metal {
             obstacles.push(Obstacle { layer: *layer, rect: rect.translate(placement.dx, placement.dy), net: None });
         }
+    }
+
+    // straps and their keep-outs are obstacles to every other net
+    for (layer, rect, net) in &floorplan.straps.shapes {
+        let net = net_index(net).with_context(|| format!("a strap is on {net}, which is no net of the cell"))?;
+        obstacles.push(Obstacle { layer: *layer, rect: rect.expand(feeds::clearance(rect)), net: Some(net) });
+    }
+    for (layer, rect, net) in &floorplan.straps.keep_out {
+        let net = net_index(net).with_context(|| format!("a keep-out is for {net}, which is no net of the cell"))?;
+        obstacles.push(Obstacle { layer: *layer, rect: *rect, net: Some(net) });
     }
 
     let mut router = Router::new(grid, geometry, &obstacles);
@@ -318,9 +338,35 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
         shapes.extend(plate_cuts(&router, &taken).into_iter().map(|(l, r)| (l, r, nets[*net].clone())));
     }
 
-    // port pins run from an edge node out to the outline
+    // strap joins, where the router takes a strap's net on to its other terminals
+    for (net_name, layer, rect) in &floorplan.straps.joins {
+        let net = net_index(net_name).with_context(|| format!("a strap joins {net_name}, which is no net of the cell"))?;
+        let node = join_node(&router, *layer, *rect, net)
+            .with_context(|| format!("no free track node inside the {} join of {net_name}", layer.name()))?;
+        router.claim(node, net)?;
+        entries.entry(net).or_default().push(node);
+    }
+
+    // strap pins grow to the outline; other port pins run from an edge node out to it
     let mut pins = Vec::new();
-    for port in &cell.ports {
+    let mut feeds = floorplan.straps.feeds.clone();
+    for pin in &floorplan.straps.pins {
+        let (strap, label) = strap_pin(pin, outline);
+        shapes.push((pin.layer, strap, pin.net.clone()));
+        pins.push(Label { net: pin.net.clone(), layer: pin.layer, rect: label });
+        if let Some(feed) = feeds.iter_mut().find(|f| Some(&f.name) == pin.feed.as_ref()) {
+            let (grown, width) = match pin.side {
+                Side::Left | Side::Right => (strap.width() - pin.rect.width(), pin.rect.height()),
+                Side::Top | Side::Bottom => (strap.height() - pin.rect.height(), pin.rect.width()),
+            };
+            let bar = feeds::Bar { layer: pin.layer, length_nm: grown, width_nm: width };
+            feed.bars.push((bar, 1.0));
+            for (_, branch) in &mut feed.branches {
+                branch.push(bar);
+            }
+        }
+    }
+    for port in cell.ports.iter().filter(|p| !floorplan.straps.pins.iter().any(|s| s.net == p.name)) {
         let net = net_index(&port.name).expect("ports are nets");
         let (side, along) = *floorplan
             .ports
@@ -344,9 +390,10 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
             shapes.extend(router.widen(*net, &routed, 1).into_iter().map(|(l, r)| (l, r, nets[*net].clone())));
         }
     }
+    shapes.extend(floorplan.straps.shapes.iter().cloned());
     shapes.sort_by(|a, b| (a.0, a.1, &a.2).cmp(&(b.0, b.1, &b.2)));
     shapes.dedup();
-    let drawn = Drawn { name: cell.name.clone(), placements, shapes, pins, outline };
+    let drawn = Drawn { name: cell.name.clone(), placements, shapes, pins, outline, feeds };
     Ok(drawn.translate(-outline.x0, -outline.y0))
 }
 
@@ -374,6 +421,44 @@ fn check_overlaps(placements: &[Placement], devices: &BTreeMap<String, DeviceCel
         }
     }
     Ok(())
+}
+
+/// A free node of a net whose pad lies inside a strap's join region, nearest its centre.
+fn join_node(router: &Router, layer: Layer, rect: Rect, net: usize) -> Option<Node> {
+    let metal = route::Metal::of(layer)?;
+    let half = router.geometry.pad / 2;
+    let inner = rect.expand(-half);
+    let (xc, yc) = rect.centre();
+    let grid = router.grid;
+    let mut best: Option<(i64, Node)> = None;
+    for column in grid.columns_within(inner.x0, inner.x1) {
+        for row in grid.rows_within(inner.y0, inner.y1) {
+            let node = Node { layer: metal, column, row };
+            if !router.usable(node, net) {
+                continue;
+            }
+            let (x, y) = grid.point(column, row);
+            let distance = (x - xc).abs() + (y - yc).abs();
+            if best.map_or(true, |(d, _)| distance < d) {
+                best = Some((distance, node));
+            }
+        }
+    }
+    best.map(|(_, node)| node)
+}
+
+/// Depth of a strap pin's label from the outline into the cell.
+const PIN_DEPTH: i64 = 1_000;
+
+/// A strap grown to the outline on its pin's side, and the pin's label rectangle at the edge.
+fn strap_pin(pin: &feeds::StrapPin, outline: Rect) -> (Rect, Rect) {
+    let r = pin.rect;
+    match pin.side {
+        Side::Left => (Rect::new(outline.x0, r.y0, r.x1, r.y1), Rect::new(outline.x0, r.y0, outline.x0 + PIN_DEPTH, r.y1)),
+        Side::Right => (Rect::new(r.x0, r.y0, outline.x1, r.y1), Rect::new(outline.x1 - PIN_DEPTH, r.y0, outline.x1, r.y1)),
+        Side::Bottom => (Rect::new(r.x0, outline.y0, r.x1, r.y1), Rect::new(r.x0, outline.y0, r.x1, outline.y0 + PIN_DEPTH)),
+        Side::Top => (Rect::new(r.x0, r.y0, r.x1, outline.y1), Rect::new(r.x0, outline.y1 - PIN_DEPTH, r.x1, outline.y1)),
+    }
 }
 
 /// The edge node nearest `along` on a side, and the Metal3 pin from it to the outline.

@@ -13,6 +13,7 @@ use crate::circuit::Cell;
 use crate::rules::Layer;
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, HashMap};
+use std::path::{Path, PathBuf};
 
 /// Raster pitch. Router tracks and wire edges lie on it; pads and cuts are off by a fraction
 /// of a cell, and a gap or width finer than the pitch is lost.
@@ -22,37 +23,192 @@ pub const MAX_ITERATIONS: usize = 50_000;
 /// Residual, relative to the drive, at which the solve stops.
 const TOLERANCE: f64 = 1e-10;
 
-/// Where the values of the two tables below come from.
+/// Where the typical values of the tables below come from.
 pub const CORNER: &str = "typical corner of ihp-sg13g2-extract.tech, first style";
+/// Where the high values come from.
+pub const HIGH_CORNER: &str = "high-resistance corner (hrhc, hrlc) of ihp-sg13g2-extract.tech, first style";
 
-/// Sheet resistance in Ohm a square, from the first extraction style of the kit's Magic rules,
-/// libs.tech/magic/ihp-sg13g2-extract.tech, which gives milliohm. Magic names TopMetal1 metal6.
-const SHEET_OHM: [(Layer, f64); 6] = [
-    (Layer::Metal1, 0.110),
-    (Layer::Metal2, 0.088),
-    (Layer::Metal3, 0.088),
-    (Layer::Metal4, 0.088),
-    (Layer::Metal5, 0.088),
-    (Layer::TopMetal1, 0.018),
+/// One layer's values in Ohm, typical and high, with the key of its line in the kit's Magic
+/// extraction rules, libs.tech/magic/ihp-sg13g2-extract.tech. The kit writes milliohm a
+/// square for a metal and milliohm a cut for a via; Magic names TopMetal1 metal6 and
+/// TopVia1 via5.
+struct Entry {
+    layer: Layer,
+    magic: &'static str,
+    typical: f64,
+    high: f64,
+}
+
+const SHEET_OHM: [Entry; 6] = [
+    Entry { layer: Layer::Metal1, magic: "(allm1)/metal1", typical: 0.110, high: 0.135 },
+    Entry { layer: Layer::Metal2, magic: "(allm2)/metal2", typical: 0.088, high: 0.103 },
+    Entry { layer: Layer::Metal3, magic: "(allm3)/metal3", typical: 0.088, high: 0.103 },
+    Entry { layer: Layer::Metal4, magic: "(allm4)/metal4", typical: 0.088, high: 0.103 },
+    Entry { layer: Layer::Metal5, magic: "(allm5)/metal5", typical: 0.088, high: 0.103 },
+    Entry { layer: Layer::TopMetal1, magic: "(allm6)/metal6", typical: 0.018, high: 0.021 },
 ];
 
-/// Resistance of one cut in Ohm, from the same style. Magic names TopVia1 via5.
-const CUT_OHM: [(Layer, f64); 5] = [
-    (Layer::Via1, 9.0),
-    (Layer::Via2, 9.0),
-    (Layer::Via3, 9.0),
-    (Layer::Via4, 9.0),
-    (Layer::TopVia1, 2.2),
+const CUT_OHM: [Entry; 5] = [
+    Entry { layer: Layer::Via1, magic: "via1", typical: 9.0, high: 20.0 },
+    Entry { layer: Layer::Via2, magic: "via2", typical: 9.0, high: 20.0 },
+    Entry { layer: Layer::Via3, magic: "via3", typical: 9.0, high: 20.0 },
+    Entry { layer: Layer::Via4, magic: "via4", typical: 9.0, high: 20.0 },
+    Entry { layer: Layer::TopVia1, magic: "via5", typical: 2.2, high: 4.0 },
 ];
 
 const METALS: [Layer; 6] = [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5, Layer::TopMetal1];
 
+/// A set of the kit's resistance values.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Values {
+    Typical,
+    High,
+}
+
+impl Values {
+    pub fn sheet_ohm(self, layer: Layer) -> Option<f64> {
+        self.find(&SHEET_OHM, layer)
+    }
+
+    pub fn cut_ohm(self, layer: Layer) -> Option<f64> {
+        self.find(&CUT_OHM, layer)
+    }
+
+    /// Where the set comes from.
+    pub fn corner(self) -> &'static str {
+        match self {
+            Values::Typical => CORNER,
+            Values::High => HIGH_CORNER,
+        }
+    }
+
+    /// The header of the set's block in the kit's extraction rules.
+    fn variants(self) -> &'static str {
+        match self {
+            Values::Typical => "(),(lvs)",
+            Values::High => "(hrhc),(hrlc)",
+        }
+    }
+
+    fn of(self, entry: &Entry) -> f64 {
+        match self {
+            Values::Typical => entry.typical,
+            Values::High => entry.high,
+        }
+    }
+
+    fn find(self, table: &[Entry], layer: Layer) -> Option<f64> {
+        table.iter().find(|entry| entry.layer == layer).map(|entry| self.of(entry))
+    }
+}
+
 pub fn sheet_ohm(layer: Layer) -> Option<f64> {
-    SHEET_OHM.iter().find(|(l, _)| *l == layer).map(|(_, ohm)| *ohm)
+    Values::Typical.sheet_ohm(layer)
 }
 
 pub fn cut_ohm(layer: Layer) -> Option<f64> {
-    CUT_OHM.iter().find(|(l, _)| *l == layer).map(|(_, ohm)| *ohm)
+    Values::Typical.cut_ohm(layer)
+}
+
+/// The kit's Magic extraction rules, under $PDK_ROOT or /opt/pdk.
+pub fn kit_file() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    Path::new(&root).join("ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech")
+}
+
+/// Compares both value sets with the `variants (),(lvs)` and `variants (hrhc),(hrlc)` blocks
+/// of the kit's Magic extraction rules, and fails naming every layer whose value differs or
+/// whose line is missing, doubled or unreadable.
+pub fn check_against_kit(text: &str) -> Result<()> {
+    let mut faults = Vec::new();
+    for values in [Values::Typical, Values::High] {
+        // the set's block
+        let header = values.variants();
+        let blocks = variant_blocks(text, header);
+        let block = match blocks.as_slice() {
+            [block] => block,
+            [] => {
+                faults.push(format!("the kit has no block `variants {header}`"));
+                continue;
+            }
+            _ => {
+                faults.push(format!("the kit has {} blocks `variants {header}`", blocks.len()));
+                continue;
+            }
+        };
+        for (keyword, table, quantity) in [("resist", &SHEET_OHM[..], "sheet"), ("contact", &CUT_OHM[..], "cut")] {
+            for entry in table {
+                // the layer's one line
+                let ours = values.of(entry);
+                let what = format!("{} {quantity} resistance in `variants {header}`", entry.layer.name());
+                let found: Vec<&Vec<&str>> = block
+                    .iter()
+                    .filter(|tokens| tokens.first() == Some(&keyword) && tokens.get(1) == Some(&entry.magic))
+                    .collect();
+                let tokens = match found.as_slice() {
+                    [tokens] => tokens,
+                    [] => {
+                        faults.push(format!("{what}: the kit has no line `{keyword} {}`", entry.magic));
+                        continue;
+                    }
+                    _ => {
+                        faults.push(format!("{what}: the kit has {} lines `{keyword} {}`", found.len(), entry.magic));
+                        continue;
+                    }
+                };
+                // A third field would be a corner adjustment, which changes the value we hold.
+                let [_, _, field] = tokens.as_slice() else {
+                    faults.push(format!("{what}: the kit's line `{}` is not one key and one value", tokens.join(" ")));
+                    continue;
+                };
+                // its value, milliohm in the kit
+                let Ok(milliohm) = field.parse::<f64>() else {
+                    faults.push(format!("{what}: the kit's value `{field}` does not parse"));
+                    continue;
+                };
+                let kit = milliohm / 1000.0;
+                if !kit.is_finite() || (kit - ours).abs() > 1e-9 {
+                    faults.push(format!("{what}: the kit gives {field} mOhm, ours is {} mOhm", milliohm_of(ours)));
+                }
+            }
+        }
+    }
+    if !faults.is_empty() {
+        bail!("our resistance values differ from the kit's Magic rules:\n  {}", faults.join("\n  "));
+    }
+    Ok(())
+}
+
+/// An Ohm value in milliohm, rounded to a thousandth so that 0.021 prints as 21.
+fn milliohm_of(ohm: f64) -> f64 {
+    (ohm * 1e6).round() / 1e3
+}
+
+/// Every block headed `variants <header>`, as the tokens of its lines without comments and
+/// blank lines. A block ends at the next `variants`, `style` or `end` line.
+fn variant_blocks<'a>(text: &'a str, header: &str) -> Vec<Vec<Vec<&'a str>>> {
+    let mut blocks = Vec::new();
+    let mut open: Option<Vec<Vec<&str>>> = None;
+    for line in text.lines() {
+        let tokens: Vec<&str> = line.split_whitespace().collect();
+        match tokens.first() {
+            None => continue,
+            Some(first) if first.starts_with('#') => continue,
+            Some(&"variants") | Some(&"style") | Some(&"end") => {
+                blocks.extend(open.take());
+                if tokens[0] == "variants" && tokens[1..].concat() == header {
+                    open = Some(Vec::new());
+                }
+            }
+            Some(_) => {
+                if let Some(block) = open.as_mut() {
+                    block.push(tokens);
+                }
+            }
+        }
+    }
+    blocks.extend(open);
+    blocks
 }
 
 /// A terminal or pin through which current enters or leaves the net's metal.
@@ -147,9 +303,20 @@ pub fn electrodes(
 }
 
 /// Resistance of the net's drawn metal between two groups of electrodes, each group joined
-/// as one.
+/// as one, on the kit's typical values.
 pub fn between(shapes: &[(Layer, Rect, String)], net: &str, from: &[Electrode], to: &[Electrode]) -> Result<Figure> {
-    solve(shapes, net, [from, to], MAX_ITERATIONS).map(|(figure, _)| figure)
+    between_at(shapes, net, from, to, Values::Typical)
+}
+
+/// The same on a chosen set of the kit's values.
+pub fn between_at(
+    shapes: &[(Layer, Rect, String)],
+    net: &str,
+    from: &[Electrode],
+    to: &[Electrode],
+    values: Values,
+) -> Result<Figure> {
+    solve(shapes, net, [from, to], MAX_ITERATIONS, values).map(|(figure, _)| figure)
 }
 
 /// Which group an electrode cell belongs to, and which of the group's electrodes.
@@ -191,7 +358,13 @@ impl Raster {
 }
 
 /// The figure and the iterations that the solve took.
-fn solve(shapes: &[(Layer, Rect, String)], net: &str, groups: [&[Electrode]; 2], limit: usize) -> Result<(Figure, usize)> {
+fn solve(
+    shapes: &[(Layer, Rect, String)],
+    net: &str,
+    groups: [&[Electrode]; 2],
+    limit: usize,
+    values: Values,
+) -> Result<(Figure, usize)> {
     let own: Vec<(Layer, Rect)> = shapes.iter().filter(|(_, _, n)| n == net).map(|(l, r, _)| (*l, *r)).collect();
     if own.is_empty() {
         bail!("net {net} has no drawn shapes");
@@ -248,7 +421,7 @@ fn solve(shapes: &[(Layer, Rect, String)], net: &str, groups: [&[Electrode]; 2],
     // in a fixed order, so that the sums and the printed figures repeat
     keys.sort();
     for ((metal, column, row), a) in keys {
-        let conductance = 1.0 / sheet_ohm(METALS[metal]).expect("every metal has a sheet resistance");
+        let conductance = 1.0 / values.sheet_ohm(METALS[metal]).expect("every metal has a sheet resistance");
         for neighbour in [(metal, column + 1, row), (metal, column, row + 1)] {
             if let Some(&b) = raster.index.get(&neighbour) {
                 let edge = raster.held[a].is_some() != raster.held[b].is_some();
@@ -258,7 +431,7 @@ fn solve(shapes: &[(Layer, Rect, String)], net: &str, groups: [&[Electrode]; 2],
     }
 
     // cuts, each shared over the cells it covers on both metals
-    let mut cuts: Vec<(Layer, Rect)> = own.iter().filter(|(l, _)| cut_ohm(*l).is_some()).copied().collect();
+    let mut cuts: Vec<(Layer, Rect)> = own.iter().filter(|(l, _)| values.cut_ohm(*l).is_some()).copied().collect();
     cuts.sort();
     cuts.dedup();
     for (layer, rect) in cuts {
@@ -270,7 +443,7 @@ fn solve(shapes: &[(Layer, Rect, String)], net: &str, groups: [&[Electrode]; 2],
                 Some((*low, *high))
             })
             .collect();
-        let conductance = 1.0 / (cut_ohm(layer).expect("filtered to cuts") * pairs.len() as f64);
+        let conductance = 1.0 / (values.cut_ohm(layer).expect("filtered to cuts") * pairs.len() as f64);
         for (low, high) in pairs {
             raster.link(low, high, conductance);
         }
@@ -483,11 +656,34 @@ mod tests {
 
     #[test]
     fn straight_bar_is_its_squares() {
-        for (layer, sheet) in [(Layer::Metal2, 0.088), (Layer::TopMetal1, 0.018)] {
+        for (values, layer, sheet) in [
+            (Values::Typical, Layer::Metal2, 0.088),
+            (Values::Typical, Layer::TopMetal1, 0.018),
+            (Values::High, Layer::Metal2, 0.103),
+            (Values::High, Layer::TopMetal1, 0.021),
+        ] {
             let (shapes, a, b) = bar(layer);
-            let r = ohm(&shapes, &a, &b);
-            assert!(close(r, sheet * 19.0, 0.01), "{}: {r}", layer.name());
+            let r = between_at(&shapes, "N", from_ref(&a), from_ref(&b), values).unwrap().ohm;
+            assert!(close(r, sheet * 19.0, 0.01), "{values:?} {}: {r}", layer.name());
         }
+    }
+
+    #[test]
+    fn high_cut_scales_a_bar_with_one_cut() {
+        // a Metal2 and a Metal3 bar overlapping over 1 um with one Via2 cut there, about one
+        // square of metal on each side, so that the cut's 9 and 20 Ohm dominate
+        let shapes = vec![
+            shape(Layer::Metal2, 0, 0, 1_500, 1_000),
+            shape(Layer::Metal3, 500, 0, 2_000, 1_000),
+            (Layer::Via2, Rect::centred(1_000, 500, 190, 190), "N".to_string()),
+        ];
+        let a = electrode("A", Layer::Metal2, 0, 0, 500, 1_000);
+        let b = electrode("B", Layer::Metal3, 1_500, 0, 2_000, 1_000);
+        let figure = |values| between_at(&shapes, "N", from_ref(&a), from_ref(&b), values).unwrap().ohm;
+        let (typical, high) = (figure(Values::Typical), figure(Values::High));
+        assert!(close(typical, 9.0, 0.05), "{typical}");
+        assert!(close(high / typical, 20.0 / 9.0, 0.02), "{high} against {typical}");
+        assert_eq!(ohm(&shapes, &a, &b), typical);
     }
 
     #[test]
@@ -604,22 +800,105 @@ mod tests {
     fn solve_fails_one_iteration_short() {
         let (shapes, a, b) = bar(Layer::Metal2);
         let ends = [from_ref(&a), from_ref(&b)];
-        let (_, needed) = solve(&shapes, "N", ends, MAX_ITERATIONS).unwrap();
+        let (_, needed) = solve(&shapes, "N", ends, MAX_ITERATIONS, Values::Typical).unwrap();
         assert!(needed > 1);
-        assert!(solve(&shapes, "N", ends, needed).is_ok());
-        let error = solve(&shapes, "N", ends, needed - 1).expect_err("one iteration short fails");
+        assert!(solve(&shapes, "N", ends, needed, Values::Typical).is_ok());
+        let error = solve(&shapes, "N", ends, needed - 1, Values::Typical).expect_err("one iteration short fails");
         assert!(format!("{error:#}").contains("does not converge"), "{error:#}");
     }
 
     #[test]
     fn every_metal_and_cut_has_a_value() {
-        for metal in METALS {
-            assert!(sheet_ohm(metal).is_some(), "{}", metal.name());
-            if let Some(cut) = metal.via_above() {
-                assert!(cut_ohm(cut).is_some(), "{}", cut.name());
+        for values in [Values::Typical, Values::High] {
+            for metal in METALS {
+                assert!(values.sheet_ohm(metal).is_some(), "{values:?} {}", metal.name());
+                if let Some(cut) = metal.via_above() {
+                    assert!(values.cut_ohm(cut).is_some(), "{values:?} {}", cut.name());
+                }
+            }
+            assert!(values.sheet_ohm(Layer::Boundary).is_none());
+            assert!(values.cut_ohm(Layer::Metal1).is_none());
+        }
+        assert_eq!(sheet_ohm(Layer::Metal1), Values::Typical.sheet_ohm(Layer::Metal1));
+        assert_eq!(cut_ohm(Layer::TopVia1), Values::Typical.cut_ohm(Layer::TopVia1));
+        assert_eq!(Values::Typical.corner(), CORNER);
+        assert_eq!(Values::High.corner(), HIGH_CORNER);
+    }
+
+    fn kit_text() -> String {
+        let path = kit_file();
+        std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
+    }
+
+    /// The kit's text with the value on the line `keyword key` of one variants block changed.
+    fn edited(text: &str, header: &str, keyword: &str, key: &str, change: impl Fn(&str) -> String) -> String {
+        let mut inside = false;
+        let mut lines = Vec::new();
+        for line in text.lines() {
+            let tokens: Vec<&str> = line.split_whitespace().collect();
+            if tokens.first() == Some(&"variants") {
+                inside = tokens[1..].concat() == header;
+            }
+            if inside && tokens.len() == 3 && tokens[0] == keyword && tokens[1] == key {
+                lines.push(format!(" {keyword} {key} {}", change(tokens[2])));
+            } else {
+                lines.push(line.to_string());
             }
         }
-        assert!(sheet_ohm(Layer::Boundary).is_none());
+        let changed = lines.join("\n");
+        assert_ne!(changed.trim_end(), text.trim_end(), "no line `{keyword} {key}` under `variants {header}`");
+        changed
+    }
+
+    fn doubled(value: &str) -> String {
+        (2.0 * value.parse::<f64>().unwrap()).to_string()
+    }
+
+    #[test]
+    fn values_match_the_kit() {
+        if let Err(error) = check_against_kit(&kit_text()) {
+            panic!("{error:#}");
+        }
+    }
+
+    #[test]
+    fn doubled_kit_sheet_value_fails() {
+        let text = edited(&kit_text(), "(),(lvs)", "resist", "(allm5)/metal5", doubled);
+        let error = format!("{:#}", check_against_kit(&text).unwrap_err());
+        assert!(error.contains("Metal5 sheet") && error.contains("176") && error.contains("88"), "{error}");
+        assert!(!error.contains("Metal4"), "{error}");
+    }
+
+    #[test]
+    fn changed_kit_high_cut_value_fails() {
+        let text = edited(&kit_text(), "(hrhc),(hrlc)", "contact", "via1", |_| "21000".to_string());
+        let error = format!("{:#}", check_against_kit(&text).unwrap_err());
+        assert!(error.contains("Via1 cut") && error.contains("(hrhc),(hrlc)") && error.contains("21000"), "{error}");
+        assert!(error.contains("ours is 20000"), "{error}");
+    }
+
+    #[test]
+    fn kit_without_the_high_block_fails() {
+        let text = kit_text();
+        let without = text.replace("variants (hrhc),(hrlc)", "variants (hrhc)");
+        assert_ne!(without, text);
+        let error = format!("{:#}", check_against_kit(&without).unwrap_err());
+        assert!(error.contains("no block `variants (hrhc),(hrlc)`"), "{error}");
+        assert!(check_against_kit("").is_err());
+    }
+
+    #[test]
+    fn garbled_or_missing_kit_lines_fail() {
+        let text = kit_text();
+        let garbled = edited(&text, "(),(lvs)", "resist", "(allm2)/metal2", |_| "8.8.0".to_string());
+        let error = format!("{:#}", check_against_kit(&garbled).unwrap_err());
+        assert!(error.contains("Metal2 sheet") && error.contains("does not parse"), "{error}");
+        let adjusted = edited(&text, "(hrhc),(hrlc)", "contact", "via5", |value| format!("{value} 0.1"));
+        let error = format!("{:#}", check_against_kit(&adjusted).unwrap_err());
+        assert!(error.contains("TopVia1 cut") && error.contains("one key and one value"), "{error}");
+        let missing = text.replace("contact via3", "contact via3x");
+        let error = format!("{:#}", check_against_kit(&missing).unwrap_err());
+        assert!(error.contains("Via3 cut") && error.contains("no line"), "{error}");
     }
 
     #[test]

@@ -1,93 +1,118 @@
 //! The hh_tripler floorplan on the device cells' outlines.
+//!
+//! The RF core runs up one short vertical axis at the left edge: RFIN enters at the bottom on
+//! CIN's bottom plate, the core row of Q3 units sits above CIN, Q4 above the row's centre and
+//! RFOUT leaves at the top. The bias devices form a field to the right, under CB4 and CDEC.
 
+use super::feeds;
 use crate::circuit::Cell;
 use crate::layout::device::DeviceCell;
 use crate::layout::{variant, Floorplan, Side};
 use anyhow::{Context, Result};
 use std::collections::BTreeMap;
 
-/// Lower left corners and port positions for every drawn unit.
+/// Space between device outlines.
+pub const GAP: i64 = 2_000;
+
+/// Lower left corners and port positions for every drawn unit, and the RF straps.
 ///
-/// The RF core runs along the bottom edge from RFIN on the left, through CIN and the Q3
-/// array, to Q4 and RFOUT on the right. Q1 and Q1c sit in the middle column of the array,
-/// a unit among the units. The resistors and bias devices form the field above, and the
-/// two large MIM capacitors lie over that field on Metal5 and TopMetal1.
+/// The row holds the Q3 units in two halves about Q1, the mirror reference, with Q1c at its
+/// right end, so that Q1 shares the units' surroundings and the base feeds stay symmetric.
 pub fn floorplan(cell: &Cell, devices: &BTreeMap<String, DeviceCell>) -> Result<Floorplan> {
-    const GAP: i64 = 2_000;
-    let size = |name: &str| -> Result<(i64, i64)> {
+    let device_cell = |name: &str| -> Result<&DeviceCell> {
         let device = cell.device(name).with_context(|| format!("the cell has no device {name}"))?;
         let key = variant(&device.kind);
-        let bbox = devices.get(&key).with_context(|| format!("the device GDS has no cell {key}"))?.bbox;
+        devices.get(&key).with_context(|| format!("the device GDS has no cell {key}"))
+    };
+    let size = |name: &str| -> Result<(i64, i64)> {
+        let bbox = device_cell(name)?.bbox;
         Ok((bbox.width(), bbox.height()))
     };
-    let mut corners = BTreeMap::new();
+    let mut origins: BTreeMap<String, (i64, i64)> = BTreeMap::new();
 
-    // RF axis
-    let (cin_w, cin_h) = size("CIN")?;
-    corners.insert("CIN".to_string(), (0, 0));
-    let (tie_w, _) = size("T1")?;
-    let x = cin_w + GAP;
-    corners.insert("T1".to_string(), (x, 0));
-    let array_x = x + tie_w + GAP;
-    let (unit_w, unit_h) = size("Q1")?;
+    // core row, each unit's origin on the row's axis
     let units: Vec<String> = cell.device("Q3").context("the cell has no core Q3")?.unit_names();
-    let columns = [
-        [units.first().cloned(), Some("Q1".to_string()), units.get(1).cloned()],
-        [units.get(2).cloned(), Some("Q1C".to_string()), units.get(3).cloned()],
-    ];
-    for (row, names) in columns.iter().enumerate() {
-        for (column, name) in names.iter().enumerate() {
-            if let Some(name) = name {
-                corners.insert(
-                    name.clone(),
-                    (array_x + column as i64 * (unit_w + GAP), row as i64 * (unit_h + GAP)),
-                );
-            }
+    let unit = device_cell("Q3")?.bbox;
+    let pitch = unit.width() + GAP;
+    let half = units.len() as i64 / 2;
+    let row_y = -unit.y0;
+    let mut column = -half;
+    for (index, name) in units.iter().enumerate() {
+        if index as i64 == half {
+            origins.insert("Q1".to_string(), (0, row_y));
+            column += 1;
         }
+        origins.insert(name.clone(), (column * pitch, row_y));
+        column += 1;
     }
-    let array_right = array_x + 3 * unit_w + 2 * GAP;
-    corners.insert("T2".to_string(), (array_right + GAP, 0));
-    let q4_x = array_right + GAP + tie_w + GAP;
-    let (q4_w, _) = size("Q4")?;
+    origins.insert("Q1C".to_string(), (column * pitch, row_y));
+    let row_top = unit.height();
+    let row_right = column * pitch + unit.x1;
+    let row_left = -half * pitch + unit.x0;
+
+    // Q4 above the row with its emitter on the axis
+    let q4 = device_cell("Q4")?;
+    let q4_emitter = crate::layout::lifted(q4, "E")?.rect;
     let cascodes = cell.device("Q4").context("the cell has no cascode Q4")?.unit_names();
-    for (index, name) in cascodes.iter().enumerate() {
-        corners.insert(name.clone(), (q4_x + index as i64 * (q4_w + GAP), 0));
-    }
-    let q4_w = cascodes.len() as i64 * (q4_w + GAP) - GAP;
+    let q4_y = row_top + GAP - q4.bbox.y0;
+    origins.insert(cascodes[0].clone(), (-q4_emitter.centre().0, q4_y));
 
-    // bias field above the array
-    let field_y = (2 * unit_h + GAP).max(cin_h) + GAP;
-    let mut x = array_x;
-    for name in ["R4", "R3", "RREF", "RVB", "RVS"] {
-        let (w, _) = size(name)?;
-        corners.insert(name.to_string(), (x, field_y));
-        x += w + GAP;
-    }
-    corners.insert("T3".to_string(), (x, field_y));
-    x += tie_w + GAP;
-    for name in ["Q2", "QD1", "QD2"] {
-        corners.insert(name.to_string(), (x, field_y));
-        x += unit_w + GAP;
-    }
-    corners.insert("T4".to_string(), (x, field_y));
-    let field_right = (x + tie_w).max(q4_x + q4_w);
+    // CIN below the row with its top plate on the axis
+    let cin = device_cell("CIN")?;
+    let cin_plate = crate::layout::lifted(cin, "PLUS")?.rect;
+    let cin_y = -GAP - cin.bbox.y1;
+    origins.insert("CIN".to_string(), (-cin_plate.centre().0, cin_y));
+    let cin_bottom = cin_y + cin.bbox.y0;
 
-    // MIM capacitors over the field, CB4 by the cascode bases and CDEC by the supply pin
+    // substrate ties at the row's ends
+    let (tie_w, _) = size("T1")?;
+    let tie = device_cell("T1")?.bbox;
+    origins.insert("T1".to_string(), (row_left - GAP - tie_w - tie.x0, -tie.y0));
+    let tie_right = row_right + GAP;
+    origins.insert("T2".to_string(), (tie_right - tie.x0, -tie.y0));
+
+    // bias field right of the core, from CIN's bottom up
+    let field_y = cin_bottom;
+    let mut x = tie_right + tie_w + GAP;
+    let field_x = x;
+    for name in ["R4", "R3", "RREF", "RVB", "RVS", "T3", "Q2", "QD1", "QD2", "T4"] {
+        let bbox = device_cell(name)?.bbox;
+        origins.insert(name.to_string(), (x - bbox.x0, field_y - bbox.y0));
+        x += bbox.width() + GAP;
+    }
+    let field_right = x - GAP;
+
+    // MIM capacitors over the field, CB4 by the cascode and CDEC by the supply pin
     let (cb4_w, _) = size("CB4")?;
     let (cdec_w, _) = size("CDEC")?;
-    let cap_y = field_y;
     let cdec_x = field_right - cdec_w;
-    let cb4_x = (cdec_x - 4 * GAP - cb4_w).max(0);
-    corners.insert("CB4".to_string(), (cb4_x, cap_y));
-    corners.insert("CDEC".to_string(), (cdec_x, cap_y));
+    let cb4_x = (cdec_x - 4 * GAP - cb4_w).max(field_x - 2 * GAP);
+    for (name, x) in [("CB4", cb4_x), ("CDEC", cdec_x)] {
+        let bbox = device_cell(name)?.bbox;
+        origins.insert(name.to_string(), (x - bbox.x0, field_y - bbox.y0));
+    }
+
+    // lower left corners from the origins
+    let mut corners = BTreeMap::new();
+    for (name, (x, y)) in &origins {
+        let device_name = cell
+            .devices
+            .iter()
+            .find(|d| d.unit_names().contains(name))
+            .with_context(|| format!("the floorplan places {name}, which is no unit of the cell"))?
+            .name
+            .clone();
+        let bbox = device_cell(&device_name)?.bbox;
+        corners.insert(name.clone(), (x + bbox.x0, y + bbox.y0));
+    }
+
+    let straps = feeds::draw(cell, devices, &origins)?;
 
     let mut ports = BTreeMap::new();
-    ports.insert("RFIN".to_string(), (Side::Left, cin_h / 2));
-    ports.insert("RFOUT".to_string(), (Side::Right, unit_h / 2));
-    ports.insert("VSS".to_string(), (Side::Bottom, array_x + unit_w + GAP + unit_w / 2));
+    ports.insert("VSS".to_string(), (Side::Bottom, row_left + unit.width() / 2));
     ports.insert("VCC".to_string(), (Side::Top, cdec_x + cdec_w / 2));
     let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
-    let net_order = names(&["C3", "RFOUT", "VSS", "RFIN", "B3", "VCC", "VB4", "B1", "C1", "NB", "HELPER"]);
-    let wide_nets = names(&["C3", "RFOUT", "VSS", "RFIN", "B3", "VCC"]);
-    Ok(Floorplan { corners, ports, net_order, wide_nets })
+    let net_order = names(&["VSS", "C1", "B1", "VB4", "HELPER", "VCC", "B3", "NB"]);
+    let wide_nets = names(&["VSS", "VCC"]);
+    Ok(Floorplan { corners, ports, net_order, wide_nets, straps })
 }
