@@ -63,11 +63,9 @@ predict: build/predict/prediction.toml
 op: views
 	signoff sim signoff/tripler.toml op --corner typ
 
-# the drawn resistance of the RF feeds stands in for Magic's wire resistance, which
-# sign-off cannot use on this cell
+# sign-off's wires bench reads the GDS that views writes
 check: views predict
 	$(CARGO) test --release --locked
-	$(TOOL) wires
 	signoff run signoff/tripler.toml
 
 # harmonic bench against a quarter of its step, on the extracted cell

@@ -14,8 +14,8 @@ The core is biased by a beta-helper mirror. Q1, a copy of one core unit, is the
 mirror reference, and Q1c cascodes it from the same VB4 as Q4, so that Q1 and every
 Q3 unit run at the same collector-emitter voltage, current density and temperature
 rise. Q2 drives the shared node NB from the helper node, and the base feeds R4 (to
-the core) and R3 = 4 R4 (to Q1) cancel the base-current drops. Q1 and Q1c sit in the
-middle column of the Q3 array.
+the core) and R3 = 4 R4 (to Q1) cancel the base-current drops. Q1 sits in the middle
+of the row of Q3 units, and Q1c closes the row.
 
 In this first cut the reference current I_R comes from one rppd resistor, RREF,
 from VCC into the helper node. The temperature-compensated reference replaces it in
@@ -111,91 +111,162 @@ Layout
 ------
 
 ``pcells/devices.py`` draws each distinct device from the kit's SG13_dev PCells into
-one device GDS and marks every terminal. ``hone-harmonic layout`` places the devices
-and routes the cell with gds21.
+one device GDS and marks every terminal. ``hone-harmonic layout`` places the devices,
+draws the RF feeds and routes the rest of the cell with gds21.
 
-The RF core runs along the bottom edge. RFIN enters on the left at CIN's bottom
-plate, the Q3 array follows with Q1 and Q1c in its middle column, and Q4 and RFOUT
-are on the right. The resistors and the bias devices form a field above the array,
-and CB4 and CDEC lie over that field on Metal5 and TopMetal1. Substrate ties sit
-beside the array and in the bias field.
+The RF core runs up one short vertical axis at the left of the cell. RFIN enters at
+the bottom edge on CIN's bottom plate, the row of core units sits just above CIN, Q4
+sits above the middle of the row with its emitter on the axis, and RFOUT leaves at the
+top edge straight above Q4's collector. The row holds Q3A and Q3B, then Q1, then Q3C
+and Q3D, so that the mirror reference has core units on both sides, and Q1c closes the
+row on the right. The resistors, the VB4 stack, Q2 and two substrate ties form a field
+to the right of the core, and CB4 and CDEC lie over that field on Metal5 and
+TopMetal1. The other two ties sit at the ends of the row.
 
-Routing runs on Metal2 to Metal4 on a 0.6 um track grid. The pitch, wire width, cut
-and pad sizes come from one rule table in ``src/rules.rs`` that cites the SG13G2
-Layout Rules by section, so wires on neighbouring tracks keep their spacing by
-construction. Each terminal is lifted to the grid by a stack of its own. A Metal1
-strip takes as many Via1 cuts as fit along it, an emitter's Metal2 plate takes a
-Via2 on every free track node over it, and each MIM plate gets a feed to a Metal4
-node outside the capacitor, through TopVia1 for the top plate. Supplies and the RF
-path (VSS, VCC, RFIN, B3, C3, RFOUT) are widened to three tracks wherever the band
-is free. Ports are labelled on Metal3 at the cell edges.
+The bias nets and supplies are routed on Metal2 to Metal4 on a 0.6 um track grid. The
+pitch, wire width, cut and pad sizes come from one rule table in ``src/rules.rs`` that
+cites the SG13G2 Layout Rules by section, so wires on neighbouring tracks keep their
+spacing by construction. Each terminal is lifted to the grid by a stack of its own. A
+Metal1 strip takes as many Via1 cuts as fit along it under a Metal2 bar that stays
+over the strip where the strip is long enough, an emitter's Metal2 plate takes a Via2
+on every free track node over it, and each MIM plate of CB4 and CDEC gets a feed to a
+Metal4 node outside the capacitor, through TopVia1 for the top plate. VSS and VCC are
+widened to three tracks wherever the band is free. The router keeps 0.24 um from a
+strap wider than 0.39 um and 0.6 um from one wider than 10 um (rules Mn.e and Mn.f),
+which the track grid alone does not know. VSS and VCC are labelled on Metal3 at the
+bottom and top edges.
+
+RF feeds
+~~~~~~~~
+
+The floorplan draws the four RF feeds itself, as wide straps with a via array at every
+layer change (``src/tripler/feeds.rs``), and hands the router only the places where a
+bias net meets them. An array of more than three rows and three columns keeps 0.29 um
+between its cuts in one direction (V1.b1 and Vn.b1 of the layout rules).
+
+Each core unit has a stack of via arrays under its base strip and another over its
+collector strip. We draw Metal1 past each strip, away from the emitter, so that a base
+stack takes 20 Via1 cuts and a collector stack 16, where the strip alone holds five and
+four. The base stacks rise to Metal5, and a balanced tree joins them to CIN's top
+plate. A TopMetal1 stem and bar run from the plate to the middle of each half of the
+row, six TopVia1 cuts drop there to Metal5, and a Metal5 bar runs from that node to
+the two units of the half. Every unit's base feed thus has the same drawn length and
+the same squares. The collector stacks end on Metal3, which runs over each half of the
+row. A Metal4 trunk over the whole row, stitched to the Metal3 by Via3 arrays, rises on
+the axis to Q4's emitter plate, where 72 Via2 cuts land. Q4's collector takes 72 Via1
+cuts into a Metal2 strap that runs straight up to the RFOUT pin, and CIN's bottom plate
+meets an 8 um wide Metal5 strap down to the RFIN pin, so neither of these feeds changes
+layer. Q4's base has its own Via1 array under a Metal2 bar, where the router takes VB4
+on, and the router joins R4 to the base tree beside Q3D. No other net may run under
+CIN or under the Metal5 of the base tree.
+
+The wires bench, ``hone-harmonic bench wires``, gives each feed's drawn resistance at
+the kit's typical and high sheet and cut values and its estimated inductance, and each
+unit's own base and collector feed. Sign-off runs it once, since no corner bears on
+it, and it first checks that build/gds/hh_tripler.gds is the drawing it measures and
+that its sheet, cut and thickness values are the kit's. The project rows rfin_feed,
+base_feed, base_feed_spread, base_length_spread, collector_feed and rfout_feed bind
+the budgets.
+
+.. list-table:: Drawn RF feeds, first cut and this release
+   :header-rows: 1
+
+   * - Feed
+     - First cut
+     - This release, typical
+     - This release, high
+     - Estimated inductance, first cut and this release
+     - Budget, typical
+   * - RFIN pin to CIN's bottom plate
+     - 18.4 Ohm
+     - 0.036 Ohm
+     - 0.042 Ohm
+     - 1.3 pH, 0.80 pH
+     - 1 Ohm
+   * - CIN's top plate to the four bases joined
+     - 16.2 Ohm
+     - 0.73 Ohm
+     - 1.45 Ohm
+     - 11 to 16 pH to one unit, 4.4 pH
+     - 1.5 Ohm
+   * - Core collectors joined to Q4's emitter
+     - 24.6 Ohm
+     - 0.78 Ohm
+     - 1.58 Ohm
+     - 36 pH from Q3A, 3.4 pH
+     - 1 Ohm
+   * - Q4's collector to the RFOUT pin
+     - 38.8 Ohm
+     - 0.19 Ohm
+     - 0.35 Ohm
+     - 53 pH, 1.3 pH
+     - 3 Ohm
+   * - CIN's top plate to R4, a bias wire
+     - 44.6 Ohm
+     - 47.4 Ohm
+     - 85.6 Ohm
+     -
+     -
+
+Each unit's own base feed, with the other units' bases left open, is 2.45 Ohm, 21.67 um
+long and 8.6 pH, and the four differ by 0.035 % in resistance and not at all in length.
+The collector feeds are 1.85 Ohm for Q3B and Q3C and 1.90 Ohm for Q3A and Q3D, 14.6 and
+23.3 um long, 4.7 and 10.1 pH. The figures of this release come from ``hone-harmonic
+bench wires`` on this release's build, which the sign-off run repeats. Those of the first
+cut come from ``hone-harmonic wires`` on the first cut's layout. Most of the resistance
+is now in the via arrays of the unit stacks. The high values more than double every
+feed but RFIN and RFOUT, since the kit's high cut value is 20 Ohm against 9 Ohm.
+
+We estimate a feed's inductance as the partial self-inductance of the straight bars
+that the floorplan drew for it, by the closed form for a straight bar of rectangular
+section of Rosa and Grover (F. W. Grover, Inductance Calculations, the chapter on
+straight conductors, bar of rectangular cross section), L = (mu0 l / 2 pi) [ln(2 l /
+(w + t)) + 1/2 + 0.2235 (w + t) / l], with the kit's metal thickness t. For a feed with
+several ends, each bar counts with the square of its share of the current when all ends
+are joined, which is the stored energy's weighting. A unit's own feed is the sum of its
+bars. We leave out the mutual terms between bars and the vertical via stacks. The form
+is made for bars longer than their width plus thickness. Most of our bars are shorter,
+and there the form reads high, by about 20 % at a quarter of that length against a
+direct integration over the bar's volume, so we take it as an upper estimate. The first
+cut's inductances add up the straight runs along each feed's main path, read from its
+drawing, by the same form.
 
 Wire resistance
 ~~~~~~~~~~~~~~~
 
 Sign-off extracts the cell's capacitance only. With wire resistance on
 (``parasitics = "rc"``), Magic joins each npn13G2 terminal to its net at one point
-and gives the wire to it no resistance. On B3 it put the core's base at R4's far end,
-so the 59.5 Ohm of the R4 feed sat in series with the drive, and on C3 and RFOUT,
-whose every device terminal is an HBT, it gave none. The harmonic bench on that
-netlist read 57.6 % of the optimum at typ, 25 C and 25 GHz, against 80.8 % on the
+and gives the wire to it no resistance. On the first cut's B3 it put the core's base at
+R4's far end, so the 59.5 Ohm of the R4 feed sat in series with the drive, and on C3
+and RFOUT, whose every device terminal is an HBT, it gave none. The harmonic bench on
+that netlist read 57.6 % of the optimum at typ, 25 C and 25 GHz, against 80.8 % on the
 capacitance-only netlist (``signoff extract`` with a scratch copy of
 ``signoff/tripler.toml`` set to "rc", then the bench deck at T/64 and T/256 with
 reltol = 1e-5). The figure follows where Magic joins the HBT, not the layout, so we
-keep "c" and list the extraction in ``signoff/pending`` as a tool item.
+keep "c" and list the extraction in ``signoff/pending`` as a tool item. The wires bench
+stands in for it, and no signed-off harmonic figure carries the feeds yet.
 
-``hone-harmonic wires`` gives the drawn resistance of the RF feeds instead. It
-rasterises the net's metal in the top cell at 50 nm, joins the metals through each cut
-with the cut's resistance shared over its cells, holds one end at 1 V and the other at
-0 V, and solves for the current. Sheet and cut values are the typical ones of the
-kit's Magic rules. Metal inside the device cells is left out, and a figure is the
-resistance between the ends with every unit's terminal of an end joined as one.
-
-.. list-table:: Drawn resistance of the RF feeds (``hone-harmonic wires``, typical)
-   :header-rows: 1
-
-   * - Net
-     - From
-     - To
-     - Drawn
-   * - RFIN
-     - pin
-     - CIN bottom plate
-     - 18.4 Ohm
-   * - B3
-     - CIN top plate
-     - Q3 bases, four units
-     - 16.2 Ohm
-   * - B3
-     - CIN top plate
-     - R4
-     - 44.6 Ohm
-   * - C3
-     - Q3 collectors, four units
-     - Q4 emitter
-     - 24.6 Ohm
-   * - RFOUT
-     - Q4 collector
-     - pin
-     - 38.8 Ohm
-
-Most of it is single cuts of 9 Ohm. RFIN and the base feed each pass one Via4 and one
-Via3, and RFOUT reaches its pin over a Metal4 wire 44.6 um long and one track wide
-(19.6 Ohm) with one Via3 at each end. Two other methods agree where they can see the
-wire. On RFIN, where no HBT is in the way, Magic's rc extraction gives 18.47 Ohm, and
-the drawn rectangles and cuts, added up in ``tests/wires.rs``, give 18.33 Ohm. From
-CIN to R4 Magic gives 59.5 Ohm, 15 Ohm more than we do, which is the single poly
-contact of R4's head inside the rppd cell.
-
-These resistances are in no signed-off figure. To see what they cost, we put them in
-series at the four feeds of the capacitance-only netlist and ran the harmonic bench
-(``hone-harmonic convergence`` on that netlist). At typ, 25 C and 25 GHz i3 fell from
-2.417 to 1.586 mA and i3_opt_pct from 80.8 to 64.2 %. At fast, -40 C and 28 GHz i3
-fell to 0.79 mA and did not settle between the windows. As an estimate, the bench's peak
-collector current there, 27 mA, would drop 1.7 V across the 63 Ohm of the C3 and
-RFOUT feeds, more than the 1.07 V of quiescent Vce that the core has, so we take the
-collapse for saturation; we did not probe it. The RF feeds need via arrays and wide
-wires before the harmonic rows mean what they say after layout.
+To see what the first cut's feeds cost, we made a what-if on a copy of the
+capacitance-only netlist of ``signoff extract``. In the copy one device terminal of
+each RF feed moves onto a node of its own, and a resistor of the drawn typical value
+joins that node to its net: 18.4 Ohm at CIN's port side, 16.2 Ohm at the core's base,
+24.6 Ohm at Q4's emitter and 38.8 Ohm at Q4's collector. The nets keep all their wiring
+capacitance, and the resistors do not change with corner or temperature.
+``hone-harmonic convergence`` refuses this netlist ("no npn13G2 of hh_tripler has its
+collector on RFOUT"), because it finds the core by its place in the circuit. We
+therefore wrote the bench deck with the tool's own functions from a scratch program
+outside the repository. It is the deck of the unchanged netlist except for the netlist
+it includes and a lead of 50 ns, and it keeps the bench's options, its step of T/64,
+the driven start of the prediction file and the probe on the transport current of
+XQ3, which holds the four units after extraction. At typ, 25 C and 25 GHz i3 fell from
+2.417 to 1.593 mA and i3_opt_pct from 80.8 to 64.0 %, and a copy at T/256 agreed within
+0.2 %. At fast, -40 C and 28 GHz i3 fell from 3.565 to 0.718 mA but still moved 1.5 %
+between the windows, and a lead of 200 ns settled it at 0.711 mA, 21.6 % of the
+optimum. With the bench's own lead of 8 ns the typical point moved 2.1 % between the
+windows, so the bench as written does not settle once the feeds are in. An earlier
+version of these notes gave 1.586 mA and 64.2 % for the typical point and named
+``hone-harmonic convergence`` as the route. That command refuses the netlist, and we
+could not trace those two figures.
 
 The kit's LVS deck
 ~~~~~~~~~~~~~~~~~~

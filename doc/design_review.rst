@@ -5,8 +5,9 @@ This table follows each fault that the reviews of the plan found, from the fix t
 the test or run that shows it. The first review, of the plan before any design work,
 found DR-1 to DR-10, and a schematic probe of the fixed first cut found DR-11. A
 second review of the plan, from reading only, gave the cases S-1 to S-4. The review
-of the first landing found DR-12 to DR-16, and the review of the driven-bias change
-DR-17 to DR-22. A row whose test comes with later work says so.
+of the first landing found DR-12 to DR-16, the review of the driven-bias change
+DR-17 to DR-22, and the reviews of the second landing and of the RF-feed change DR-23
+to DR-33. A row whose test comes with later work says so.
 
 First review
 ------------
@@ -244,12 +245,14 @@ release builds the test or run of each.
      - breaks the post-layout figures at 84 GHz
      - parasitics = "rc", or a tool row with the smallest own check
      - tool row ``tripler:pex:hh_tripler``: Magic's rc joins each HBT terminal at one
-       point, which put R4's feed in series with the drive. ``hone-harmonic wires``
-       stands in with the drawn resistance of the RF feeds, checked against Magic on
-       RFIN (18.4 against 18.47 Ohm) and against the drawn rectangles in
-       ``tests/wires.rs``
-     - yes, the tool row and its stand-in. The drawn resistance is in no signed-off
-       figure, and with it in series the bench read 64.2 % at typ, 25 C, 25 GHz
+       point, which put R4's feed in series with the drive. The wires bench stands in
+       with the drawn resistance and estimated inductance of the RF feeds. On the first
+       cut it agreed with Magic on RFIN (18.4 against 18.47 Ohm), and in this release
+       ``tests/wires.rs`` holds one unit's base feed to a count of its cuts and squares
+     - yes, the tool row and its stand-in, a sign-off bench with project rows since
+       the RF-feed repair (DR-23). The drawn resistance is in no signed-off harmonic
+       figure yet. On the first cut, with it in series, the bench read 64.0 % at typ,
+       25 C, 25 GHz
    * - DR-16
      - The kit's KLayout LVS deck read an empty schematic from the cell's netlist.
      - costs a rework
@@ -302,3 +305,52 @@ review. Their tests come with later work, as the table says.
        which carries 2.1 % more than four Nx = 1 units.
      - mirror bench, schematic and extracted, at every corner
      - the mirror sizing
+
+Review of the second landing
+----------------------------
+
+DR-23 to DR-27 come from the review of the second landing, and DR-28 to DR-33 from
+the review of the RF-feed and picker change. This release answers DR-23, DR-24 and
+DR-28 in the drawing. The drawn feeds enter the signed-off harmonic figures with the
+next repair, and the other items come with the picker's repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Test exists
+   * - DR-23
+     - The RF feeds were drawn on minimum-width wires through single 9 Ohm cuts, 18.4,
+       16.2, 24.6 and 38.8 Ohm, and no signed-off figure included them. With all four
+       in series the bench read 64.0 % at typ, 25 C, 25 GHz against 80.8 %.
+     - blocks the release
+     - RF feeds drawn short and wide with a via array at every layer change, on one
+       vertical axis, with a budget for each feed
+     - wires bench rows; harmonic bench at 66 points on the netlist with the feeds
+     - in part: rows rfin_feed, base_feed, collector_feed and rfout_feed are met at
+       0.036, 0.73, 0.78 and 0.19 Ohm (``signoff run signoff/tripler.toml`` on this
+       release). The harmonic bench on a netlist with the feeds comes with the next
+       repair
+   * - DR-24
+     - The four units' own base feeds were 25.2, 26.2, 29.6 and 49.0 Ohm, and the
+       extraction merges the units, so no bench saw the imbalance.
+     - breaks the i3 rows' margin
+     - a balanced base tree, so that every unit's feed has the same length and
+       squares; the units kept apart in the simulated netlist
+     - wires bench, rows on each unit's base feed
+     - in part: rows base_feed_spread and base_length_spread are met at 0.035 % and
+       0 % (same run), each unit's feed 2.45 Ohm and 21.67 um. The units apart in the
+       simulated netlist come with the next repair
+   * - DR-28
+     - The first budget (2, 2, 1.5 and 3 Ohm) cost about 1.5 points with the feeds'
+       interaction, and a per-unit limit alone lets a shared trunk act lumped.
+     - breaks i3_optimum's margin
+     - budgets of 1, 1.5 lumped, 1 and 3 Ohm at typical values, and per-unit equality
+     - a run with every feed at its budget at the high values, fast, -40 C, 28 GHz
+     - yes: the rows hold the budgets, and the wires bench prints the high values
+       beside them, 0.042, 1.45, 1.58 and 0.35 Ohm. RUN28

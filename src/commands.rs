@@ -12,7 +12,7 @@ use crate::{lef, netlist, tripler};
 use anyhow::{Context, Result};
 use serde::Serialize;
 use std::io::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 pub const DESIGN: &str = "design/tripler.toml";
 pub const DEVICES: &str = "build/pcells/devices.gds";
@@ -169,6 +169,21 @@ pub fn bench_wires(design_path: &Path, devices_path: &Path, gds_path: &Path) -> 
             gds_path.display(),
             design_path.display(),
             devices_path.display()
+        );
+    }
+    // the circuit that sign-off extracted must hold the core on the feeds' nets
+    let netlist = PathBuf::from(std::env::var("SIGNOFF_NETLIST").context("SIGNOFF_NETLIST is not set; sign-off runs this bench")?);
+    let core = probes::read_core(&netlist)?;
+    let (base, collector) = (&core.units[0].base, &core.cascode.emitter);
+    let drawn_emitters: u32 = match cell.device("Q3").map(|d| (&d.kind, d.units)) {
+        Some((Kind::Npn13g2 { nx }, units)) => nx * units,
+        _ => 0,
+    };
+    if !base.eq_ignore_ascii_case("B3") || !collector.eq_ignore_ascii_case("C3") || core.emitters() != drawn_emitters {
+        anyhow::bail!(
+            "{} holds a core of {} emitters on base {base} and collector {collector}, where the drawing has {drawn_emitters} on B3 and C3",
+            netlist.display(),
+            core.emitters()
         );
     }
     let report = tripler::wires::report(&cell, &drawn, &devices)?;

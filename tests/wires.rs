@@ -173,21 +173,27 @@ fn bench_fails_on_a_gds_that_is_not_the_drawing() {
         &common::root(),
     );
     assert!(layout.status.success(), "{}", String::from_utf8_lossy(&layout.stderr));
-    let bench = |gds: &Path| {
-        common::tool(
-            &[
-                "bench",
-                "wires",
-                "--design",
-                design.to_str().unwrap(),
-                "--devices",
-                common::devices().to_str().unwrap(),
-                "--gds",
-                gds.to_str().unwrap(),
-            ],
-            &common::root(),
-        )
+    let extracted = common::root().join("tests/cases/netlist/extracted_form.spice");
+    let bench_on = |gds: &Path, netlist: Option<&Path>| {
+        let mut command = std::process::Command::new(env!("CARGO_BIN_EXE_hone-harmonic"));
+        command.args(["bench", "wires", "--design", design.to_str().unwrap(), "--devices", common::devices().to_str().unwrap()]);
+        command.arg("--gds").arg(gds).current_dir(common::root()).env_remove("SIGNOFF_NETLIST");
+        if let Some(netlist) = netlist {
+            command.env("SIGNOFF_NETLIST", netlist);
+        }
+        command.output().unwrap()
     };
+    let bench = |gds: &Path| bench_on(gds, Some(&extracted));
+
+    // the extracted circuit must hold the drawn core on the feeds' nets
+    let other = dir.path().join("other.spice");
+    std::fs::write(&other, std::fs::read_to_string(&extracted).unwrap().replace("XQ3 c3 b3 VSS VSS npn13g2 nx=4", "XQ3 c3 b3 VSS VSS npn13g2 nx=2")).unwrap();
+    for (netlist, says) in [(None, "SIGNOFF_NETLIST"), (Some(other.as_path()), "where the drawing has 4")] {
+        let run = bench_on(&gds, netlist);
+        let stderr = String::from_utf8_lossy(&run.stderr);
+        assert!(!run.status.success() && run.stdout.is_empty(), "{says}");
+        assert!(stderr.contains(says), "{stderr}");
+    }
     let run = bench(&gds);
     let stdout = String::from_utf8_lossy(&run.stdout);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));

@@ -63,8 +63,9 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
         bail!("the collector trunk is drawn for one cascode device, not {}", cascode.len());
     }
     let cascode = &cascode[0];
-    let centre = |unit: &str| -> Result<i64> { Ok(terminal(unit, "B")?.centre().0) };
-    units.sort_by_key(|u| centre(u).unwrap_or(0));
+    let mut placed = units.iter().map(|u| Ok((terminal(u, "B")?.centre().0, u.clone()))).collect::<Result<Vec<_>>>()?;
+    placed.sort();
+    units = placed.into_iter().map(|(_, u)| u).collect();
 
     // base stacks, Metal1 to Metal5 under each base strip
     let mut base_stacks = Vec::new();

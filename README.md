@@ -65,12 +65,13 @@ LVS deck). `drive` reads the built netlist in build/cells, so it follows the des
 `make update-views`; `pick` and `convergence` read the extracted netlist in build/extracted.
 
 The tool's commands are `hone-harmonic size`, `netlist` (with `--form lvs` for the LVS
-view), `layout`, `lef`, `wires` (the drawn resistance of the RF feeds), `angle` (the
-third-harmonic table and the optimum conduction angle), `drive` (the base amplitude from an
-AC run of the cell), `pick` (the base bias under drive and the prediction of the harmonic
-bench), `convergence` (the bench's convergence record), `bench op` and `bench harmonic` (the two
-benches as sign-off runs them) and `measure harmonic FOLDER` (the harmonic bench's post step on
-a finished run). Each takes its input as `--design` and its output as `--output`, with
+view), `layout`, `lef`, `wires` (the drawn resistance and estimated inductance of the RF
+feeds, as a table), `angle` (the third-harmonic table and the optimum conduction angle),
+`drive` (the base amplitude from an AC run of the cell), `pick` (the base bias under drive and
+the prediction of the harmonic bench), `convergence` (the bench's convergence record), `bench
+op`, `bench harmonic` and `bench wires` (the three command benches as sign-off runs them; the
+wires bench checks that build/gds/hh_tripler.gds is its drawing) and `measure harmonic FOLDER`
+(the harmonic bench's post step on a finished run). Each takes its input as `--design` and its output as `--output`, with
 the defaults that the Makefile uses; `hone-harmonic help COMMAND` lists the options.
 
 ## Tools
