@@ -126,6 +126,8 @@ pub enum RuleKind {
     EndEnclosure,
     /// Minimum area, in square nanometres.
     MinArea,
+    /// Space beside a line wider than 0.39 um over a parallel run of more than 1 um.
+    WideSpace,
 }
 
 /// Drawing grid, SG13G2 Layout Rules section 3.1.
@@ -144,6 +146,10 @@ pub const RULES: &[Rule] = &[
     rule("Mn.a", "5.17 Metal(n=2-5)", Layer::Metal4, RuleKind::MinWidth, 200),
     rule("Mn.b", "5.17 Metal(n=2-5)", Layer::Metal4, RuleKind::MinSpace, 210),
     rule("Mn.d", "5.17 Metal(n=2-5)", Layer::Metal4, RuleKind::MinArea, 144_000),
+    rule("Mn.e", "5.17 Metal(n=2-5)", Layer::Metal2, RuleKind::WideSpace, 240),
+    rule("Mn.e", "5.17 Metal(n=2-5)", Layer::Metal3, RuleKind::WideSpace, 240),
+    rule("Mn.e", "5.17 Metal(n=2-5)", Layer::Metal4, RuleKind::WideSpace, 240),
+    rule("Mn.e", "5.17 Metal(n=2-5)", Layer::Metal5, RuleKind::WideSpace, 240),
     rule("Mn.a", "5.17 Metal(n=2-5)", Layer::Metal5, RuleKind::MinWidth, 200),
     rule("Mn.b", "5.17 Metal(n=2-5)", Layer::Metal5, RuleKind::MinSpace, 210),
     rule("Mn.d", "5.17 Metal(n=2-5)", Layer::Metal5, RuleKind::MinArea, 144_000),

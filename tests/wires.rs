@@ -35,15 +35,15 @@ fn cuts_within(drawn: &Drawn, net: &str, layer: Layer, area: &Rect) -> usize {
 #[test]
 fn unit_base_feed_matches_a_count_of_its_cuts_and_squares() {
     // Q3A's own base feed, from CIN's top plate to its base strip, counted by hand:
-    //   TopMetal1 stem, 4.265 um at 4.0 um wide, 1.07 squares
+    //   TopMetal1 stem, 4.235 um at 4.0 um wide, 1.06 squares
     //   TopMetal1 bar from the root to the left node, 13.05 um at 2.8 um, 4.66 squares
-    //                                                   5.73 squares of 0.018 Ohm  0.103 Ohm
+    //                                                   5.72 squares of 0.018 Ohm  0.103 Ohm
     //   TopVia1, 6 cuts of 2.2 Ohm at the node                                    0.367 Ohm
     //   Metal5 from the node to the unit, 4.35 um at 1.905 um, 2.28 squares
     //                                                       of 0.088 Ohm          0.201 Ohm
     //   Via4, Via3, Via2 and Via1, 20 cuts of 9 Ohm each                          1.800 Ohm
     // Sum 2.471 Ohm. The spreading from the cuts into the bars and the base strip is left out.
-    let pieces = 5.73 * 0.018 + 2.2 / 6.0 + 2.28 * 0.088 + 4.0 * 9.0 / 20.0;
+    let pieces = 5.72 * 0.018 + 2.2 / 6.0 + 2.28 * 0.088 + 4.0 * 9.0 / 20.0;
     let (cell, drawn, devices) = drawn();
 
     // the count holds while the feed is drawn as counted
@@ -52,7 +52,7 @@ fn unit_base_feed_matches_a_count_of_its_cuts_and_squares() {
     let sizes: Vec<(Layer, i64, i64)> = branch.iter().map(|b| (b.layer, b.length_nm, b.width_nm)).collect();
     assert_eq!(
         sizes,
-        vec![(Layer::TopMetal1, 4_265, 4_000), (Layer::TopMetal1, 13_050, 2_800), (Layer::Metal5, 4_350, 1_905)],
+        vec![(Layer::TopMetal1, 4_235, 4_000), (Layer::TopMetal1, 13_050, 2_800), (Layer::Metal5, 4_350, 1_905)],
         "the base feed is drawn anew; count it again"
     );
     let (_, strips) = resistance::electrodes(&cell, &drawn, &devices, "B3", End::Device("Q3")).unwrap();

@@ -18,7 +18,7 @@ pub fn clearance(rect: &Rect) -> i64 {
     if width > 10_000 {
         600 - space
     } else if width > 390 {
-        240 - space
+        value(Layer::Metal2, RuleKind::WideSpace) - space
     } else {
         0
     }

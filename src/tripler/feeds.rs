@@ -38,6 +38,7 @@ pub const RFIN: &str = "rfin";
 pub const BASE: &str = "base";
 pub const COLLECTOR: &str = "collector";
 pub const RFOUT: &str = "rfout";
+pub const EMITTER: &str = "emitter";
 
 /// Straps of the four RF feeds and the cascode's base, from each unit's origin.
 pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTreeMap<String, (i64, i64)>) -> Result<Straps> {
@@ -52,7 +53,8 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
         let (x, y) = *origins.get(unit).with_context(|| format!("the floorplan does not place {unit}"))?;
         Ok(lifted(device_cell, name)?.rect.translate(x, y))
     };
-    let space = value(Layer::Metal2, RuleKind::MinSpace);
+    // straps face the devices' wide emitter plates
+    let space = value(Layer::Metal2, RuleKind::WideSpace);
     let mut straps = Straps::default();
     let mut units: Vec<String> = cell.device("Q3").context("the cell has no core Q3")?.unit_names();
     if !(units.len() == 2 || units.len() == 4) {
@@ -187,6 +189,70 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
     }
     collector_bars.retain(|(b, _)| b.length_nm > 0);
     straps.feeds.push(FeedBars { name: COLLECTOR.to_string(), bars: collector_bars, branches: collector_branches });
+
+    // emitter return: a Metal3 to Metal5 bar over the row's emitters, Q1's too, and a wide
+    // stub past the row's left end to the VSS pin, over the tie there
+    let mut emitters: Vec<(String, Rect)> = Vec::new();
+    for unit in units.iter().chain(std::iter::once(&"Q1".to_string())) {
+        emitters.push((unit.clone(), terminal(unit, "E")?));
+    }
+    emitters.sort_by_key(|(_, e)| e.x0);
+    let band = (emitters[0].1.y0, emitters[0].1.y1);
+    let tie = terminal("T1", "T")?;
+    let stub_right = base_stacks[0].x0 - space - JOIN / 4;
+    let stub = Rect::new(tie.x0 - JOIN / 2, base_stacks[0].y0, stub_right, collector_stacks[0].y1);
+    let last_emitter = emitters[emitters.len() - 1].1;
+    let bar = Rect::new(stub.x0, band.0, last_emitter.x1, band.1);
+    for layer in [Layer::Metal3, Layer::Metal4, Layer::Metal5] {
+        straps.add(layer, bar, "VSS");
+        straps.add(layer, stub, "VSS");
+    }
+    for (unit, emitter) in &emitters {
+        straps.cuts(Layer::Via2, *emitter, "VSS");
+        straps.cuts(Layer::Via3, *emitter, "VSS");
+        straps.cuts(Layer::Via4, *emitter, "VSS");
+        straps.take(unit, "E");
+    }
+    straps.cuts(Layer::Via3, stub, "VSS");
+    straps.cuts(Layer::Via4, stub, "VSS");
+    straps.add(Layer::Metal2, tie, "VSS");
+    straps.cuts(Layer::Via1, tie, "VSS");
+    straps.cuts(Layer::Via2, Rect::new(tie.x0, tie.y0.max(stub.y0), tie.x1, tie.y1.min(stub.y1)), "VSS");
+    straps.take("T1", "T");
+    let join = Rect::new(last_emitter.x1 - space, band.0, last_emitter.x1 + JOIN, band.1);
+    straps.add(Layer::Metal3, join, "VSS");
+    straps.joins.push(("VSS".to_string(), Layer::Metal3, join));
+    let pin = Rect::new(stub.x0, stub.y0, stub.x0 + JOIN, stub.y1);
+    straps.pins.push(StrapPin { net: "VSS".to_string(), layer: Layer::Metal5, rect: pin, side: Side::Left, feed: Some(EMITTER.to_string()) });
+    let out = Bar { layer: Layer::Metal5, length_nm: stub.width() / 2, width_nm: stub.height() };
+    let mut emitter_bars = vec![(out, 1.0)];
+    let mut emitter_branches = Vec::new();
+    let core: Vec<i64> = units.iter().map(|u| Ok(terminal(u, "E")?.centre().0)).collect::<Result<Vec<_>>>()?;
+    let mut from = stub.centre().0;
+    for (index, x) in core.iter().enumerate() {
+        let segment = Bar { layer: Layer::Metal5, length_nm: x - from, width_nm: band.1 - band.0 };
+        emitter_bars.push((segment, (core.len() - index) as f64 / core.len() as f64));
+        from = *x;
+    }
+    for (unit, x) in units.iter().zip(&core) {
+        let along = Bar { layer: Layer::Metal5, length_nm: x - stub.centre().0, width_nm: band.1 - band.0 };
+        emitter_branches.push((unit.clone(), vec![out, along]));
+    }
+    straps.feeds.push(FeedBars { name: EMITTER.to_string(), bars: emitter_bars, branches: emitter_branches });
+
+    // Q1's base and collector on Metal2 pads of their own, where the router takes B1 and C1 on
+    let (q1_base, q1_collector, q1_emitter) = (terminal("Q1", "B")?, terminal("Q1", "C")?, terminal("Q1", "E")?);
+    let base_metal1 = Rect::new(q1_base.x0, q1_emitter.y0 - space - BASE_STACK, q1_base.x1, q1_base.y1);
+    let base_pad = Rect::new(q1_base.x0, base_metal1.y0, q1_base.x1, q1_emitter.y0 - space);
+    let collector_pad = Rect::new(q1_collector.x0, q1_emitter.y1 + space, q1_collector.x1, q1_emitter.y1 + space + COLLECTOR_STACK);
+    let collector_metal1 = Rect::new(q1_collector.x0, q1_collector.y0, q1_collector.x1, collector_pad.y1);
+    for (net, metal1, pad, terminal_name) in [("B1", base_metal1, base_pad, "B"), ("C1", collector_metal1, collector_pad, "C")] {
+        straps.add(Layer::Metal1, metal1, net);
+        straps.add(Layer::Metal2, pad, net);
+        straps.cuts(Layer::Via1, Rect::new(metal1.x0, metal1.y0.max(pad.y0), metal1.x1, metal1.y1.min(pad.y1)), net);
+        straps.joins.push((net.to_string(), Layer::Metal2, pad));
+        straps.take("Q1", terminal_name);
+    }
 
     // RFOUT straight up from Q4's collector on Metal2
     let collector = terminal(cascode, "C")?;

@@ -109,7 +109,6 @@ pub fn floorplan(cell: &Cell, devices: &BTreeMap<String, DeviceCell>) -> Result<
     let straps = feeds::draw(cell, devices, &origins)?;
 
     let mut ports = BTreeMap::new();
-    ports.insert("VSS".to_string(), (Side::Bottom, row_left + unit.width() / 2));
     ports.insert("VCC".to_string(), (Side::Top, cdec_x + cdec_w / 2));
     let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
     let net_order = names(&["VSS", "C1", "B1", "VB4", "HELPER", "VCC", "B3", "NB"]);

@@ -15,12 +15,13 @@ pub const TIE_LENGTH_UM: f64 = 4.0;
 /// it prints them under. Sign-off extracts capacitance only, since Magic's wire resistance
 /// joins each HBT terminal at one point of its net and so misplaces the feeds of B3, C3 and
 /// RFOUT.
-pub const RF_FEEDS: [(&str, Feed); 5] = [
+pub const RF_FEEDS: [(&str, Feed); 6] = [
     ("rfin", Feed { net: "RFIN", from: End::Pin, to: End::Device("CIN") }),
     ("base", Feed { net: "B3", from: End::Device("CIN"), to: End::Device("Q3") }),
     ("r4_feed", Feed { net: "B3", from: End::Device("CIN"), to: End::Device("R4") }),
     ("collector", Feed { net: "C3", from: End::Device("Q3"), to: End::Device("Q4") }),
     ("rfout", Feed { net: "RFOUT", from: End::Device("Q4"), to: End::Pin }),
+    ("emitter", Feed { net: "VSS", from: End::Device("Q3"), to: End::Pin }),
 ];
 
 pub fn build(design: &Design) -> Cell {

@@ -1,22 +1,26 @@
 //! The wires bench of hh_tripler: drawn resistance and estimated inductance of the RF feeds.
 //!
 //! Each feed is solved on the cell's own metal and cuts between its two ends, at the kit's
-//! typical and high sheet and cut values, and each core unit's own base and collector feed
-//! beside the lumped one. The inductance is the partial self-inductance of the bars that the
+//! typical and high sheet and cut values, and each core unit's own base, collector and
+//! emitter feed beside the lumped one. The inductance is the partial self-inductance of the bars that the
 //! floorplan drew, weighted by the square of each bar's share of the current, without the
 //! mutual terms.
 
-use super::feeds::{BASE, COLLECTOR};
+use super::feeds::{BASE, COLLECTOR, EMITTER};
 use super::schematic::RF_FEEDS;
 use crate::circuit::Cell;
 use crate::layout::device::DeviceCell;
 use crate::layout::feeds::{Bar, FeedBars};
 use crate::layout::inductance::{bar_ph, thickness_um};
-use crate::layout::resistance::{self, Electrode, Values};
+use crate::layout::geom::Rect;
+use crate::layout::resistance::{self, Electrode, End, Values};
+use crate::rules::Layer;
 use crate::layout::Drawn;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write;
+
+type Shape = (Layer, Rect, String);
 
 /// One lumped feed between its two ends.
 #[derive(Debug, Clone, PartialEq)]
@@ -93,7 +97,7 @@ struct Solve<'a> {
     to: Vec<Electrode>,
     values: Values,
     what: String,
-    shapes: &'a [(crate::rules::Layer, crate::layout::geom::Rect, String)],
+    shapes: &'a [Shape],
 }
 
 /// Runs the solves side by side, one thread each, and returns their resistances in order.
@@ -113,8 +117,29 @@ fn solve_all(solves: &[Solve]) -> Result<Vec<f64>> {
     })
 }
 
+/// Margin around a feed's ends within which its metal is solved, where the net also spreads
+/// over the whole cell.
+const NEAR_ENDS: i64 = 3_000;
+
+/// The net's shapes that reach into the box around a feed's ends. VSS runs over the whole
+/// cell, and the wiring that hangs off the emitter return carries none of its current but
+/// makes the solve slow.
+fn near_ends(shapes: &[Shape], net: &str, ends: &[&[Electrode]]) -> Vec<Shape> {
+    let mut area: Option<Rect> = None;
+    for electrode in ends.iter().flat_map(|group| group.iter()) {
+        area = Some(area.map_or(electrode.rect, |a| a.union(&electrode.rect)));
+    }
+    let Some(area) = area else { return Vec::new() };
+    let area = area.expand(NEAR_ENDS);
+    shapes.iter().filter(|(_, rect, n)| n == net && rect.touches(&area)).cloned().collect()
+}
+
 pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) -> Result<Report> {
     let bars: BTreeMap<&str, &FeedBars> = drawn.feeds.iter().map(|f| (f.name.as_str(), f)).collect();
+    let (_, emitters) = resistance::electrodes(cell, drawn, devices, "VSS", End::Device("Q3"))?;
+    let (_, vss_pin) = resistance::electrodes(cell, drawn, devices, "VSS", End::Pin)?;
+    let local_vss = near_ends(&drawn.shapes, "VSS", &[&emitters, &vss_pin]);
+    let shapes_of = |name: &str| if name == EMITTER { &local_vss[..] } else { &drawn.shapes[..] };
     let mut solves = Vec::new();
     let mut labels = Vec::new();
     let mut ends = BTreeMap::new();
@@ -128,7 +153,7 @@ pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>
                 to: to_electrodes.clone(),
                 values,
                 what: format!("{} from {from} to {to}", feed.net),
-                shapes: &drawn.shapes,
+                shapes: shapes_of(name),
             });
         }
         labels.push((*name, feed.net, from, to));
@@ -137,7 +162,7 @@ pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>
 
     // each unit's own base and collector feed, the other units' terminals left open
     let mut paths = Vec::new();
-    for (name, core_at_start) in [(BASE, false), (COLLECTOR, true)] {
+    for (name, core_at_start) in [(BASE, false), (COLLECTOR, true), (EMITTER, true)] {
         let feed_bars = bars.get(name).with_context(|| format!("the floorplan drew no bars of the {name} feed"))?;
         if feed_bars.branches.len() < 2 {
             bail!("the {name} feed has {} unit paths; the bench compares two or more", feed_bars.branches.len());
@@ -146,7 +171,7 @@ pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>
         let net = RF_FEEDS.iter().find(|(n, _)| *n == name).map(|(_, f)| f.net).expect("found above");
         for (unit, branch) in &feed_bars.branches {
             let (from, to) = if core_at_start { (of_unit(from, unit)?, to.clone()) } else { (from.clone(), of_unit(to, unit)?) };
-            solves.push(Solve { net, from, to, values: Values::Typical, what: format!("{name} feed of {unit}"), shapes: &drawn.shapes });
+            solves.push(Solve { net, from, to, values: Values::Typical, what: format!("{name} feed of {unit}"), shapes: shapes_of(name) });
             paths.push((name, unit.clone(), branch));
         }
     }
@@ -192,7 +217,7 @@ impl Report {
                 writeln!(out, "{}_ph = {:.4}", feed.name, ph)?;
             }
         }
-        for feed in [BASE, COLLECTOR] {
+        for feed in [BASE, COLLECTOR, EMITTER] {
             let (ohm, length) = self.spreads(feed)?;
             writeln!(out, "{feed}_spread_pct = {ohm:.4}")?;
             writeln!(out, "{feed}_length_spread_pct = {length:.4}")?;
@@ -224,7 +249,7 @@ impl Report {
                 ph
             )?;
         }
-        for feed in [BASE, COLLECTOR] {
+        for feed in [BASE, COLLECTOR, EMITTER] {
             let (ohm, length) = self.spreads(feed)?;
             writeln!(out, "{feed} feed of each unit, spread {ohm:.2} % in resistance and {length:.2} % in length")?;
             for unit in self.units_of(feed) {
@@ -245,7 +270,6 @@ impl Report {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::rules::Layer;
 
     #[test]
     fn spread_picks_the_extremes_in_any_order() {
