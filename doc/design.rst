@@ -121,7 +121,7 @@ top edge straight above Q4's collector. The row holds Q3A and Q3B, then Q1, then
 and Q3D, so that the mirror reference has core units on both sides, and Q1c closes the
 row on the right. The resistors, the VB4 stack, Q2 and two substrate ties form a field
 to the right of the core, and CB4 and CDEC lie over that field on Metal5 and
-TopMetal1. The other two ties sit at the ends of the row.
+TopMetal1. One more tie sits at each end of the row.
 
 The bias nets and supplies are routed on Metal2 to Metal4 on a 0.6 um track grid. The
 pitch, wire width, cut and pad sizes come from one rule table in ``src/rules.rs`` that
@@ -133,8 +133,8 @@ on every free track node over it, and each MIM plate of CB4 and CDEC gets a feed
 Metal4 node outside the capacitor, through TopVia1 for the top plate. VSS and VCC are
 widened to three tracks wherever the band is free. The router keeps 0.24 um from a
 strap wider than 0.39 um and 0.6 um from one wider than 10 um (rules Mn.e and Mn.f),
-which the track grid alone does not know. VSS and VCC are labelled on Metal3 at the
-bottom and top edges.
+which the track grid alone does not know. VCC is labelled on Metal3 at the top edge,
+and VSS on Metal5 at the left edge, beside the core.
 
 RF feeds
 ~~~~~~~~
@@ -157,14 +157,25 @@ the axis to Q4's emitter plate, where 72 Via2 cuts land. Q4's collector takes 72
 cuts into a Metal2 strap that runs straight up to the RFOUT pin, and CIN's bottom plate
 meets an 8 um wide Metal5 strap down to the RFIN pin, so neither of these feeds changes
 layer. Q4's base has its own Via1 array under a Metal2 bar, where the router takes VB4
-on, and the router joins R4 to the base tree beside Q3D. No other net may run under
-CIN or under the Metal5 of the base tree.
+on, and the router joins R4 to the base tree beside Q3D. Q1's base and collector get
+Metal2 pads over Via1 arrays of the same size as the units', where the router takes B1
+and C1 on. No other net may run under CIN or under the Metal5 of the base tree.
+
+The core's emitter return is drawn the same way. A bar of Metal3, Metal4 and Metal5
+runs along the row over the emitter plates of the four units and of Q1, each plate
+joined to it by arrays of Via2, Via3 and Via4. Past the row's left end the bar widens
+into a stub over the tie there and ends at the VSS pin on the left edge. The router
+joins the rest of VSS to the bar beside Q3D. The straps keep 0.24 um from the devices'
+emitter plates, the wide-metal space of rule Mn.e.
 
 The wires bench, ``hone-harmonic bench wires``, gives each feed's drawn resistance at
 the kit's typical and high sheet and cut values and its estimated inductance, and each
-unit's own base and collector feed. Sign-off runs it once, since no corner bears on
-it, and it first checks that build/gds/hh_tripler.gds is the drawing it measures and
-that its sheet, cut and thickness values are the kit's. The project rows rfin_feed,
+unit's own base, collector and emitter feed. Sign-off runs it at the typical corner
+only, since no corner bears on it. The bench first checks that build/gds/hh_tripler.gds
+is the drawing it measures, that its sheet, cut and thickness values are the kit's,
+and that the netlist sign-off extracted holds the drawn core on B3 and C3. The emitter
+return is solved on the VSS metal within 3 um of its ends, since the rest of VSS hangs
+off it and carries none of its current. The project rows rfin_feed,
 base_feed, base_feed_spread, base_length_spread, collector_feed and rfout_feed bind
 the budgets.
 
@@ -201,21 +212,29 @@ the budgets.
      - 0.35 Ohm
      - 53 pH, 1.3 pH
      - 3 Ohm
+   * - Core emitters joined to the VSS pin
+     - not reported
+     - 0.48 Ohm
+     - 0.82 Ohm
+     - 9.1 pH
+     - none in the specification
    * - CIN's top plate to R4, a bias wire
      - 44.6 Ohm
-     - 47.4 Ohm
-     - 85.6 Ohm
+     - 65.7 Ohm
+     - 126 Ohm
      -
      -
 
-Each unit's own base feed, with the other units' bases left open, is 2.45 Ohm, 21.67 um
-long and 8.6 pH, and the four differ by 0.035 % in resistance and not at all in length.
-The collector feeds are 1.85 Ohm for Q3B and Q3C and 1.90 Ohm for Q3A and Q3D, 14.6 and
-23.3 um long, 4.7 and 10.1 pH. The figures of this release come from ``hone-harmonic
-bench wires`` on this release's build, which the sign-off run repeats. Those of the first
-cut come from ``hone-harmonic wires`` on the first cut's layout. Most of the resistance
-is now in the via arrays of the unit stacks. The high values more than double every
-feed but RFIN and RFOUT, since the kit's high cut value is 20 Ohm against 9 Ohm.
+Each unit's own base feed, with the other units' bases left open, is 2.45 Ohm, 21.64 um
+long and 8.6 pH, and the four differ by 0.04 % in resistance and not at all in length.
+The collector feeds are 1.85 Ohm for Q3B and Q3C and 1.90 Ohm for Q3A and Q3D, 14.5 and
+23.2 um long, 4.7 and 10.1 pH. The emitter feeds grow along the row from the VSS pin,
+0.82, 1.02, 1.36 and 1.57 Ohm and 3.2, 9.4, 25.2 and 33.9 pH from Q3A to Q3D. The
+figures of this release come from ``hone-harmonic wires`` on this release's build,
+which the sign-off run repeats through the bench. Those of the first cut come from
+``hone-harmonic wires`` on the first cut's layout. Most of the resistance is now in the
+via arrays of the unit stacks. The kit's high values nearly double every feed that
+changes layer, since the high cut value is 20 Ohm against 9 Ohm.
 
 We estimate a feed's inductance as the partial self-inductance of the straight bars
 that the floorplan drew for it, by the closed form for a straight bar of rectangular
@@ -339,7 +358,7 @@ Results
      - 2.25 to 2.75 mA
      - ``signoff run signoff/tripler.toml``, row iq
    * - Width by height
-     - 109.4 um by 67.4 um
+     - 143.6 um by 46.4 um
      - 150 um each
      - same run, rows width and height
    * - Largest HBT Vce, no drive
@@ -347,21 +366,29 @@ Results
      - 1.6 V
      - same run, project row vce_quiescent
    * - Helper-loop margin, least distance from -1
-     - 0.880, hbt_bcs_res_wcs at -40 C
+     - 0.897, hbt_bcs_res_wcs at -40 C
      - at least 0.77
      - same run, project row helper_loop_margin
    * - Largest HBT Vce under drive
-     - 2.165 V, fast, -40 C, 25 GHz
+     - 2.147 V, fast, -40 C, 25 GHz
      - 2.0 V, open
      - same run, project row vce_driven
    * - i3_dev_pct, worst of 66 points
-     - -5.13 %, res_bcs, 125 C, 25 GHz
+     - +5.44 %, slow, 125 C, 28 GHz
      - within 20 %
      - same run, row i3_prediction
    * - i3_opt_pct, worst of 66 points
-     - 72.8 %, fast, -40 C, 28 GHz
+     - 73.06 %, fast, -40 C, 28 GHz, 41 of 66 points at 80 % or more
      - at least 80 %, open
      - same run, row i3_optimum
+   * - Drawn feeds, RFIN, base, collector and RFOUT, typical values
+     - 0.036, 0.729, 0.783 and 0.189 Ohm
+     - 1, 1.5, 1 and 3 Ohm
+     - same run, project rows rfin_feed, base_feed, collector_feed and rfout_feed
+   * - Spread of the units' base feeds, resistance and length
+     - 0.041 % and 0 %
+     - 10 % each
+     - same run, project rows base_feed_spread and base_length_spread
    * - DRC, LVS, extraction, LEF
      - pass
      -
@@ -520,10 +547,13 @@ I3 prediction
 
 ``make`` writes the prediction for every corner, temperature and frequency of the
 specification to build/predict/prediction.toml, with the driven start of each point.
-The harmonic bench prints i3_dev_pct = 100 (i3 / predicted i3 - 1) against it. On this
-release the row i3_prediction is met at all 66 points, from -5.13 to -1.03 %.
+The harmonic bench prints i3_dev_pct = 100 (i3 / predicted i3 - 1) against it. The row
+i3_prediction is met at all 66 points. On the picker's release, with the first cut's
+feeds, it read -5.13 to -1.03 %, and on this release's drawn feeds it reads -2.40 to
++5.44 %, the worst at slow, 125 C and 28 GHz (``signoff run signoff/tripler.toml`` on
+each release). The table below is the picker's release.
 
-.. list-table:: Prediction against the bench (``hone-harmonic pick`` and ``signoff run signoff/tripler.toml`` on this release)
+.. list-table:: Prediction against the bench (``hone-harmonic pick`` and ``signoff run signoff/tripler.toml`` on the picker's release)
    :header-rows: 1
 
    * - Point
@@ -618,29 +648,42 @@ review's point and the worst cold and hot points of the first release's sign-off
      - Base DC, bench
      - Base DC, reference
    * - typ, 25 C, 25 GHz
-     - 2.4158 mA
-     - 2.4212 mA (-0.22 %)
-     - 16.428 mA
-     - 16.434 mA (-0.04 %)
-     - 0.40393 V
-     - 0.40396 V (-0.03 mV)
+     - 2.4427 mA
+     - 2.4488 mA (-0.25 %)
+     - 16.243 mA
+     - 16.261 mA (-0.11 %)
+     - 0.42183 V
+     - 0.42189 V (-0.07 mV)
    * - fast, -40 C, 28 GHz
-     - 3.5711 mA
-     - 3.5762 mA (-0.14 %)
-     - 26.953 mA
-     - 26.981 mA (-0.10 %)
-     - 0.50633 V
-     - 0.50645 V (-0.12 mV)
+     - 3.5565 mA
+     - 3.5625 mA (-0.17 %)
+     - 26.745 mA
+     - 26.794 mA (-0.18 %)
+     - 0.52615 V
+     - 0.52637 V (-0.22 mV)
    * - fast, 125 C, 28 GHz
-     - 2.5819 mA
-     - 2.5879 mA (-0.23 %)
-     - 18.816 mA
-     - 18.882 mA (-0.35 %)
-     - 0.33798 V
-     - 0.33798 V (+0.01 mV)
+     - 2.5974 mA
+     - 2.6041 mA (-0.26 %)
+     - 18.658 mA
+     - 18.663 mA (-0.03 %)
+     - 0.35759 V
+     - 0.35765 V (-0.06 mV)
 
 The record's runs start from the same driven point as sign-off's. Sign-off's header
 also loads the kit's MOS and diode libraries, which the cell does not use.
+
+Figures on the drawn feeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On this release's layout, whose feeds are drawn short and wide, the settled bench gives
+i3_opt_pct from 73.06 % (fast, -40 C, 28 GHz) to 86.87 % over the 66 points, with 41
+points at 80 % or more, and vce_peak_v up to 2.147 V (fast, -40 C, 25 GHz), over 2.0 V
+at 10 points (``signoff run signoff/tripler.toml`` on this release). The capacitance-only
+extraction carries none of the feeds' resistance or inductance, so these figures are
+the layout's wiring capacitance alone. The base node now carries 28.6 fF of wiring
+against about 10 fF on the first cut, most of it the base tree.
+
+WHATIF
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -653,7 +696,7 @@ and run to 60 ns, gave 72.6 % and 2.168 V at the same points. With the default o
 16 points at 80 % or more and 2.18 V. Cold and at the fast corners the core is
 overdriven: at fast, -40 C and 28 GHz the mean core current under drive is 6.04 mA
 against 2.5 mA quiescent (bench run of the convergence record). These figures come from ``signoff run
-signoff/tripler.toml`` on this release, and they are on the capacitance-only
+signoff/tripler.toml`` on the picker's release, and they are on the capacitance-only
 extraction (Wire resistance, above). The rows i3_optimum and vce_driven stay open for
 the driven bias.
 

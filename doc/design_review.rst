@@ -7,7 +7,8 @@ found DR-1 to DR-10, and a schematic probe of the fixed first cut found DR-11. A
 second review of the plan, from reading only, gave the cases S-1 to S-4. The review
 of the first landing found DR-12 to DR-16, the review of the driven-bias change
 DR-17 to DR-22, and the reviews of the second landing and of the RF-feed change DR-23
-to DR-33. A row whose test comes with later work says so.
+to DR-33. The review of the floorplan change found DR-34 to DR-38. A row whose test
+comes with later work says so.
 
 First review
 ------------
@@ -213,9 +214,10 @@ release builds the test or run of each.
        tool's DC and AC decks set the same reltol
      - ``make convergence``, the bench against a quarter of its step at reltol = 1e-5
        at three points, within 1 % in i3 and Imax and 2 mV in the base DC
-     - yes: worst differences -0.23 % in i3, -0.35 % in Imax and -0.12 mV from the
-       driven start, table in the design notes. The first cut's worst point moved
-       from 67.9 to 72.6 % when the tolerances were set, and reads 72.8 % from the
+     - yes: on the drawn feeds' layout the worst differences are -0.26 % in i3,
+       -0.18 % in Imax and -0.22 mV from the driven start (``make convergence`` on the
+       RF-feed repair), table in the design notes. The first cut's worst point moved
+       from 67.9 to 72.6 % when the tolerances were set, and read 72.8 % from the
        driven start
    * - DR-13
      - The base feed R4 from a flat mirror keeps the mean core current under drive at or
@@ -343,8 +345,8 @@ next repair, and the other items come with the picker's repair.
      - a balanced base tree, so that every unit's feed has the same length and
        squares; the units kept apart in the simulated netlist
      - wires bench, rows on each unit's base feed
-     - in part: rows base_feed_spread and base_length_spread are met at 0.035 % and
-       0 % (same run), each unit's feed 2.45 Ohm and 21.67 um. The units apart in the
+     - in part: rows base_feed_spread and base_length_spread are met at 0.041 % and
+       0 % (same run), each unit's feed 2.45 Ohm and 21.64 um. The units apart in the
        simulated netlist come with the next repair
    * - DR-28
      - The first budget (2, 2, 1.5 and 3 Ohm) cost about 1.5 points with the feeds'
@@ -354,3 +356,74 @@ next repair, and the other items come with the picker's repair.
      - a run with every feed at its budget at the high values, fast, -40 C, 28 GHz
      - yes: the rows hold the budgets, and the wires bench prints the high values
        beside them, 0.042, 1.45, 1.58 and 0.35 Ohm. RUN28
+
+Review of the floorplan change
+------------------------------
+
+Drawing the RF feeds moved the core onto one vertical axis with Q1 in the middle of a
+single row and Q1c at its right end, where the plan had put Q1 and Q1c in the middle
+column of a two-row array. One reviewer who had only the specification and the changed
+plan reviewed it by reading and hand calculation. The reviewer found the thermal and
+Vce tracking of the new places sound, about 0.1 % on the mirror ratio from Q4's heat at
+Q1 and 0.003 % from the difference in self-heating between Q1c and Q4, and the feeds
+within their budgets. The faults found are DR-34 to DR-38.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Test exists
+   * - DR-34
+     - The core's emitter return went through the grid router with no budget, and
+       extraction sees only its capacitance. By hand, each 10 pH shared by the four
+       units is 1.7 Ohm at 27 GHz and 5.1 Ohm at 81 GHz against an emitter resistance
+       of 28.5 Ohm a unit, and one unmatched 9 Ohm cut moves the mirror ratio by about
+       2 %.
+     - blocks the release
+     - the emitter return drawn as a bar over the emitters of the four units and Q1
+       with equal via arrays, and a stub to a VSS pin beside the core
+     - wires bench figures of the emitter return; the harmonic bench and the mirror
+       bench with it in the netlist
+     - in part: the bar is drawn in this release, 0.48 Ohm and 9.1 pH lumped, each
+       unit 0.82 to 1.57 Ohm and 3.2 to 33.9 pH from the near end to the far end
+       (``hone-harmonic wires`` on this release). The reviewer proposed 0.3 Ohm and
+       5 pH, which the specification does not set and a single row fed from one end
+       does not reach. EMITTERRUN
+   * - DR-35
+     - Q4's base has no local RF ground. CB4 sits at least 30 um away on grid wire,
+       so by hand the base sees 30 to 60 pH, the bypass resonates at 16 to 21 GHz, and
+       Q4's emitter may show a negative resistance above about 120 GHz with the 3 fin
+       tank.
+     - blocks the release until stability is shown
+     - a local MIM of 0.3 to 0.5 pF at Q4's base, a device added to the schematic
+     - stability from 1 to 300 GHz with the base inductance included, and a kicked
+       transient at every corner
+     - no: it adds a device to the cell, which comes with its own change and review
+   * - DR-36
+     - RF metal crosses the mirror's nodes. The TopMetal1 bar of the base tree passes
+       over Q1's base B1, which sits behind 460 kOhm, and the collector trunk over C1.
+       Extraction gives 1.07 fF from B3 to B1 against 10.7 fF on B1 in all, and
+       1.29 fF from C3 to C1 (``signoff extract`` on this release).
+     - costs a rework
+     - a VSS shield or a small bypass on B1, and C1 routed away from the trunk
+     - NB, B1 and i3 at 2 dBm with and without the coupling capacitors
+     - no
+   * - DR-37
+     - The wire from the base tree to R4 carries B3's swing into the bias field and
+       loads Q3D's side of the tree alone.
+     - minor
+     - R4's B3 end at the tree and its quiet NB end run out to the field
+     - the coupling capacitors of B3 in the extraction
+     - no
+   * - DR-38
+     - The collector feed is 0.78 Ohm at typical values but 1.58 Ohm at the high ones,
+       and the inner and outer units differ in inductance, 4.7 against 10.1 pH.
+     - minor
+     - larger Via1 and Via2 arrays at each collector
+     - corner runs with the feeds in the netlist
+     - no, the figures stand in the wires bench

@@ -40,6 +40,7 @@ pub struct UnitFigure {
     pub feed: &'static str,
     pub unit: String,
     pub ohm: f64,
+    pub high_ohm: f64,
     pub length_um: f64,
     pub ph: f64,
 }
@@ -171,7 +172,10 @@ pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>
         let net = RF_FEEDS.iter().find(|(n, _)| *n == name).map(|(_, f)| f.net).expect("found above");
         for (unit, branch) in &feed_bars.branches {
             let (from, to) = if core_at_start { (of_unit(from, unit)?, to.clone()) } else { (from.clone(), of_unit(to, unit)?) };
-            solves.push(Solve { net, from, to, values: Values::Typical, what: format!("{name} feed of {unit}"), shapes: shapes_of(name) });
+            for values in [Values::Typical, Values::High] {
+                let (from, to) = (from.clone(), to.clone());
+                solves.push(Solve { net, from, to, values, what: format!("{name} feed of {unit}"), shapes: shapes_of(name) });
+            }
             paths.push((name, unit.clone(), branch));
         }
     }
@@ -186,10 +190,10 @@ pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>
         feeds.push(FeedFigure { name, net, from, to, typical_ohm: ohms[2 * index], high_ohm: ohms[2 * index + 1], ph });
     }
     let mut units = Vec::new();
-    for ((feed, unit, branch), ohm) in paths.into_iter().zip(&ohms[2 * feeds.len()..]) {
+    for ((feed, unit, branch), ohm) in paths.into_iter().zip(ohms[2 * feeds.len()..].chunks(2)) {
         let length_um = branch.iter().map(|b| b.length_nm).sum::<i64>() as f64 / 1000.0;
         let ph = path_ph(branch).with_context(|| format!("{feed} feed of {unit}"))?;
-        units.push(UnitFigure { feed, unit, ohm: *ohm, length_um, ph });
+        units.push(UnitFigure { feed, unit, ohm: ohm[0], high_ohm: ohm[1], length_um, ph });
     }
     Ok(Report { feeds, units })
 }
@@ -224,6 +228,7 @@ impl Report {
             for unit in self.units_of(feed) {
                 let name = unit.unit.to_lowercase();
                 writeln!(out, "{feed}_{name}_ohm = {:.6}", unit.ohm)?;
+                writeln!(out, "{feed}_{name}_high_ohm = {:.6}", unit.high_ohm)?;
                 writeln!(out, "{feed}_{name}_um = {:.3}", unit.length_um)?;
                 writeln!(out, "{feed}_{name}_ph = {:.4}", unit.ph)?;
             }
@@ -255,9 +260,10 @@ impl Report {
             for unit in self.units_of(feed) {
                 writeln!(
                     out,
-                    "  {:<6} {:>10} Ohm {:>8.2} um {:>8.2} pH",
+                    "  {:<6} {:>10} Ohm {:>10} Ohm high {:>8.2} um {:>8.2} pH",
                     unit.unit,
                     resistance::significant(unit.ohm),
+                    resistance::significant(unit.high_ohm),
                     unit.length_um,
                     unit.ph
                 )?;
