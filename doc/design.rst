@@ -683,7 +683,45 @@ extraction carries none of the feeds' resistance or inductance, so these figures
 the layout's wiring capacitance alone. The base node now carries 28.6 fF of wiring
 against about 10 fF on the first cut, most of it the base tree.
 
-WHATIF
+We repeated the what-if of the first cut (Wire resistance, above) on this layout, with
+each drawn feed in series at its device terminal as its resistance and its estimated
+inductance from the wires bench, the same deck, step and driven start, and a lead of
+50 ns. The emitter return goes in series with the emitter of XQ3, which holds the four
+units merged, so it enters as one lumped 0.48 Ohm and 9.0 pH and its spread over the
+units is not in the model. Every run settled within 0.02 %, and a copy of the hardest
+one at T/256 agreed within 0.3 % in i3 and Imax.
+
+.. list-table:: What-if of the drawn feeds on the capacitance-only netlist, i3_opt_pct
+   :header-rows: 1
+
+   * - Feeds in series
+     - fast, -40 C, 28 GHz
+     - typ, 25 C, 25 GHz
+   * - none
+     - 72.89 %
+     - 82.61 %
+   * - the four RF feeds, typical values
+     - 72.66 %
+     - 82.59 %
+   * - the four RF feeds and the emitter return, typical values
+     - 65.31 %
+     - 78.56 %
+   * - the four RF feeds and the emitter return, high values
+     - 63.72 %
+     - 77.77 %
+
+The four RF feeds now cost 0.9 % of i3 at the fast point and 0.1 % at the typical one.
+On the layout of commit b3e2e7b, whose four feeds differ from this release's by under
+0.2 %, the same feeds at the kit's high values gave 71.43 % against 72.82 % at the fast
+point, and with every feed at its budget 71.72 %. The emitter return costs far more,
+12.3 % of i3 at the fast point and 7.6 % at the typical one against the four feeds
+alone, and it raises the base DC by about 15 mV at the fast point, three times what its
+resistance alone would. The first cut's emitter return, routed one to three tracks
+wide through single cuts, was never measured. A ground close to every unit,
+such as a VSS sheet on TopMetal1 over the core with a pin of its own, is the next step
+(design review DR-34). These what-if runs are scratch decks outside the repository,
+written with the tool's own functions from a scratch program, and no signed-off
+figure carries the feeds yet.
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~

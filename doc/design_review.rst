@@ -355,7 +355,11 @@ next repair, and the other items come with the picker's repair.
      - budgets of 1, 1.5 lumped, 1 and 3 Ohm at typical values, and per-unit equality
      - a run with every feed at its budget at the high values, fast, -40 C, 28 GHz
      - yes: the rows hold the budgets, and the wires bench prints the high values
-       beside them, 0.042, 1.45, 1.58 and 0.35 Ohm. RUN28
+       beside them, 0.042, 1.45, 1.58 and 0.35 Ohm. In a what-if on the
+       capacitance-only netlist with the four feeds in series at the high values and
+       their estimated inductance, fast, -40 C, 28 GHz read 71.43 % against 72.82 %
+       without them, and 71.72 % with every feed at its budget (layout of commit
+       b3e2e7b, design notes, Figures on the drawn feeds)
 
 Review of the floorplan change
 ------------------------------
@@ -393,10 +397,13 @@ within their budgets. The faults found are DR-34 to DR-38.
        unit 0.82 to 1.57 Ohm and 3.2 to 33.9 pH from the near end to the far end
        (``hone-harmonic wires`` on this release). The reviewer proposed 0.3 Ohm and
        5 pH, which the specification does not set and a single row fed from one end
-       does not reach. EMITTERRUN
+       does not reach. In a what-if with the return in series with the merged core's
+       emitter it cost 12.3 % of i3 at fast, -40 C, 28 GHz and 7.6 % at typ, 25 C,
+       25 GHz beyond the four RF feeds (design notes, Figures on the drawn feeds). A
+       ground close to every unit is still to come
    * - DR-35
      - Q4's base has no local RF ground. CB4 sits at least 30 um away on grid wire,
-       so by hand the base sees 30 to 60 pH, the bypass resonates at 16 to 21 GHz, and
+       so by a hand estimate the base sees 30 to 60 pH, the bypass resonates at 16 to 21 GHz, and
        Q4's emitter may show a negative resistance above about 120 GHz with the 3 fin
        tank.
      - blocks the release until stability is shown

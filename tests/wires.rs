@@ -34,7 +34,7 @@ fn cuts_within(drawn: &Drawn, net: &str, layer: Layer, area: &Rect) -> usize {
 
 #[test]
 fn unit_base_feed_matches_a_count_of_its_cuts_and_squares() {
-    // Q3A's own base feed, from CIN's top plate to its base strip, counted by hand:
+    // Q3A's own base feed, from CIN's top plate to its base strip, as a count of its cuts and squares:
     //   TopMetal1 stem, 4.235 um at 4.0 um wide, 1.06 squares
     //   TopMetal1 bar from the root to the left node, 13.05 um at 2.8 um, 4.66 squares
     //                                                   5.72 squares of 0.018 Ohm  0.103 Ohm
