@@ -17,6 +17,8 @@ MACRO hh_tripler
         PORT 
             LAYER Metal5 ;
                 RECT 0.000 26.050 1.000 31.710 ; 
+            LAYER TopMetal1 ;
+                RECT 4.240 30.040 46.965 34.505 ; 
         END 
     END VSS 
     PIN RFIN 
@@ -104,6 +106,7 @@ MACRO hh_tripler
             RECT 4.940 25.850 5.780 29.510 ; 
             RECT 10.265 26.050 12.215 27.955 ; 
             RECT 10.315 28.195 12.165 29.750 ; 
+            RECT 10.315 28.195 46.965 29.750 ; 
             RECT 10.315 29.990 12.165 31.710 ; 
             RECT 18.965 26.050 20.915 27.955 ; 
             RECT 19.015 28.195 20.865 29.750 ; 
@@ -370,7 +373,7 @@ MACRO hh_tripler
         LAYER Metal5 ;
             RECT 0.000 26.050 5.640 31.710 ; 
             RECT 4.240 26.050 9.675 31.710 ; 
-            RECT 4.240 28.195 46.965 29.750 ; 
+            RECT 4.240 28.195 46.965 34.505 ; 
             RECT 10.265 26.050 12.215 27.955 ; 
             RECT 10.265 26.050 20.915 27.955 ; 
             RECT 18.940 4.245 38.345 23.650 ; 
@@ -387,6 +390,7 @@ MACRO hh_tripler
             RECT 102.090 4.245 139.750 41.905 ; 
             RECT 140.900 22.700 141.900 23.700 ; 
         LAYER TopMetal1 ;
+            RECT 4.240 26.050 9.675 34.505 ; 
             RECT 13.870 25.600 43.410 28.400 ; 
             RECT 19.820 5.125 37.460 22.765 ; 
             RECT 26.640 20.765 30.640 26.300 ; 

@@ -27,22 +27,32 @@ pub fn text(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) 
     let mut pins = Vec::new();
     for port in &cell.ports {
         let shapes: Vec<_> = drawn.pins.iter().filter(|p| p.net == port.name).collect();
-        let first = shapes.first().with_context(|| format!("port {} has no pin shape", port.name))?;
+        if shapes.is_empty() {
+            anyhow::bail!("port {} has no pin shape", port.name);
+        }
         let (direction, use_) = match port.direction {
             Direction::Input => (LefPinDirection::Input, LefPinUse::Signal),
             Direction::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
             Direction::Supply => (LefPinDirection::Inout, LefPinUse::Power),
             Direction::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
         };
+        // a port may have pins on more than one metal
+        let mut by_layer: BTreeMap<crate::rules::Layer, Vec<LefGeometry>> = BTreeMap::new();
+        for pin in &shapes {
+            by_layer.entry(pin.layer).or_default().push(rect(&pin.rect));
+        }
         pins.push(LefPin {
             name: port.name.clone(),
             ports: vec![LefPort {
                 class: None,
-                layers: vec![LefLayerGeometries {
-                    layer_name: first.layer.name().to_string(),
-                    geometries: shapes.iter().map(|p| rect(&p.rect)).collect(),
-                    ..Default::default()
-                }],
+                layers: by_layer
+                    .into_iter()
+                    .map(|(layer, geometries)| LefLayerGeometries {
+                        layer_name: layer.name().to_string(),
+                        geometries,
+                        ..Default::default()
+                    })
+                    .collect(),
             }],
             direction: Some(direction),
             use_: Some(use_),

@@ -164,7 +164,7 @@ fn command_prints_every_feed() {
 }
 
 #[test]
-fn bench_fails_on_a_gds_that_is_not_the_drawing() {
+fn bench_fails_on_a_gds_or_netlist_that_is_not_the_drawing() {
     let dir = tempfile::tempdir().unwrap();
     let gds = dir.path().join("cell.gds");
     let design = common::root().join("design/tripler.toml");
@@ -194,12 +194,7 @@ fn bench_fails_on_a_gds_that_is_not_the_drawing() {
         assert!(!run.status.success() && run.stdout.is_empty(), "{says}");
         assert!(stderr.contains(says), "{stderr}");
     }
-    let run = bench(&gds);
-    let stdout = String::from_utf8_lossy(&run.stdout);
-    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
-    for (figure, _) in wires_rows() {
-        assert!(stdout.lines().any(|l| l.starts_with(&format!("{figure} = "))), "{figure}: {stdout}");
-    }
+    // the bench's figures themselves are sign-off's to read, in every CI run
     let mut bytes = std::fs::read(&gds).unwrap();
     let last = bytes.len() - 10;
     bytes[last] ^= 1;

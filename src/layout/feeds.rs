@@ -34,6 +34,9 @@ pub struct Bar {
     pub layer: Layer,
     pub length_nm: i64,
     pub width_nm: i64,
+    /// Depth across the width, where it is not the layer's thickness, as for a column of
+    /// stacked via arrays; 0 for a bar of the layer's metal.
+    pub depth_nm: i64,
 }
 
 /// A feed's bars with the share of the feed's current that each carries when every end of
@@ -74,6 +77,8 @@ pub struct Straps {
     /// Regions on Metal2 to Metal4 that no other net may route through.
     pub keep_out: Vec<(Layer, Rect, String)>,
     pub pins: Vec<StrapPin>,
+    /// Pins inside the outline, as a sheet where the chip's ground lands.
+    pub labels: Vec<(String, Layer, Rect)>,
     pub feeds: Vec<FeedBars>,
 }
 

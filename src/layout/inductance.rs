@@ -17,6 +17,10 @@ const THICKNESS_UM: [(Layer, f64); 6] = [
     (Layer::TopMetal1, 2.0),
 ];
 
+/// Oxide over each metal up to TopMetal1, by its name in the same description.
+const OXIDE_ABOVE_UM: [(Layer, &str, f64); 4] =
+    [(Layer::Metal2, "ox2", 1.03), (Layer::Metal3, "ox3", 1.03), (Layer::Metal4, "ox4", 1.03), (Layer::Metal5, "ox5", 1.34)];
+
 /// mu0 / 2 pi in picohenry a micrometre.
 const MU0_OVER_TWO_PI: f64 = 0.2;
 
@@ -35,24 +39,25 @@ pub fn kit_file() -> PathBuf {
 /// is missing, doubled or unreadable.
 pub fn check_against_kit(text: &str) -> Result<()> {
     let mut faults = Vec::new();
-    for (layer, ours) in THICKNESS_UM {
+    let conductors = THICKNESS_UM.iter().map(|(layer, um)| ("CONDUCTOR", layer.name(), *um));
+    let oxides = OXIDE_ABOVE_UM.iter().map(|(_, name, um)| ("DIELECTRIC", *name, *um));
+    for (keyword, name, ours) in conductors.chain(oxides) {
         // the layer's one line
-        let name = layer.name();
         let lines: Vec<&str> = text
             .lines()
             .filter(|line| {
                 let mut tokens = line.split_whitespace();
-                tokens.next() == Some("CONDUCTOR") && tokens.next() == Some(name)
+                tokens.next() == Some(keyword) && tokens.next() == Some(name)
             })
             .collect();
         let line = match lines.as_slice() {
             [line] => *line,
             [] => {
-                faults.push(format!("{name} thickness: the kit has no line `CONDUCTOR {name}`"));
+                faults.push(format!("{name} thickness: the kit has no line `{keyword} {name}`"));
                 continue;
             }
             _ => {
-                faults.push(format!("{name} thickness: the kit has {} lines `CONDUCTOR {name}`", lines.len()));
+                faults.push(format!("{name} thickness: the kit has {} lines `{keyword} {name}`", lines.len()));
                 continue;
             }
         };
@@ -73,9 +78,27 @@ pub fn check_against_kit(text: &str) -> Result<()> {
         }
     }
     if !faults.is_empty() {
-        bail!("our metal thicknesses differ from the kit's interconnect description:\n  {}", faults.join("\n  "));
+        bail!("our layer thicknesses differ from the kit's interconnect description:\n  {}", faults.join("\n  "));
     }
     Ok(())
+}
+
+/// Height from the middle of one metal to the middle of a metal above it, through the
+/// oxides and metals between, as a column of stacked vias spans it.
+pub fn column_um(lower: Layer, upper: Layer) -> Option<f64> {
+    let order = [Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5, Layer::TopMetal1];
+    let (from, to) = (order.iter().position(|l| *l == lower)?, order.iter().position(|l| *l == upper)?);
+    if to <= from {
+        return None;
+    }
+    let mut height = thickness_um(lower)? / 2.0 + thickness_um(upper)? / 2.0;
+    for layer in &order[from..to] {
+        height += OXIDE_ABOVE_UM.iter().find(|(l, _, _)| l == layer)?.2;
+    }
+    for layer in &order[from + 1..to] {
+        height += thickness_um(*layer)?;
+    }
+    Some(height)
 }
 
 /// Partial self-inductance in picohenry of a straight bar of rectangular section carrying a
@@ -153,6 +176,17 @@ mod tests {
         let error = format!("{:#}", check_against_kit(&missing).unwrap_err());
         assert!(error.contains("Metal1 thickness") && error.contains("no line"), "{error}");
         assert!(check_against_kit("").is_err());
+    }
+
+    #[test]
+    fn column_from_metal2_to_topmetal1() {
+        // 0.245 + 1.03 + 0.49 + 1.03 + 0.49 + 1.03 + 0.49 + 1.34 + 1.0 um
+        let column = column_um(Layer::Metal2, Layer::TopMetal1).unwrap();
+        assert!((column - 7.145).abs() < 1e-9, "{column}");
+        assert!(column_um(Layer::TopMetal1, Layer::Metal2).is_none());
+        assert!(column_um(Layer::Metal1, Layer::Metal2).is_none());
+        let oxide = kit_text().replacen("THICKNESS=1.34", "THICKNESS=1.43", 1);
+        assert!(format!("{:#}", check_against_kit(&oxide).unwrap_err()).contains("ox5"));
     }
 
     #[test]

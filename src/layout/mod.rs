@@ -359,12 +359,15 @@ fn draw_once(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, floorplan: &Fl
                 Side::Left | Side::Right => (strap.width() - pin.rect.width(), pin.rect.height()),
                 Side::Top | Side::Bottom => (strap.height() - pin.rect.height(), pin.rect.width()),
             };
-            let bar = feeds::Bar { layer: pin.layer, length_nm: grown, width_nm: width };
+            let bar = feeds::Bar { layer: pin.layer, length_nm: grown, width_nm: width, depth_nm: 0 };
             feed.bars.push((bar, 1.0));
             for (_, branch) in &mut feed.branches {
                 branch.push(bar);
             }
         }
+    }
+    for (net, layer, rect) in &floorplan.straps.labels {
+        pins.push(Label { net: net.clone(), layer: *layer, rect: *rect });
     }
     for port in cell.ports.iter().filter(|p| !floorplan.straps.pins.iter().any(|s| s.net == p.name)) {
         let net = net_index(&port.name).expect("ports are nets");

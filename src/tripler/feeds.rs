@@ -9,6 +9,7 @@
 use crate::circuit::Cell;
 use crate::layout::device::DeviceCell;
 use crate::layout::feeds::{via_array, Bar, FeedBars, StrapPin, Straps};
+use crate::layout::inductance::column_um;
 use crate::layout::geom::Rect;
 use crate::layout::{lifted, variant, Side};
 use crate::rules::{value, Layer, RuleKind, GRID_NM};
@@ -93,8 +94,8 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
     let root = snap((nodes[0] + nodes[1]) / 2);
     let band_middle = snap((band.0 + band.1) / 2);
     let reach = TOP_VIA_WIDTH / 2 + value(Layer::TopMetal1, RuleKind::EndEnclosure);
-    let bar = Rect::new(nodes[0] - reach, band_middle - TREE_BAR / 2, nodes[1] + reach, band_middle + TREE_BAR / 2);
-    straps.add(Layer::TopMetal1, bar, "B3");
+    let tree_bar = Rect::new(nodes[0] - reach, band_middle - TREE_BAR / 2, nodes[1] + reach, band_middle + TREE_BAR / 2);
+    straps.add(Layer::TopMetal1, tree_bar, "B3");
     for (group, node) in groups.iter().zip(&nodes) {
         let metal5 = Rect::new(group[0].x0.min(node - TOP_VIA_WIDTH / 2), band.0, group[group.len() - 1].x1.max(node + TOP_VIA_WIDTH / 2), band.1);
         straps.add(Layer::Metal5, metal5, "B3");
@@ -111,7 +112,7 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
         }
     }
     let plate = terminal("CIN", "PLUS")?;
-    let stem = Rect::new(root - STEM / 2, plate.y1 - STEM / 2, root + STEM / 2, bar.y0 + TREE_BAR / 4);
+    let stem = Rect::new(root - STEM / 2, plate.y1 - STEM / 2, root + STEM / 2, tree_bar.y0 + TREE_BAR / 4);
     straps.add(Layer::TopMetal1, stem, "B3");
     straps.take("CIN", "PLUS");
 
@@ -120,13 +121,13 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
     straps.joins.push(("B3".to_string(), Layer::Metal2, Rect::new(last.x1 - space, last.y0, last.x1 + JOIN, last.y0 + JOIN)));
     straps.add(Layer::Metal2, Rect::new(last.x1 - space, last.y0, last.x1 + JOIN, last.y0 + JOIN), "B3");
 
-    let stem_bar = Bar { layer: Layer::TopMetal1, length_nm: band_middle - plate.y1, width_nm: STEM };
+    let stem_bar = Bar { layer: Layer::TopMetal1, length_nm: band_middle - plate.y1, width_nm: STEM, depth_nm: 0 };
     let mut base_bars = vec![(stem_bar, 1.0)];
     let mut base_branches = Vec::new();
     for (index, unit) in units.iter().enumerate() {
         let node = nodes[index / half];
-        let upper = Bar { layer: Layer::TopMetal1, length_nm: (node - root).abs(), width_nm: TREE_BAR };
-        let lower = Bar { layer: Layer::Metal5, length_nm: (base_stacks[index].centre().0 - node).abs(), width_nm: band.1 - band.0 };
+        let upper = Bar { layer: Layer::TopMetal1, length_nm: (node - root).abs(), width_nm: TREE_BAR, depth_nm: 0 };
+        let lower = Bar { layer: Layer::Metal5, length_nm: (base_stacks[index].centre().0 - node).abs(), width_nm: band.1 - band.0, depth_nm: 0 };
         if index % half == 0 {
             base_bars.push((upper, 0.5));
         }
@@ -169,7 +170,7 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
     straps.take(cascode, "E");
 
     let (trunk_middle, axis) = ((trunk.y0 + trunk.y1) / 2, emitter.centre().0);
-    let riser_bar = Bar { layer: Layer::Metal4, length_nm: emitter.centre().1 - trunk_middle, width_nm: emitter.width() };
+    let riser_bar = Bar { layer: Layer::Metal4, length_nm: emitter.centre().1 - trunk_middle, width_nm: emitter.width(), depth_nm: 0 };
     let mut collector_bars = vec![(riser_bar, 1.0)];
     let mut collector_branches = Vec::new();
     let count = units.len() as f64;
@@ -178,43 +179,59 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
         outward.sort_by_key(|x| (x - axis).abs());
         let mut from = axis;
         for (index, x) in outward.iter().enumerate() {
-            let segment = Bar { layer: Layer::Metal4, length_nm: (x - from).abs(), width_nm: trunk.height() };
+            let segment = Bar { layer: Layer::Metal4, length_nm: (x - from).abs(), width_nm: trunk.height(), depth_nm: 0 };
             collector_bars.push((segment, (outward.len() - index) as f64 / count));
             from = *x;
         }
     }
     for (unit, stack) in units.iter().zip(&collector_stacks) {
-        let along = Bar { layer: Layer::Metal4, length_nm: (stack.centre().0 - axis).abs(), width_nm: trunk.height() };
+        let along = Bar { layer: Layer::Metal4, length_nm: (stack.centre().0 - axis).abs(), width_nm: trunk.height(), depth_nm: 0 };
         collector_branches.push((unit.clone(), vec![riser_bar, along]));
     }
     collector_bars.retain(|(b, _)| b.length_nm > 0);
     straps.feeds.push(FeedBars { name: COLLECTOR.to_string(), bars: collector_bars, branches: collector_branches });
 
-    // emitter return: a Metal3 to Metal5 bar over the row's emitters, Q1's too, and a wide
-    // stub past the row's left end to the VSS pin, over the tie there
+    // emitter return: Metal2 to Metal5 along the row's emitter band, Q1's emitter too, with via
+    // arrays over the plates and the gaps between them, a VSS sheet on Metal5 and TopMetal1
+    // over the row's upper half where the chip's ground lands, and a stub past the row's left
+    // end to a VSS pin on the edge, over the tie there
     let mut emitters: Vec<(String, Rect)> = Vec::new();
     for unit in units.iter().chain(std::iter::once(&"Q1".to_string())) {
         emitters.push((unit.clone(), terminal(unit, "E")?));
     }
     emitters.sort_by_key(|(_, e)| e.x0);
     let band = (emitters[0].1.y0, emitters[0].1.y1);
-    let tie = terminal("T1", "T")?;
-    let stub_right = base_stacks[0].x0 - space - JOIN / 4;
-    let stub = Rect::new(tie.x0 - JOIN / 2, base_stacks[0].y0, stub_right, collector_stacks[0].y1);
     let last_emitter = emitters[emitters.len() - 1].1;
+    let along = Rect::new(emitters[0].1.x0, band.0, last_emitter.x1, band.1);
+    let tie = terminal("T1", "T")?;
+    let stub = Rect::new(tie.x0 - JOIN / 2, base_stacks[0].y0, base_stacks[0].x0 - space - JOIN / 4, collector_stacks[0].y1);
     let bar = Rect::new(stub.x0, band.0, last_emitter.x1, band.1);
-    for layer in [Layer::Metal3, Layer::Metal4, Layer::Metal5] {
+    let top = Rect::new(stub.x0, band.0, last_emitter.x1, trunk.y1);
+    let sheet = Rect::new(stub.x0, tree_bar.y1 + value(Layer::TopMetal1, RuleKind::MinSpace), last_emitter.x1, trunk.y1);
+    let sheet_stub = Rect::new(stub.x0, stub.y0, stub.x1, sheet.y1);
+    straps.add(Layer::Metal2, along, "VSS");
+    straps.cuts(Layer::Via2, along, "VSS");
+    for layer in [Layer::Metal3, Layer::Metal4] {
         straps.add(layer, bar, "VSS");
         straps.add(layer, stub, "VSS");
     }
-    for (unit, emitter) in &emitters {
-        straps.cuts(Layer::Via2, *emitter, "VSS");
-        straps.cuts(Layer::Via3, *emitter, "VSS");
-        straps.cuts(Layer::Via4, *emitter, "VSS");
+    straps.add(Layer::Metal5, top, "VSS");
+    straps.add(Layer::Metal5, stub, "VSS");
+    for cut in [Layer::Via3, Layer::Via4] {
+        straps.cuts(cut, along, "VSS");
+        straps.cuts(cut, stub, "VSS");
+    }
+    straps.add(Layer::TopMetal1, sheet, "VSS");
+    straps.add(Layer::TopMetal1, sheet_stub, "VSS");
+    // two arrays on areas that only abut, so that their cuts keep their space
+    for area in [sheet, Rect::new(stub.x0, stub.y0, stub.x1, sheet.y0)] {
+        for cut in via_array(Layer::TopVia1, area) {
+            straps.add(Layer::TopVia1, cut, "VSS");
+        }
+    }
+    for (unit, _) in &emitters {
         straps.take(unit, "E");
     }
-    straps.cuts(Layer::Via3, stub, "VSS");
-    straps.cuts(Layer::Via4, stub, "VSS");
     straps.add(Layer::Metal2, tie, "VSS");
     straps.cuts(Layer::Via1, tie, "VSS");
     straps.cuts(Layer::Via2, Rect::new(tie.x0, tie.y0.max(stub.y0), tie.x1, tie.y1.min(stub.y1)), "VSS");
@@ -223,21 +240,16 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
     straps.add(Layer::Metal3, join, "VSS");
     straps.joins.push(("VSS".to_string(), Layer::Metal3, join));
     let pin = Rect::new(stub.x0, stub.y0, stub.x0 + JOIN, stub.y1);
-    straps.pins.push(StrapPin { net: "VSS".to_string(), layer: Layer::Metal5, rect: pin, side: Side::Left, feed: Some(EMITTER.to_string()) });
-    let out = Bar { layer: Layer::Metal5, length_nm: stub.width() / 2, width_nm: stub.height() };
-    let mut emitter_bars = vec![(out, 1.0)];
-    let mut emitter_branches = Vec::new();
-    let core: Vec<i64> = units.iter().map(|u| Ok(terminal(u, "E")?.centre().0)).collect::<Result<Vec<_>>>()?;
-    let mut from = stub.centre().0;
-    for (index, x) in core.iter().enumerate() {
-        let segment = Bar { layer: Layer::Metal5, length_nm: x - from, width_nm: band.1 - band.0 };
-        emitter_bars.push((segment, (core.len() - index) as f64 / core.len() as f64));
-        from = *x;
-    }
-    for (unit, x) in units.iter().zip(&core) {
-        let along = Bar { layer: Layer::Metal5, length_nm: x - stub.centre().0, width_nm: band.1 - band.0 };
-        emitter_branches.push((unit.clone(), vec![out, along]));
-    }
+    straps.pins.push(StrapPin { net: "VSS".to_string(), layer: Layer::Metal5, rect: pin, side: Side::Left, feed: None });
+    straps.labels.push(("VSS".to_string(), Layer::TopMetal1, sheet));
+
+    // each unit's return rises through its column of via arrays to the TopMetal1 sheet
+    let rise = column_um(Layer::Metal2, Layer::TopMetal1).context("no height from Metal2 to TopMetal1")?;
+    let rise = (rise * 1000.0).round() as i64 + (sheet.y0 - (band.0 + band.1) / 2);
+    let column = Bar { layer: Layer::Metal2, length_nm: rise, width_nm: pitch_of(&base_stacks), depth_nm: band.1 - band.0 };
+    let share = 1.0 / units.len() as f64;
+    let emitter_bars = units.iter().map(|_| (column, share)).collect();
+    let emitter_branches = units.iter().map(|u| (u.clone(), vec![column])).collect();
     straps.feeds.push(FeedBars { name: EMITTER.to_string(), bars: emitter_bars, branches: emitter_branches });
 
     // Q1's base and collector on Metal2 pads of their own, where the router takes B1 and C1 on
@@ -263,7 +275,7 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
     straps.cuts(Layer::Via1, Rect::new(collector.x0, strap.y0.max(collector.y0), collector.x1, metal1.y1), "RFOUT");
     straps.take(cascode, "C");
     straps.pins.push(StrapPin { net: "RFOUT".to_string(), layer: Layer::Metal2, rect: strap, side: Side::Top, feed: Some(RFOUT.to_string()) });
-    let rfout_bar = Bar { layer: Layer::Metal2, length_nm: strap.y1 - collector.centre().1, width_nm: strap.width() };
+    let rfout_bar = Bar { layer: Layer::Metal2, length_nm: strap.y1 - collector.centre().1, width_nm: strap.width(), depth_nm: 0 };
     straps.feeds.push(FeedBars { name: RFOUT.to_string(), bars: vec![(rfout_bar, 1.0)], branches: Vec::new() });
 
     // cascode base on Metal2 under its strip, joined by the router at the right end
@@ -290,6 +302,11 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
         straps.keep_out.push((layer, bottom, "RFIN".to_string()));
     }
     Ok(straps)
+}
+
+/// Distance between neighbouring units of a half of the row.
+fn pitch_of(stacks: &[Rect]) -> i64 {
+    stacks.windows(2).map(|w| w[1].x0 - w[0].x0).min().unwrap_or(stacks[0].width())
 }
 
 /// A coordinate on the drawing grid.

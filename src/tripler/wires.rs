@@ -76,7 +76,11 @@ pub fn lumped_ph(bars: &[(Bar, f64)]) -> Result<f64> {
 }
 
 fn bar_inductance(bar: &Bar) -> Result<f64> {
-    let thickness = thickness_um(bar.layer).with_context(|| format!("no thickness for {}", bar.layer.name()))?;
+    let thickness = if bar.depth_nm > 0 {
+        bar.depth_nm as f64 / 1000.0
+    } else {
+        thickness_um(bar.layer).with_context(|| format!("no thickness for {}", bar.layer.name()))?
+    };
     bar_ph(bar.length_nm as f64 / 1000.0, bar.width_nm as f64 / 1000.0, thickness)
         .with_context(|| format!("a {} bar of a feed", bar.layer.name()))
 }
@@ -305,8 +309,8 @@ mod tests {
     #[test]
     fn lumped_inductance_weights_by_share_squared() {
         // a stem carrying all of the current and two halves each carrying half
-        let stem = Bar { layer: Layer::Metal4, length_nm: 20_000, width_nm: 1_000 };
-        let half = Bar { layer: Layer::Metal4, length_nm: 20_000, width_nm: 1_000 };
+        let stem = Bar { layer: Layer::Metal4, length_nm: 20_000, width_nm: 1_000, depth_nm: 0 };
+        let half = Bar { layer: Layer::Metal4, length_nm: 20_000, width_nm: 1_000, depth_nm: 0 };
         let one = path_ph(&[stem]).unwrap();
         let lumped = lumped_ph(&[(stem, 1.0), (half, 0.5), (half, 0.5)]).unwrap();
         assert!((lumped / one - 1.5).abs() < 1e-12, "{lumped} against {one}");
@@ -315,7 +319,7 @@ mod tests {
 
     #[test]
     fn bar_on_a_cut_layer_fails() {
-        let cut = Bar { layer: Layer::Via2, length_nm: 20_000, width_nm: 1_000 };
+        let cut = Bar { layer: Layer::Via2, length_nm: 20_000, width_nm: 1_000, depth_nm: 0 };
         assert!(path_ph(&[cut]).is_err());
     }
 }
