@@ -133,8 +133,9 @@ on every free track node over it, and each MIM plate of CB4 and CDEC gets a feed
 Metal4 node outside the capacitor, through TopVia1 for the top plate. VSS and VCC are
 widened to three tracks wherever the band is free. The router keeps 0.24 um from a
 strap wider than 0.39 um and 0.6 um from one wider than 10 um (rules Mn.e and Mn.f),
-which the track grid alone does not know. VCC is labelled on Metal3 at the top edge,
-and VSS on Metal5 at the left edge, beside the core.
+which the track grid alone does not know. VCC is labelled on Metal3 at the top edge.
+VSS is labelled on a TopMetal1 sheet over the core, where the chip's ground plane must
+land as on any RF block, and on Metal5 at the left edge.
 
 RF feeds
 ~~~~~~~~
@@ -161,12 +162,16 @@ on, and the router joins R4 to the base tree beside Q3D. Q1's base and collector
 Metal2 pads over Via1 arrays of the same size as the units', where the router takes B1
 and C1 on. No other net may run under CIN or under the Metal5 of the base tree.
 
-The core's emitter return is drawn the same way. A bar of Metal3, Metal4 and Metal5
-runs along the row over the emitter plates of the four units and of Q1, each plate
-joined to it by arrays of Via2, Via3 and Via4. Past the row's left end the bar widens
-into a stub over the tie there and ends at the VSS pin on the left edge. The router
-joins the rest of VSS to the bar beside Q3D. The straps keep 0.24 um from the devices'
-emitter plates, the wide-metal space of rule Mn.e.
+The core's emitter return is drawn the same way. Metal2 runs along the row over the
+emitter plates of the four units and of Q1 and across the gaps between them, with
+arrays of Via2, Via3 and Via4 all along, under a bar of Metal3 and Metal4. Metal5 covers
+the row's upper half from the emitter band up to the collector trunk, and a TopMetal1
+sheet over it, 1.64 um clear of the base tree, takes TopVia1 arrays over its whole area
+and carries the VSS pin. Each unit's return thus rises through its own column of via
+arrays to the chip's ground. Past the row's left end the metals widen into a stub over
+the tie there, with a second VSS pin on the left edge, and the router joins the rest of
+VSS beside Q3D. The straps keep 0.24 um from the devices' emitter plates, the
+wide-metal space of rule Mn.e.
 
 The wires bench, ``hone-harmonic bench wires``, gives each feed's drawn resistance at
 the kit's typical and high sheet and cut values and its estimated inductance, and each
@@ -212,11 +217,11 @@ the budgets.
      - 0.35 Ohm
      - 53 pH, 1.3 pH
      - 3 Ohm
-   * - Core emitters joined to the VSS pin
+   * - Core emitters joined to the VSS pins
      - not reported
-     - 0.48 Ohm
-     - 0.82 Ohm
-     - 9.1 pH
+     - 0.10 Ohm
+     - 0.21 Ohm
+     - 0.51 pH
      - none in the specification
    * - CIN's top plate to R4, a bias wire
      - 44.6 Ohm
@@ -228,8 +233,9 @@ the budgets.
 Each unit's own base feed, with the other units' bases left open, is 2.45 Ohm, 21.64 um
 long and 8.6 pH, and the four differ by 0.04 % in resistance and not at all in length.
 The collector feeds are 1.85 Ohm for Q3B and Q3C and 1.90 Ohm for Q3A and Q3D, 14.5 and
-23.2 um long, 4.7 and 10.1 pH. The emitter feeds grow along the row from the VSS pin,
-0.82, 1.02, 1.36 and 1.57 Ohm and 3.2, 9.4, 25.2 and 33.9 pH from Q3A to Q3D. The
+23.2 um long, 4.7 and 10.1 pH. The emitter feeds are 0.19 Ohm for Q3B, 0.21 Ohm for
+Q3C, 0.27 Ohm for Q3A and 0.34 Ohm for Q3D, the outer units furthest from the middle of
+the sheet, and 2.1 pH each. The
 figures of this release come from ``hone-harmonic wires`` on this release's build,
 which the sign-off run repeats through the bench. Those of the first cut come from
 ``hone-harmonic wires`` on the first cut's layout. Most of the resistance is now in the
@@ -248,7 +254,11 @@ is made for bars longer than their width plus thickness. Most of our bars are sh
 and there the form reads high, by about 20 % at a quarter of that length against a
 direct integration over the bar's volume, so we take it as an upper estimate. The first
 cut's inductances add up the straight runs along each feed's main path, read from its
-drawing, by the same form.
+drawing, by the same form. A unit's emitter return is a column of stacked via arrays,
+which we count as one bar 8.2 um long, the height from Metal2 to TopMetal1 through the
+kit's oxides and metals (its typical interconnect description) and the Metal5 run up to
+the sheet, with the unit pitch by the emitter band as its section. Only the path to the
+TopMetal1 sheet counts, not the one to the pin on the edge.
 
 Wire resistance
 ~~~~~~~~~~~~~~~

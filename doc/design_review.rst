@@ -389,18 +389,17 @@ within their budgets. The faults found are DR-34 to DR-38.
        of 28.5 Ohm a unit, and one unmatched 9 Ohm cut moves the mirror ratio by about
        2 %.
      - blocks the release
-     - the emitter return drawn as a bar over the emitters of the four units and Q1
-       with equal via arrays, and a stub to a VSS pin beside the core
+     - the emitter return drawn from Metal2 to TopMetal1 along the row, the four units
+       and Q1 alike, under a ground sheet on TopMetal1 over the core that carries the
+       VSS pin, where the chip's ground lands
      - wires bench figures of the emitter return; the harmonic bench and the mirror
        bench with it in the netlist
-     - in part: the bar is drawn in this release, 0.48 Ohm and 9.1 pH lumped, each
-       unit 0.82 to 1.57 Ohm and 3.2 to 33.9 pH from the near end to the far end
-       (``hone-harmonic wires`` on this release). The reviewer proposed 0.3 Ohm and
-       5 pH, which the specification does not set and a single row fed from one end
-       does not reach. In a what-if with the return in series with the merged core's
-       emitter it cost 12.3 % of i3 at fast, -40 C, 28 GHz and 7.6 % at typ, 25 C,
-       25 GHz beyond the four RF feeds (design notes, Figures on the drawn feeds). A
-       ground close to every unit is still to come
+     - in part: 0.10 Ohm and 0.51 pH lumped, each unit 0.19 to 0.34 Ohm and 2.1 pH
+       (``hone-harmonic wires`` on this release). A first version, a bar along the
+       emitters to a pin at the row's left end, gave 0.48 Ohm and 9.1 pH lumped and 3.2
+       to 33.9 pH a unit, and in a what-if it cost 12.3 % of i3 at fast, -40 C, 28 GHz
+       beyond the four RF feeds (commit 787e514). WHATIF34 The mirror bench comes with
+       the mirror sizing
    * - DR-35
      - Q4's base has no local RF ground. CB4 sits at least 30 um away on grid wire,
        so by a hand estimate the base sees 30 to 60 pH, the bypass resonates at 16 to 21 GHz, and

@@ -1,10 +1,12 @@
-//! The RF feeds of hh_tripler: RFIN, the base tree, the collector trunk and RFOUT.
+//! The RF feeds of hh_tripler: RFIN, the base tree, the collector trunk, RFOUT and the core's
+//! ground.
 //!
 //! Each core unit takes a stack of via arrays at its base and at its collector. The base
 //! stacks meet CIN's top plate through a balanced tree, TopMetal1 from the plate to the middle
 //! of each half of the row and Metal5 from there to each unit, so that every unit's feed has
 //! the same length and squares. The collector stacks join a Metal4 trunk, stitched to Metal3,
-//! that rises to Q4's emitter on the axis.
+//! that rises to Q4's emitter on the axis. The emitters rise through via arrays along the row
+//! to a ground sheet on TopMetal1 over the row's upper half.
 
 use crate::circuit::Cell;
 use crate::layout::device::DeviceCell;
@@ -41,7 +43,8 @@ pub const COLLECTOR: &str = "collector";
 pub const RFOUT: &str = "rfout";
 pub const EMITTER: &str = "emitter";
 
-/// Straps of the four RF feeds and the cascode's base, from each unit's origin.
+/// Straps of the RF feeds, the core's ground and the pads of Q1 and the cascode's base, from
+/// each unit's origin.
 pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTreeMap<String, (i64, i64)>) -> Result<Straps> {
     let terminal = |unit: &str, name: &str| -> Result<Rect> {
         let device = cell
@@ -77,11 +80,12 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
         let stack = Rect::new(base.x0, emitter.y0 - space - BASE_STACK, base.x1, emitter.y0 - space);
         let metal1 = Rect::new(base.x0, stack.y0, base.x1, base.y1);
         straps.add(Layer::Metal1, metal1, "B3");
-        straps.add(Layer::Metal2, stack, "B3");
         straps.cuts(Layer::Via1, metal1, "B3");
         straps.stack(Layer::Metal2, Layer::Metal3, stack, "B3");
-        straps.stack(Layer::Metal3, Layer::Metal4, stack, "B3");
-        straps.stack(Layer::Metal4, Layer::Metal5, stack, "B3");
+        straps.add(Layer::Metal4, stack, "B3");
+        straps.add(Layer::Metal5, stack, "B3");
+        straps.cuts(Layer::Via3, stack, "B3");
+        straps.cuts(Layer::Via4, stack, "B3");
         straps.take(unit, "B");
         base_stacks.push(stack);
     }
@@ -145,7 +149,6 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
         let stack = Rect::new(collector.x0, emitter.y1 + space, collector.x1, emitter.y1 + space + COLLECTOR_STACK);
         let metal1 = Rect::new(collector.x0, collector.y0, collector.x1, stack.y1);
         straps.add(Layer::Metal1, metal1, "C3");
-        straps.add(Layer::Metal2, stack, "C3");
         straps.cuts(Layer::Via1, Rect::new(collector.x0, stack.y0.max(collector.y0), collector.x1, stack.y1), "C3");
         straps.stack(Layer::Metal2, Layer::Metal3, stack, "C3");
         straps.take(unit, "C");

@@ -14,7 +14,7 @@ follows.
 | pin | use |
 |---|---|
 | VCC | 2.5 V supply |
-| VSS | ground and substrate |
+| VSS | ground and substrate; pins on a TopMetal1 sheet over the core, where the chip's ground lands, and on Metal5 at the left edge |
 | RFIN | fundamental input, DC-blocked inside the cell |
 | RFOUT | collector of the cascode Q4, fed with DC by the tank outside the cell |
 
