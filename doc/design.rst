@@ -696,10 +696,11 @@ against about 10 fF on the first cut, most of it the base tree.
 We repeated the what-if of the first cut (Wire resistance, above) on this layout, with
 each drawn feed in series at its device terminal as its resistance and its estimated
 inductance from the wires bench, the same deck, step and driven start, and a lead of
-50 ns. The emitter return goes in series with the emitter of XQ3, which holds the four
-units merged, so it enters as one lumped 0.48 Ohm and 9.0 pH and its spread over the
-units is not in the model. Every run settled within 0.02 %, and a copy of the hardest
-one at T/256 agreed within 0.3 % in i3 and Imax.
+50 ns (commit 133b2db). The emitter return goes in series with the emitter of XQ3,
+which holds the four units merged, so it enters as one lumped 0.10 Ohm and 0.51 pH and
+its spread over the units is not in the model. Every run settled within 0.01 %, and a
+copy of the high-value run at fast, -40 C and 28 GHz at T/256 agreed within 0.2 % in i3
+and Imax.
 
 .. list-table:: What-if of the drawn feeds on the capacitance-only netlist, i3_opt_pct
    :header-rows: 1
@@ -708,30 +709,28 @@ one at T/256 agreed within 0.3 % in i3 and Imax.
      - fast, -40 C, 28 GHz
      - typ, 25 C, 25 GHz
    * - none
-     - 72.89 %
-     - 82.61 %
+     - 73.24 %
+     - 83.34 %
    * - the four RF feeds, typical values
-     - 72.66 %
-     - 82.59 %
+     - 72.83 %
+     - 83.26 %
    * - the four RF feeds and the emitter return, typical values
-     - 65.31 %
-     - 78.56 %
+     - 72.28 %
+     - 82.99 %
    * - the four RF feeds and the emitter return, high values
-     - 63.72 %
-     - 77.77 %
+     - 71.23 %
+     - 82.58 %
+   * - the four RF feeds at their budgets, the emitter return at its high value
+     - 71.42 %
+     -
 
-The four RF feeds now cost 0.9 % of i3 at the fast point and 0.1 % at the typical one.
-On the layout of commit b3e2e7b, whose four feeds differ from this release's by under
-0.2 %, the same feeds at the kit's high values gave 71.43 % against 72.82 % at the fast
-point, and with every feed at its budget 71.72 %. The emitter return costs far more,
-12.3 % of i3 at the fast point and 7.6 % at the typical one against the four feeds
-alone, and it raises the base DC by about 15 mV at the fast point, three times what its
-resistance alone would. The first cut's emitter return, routed one to three tracks
-wide through single cuts, was never measured. A ground close to every unit,
-such as a VSS sheet on TopMetal1 over the core with a pin of its own, is the next step
-(design review DR-34). These what-if runs are scratch decks outside the repository,
-written with the tool's own functions from a scratch program, and no signed-off
-figure carries the feeds yet.
+At the kit's high values the feeds cost 4.8 % of i3 at the fast point and 2.0 % at the
+typical one, 2.0 and 0.8 points of i3_opt_pct. A first version of the emitter return, a
+bar along the emitters to a pin at the row's left end (0.48 Ohm and 9.0 pH lumped,
+commit 787e514), cost 12.3 % of i3 at the fast point on its own and raised the base DC
+by about 15 mV, which is why the ground now lies over the core. These what-if runs are
+scratch decks outside the repository, written with the tool's own functions from a
+scratch program, and no signed-off figure carries the feeds yet.
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -356,10 +356,10 @@ next repair, and the other items come with the picker's repair.
      - a run with every feed at its budget at the high values, fast, -40 C, 28 GHz
      - yes: the rows hold the budgets, and the wires bench prints the high values
        beside them, 0.042, 1.45, 1.58 and 0.35 Ohm. In a what-if on the
-       capacitance-only netlist with the four feeds in series at the high values and
-       their estimated inductance, fast, -40 C, 28 GHz read 71.43 % against 72.82 %
-       without them, and 71.72 % with every feed at its budget (layout of commit
-       b3e2e7b, design notes, Figures on the drawn feeds)
+       capacitance-only netlist with the four feeds and the emitter return in series at
+       the high values and their estimated inductance, fast, -40 C, 28 GHz read 71.23 %
+       against 73.24 % without them, and 71.42 % with the four feeds at their budgets
+       (commit 133b2db, design notes, Figures on the drawn feeds)
 
 Review of the floorplan change
 ------------------------------
@@ -398,8 +398,9 @@ within their budgets. The faults found are DR-34 to DR-38.
        (``hone-harmonic wires`` on this release). A first version, a bar along the
        emitters to a pin at the row's left end, gave 0.48 Ohm and 9.1 pH lumped and 3.2
        to 33.9 pH a unit, and in a what-if it cost 12.3 % of i3 at fast, -40 C, 28 GHz
-       beyond the four RF feeds (commit 787e514). WHATIF34 The mirror bench comes with
-       the mirror sizing
+       beyond the four RF feeds (commit 787e514). With the ground sheet the return
+       costs 0.8 % of i3 there at typical values (commit 133b2db, design notes, Figures
+       on the drawn feeds). The mirror bench comes with the mirror sizing
    * - DR-35
      - Q4's base has no local RF ground. CB4 sits at least 30 um away on grid wire,
        so by a hand estimate the base sees 30 to 60 pH, the bypass resonates at 16 to 21 GHz, and
