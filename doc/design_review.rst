@@ -399,7 +399,7 @@ within their budgets. The faults found are DR-34 to DR-38.
        emitters to a pin at the row's left end, gave 0.48 Ohm and 9.1 pH lumped and 3.2
        to 33.9 pH a unit, and in a what-if it cost 12.3 % of i3 at fast, -40 C, 28 GHz
        beyond the four RF feeds (commit 787e514). With the ground sheet the return
-       costs 0.8 % of i3 there at typical values (commit 133b2db, design notes, Figures
+       costs 1.1 % of i3 there at typical values (commit 133b2db, design notes, Figures
        on the drawn feeds). The mirror bench comes with the mirror sizing
    * - DR-35
      - Q4's base has no local RF ground. CB4 sits at least 30 um away on grid wire,
