@@ -211,7 +211,10 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
     let bar = Rect::new(stub.x0, band.0, last_emitter.x1, band.1);
     let top = Rect::new(stub.x0, band.0, last_emitter.x1, trunk.y1);
     let sheet = Rect::new(stub.x0, tree_bar.y1 + value(Layer::TopMetal1, RuleKind::MinSpace), last_emitter.x1, trunk.y1);
-    let sheet_stub = Rect::new(stub.x0, stub.y0, stub.x1, sheet.y1);
+    // the stub's TopMetal1 keeps its space from the base tree's bar, which reaches further
+    // out beside a row of two units
+    let tree_side = tree_bar.x0 - value(Layer::TopMetal1, RuleKind::MinSpace);
+    let sheet_stub = Rect::new(stub.x0, stub.y0, stub.x1.min(tree_side), sheet.y1);
     straps.add(Layer::Metal2, along, "VSS");
     straps.cuts(Layer::Via2, along, "VSS");
     for layer in [Layer::Metal3, Layer::Metal4] {
@@ -227,7 +230,7 @@ pub fn draw(cell: &Cell, devices: &BTreeMap<String, DeviceCell>, origins: &BTree
     straps.add(Layer::TopMetal1, sheet, "VSS");
     straps.add(Layer::TopMetal1, sheet_stub, "VSS");
     // two arrays on areas that only abut, so that their cuts keep their space
-    for area in [sheet, Rect::new(stub.x0, stub.y0, stub.x1, sheet.y0)] {
+    for area in [sheet, Rect::new(sheet_stub.x0, sheet_stub.y0, sheet_stub.x1, sheet.y0)] {
         for cut in via_array(Layer::TopVia1, area) {
             straps.add(Layer::TopVia1, cut, "VSS");
         }
