@@ -380,15 +380,15 @@ Results
      - at least 0.77
      - same run, project row helper_loop_margin
    * - Largest HBT Vce under drive
-     - 2.147 V, fast, -40 C, 25 GHz
+     - 2.146 V, fast, -40 C, 25 GHz
      - 2.0 V, open
      - same run, project row vce_driven
    * - i3_dev_pct, worst of 66 points
-     - +5.44 %, slow, 125 C, 28 GHz
+     - +7.72 %, slow, 125 C, 28 GHz
      - within 20 %
      - same run, row i3_prediction
    * - i3_opt_pct, worst of 66 points
-     - 73.06 %, fast, -40 C, 28 GHz, 41 of 66 points at 80 % or more
+     - 73.29 %, fast, -40 C, 28 GHz, 42 of 66 points at 80 % or more
      - at least 80 %, open
      - same run, row i3_optimum
    * - Drawn feeds, RFIN, base, collector and RFOUT, typical values
@@ -559,8 +559,8 @@ I3 prediction
 specification to build/predict/prediction.toml, with the driven start of each point.
 The harmonic bench prints i3_dev_pct = 100 (i3 / predicted i3 - 1) against it. The row
 i3_prediction is met at all 66 points. On the picker's release, with the first cut's
-feeds, it read -5.13 to -1.03 %, and on this release's drawn feeds it reads -2.40 to
-+5.44 %, the worst at slow, 125 C and 28 GHz (``signoff run signoff/tripler.toml`` on
+feeds, it read -5.13 to -1.03 %, and on this release's drawn feeds it reads -2.12 to
++7.72 %, the worst at slow, 125 C and 28 GHz (``signoff run signoff/tripler.toml`` on
 each release). The table below is the picker's release.
 
 .. list-table:: Prediction against the bench (``hone-harmonic pick`` and ``signoff run signoff/tripler.toml`` on the picker's release)
@@ -658,26 +658,26 @@ review's point and the worst cold and hot points of the first release's sign-off
      - Base DC, bench
      - Base DC, reference
    * - typ, 25 C, 25 GHz
-     - 2.4427 mA
-     - 2.4488 mA (-0.25 %)
-     - 16.243 mA
-     - 16.261 mA (-0.11 %)
-     - 0.42183 V
-     - 0.42189 V (-0.07 mV)
+     - 2.4571 mA
+     - 2.4639 mA (-0.28 %)
+     - 16.197 mA
+     - 16.232 mA (-0.21 %)
+     - 0.42310 V
+     - 0.42318 V (-0.09 mV)
    * - fast, -40 C, 28 GHz
-     - 3.5565 mA
-     - 3.5625 mA (-0.17 %)
-     - 26.745 mA
-     - 26.794 mA (-0.18 %)
-     - 0.52615 V
-     - 0.52637 V (-0.22 mV)
+     - 3.5620 mA
+     - 3.5671 mA (-0.15 %)
+     - 26.702 mA
+     - 26.754 mA (-0.20 %)
+     - 0.52778 V
+     - 0.52803 V (-0.25 mV)
    * - fast, 125 C, 28 GHz
-     - 2.5974 mA
-     - 2.6041 mA (-0.26 %)
-     - 18.658 mA
-     - 18.663 mA (-0.03 %)
-     - 0.35759 V
-     - 0.35765 V (-0.06 mV)
+     - 2.6072 mA
+     - 2.6143 mA (-0.27 %)
+     - 18.605 mA
+     - 18.615 mA (-0.05 %)
+     - 0.35899 V
+     - 0.35905 V (-0.06 mV)
 
 The record's runs start from the same driven point as sign-off's. Sign-off's header
 also loads the kit's MOS and diode libraries, which the cell does not use.
@@ -686,11 +686,11 @@ Figures on the drawn feeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On this release's layout, whose feeds are drawn short and wide, the settled bench gives
-i3_opt_pct from 73.06 % (fast, -40 C, 28 GHz) to 86.87 % over the 66 points, with 41
-points at 80 % or more, and vce_peak_v up to 2.147 V (fast, -40 C, 25 GHz), over 2.0 V
-at 10 points (``signoff run signoff/tripler.toml`` on this release). The capacitance-only
+i3_opt_pct from 73.29 % (fast, -40 C, 28 GHz) to 88.37 % over the 66 points, with 42
+points at 80 % or more, and vce_peak_v up to 2.146 V (fast, -40 C, 25 GHz), over 2.0 V
+at 9 points (``signoff run signoff/tripler.toml`` on this release). The capacitance-only
 extraction carries none of the feeds' resistance or inductance, so these figures are
-the layout's wiring capacitance alone. The base node now carries 28.6 fF of wiring
+the layout's wiring capacitance alone. The base node now carries 30.2 fF of wiring
 against about 10 fF on the first cut, most of it the base tree.
 
 We repeated the what-if of the first cut (Wire resistance, above) on this layout, with

@@ -214,8 +214,8 @@ release builds the test or run of each.
        tool's DC and AC decks set the same reltol
      - ``make convergence``, the bench against a quarter of its step at reltol = 1e-5
        at three points, within 1 % in i3 and Imax and 2 mV in the base DC
-     - yes: on the drawn feeds' layout the worst differences are -0.26 % in i3,
-       -0.18 % in Imax and -0.22 mV from the driven start (``make convergence`` on the
+     - yes: on the drawn feeds' layout the worst differences are -0.28 % in i3,
+       -0.21 % in Imax and -0.25 mV from the driven start (``make convergence`` on the
        RF-feed repair), table in the design notes. The first cut's worst point moved
        from 67.9 to 72.6 % when the tolerances were set, and read 72.8 % from the
        driven start
