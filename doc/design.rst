@@ -119,7 +119,9 @@ the bottom edge on CIN's bottom plate, the row of core units sits just above CIN
 sits above the middle of the row with its emitter on the axis, and RFOUT leaves at the
 top edge straight above Q4's collector. The row holds Q3A and Q3B, then Q1, then Q3C
 and Q3D, so that the mirror reference has core units on both sides, and Q1c closes the
-row on the right. The resistors, the VB4 stack, Q2 and two substrate ties form a field
+row on the right. The plan had Q1c beside Q1, where it would break the symmetry of the
+base tree. Q1c's place matters only through its Vbe, which sets Q1's Vce, and the review
+of this floorplan found its tracking sound. The resistors, the VB4 stack, Q2 and two substrate ties form a field
 to the right of the core, and CB4 and CDEC lie over that field on Metal5 and
 TopMetal1. One more tie sits at each end of the row.
 
