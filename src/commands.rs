@@ -143,8 +143,8 @@ pub fn wires(design_path: &Path, devices_path: &Path) -> Result<()> {
         "{} wires: raster of the top cell's metal at {} nm and its cuts, {} and {}; metal inside the device cells is left out",
         drawn.name,
         resistance::PITCH_NM,
-        resistance::CORNER,
-        resistance::HIGH_CORNER
+        resistance::Values::Typical.corner(),
+        resistance::Values::High.corner()
     );
     print!("{}", report.table()?);
     Ok(())

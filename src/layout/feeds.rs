@@ -48,13 +48,6 @@ pub struct FeedBars {
     pub branches: Vec<(String, Vec<Bar>)>,
 }
 
-impl FeedBars {
-    /// Drawn length of a unit's own path in nm.
-    pub fn branch_length_nm(&self, unit: &str) -> Option<i64> {
-        self.branches.iter().find(|(name, _)| name == unit).map(|(_, bars)| bars.iter().map(|b| b.length_nm).sum())
-    }
-}
-
 /// A port pin that runs from a strap's end to the outline.
 #[derive(Debug, Clone, PartialEq)]
 pub struct StrapPin {

@@ -2,6 +2,7 @@
 
 use crate::circuit::{cmim_for, rppd_for, Cell, Direction, Kind};
 use crate::design::Design;
+use super::feeds;
 use crate::layout::resistance::{End, Feed};
 
 /// Longest rppd segment outside the mirror, so that a resistor folds into a compact block.
@@ -16,12 +17,12 @@ pub const TIE_LENGTH_UM: f64 = 4.0;
 /// joins each HBT terminal at one point of its net and so misplaces the feeds of B3, C3 and
 /// RFOUT.
 pub const RF_FEEDS: [(&str, Feed); 6] = [
-    ("rfin", Feed { net: "RFIN", from: End::Pin, to: End::Device("CIN") }),
-    ("base", Feed { net: "B3", from: End::Device("CIN"), to: End::Device("Q3") }),
+    (feeds::RFIN, Feed { net: "RFIN", from: End::Pin, to: End::Device("CIN") }),
+    (feeds::BASE, Feed { net: "B3", from: End::Device("CIN"), to: End::Device("Q3") }),
     ("r4_feed", Feed { net: "B3", from: End::Device("CIN"), to: End::Device("R4") }),
-    ("collector", Feed { net: "C3", from: End::Device("Q3"), to: End::Device("Q4") }),
-    ("rfout", Feed { net: "RFOUT", from: End::Device("Q4"), to: End::Pin }),
-    ("emitter", Feed { net: "VSS", from: End::Device("Q3"), to: End::Pin }),
+    (feeds::COLLECTOR, Feed { net: "C3", from: End::Device("Q3"), to: End::Device("Q4") }),
+    (feeds::RFOUT, Feed { net: "RFOUT", from: End::Device("Q4"), to: End::Pin }),
+    (feeds::EMITTER, Feed { net: "VSS", from: End::Device("Q3"), to: End::Pin }),
 ];
 
 pub fn build(design: &Design) -> Cell {
