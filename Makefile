@@ -9,7 +9,7 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 # a recipe that fails removes its target, so that the next make runs it again
 .DELETE_ON_ERROR:
 
-.PHONY: all tool views gds angle op predict check convergence update-views clean
+.PHONY: all tool views gds feeds angle op predict check convergence update-views clean
 
 all: views angle op predict
 
@@ -48,29 +48,37 @@ gds: build/gds/hh_tripler.gds
 
 angle: build/angle/i3_vs_angle.png
 
-# the cell as sign-off extracts it
+# Magic's extraction of the cell, with the own extraction left out
 build/extracted/hh_tripler.spice: build/gds/hh_tripler.gds build/cells/hh_tripler.cdl
-	signoff extract signoff/tripler.toml hh_tripler
+	signoff extract -D own= signoff/tripler.toml hh_tripler
+
+# The cell's own extraction, which sign-off simulates: its units apart and the drawn
+# resistance of the RF feeds, with the list of inserted elements and their inductance. It
+# follows the GDS, so a fault's build that draws another cell writes another extraction.
+build/feeds/hh_tripler.spice build/feeds/hh_tripler.toml &: build/extracted/hh_tripler.spice build/gds/hh_tripler.gds build/pcells/devices.gds design/tripler.toml $(TOOL)
+	$(TOOL) extract --extracted $< --gds build/gds/hh_tripler.gds --output build/feeds
+
+feeds: build/feeds/hh_tripler.spice
 
 # the picked bias under drive and the prediction that the harmonic bench starts from and
 # compares with; about 4 minutes on six cores
-build/predict/prediction.toml: build/extracted/hh_tripler.spice design/tripler.toml signoff/tripler.limits.toml benches/op.sp benches/helper_loop.sp $(TOOL)
-	$(TOOL) pick --design design/tripler.toml --netlist $< --output build/predict
+build/predict/prediction.toml: build/feeds/hh_tripler.spice build/feeds/hh_tripler.toml design/tripler.toml signoff/tripler.limits.toml benches/op.sp benches/helper_loop.sp $(TOOL)
+	$(TOOL) pick --design design/tripler.toml --netlist $< --feeds build/feeds/hh_tripler.toml --output build/predict
 
 predict: build/predict/prediction.toml
 
-# quiescent point at the typical corner, on the extracted cell
-op: views
+# quiescent point at the typical corner, on the own extraction
+op: views feeds
 	signoff sim signoff/tripler.toml op --corner typ
 
 # sign-off's wires bench reads the GDS that views writes
-check: views predict
+check: views feeds predict
 	$(CARGO) test --release --locked
 	signoff run signoff/tripler.toml
 
-# harmonic bench against a quarter of its step, on the extracted cell
+# harmonic bench against a quarter of its step, on the own extraction with its feeds
 convergence: predict
-	$(TOOL) convergence --netlist build/extracted/hh_tripler.spice --output build/convergence
+	$(TOOL) convergence --netlist build/feeds/hh_tripler.spice --feeds build/feeds/hh_tripler.toml --output build/convergence
 
 # committed views follow the design only through this target
 update-views: views

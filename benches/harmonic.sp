@@ -13,21 +13,23 @@ Rload VCC RFOUT 50
 * which builds up into a false DC shift, so a finer step with default options is worse.
 * The record of make convergence holds these options against a quarter of the step.
 .options reltol=1e-5 abstol=1e-12 vntol=1e-6 trtol=7
-.save v(xdut.c3) v(xdut.c1) v(xdut.helper) v(xdut.nb) v(xdut.b3) v(rfout) v(vcc) v(xdut.vbs) v(xdut.vd) v(xdut.vb4)
+.save v(xdut.b3)
 .control
 set num_threads = 1
 * Two windows of 20 periods at 64 points, the second one settling time constant after the
 * first. The run starts at the predicted driven point, whose base voltage is up to 13 mV off
 * at the hot slow corners, and that error decays with about 6 ns, as the self-heating does
-* (rth cth is 5.2 ns), so the first window waits 8 ns.
+* (rth cth is 5.2 ns), so the first window waits 8 ns. The tool moves both windows later by
+* skipped_windows spacings when it runs an unsettled deck once more.
 let points = 64
 let period = 1 / fin_hz
 let step = period / points
 let lead = 8n
 let tau = 7n
 let periods = 20
-let first = ceil(lead / period)
-let second = first + periods + ceil(tau / period)
+let spacing = periods + ceil(tau / period)
+let first = ceil(lead / period) + skipped_windows * spacing
+let second = first + spacing
 let tstop = (second + periods) * period
 let tstart = first * period
 tran $&step $&tstop $&tstart $&step
@@ -39,26 +41,24 @@ let core = 0 * {$source}.time
 foreach unit $core_units
   let core = core + {$source}.$unit
 end
-let vce_q3 = {$source}.v(xdut.c3)
-let vce_q4 = {$source}.v(rfout) - {$source}.v(xdut.c3)
-let vce_q1 = {$source}.v(xdut.c1)
-let vce_q1c = {$source}.v(xdut.helper) - {$source}.v(xdut.c1)
-let vce_q2 = {$source}.v(vcc) - {$source}.v(xdut.nb)
-let vce_qd1 = {$source}.v(xdut.vbs) - {$source}.v(xdut.vd)
-let vce_qd2 = {$source}.v(xdut.vd)
 let k2 = length(core) - npts - 1
-let vce_peak_v = vecmax(vce_q3[k2, k2 + npts])
-let vce_peak_v = (vce_peak_v + vecmax(vce_q4[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_q4[k2, k2 + npts]))) / 2
-let vce_peak_v = (vce_peak_v + vecmax(vce_q1[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_q1[k2, k2 + npts]))) / 2
-let vce_peak_v = (vce_peak_v + vecmax(vce_q1c[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_q1c[k2, k2 + npts]))) / 2
-let vce_peak_v = (vce_peak_v + vecmax(vce_q2[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_q2[k2, k2 + npts]))) / 2
-let vce_peak_v = (vce_peak_v + vecmax(vce_qd1[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_qd1[k2, k2 + npts]))) / 2
-let vce_peak_v = (vce_peak_v + vecmax(vce_qd2[k2, k2 + npts]) + abs(vce_peak_v - vecmax(vce_qd2[k2, k2 + npts]))) / 2
+* the largest Vce of every HBT over the later window, on the nodes that the tool lists. This
+* runs in the source plot without its prefix, because the lists give ground as the number 0.
+let vce = $hbt_collectors[1] - $hbt_emitters[1]
+let vce_peak_v = vecmax(vce[k2, k2 + npts])
+let index = 1
+foreach collector $hbt_collectors
+  let vce = $collector - $hbt_emitters[$&index]
+  let peak = vecmax(vce[k2, k2 + npts])
+  let vce_peak_v = (vce_peak_v + peak + abs(vce_peak_v - peak)) / 2
+  let index = index + 1
+end
 let base_dc_v = mean({$source}.v(xdut.b3)[k2, k2 + npts - 1])
 let core_dc_ma = 1000 * mean(core[k2, k2 + npts - 1])
 print vce_peak_v base_dc_v core_dc_ma
 echo fin = $&fin_hz > harmonic.txt
 echo tau_settle = $&tau >> harmonic.txt
+echo skipped_windows = $&skipped_windows >> harmonic.txt
 print vce_peak_v base_dc_v core_dc_ma >> harmonic.txt
 setplot new
 let t1 = {$source}.time[0, {$source}.npts - 1]

@@ -12,22 +12,14 @@ foreach unit $core_units
   let iq_ma = iq_ma + 1000 * $unit
 end
 print iq_ma > op.txt
-* collector-emitter voltage of every HBT
-let vce_q3 = v(xdut.c3)
-let vce_q4 = v(rfout) - v(xdut.c3)
-let vce_q1 = v(xdut.c1)
-let vce_q1c = v(xdut.helper) - v(xdut.c1)
-let vce_q2 = v(vcc) - v(xdut.nb)
-let vce_qd1 = v(xdut.vbs) - v(xdut.vd)
-let vce_qd2 = v(xdut.vd)
-let vce_max_v = vce_q3
-let vce_max_v = (vce_max_v + vce_q4 + abs(vce_max_v - vce_q4)) / 2
-let vce_max_v = (vce_max_v + vce_q1 + abs(vce_max_v - vce_q1)) / 2
-let vce_max_v = (vce_max_v + vce_q1c + abs(vce_max_v - vce_q1c)) / 2
-let vce_max_v = (vce_max_v + vce_q2 + abs(vce_max_v - vce_q2)) / 2
-let vce_max_v = (vce_max_v + vce_qd1 + abs(vce_max_v - vce_qd1)) / 2
-let vce_max_v = (vce_max_v + vce_qd2 + abs(vce_max_v - vce_qd2)) / 2
-print vce_q3 vce_q4 vce_q1 vce_q1c vce_q2 vce_qd1 vce_qd2 >> op.txt
+* the largest Vce of every HBT, on the nodes that the tool lists
+let vce_max_v = $hbt_collectors[1] - $hbt_emitters[1]
+let index = 1
+foreach collector $hbt_collectors
+  let vce = $collector - $hbt_emitters[$&index]
+  let vce_max_v = (vce_max_v + vce + abs(vce_max_v - vce)) / 2
+  let index = index + 1
+end
 print vce_max_v >> op.txt
 .endc
 .end

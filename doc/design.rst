@@ -98,8 +98,10 @@ so no bench could probe the core's collector current by name. Written with m = 4
 the extracted device keeps the name XQ3 for this layout. Sign-off does not promise
 that name for a device drawn as several units, and in study copies with other
 layouts it left the units unnamed (X10 to X13) or merged them under a new name. The
-op and harmonic benches therefore take the units that the tool finds in the extracted
-netlist by their place in the circuit (The harmonic bench, below) and name none.
+op and harmonic benches therefore take the units that the tool finds in the netlist by
+their place in the circuit (The harmonic bench, below) and name none. The netlist that
+sign-off simulates is the tool's own extraction, which writes the units apart again as
+XQ3A to XQ3D, each behind its own feeds (The own extraction, below).
 
 R3 and R4 use the same width and nearly the same segment length, so their ratio
 holds over the resistor corners. The VB4 stack puts two diode-connected units under
@@ -180,7 +182,7 @@ the kit's typical and high sheet and cut values and its estimated inductance, an
 unit's own base, collector and emitter feed. Sign-off runs it at the typical corner
 only, since no corner bears on it. The bench first checks that build/gds/hh_tripler.gds
 is the drawing it measures, that its sheet, cut and thickness values are the kit's,
-and that the netlist sign-off extracted holds the drawn core on B3 and C3. The emitter
+and that the netlist sign-off simulates holds the drawn core on B3 and C3. The emitter
 return is solved on the VSS metal within 3 um of its ends, since the rest of VSS hangs
 off it and carries none of its current. The project rows rfin_feed,
 base_feed, base_feed_spread, base_length_spread, collector_feed and rfout_feed bind
@@ -262,10 +264,10 @@ kit's oxides and metals (its typical interconnect description) and the Metal5 ru
 the sheet, with the unit pitch by the emitter band as its section. Only the path to the
 TopMetal1 sheet counts, not the one to the pin on the edge.
 
-Wire resistance
-~~~~~~~~~~~~~~~
+The own extraction
+~~~~~~~~~~~~~~~~~~
 
-Sign-off extracts the cell's capacitance only. With wire resistance on
+Sign-off extracts the cell's capacitance with Magic. With wire resistance on
 (``parasitics = "rc"``), Magic joins each npn13G2 terminal to its net at one point
 and gives the wire to it no resistance. On the first cut's B3 it put the core's base at
 R4's far end, so the 59.5 Ohm of the R4 feed sat in series with the drive, and on C3
@@ -273,9 +275,79 @@ and RFOUT, whose every device terminal is an HBT, it gave none. The harmonic ben
 that netlist read 57.6 % of the optimum at typ, 25 C and 25 GHz, against 80.8 % on the
 capacitance-only netlist (``signoff extract`` with a scratch copy of
 ``signoff/tripler.toml`` set to "rc", then the bench deck at T/64 and T/256 with
-reltol = 1e-5). The figure follows where Magic joins the HBT, not the layout, so we
-keep "c" and list the extraction in ``signoff/pending`` as a tool item. The wires bench
-stands in for it, and no signed-off harmonic figure carries the feeds yet.
+reltol = 1e-5). Magic also writes the four core units as one XQ3 with nx = 4, and the
+model does not scale in proportion with Nx, so such a device carries 2.1 % more than
+four Nx = 1 units at the same bias.
+
+We therefore keep Magic at "c" and sign off on our own extraction, which sign-off
+takes through ``extracted =`` in ``signoff/tripler.toml``. ``make`` runs ``signoff
+extract -D own=`` for Magic's netlist with the own extraction left out, then
+``hone-harmonic extract``, which checks that build/gds/hh_tripler.gds is its drawing,
+solves the RF feeds on it at the kit's typical values as the wires bench does, and
+writes build/feeds/hh_tripler.spice and the list of what it inserted,
+build/feeds/hh_tripler.toml. Neither file is committed. The own extraction is Magic's
+netlist with these changes.
+
+- The core's device, or each of them where Magic keeps some units apart, becomes the
+  drawn units it stands for, XQ3A to XQ3D with nx = 1.
+- RFIN, RFOUT and the bias wire to R4 each become one resistor of the drawn value
+  between the pin (or CIN's top plate for R4) and the device terminal, which moves onto
+  a node of its own.
+- The base, collector and emitter feeds each become a star, a trunk from the common end
+  to a star node and one branch to each unit's terminal. The trunk and branches are
+  fitted so that the feed with every unit joined and each unit's own feed, the other
+  units left open, give the solver's figures exactly.
+- Every wiring capacitor stays on the node that keeps Magic's net name, the pin, CIN's
+  top plate for B3 and Q4's emitter for C3.
+
+.. list-table:: The feeds of the own extraction (``hone-harmonic extract`` on this release)
+   :header-rows: 1
+
+   * - Feed
+     - Trunk
+     - Branch to each unit, Q3A to Q3D
+     - Joined
+   * - CIN's top plate to the bases
+     - 0.156 Ohm
+     - 2.293, 2.292, 2.293, 2.292 Ohm
+     - 0.729 Ohm, 4.37 pH
+   * - Collectors to Q4's emitter
+     - 0.419 Ohm
+     - 1.483, 1.434, 1.433, 1.483 Ohm
+     - 0.783 Ohm, 3.43 pH
+   * - Emitters to VSS
+     - 0.060 Ohm
+     - 0.209, 0.130, 0.153, 0.276 Ohm
+     - 0.104 Ohm, 0.51 pH
+
+The tool checks its own extraction before it writes it. With the inserted resistors
+shorted and the units merged again, it must be Magic's netlist node for node, and the
+nodal resistance of each feed in the written netlist, joined and to each unit, must
+agree with the solver within 1e-6. Sign-off's pex and LVS take the file, 266 fF and 23
+resistors of wiring, of which 5 are sign-off's own ties of floating nets.
+
+Sign-off's pex takes no inductor, so the harmonic and op benches add the estimated
+inductances themselves. The list gives each inserted resistor its inductance, split
+over trunk and branches by the same fit. Where the joined inductance lies below the
+units' own in parallel, as for the emitter return (0.51 pH against 2.05 pH a unit), the
+branches are scaled down together and the trunk has none. The bench puts each inductor
+in series between the resistor and the device terminal, and checks that with the
+inductors shorted the netlist is sign-off's node for node. A list that does not come
+from the GDS in build/gds, by a fingerprint of its bytes, is refused, so a build that
+draws another cell cannot simulate the old extraction. The picker and the convergence
+record use the same netlist with the same inductors. The units are found through the
+feeds, the wiring of plain resistors under 1 kOhm and inductors between their
+collectors and Q4's emitter, so the tool finds the same four units with and without the
+feeds.
+
+Where ``make`` builds the cell, the fault builds do too. The q3_units_halved fault runs
+``make -B views update-views feeds``, so its two-unit cell gets its own extraction. The
+two LVS faults draw a cell that no longer matches its schematic, and ``signoff
+extract`` writes no netlist for it, so their builds stop at the GDS. LVS extracts the
+faulty GDS itself, and the fingerprint keeps the benches off any older extraction. Two
+faults of our own, feed_on_wrong_unit and inductor_on_wrong_unit, hang one unit's feed
+on the next unit's terminal in the extraction and in the inductance step, and the tests
+of tests/feeds.rs must fail on them.
 
 To see what the first cut's feeds cost, we made a what-if on a copy of the
 capacitance-only netlist of ``signoff extract``. In the copy one device terminal of
@@ -366,7 +438,7 @@ Results
      - Limit
      - Run
    * - iq, typ, 25 C
-     - 2.517 mA
+     - 2.527 mA
      - 2.25 to 2.75 mA
      - ``signoff run signoff/tripler.toml``, row iq
    * - Width by height
@@ -378,19 +450,19 @@ Results
      - 1.6 V
      - same run, project row vce_quiescent
    * - Helper-loop margin, least distance from -1
-     - 0.897, hbt_bcs_res_wcs at -40 C
+     - 0.896, hbt_bcs_res_wcs at -40 C
      - at least 0.77
      - same run, project row helper_loop_margin
    * - Largest HBT Vce under drive
-     - 2.146 V, fast, -40 C, 25 GHz
+     - 2.153 V, fast, -40 C, 25 GHz
      - 2.0 V, open
      - same run, project row vce_driven
    * - i3_dev_pct, worst of 66 points
-     - +7.72 %, slow, 125 C, 28 GHz
+     - +7.87 %, slow, 125 C, 28 GHz
      - within 20 %
      - same run, row i3_prediction
    * - i3_opt_pct, worst of 66 points
-     - 73.29 %, fast, -40 C, 28 GHz, 42 of 66 points at 80 % or more
+     - 72.28 %, fast, -40 C, 28 GHz, 41 of 66 points at 80 % or more
      - at least 80 %, open
      - same run, row i3_optimum
    * - Drawn feeds, RFIN, base, collector and RFOUT, typical values
@@ -474,6 +546,12 @@ network gives it, which flatten the pulse's top. At typ, 25 C and 25 GHz the cop
 the bench's base voltage shows 31 and 20 mV at 2 f0 and 3 f0, against the bench's 30
 and 19 mV. Each copy runs four periods to settle and keeps two, at 256 points a period,
 and its self-heating is held at the rise of its own average power.
+
+Each copy carries the cell's base, collector, emitter and RFOUT feeds in series at its
+device terminals, each as its resistance and inductance with the units joined, since a
+copy holds the four units as one device with m = 4. The base's DC level, amplitude and
+current are read on the CIN side of the base feed, where the bench reads the base, and
+each device's power on its own collector and emitter behind the feeds.
 
 Three passes set the amplitude of each copy's source. The drive's AC runs give the
 cell's input as a Thevenin source at the base, with the core's small-signal admittance
@@ -561,9 +639,10 @@ I3 prediction
 specification to build/predict/prediction.toml, with the driven start of each point.
 The harmonic bench prints i3_dev_pct = 100 (i3 / predicted i3 - 1) against it. The row
 i3_prediction is met at all 66 points. On the picker's release, with the first cut's
-feeds, it read -5.13 to -1.03 %, and on this release's drawn feeds it reads -2.12 to
-+7.72 %, the worst at slow, 125 C and 28 GHz (``signoff run signoff/tripler.toml`` on
-each release). The table below is the picker's release.
+feeds, it read -5.13 to -1.03 %. With the drawn feeds in the netlist, and in the
+picker's copies of the core, it reads -2.17 to +7.87 %, the worst at slow, 125 C and
+28 GHz (``signoff run signoff/tripler.toml`` on each release). The table below is the
+picker's release.
 
 .. list-table:: Prediction against the bench (``hone-harmonic pick`` and ``signoff run signoff/tripler.toml`` on the picker's release)
    :header-rows: 1
@@ -608,8 +687,9 @@ The harmonic bench
 loads RFOUT with an ideal tank at 3 fin (150 pH) in parallel with 50 Ohm. Sign-off
 runs it as a command, ``hone-harmonic bench harmonic``, as it runs the op bench through
 ``hone-harmonic bench op``. The tool finds the core's units
-in the extracted netlist by their place in the circuit, every npn13G2 whose collector is
-the emitter of the npn13G2 on RFOUT, so no bench names a device. It writes the deck from
+in the netlist by their place in the circuit, every npn13G2 whose collector reaches the
+emitter of the npn13G2 on RFOUT through the feeds, so no bench names a device. It puts
+the feeds' inductances in series (The own extraction, above) and writes the deck from
 the bench's body with the units' collector currents and the driven start of the
 prediction file, an .ic on the base, on CIN's port side and on the thermal node of every
 core unit and of the cascode. The figures are taken on the units' transport current,
@@ -624,10 +704,20 @@ later window, and the mean base voltage and core current under drive. From the d
 start i3 settles with about 6 ns, as the self-heating does (rth cth is 5.2 ns). At slow,
 125 C and 28 GHz, where the start's base is furthest off, i3 was 2.4 % off its settled
 value at 2 ns, 0.8 % at 8.6 ns and 0.1 % at 20 ns, in a run of this release to 34 ns.
-The worst settle_pct over the 66 points is 0.61 %, at that point. One run at slow,
--40 C and 25 GHz takes about 11 s on one core. Five runs one after another on one core
-of this machine took 10.7 s at the median (9.9 to 10.8 s), and five more while CI ran on
-two other cores took 11.1 s (9.6 to 11.2 s).
+With the feeds in the netlist the worst settle_pct over the 66 points is 0.60 %, at
+slow, 125 C and 28 GHz, and no run needed the extension below (``signoff run
+signoff/tripler.toml`` on this release). One run at slow, -40 C and 25 GHz took 13.1,
+14.0 and 15.9 s on one core of this machine, three runs one after another, against
+10.7 s at the median on the capacitance-only netlist of the release before.
+
+A run whose i3 moves more than 1 % between its windows runs once more from the same
+start, with both windows two spacings later, a spacing being 20 periods and the settling
+time constant rounded up to whole periods. Settle is then judged between the third and
+fourth windows, and the run fails if it has not settled there either, so only unsettled
+runs pay for the longer stop. The bench prints skipped_windows, 0 or 2, so the report
+shows which runs went on. The tool lists the collector and emitter node of every npn13G2
+in the netlist, and both the op and the harmonic bench take their largest Vce over that
+list.
 
 Tolerances
 ~~~~~~~~~~
@@ -642,8 +732,8 @@ same point gives 80.8 to 80.9 % at T/64, T/128 and T/256. A looser trtol of 50 s
 about 40 % of the time but moved i3 by -0.5 to -0.7 % against the reference at the
 three points of the record below, so trtol stays at its default.
 
-``make convergence`` keeps the record. It takes the netlist of ``signoff extract`` and
-the prediction file, runs the bench deck as written and a reference copy with a quarter of its step
+``make convergence`` keeps the record. It takes the own extraction with its feeds'
+inductances and the prediction file, runs the bench deck as written and a reference copy with a quarter of its step
 (T/256) at reltol = 1e-5, both on the same header of models, temperature and
 parameters, and fails when i3 or Imax differ by more than 1 % or the mean base
 voltage by more than 2 mV. Its points are in ``benches/convergence.toml``: the
@@ -660,26 +750,26 @@ review's point and the worst cold and hot points of the first release's sign-off
      - Base DC, bench
      - Base DC, reference
    * - typ, 25 C, 25 GHz
-     - 2.4571 mA
-     - 2.4639 mA (-0.28 %)
-     - 16.197 mA
-     - 16.232 mA (-0.21 %)
-     - 0.42310 V
-     - 0.42318 V (-0.09 mV)
+     - 2.4512 mA
+     - 2.4541 mA (-0.12 %)
+     - 16.200 mA
+     - 16.230 mA (-0.18 %)
+     - 0.42728 V
+     - 0.42726 V (+0.02 mV)
    * - fast, -40 C, 28 GHz
-     - 3.5620 mA
-     - 3.5671 mA (-0.15 %)
-     - 26.702 mA
-     - 26.754 mA (-0.20 %)
-     - 0.52778 V
-     - 0.52803 V (-0.25 mV)
+     - 3.4897 mA
+     - 3.4883 mA (+0.04 %)
+     - 26.524 mA
+     - 26.545 mA (-0.08 %)
+     - 0.53473 V
+     - 0.53512 V (-0.38 mV)
    * - fast, 125 C, 28 GHz
-     - 2.6072 mA
-     - 2.6143 mA (-0.27 %)
-     - 18.605 mA
-     - 18.615 mA (-0.05 %)
-     - 0.35899 V
-     - 0.35905 V (-0.06 mV)
+     - 2.5942 mA
+     - 2.5985 mA (-0.17 %)
+     - 18.595 mA
+     - 18.601 mA (-0.03 %)
+     - 0.36347 V
+     - 0.36343 V (+0.04 mV)
 
 The record's runs start from the same driven point as sign-off's. Sign-off's header
 also loads the kit's MOS and diode libraries, which the cell does not use.
@@ -687,22 +777,63 @@ also loads the kit's MOS and diode libraries, which the cell does not use.
 Figures on the drawn feeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On this release's layout, whose feeds are drawn short and wide, the settled bench gives
-i3_opt_pct from 73.29 % (fast, -40 C, 28 GHz) to 88.37 % over the 66 points, with 42
-points at 80 % or more, and vce_peak_v up to 2.146 V (fast, -40 C, 25 GHz), over 2.0 V
-at 9 points (``signoff run signoff/tripler.toml`` on this release). The capacitance-only
-extraction carries none of the feeds' resistance or inductance, so these figures are
-the layout's wiring capacitance alone. The base node now carries 30.2 fF of wiring
+The signed-off harmonic figures of this release carry the drawn feeds, each as its
+resistance from the own extraction and its estimated inductance from the bench, with
+the four units apart. The table sets them beside the capacitance-only extraction of the
+release before, which has the same layout. The base node carries 30.2 fF of wiring
 against about 10 fF on the first cut, most of it the base tree.
 
-We repeated the what-if of the first cut (Wire resistance, above) on this layout, with
-each drawn feed in series at its device terminal as its resistance and its estimated
-inductance from the wires bench, the same deck, step and driven start, and a lead of
-50 ns (commit 133b2db). The emitter return goes in series with the emitter of XQ3,
-which holds the four units merged, so it enters as one lumped 0.10 Ohm and 0.51 pH and
-its spread over the units is not in the model. Every run settled within 0.01 %, and a
-copy of the high-value run at fast, -40 C and 28 GHz at T/256 agreed within 0.2 % in i3
-and Imax.
+.. list-table:: Harmonic figures with and without the drawn feeds
+   :header-rows: 1
+
+   * - Figure
+     - Capacitance only, units merged
+     - With the feeds, units apart
+   * - i3_opt_pct at typ, 25 C, 25 GHz
+     - 83.34 %
+     - 83.13 %
+   * - i3_opt_pct at its worst point, fast, -40 C, 28 GHz
+     - 73.29 %
+     - 72.28 %
+   * - Points at 80 % or more, of 66
+     - 42
+     - 41
+   * - i3_dev_pct
+     - -2.12 to +7.72 %
+     - -2.17 to +7.87 %
+   * - vce_peak_v at its worst point, fast, -40 C, 25 GHz
+     - 2.146 V, over 2.0 V at 9 points
+     - 2.153 V, over 2.0 V at 10 points
+   * - iq at typ, 25 C
+     - 2.517 mA
+     - 2.527 mA
+
+The figures with the feeds come from ``signoff run signoff/tripler.toml`` on this
+release. Those without come from the same command on the release before (commit
+1e1e9b3), except the typical point, which ``signoff sim signoff/tripler.toml harmonic
+--corner typ`` gave in a work tree of that commit. i3_dev_pct is worst low at
+hbt_bcs_res_bcs, -40 C, 25 GHz and worst high at slow, 125 C, 28 GHz. At the worst point
+the feeds cost 1.0 point, 2.1 % of i3, about what the what-if of the release before
+gave with the emitter return lumped (72.28 %, below).
+
+With every feed at its budget at the kit's high values, the worst point reads 70.72 %
+(i3 3.316 mA, Imax 25.76 mA, vce_peak_v 2.122 V, settle_pct 0.78 %). ``hone-harmonic
+extract --at-budget --output build/feeds_budget`` wrote that netlist: each feed with a
+budget is scaled so that its typical value is the budget and then by its own ratio of
+high to typical values, 1.17, 2.97, 2.02 and 5.60 Ohm for RFIN, the base, the collector
+and RFOUT, and the emitter return and the R4 wire take their high values, 0.21 and
+126 Ohm. The inductances are the drawn ones. We ran ``hone-harmonic bench harmonic
+--feeds build/feeds_budget/hh_tripler.toml`` by hand with sign-off's header of fast,
+-40 C and 28 GHz from this release's run and the prediction of the drawn feeds. So the
+budgets hold the feeds' cost at that point to 2.6 points against the capacitance-only
+netlist, 1.6 points more than the drawn feeds cost.
+
+Before the own extraction existed, a what-if put each drawn feed in series at its device
+terminal of the capacitance-only netlist as its resistance and its estimated inductance
+from the wires bench, with the bench's deck, step and driven start and a lead of 50 ns
+(commit 133b2db). The emitter return went in series with the emitter of the merged XQ3,
+as one lumped 0.10 Ohm and 0.51 pH. Every run settled within 0.01 %, and a copy of the
+high-value run at fast, -40 C and 28 GHz at T/256 agreed within 0.2 % in i3 and Imax.
 
 .. list-table:: What-if of the drawn feeds on the capacitance-only netlist, i3_opt_pct
    :header-rows: 1
@@ -726,13 +857,11 @@ and Imax.
      - 71.42 %
      -
 
-At the kit's high values the feeds cost 4.8 % of i3 at the fast point and 2.0 % at the
-typical one, 2.0 and 0.8 points of i3_opt_pct. A first version of the emitter return, a
-bar along the emitters to a pin at the row's left end (0.48 Ohm and 9.0 pH lumped,
-commit 787e514), cost 12.3 % of i3 at the fast point on its own and raised the base DC
-by about 15 mV, which is why the ground now lies over the core. These what-if runs are
-scratch decks outside the repository, written with the tool's own functions from a
-scratch program, and no signed-off figure carries the feeds yet.
+A first version of the emitter return, a bar along the emitters to a pin at the row's
+left end (0.48 Ohm and 9.0 pH lumped, commit 787e514), cost 12.3 % of i3 at the fast
+point on its own and raised the base DC by about 15 mV, which is why the ground now lies
+over the core. These what-if runs were scratch decks outside the repository, written
+with the tool's own functions from a scratch program.
 
 Figures of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -746,7 +875,7 @@ and run to 60 ns, gave 72.6 % and 2.168 V at the same points. With the default o
 overdriven: at fast, -40 C and 28 GHz the mean core current under drive is 6.04 mA
 against 2.5 mA quiescent (bench run of the convergence record). These figures come from ``signoff run
 signoff/tripler.toml`` on the picker's release, and they are on the capacitance-only
-extraction (Wire resistance, above). The rows i3_optimum and vce_driven stay open for
+extraction (The own extraction, above). The rows i3_optimum and vce_driven stay open for
 the driven bias.
 
 Core study

@@ -240,7 +240,9 @@ release builds the test or run of each.
        The op bench's iq, now the sum of the units' collector currents, reads
        2.517327 mA at typ and 25 C, as the cascode's emitter current read before. A unit case
        finds them in a netlist with the units unnamed (X10 to X13), the form that a
-       study copy's extraction gave; no bench has run on a changed layout
+       study copy's extraction gave. No bench has run on a changed layout, but every
+       bench now runs on the own extraction, where the units are apart behind their
+       feeds and are found through them
    * - DR-15
      - The specification asks for RC extraction; the configuration extracted
        capacitance only.
@@ -251,10 +253,10 @@ release builds the test or run of each.
        with the drawn resistance and estimated inductance of the RF feeds. On the first
        cut it agreed with Magic on RFIN (18.4 against 18.47 Ohm), and in this release
        ``tests/wires.rs`` holds one unit's base feed to a count of its cuts and squares
-     - yes, the tool row and its stand-in, a sign-off bench with project rows since
-       the RF-feed repair (DR-23). The drawn resistance is in no signed-off harmonic
-       figure yet. On the first cut, with it in series, the bench read 64.0 % at typ,
-       25 C, 25 GHz
+     - yes. The tool row stood until the own extraction, which carries the drawn
+       resistance of each RF feed at each device terminal and which sign-off's pex now
+       passes, so the row is gone. On the first cut, with the feeds in series, the bench
+       read 64.0 % at typ, 25 C, 25 GHz
    * - DR-16
      - The kit's KLayout LVS deck read an empty schematic from the cell's netlist.
      - costs a rework
@@ -306,15 +308,19 @@ review. Their tests come with later work, as the table says.
      - Sign-off's extraction writes the four drawn core units as one Nx = 4 device,
        which carries 2.1 % more than four Nx = 1 units.
      - mirror bench, schematic and extracted, at every corner
-     - the mirror sizing
+     - the mirror sizing. The netlist that sign-off simulates now keeps the units
+       apart (design notes, The own extraction), and iq reads 2.527 mA on it against
+       2.517 mA on the merged device of the release before (``signoff run
+       signoff/tripler.toml`` on each release)
 
 Review of the second landing
 ----------------------------
 
 DR-23 to DR-27 come from the review of the second landing, and DR-28 to DR-33 from
-the review of the RF-feed and picker change. This release answers DR-23, DR-24 and
-DR-28 in the drawing. The drawn feeds enter the signed-off harmonic figures with the
-next repair, and the other items come with the picker's repair.
+the review of the RF-feed and picker change. The release that drew the feeds answered
+DR-23, DR-24 and DR-28 in the drawing, and this release puts the drawn feeds into every
+signed-off harmonic figure (DR-29 to DR-31 and DR-33). DR-25 to DR-27 and DR-32 come
+with the picker's repair.
 
 .. list-table::
    :header-rows: 1
@@ -334,10 +340,10 @@ next repair, and the other items come with the picker's repair.
      - RF feeds drawn short and wide with a via array at every layer change, on one
        vertical axis, with a budget for each feed
      - wires bench rows; harmonic bench at 66 points on the netlist with the feeds
-     - in part: rows rfin_feed, base_feed, collector_feed and rfout_feed are met at
-       0.036, 0.73, 0.78 and 0.19 Ohm (``signoff run signoff/tripler.toml`` on this
-       release). The harmonic bench on a netlist with the feeds comes with the next
-       repair
+     - yes: rows rfin_feed, base_feed, collector_feed and rfout_feed are met at
+       0.036, 0.73, 0.78 and 0.19 Ohm, and the harmonic bench runs at all 66 points on
+       the own extraction with the feeds, worst i3_opt_pct 72.28 % at fast, -40 C,
+       28 GHz (``signoff run signoff/tripler.toml`` on this release)
    * - DR-24
      - The four units' own base feeds were 25.2, 26.2, 29.6 and 49.0 Ohm, and the
        extraction merges the units, so no bench saw the imbalance.
@@ -345,9 +351,9 @@ next repair, and the other items come with the picker's repair.
      - a balanced base tree, so that every unit's feed has the same length and
        squares; the units kept apart in the simulated netlist
      - wires bench, rows on each unit's base feed
-     - in part: rows base_feed_spread and base_length_spread are met at 0.041 % and
-       0 % (same run), each unit's feed 2.45 Ohm and 21.64 um. The units apart in the
-       simulated netlist come with the next repair
+     - yes: rows base_feed_spread and base_length_spread are met at 0.041 % and
+       0 % (same run), each unit's feed 2.45 Ohm and 21.64 um, and the own extraction
+       keeps the units apart, each behind its own branch of every feed
    * - DR-28
      - The first budget (2, 2, 1.5 and 3 Ohm) cost about 1.5 points with the feeds'
        interaction, and a per-unit limit alone lets a shared trunk act lumped.
@@ -359,7 +365,51 @@ next repair, and the other items come with the picker's repair.
        capacitance-only netlist with the four feeds and the emitter return in series at
        the high values and their estimated inductance, fast, -40 C, 28 GHz read 71.23 %
        against 73.24 % without them, and 71.42 % with the four feeds at their budgets
-       (commit 133b2db, design notes, Figures on the drawn feeds)
+       (commit 133b2db). The tool's own bench, on the own extraction with every feed
+       at its budget scaled by its ratio of high to typical values and the emitter
+       return at its high values, reads 70.72 % there (design notes, Figures on the
+       drawn feeds)
+   * - DR-29
+     - A 15 by 5 um collector strap has about 7 pH, 3.7 Ohm at 84 GHz, and base
+       branches of equal squares can differ 4 times in inductance.
+     - breaks the post-layout figures at 3 fin
+     - each feed's estimated inductance in series with its resistance in the
+       simulated netlist; base branches equal in length
+     - wires bench prints; harmonic bench on the netlist with the feeds
+     - yes: the wires bench prints each feed's and each unit's inductance, the base
+       branches are 8.59 pH each, and the harmonic bench puts every feed's inductance
+       in series at all 66 points (same run)
+   * - DR-30
+     - Magic joins the units' bases, and their collectors, on one node with no
+       terminal resistance, and ``extracted =`` may refuse elements the schematic lacks.
+     - blocks the honest figures
+     - the tool writes the cell's own extraction with the resistances, and the
+       harmonic bench adds the inductances; each step checks that with its inserted
+       elements shorted it gives back the netlist it started from node for node
+     - the two steps' tests, and a fault that hangs a feed on the wrong unit
+     - yes: tests/feeds.rs, and the faults feed_on_wrong_unit and
+       inductor_on_wrong_unit are caught (same run). Pex and LVS take the own
+       extraction, 266 fF and 23 resistors of wiring
+   * - DR-31
+     - Extending an unsettled run cannot be done by a deck whose settle figure comes
+       from a post step, and extending every run costs every run.
+     - costs a rework
+     - the bench is the tool's command bench, which runs an unsettled run once more
+       with its windows two spacings later
+     - settle unit cases: a decay that settles within the extension passes, one that
+       does not fails
+     - yes: unit cases in the post step and ngspice cases in tests/bench_ngspice.rs.
+       No run of this release's sign-off needed the extension, the worst settle_pct
+       being 0.60 % (same run)
+   * - DR-33
+     - A fault build that leaves the previous own extraction in place simulates the
+       unfaulted cell.
+     - breaks a planted-fault gate
+     - ``make check`` and the q3_units_halved build write the own extraction from the
+       drawing under test, and the benches refuse a list whose fingerprint is not that
+       of the GDS in build/gds. The two LVS faults' cells have no extraction to write
+     - the faults in CI after the change
+     - yes: all six faults are caught (same run)
 
 Review of the floorplan change
 ------------------------------

@@ -152,6 +152,59 @@ pub fn wires(design_path: &Path, devices_path: &Path) -> Result<()> {
 
 /// The wires bench as sign-off runs it: the kit's values checked, the drawing checked against
 /// the GDS under sign-off, and `name = value` figures.
+/// The project rows that bind the RF feeds' drawn resistance, by feed
+const FEED_BUDGETS: [(&str, &str); 4] =
+    [("rfin", "rfin_feed"), ("base", "base_feed"), ("collector", "collector_feed"), ("rfout", "rfout_feed")];
+const SIGNOFF_CONFIG: &str = "signoff/tripler.toml";
+
+/// Writes the cell's own extraction and its list of inserted elements into `out_dir`, from
+/// sign-off's extraction and the drawing, which must be the GDS under sign-off. With
+/// `at_budget` every feed is written at its budget at the high values instead.
+pub fn extract(design_path: &Path, devices_path: &Path, gds_path: &Path, extracted: &Path, out_dir: &Path, at_budget: bool) -> Result<()> {
+    let (cell, drawn, devices) = drawn(design_path, devices_path)?;
+    let drawing = layout::gds::bytes(&drawn, &devices)?;
+    let signed = std::fs::read(gds_path).with_context(|| format!("cannot read the GDS {}", gds_path.display()))?;
+    anyhow::ensure!(
+        drawing == signed,
+        "{} is not the drawing of {} with {}; run make",
+        gds_path.display(),
+        design_path.display(),
+        devices_path.display()
+    );
+    let magic = crate::spice::Subckt::read(extracted, &cell.name)?;
+    let sets: &[resistance::Values] = if at_budget { &[resistance::Values::Typical, resistance::Values::High] } else { &[resistance::Values::Typical] };
+    let report = tripler::wires::report_at(&cell, &drawn, &devices, sets)?;
+    let source = extracted.display().to_string();
+    let fingerprint = tripler::extraction::fingerprint(&signed);
+    let drawing = gds_path.display().to_string();
+    let (mut own, mut feeds) = tripler::extraction::extract(&magic, &cell, &report, &source, (&drawing, &fingerprint))?;
+    let mut what = "the drawn feeds at the kit's typical values".to_string();
+    if at_budget {
+        let mut budgets = std::collections::BTreeMap::new();
+        for (feed, row) in FEED_BUDGETS {
+            let (_, max) = corners::row_bounds(Path::new(SIGNOFF_CONFIG), row)?;
+            budgets.insert(feed.to_string(), max.with_context(|| format!("row {row} has no maximum"))?);
+        }
+        (own, feeds) = tripler::extraction::at_budget(&own, &feeds, &budgets)?;
+        what = format!(
+            "every feed at its budget ({}) at the kit's high values, the others at the high values",
+            budgets.iter().map(|(f, b)| format!("{f} {b} Ohm")).collect::<Vec<_>>().join(", ")
+        );
+    }
+    let generator = format!("`hone-harmonic extract` from {} and {}, {what}", extracted.display(), gds_path.display());
+    let netlist = out_dir.join(format!("{}.spice", cell.name));
+    let list = out_dir.join(format!("{}.toml", cell.name));
+    write(&netlist, &format!("* {} with its RF feeds, written by {generator}
+{}", cell.name, own.text()))?;
+    write(&list, &feeds.text(&generator)?)?;
+    for feed in tripler::RF_FEEDS.iter().map(|(name, _)| name) {
+        let (ohm, henry) = feeds.lumped(feed)?;
+        println!("{feed:<10} {ohm:>10.4} Ohm {:>8.2} pH", henry * 1e12);
+    }
+    println!("wrote {} and {}", netlist.display(), list.display());
+    Ok(())
+}
+
 pub fn bench_wires(design_path: &Path, devices_path: &Path, gds_path: &Path) -> Result<()> {
     for (file, check) in [
         (resistance::kit_file(), resistance::check_against_kit as fn(&str) -> Result<()>),
@@ -174,16 +227,18 @@ pub fn bench_wires(design_path: &Path, devices_path: &Path, gds_path: &Path) -> 
     // the circuit that sign-off extracted must hold the core on the feeds' nets
     let netlist = PathBuf::from(std::env::var("SIGNOFF_NETLIST").context("SIGNOFF_NETLIST is not set; sign-off runs this bench")?);
     let core = probes::read_core(&netlist)?;
-    let (base, collector) = (&core.units[0].base, &core.cascode.emitter);
     let drawn_emitters: u32 = match cell.device("Q3").map(|d| (&d.kind, d.units)) {
         Some((Kind::Npn13g2 { nx }, units)) => nx * units,
         _ => 0,
     };
-    if !base.eq_ignore_ascii_case("B3") || !collector.eq_ignore_ascii_case("C3") || core.emitters() != drawn_emitters {
+    let on = |nodes: &[String], net: &str| nodes.iter().any(|n| n.eq_ignore_ascii_case(net));
+    if !on(&core.base_nodes, "B3") || !on(&core.collector_nodes, "C3") || core.emitters() != drawn_emitters {
         anyhow::bail!(
-            "{} holds a core of {} emitters on base {base} and collector {collector}, where the drawing has {drawn_emitters} on B3 and C3",
+            "{} holds a core of {} emitters on base {} and collector {}, where the drawing has {drawn_emitters} on B3 and C3",
             netlist.display(),
-            core.emitters()
+            core.emitters(),
+            core.base_nodes.join(" "),
+            core.collector_nodes.join(" ")
         );
     }
     let report = tripler::wires::report(&cell, &drawn, &devices)?;
@@ -210,9 +265,9 @@ pub fn measure_harmonic(folder: &Path, prediction: &Path, corner: &str, temp_c: 
 }
 
 /// The harmonic bench at the point that sign-off's environment names
-pub fn bench_harmonic(body: &Path, prediction: &Path) -> Result<()> {
+pub fn bench_harmonic(body: &Path, prediction: &Path, feeds: &Path) -> Result<()> {
     let point = bench::Point::from_environment()?;
-    let report = bench::run_harmonic(&point, bench::fundamental_from_environment()?, body, prediction)?;
+    let report = bench::run_harmonic(&point, bench::fundamental_from_environment()?, body, prediction, feeds)?;
     let settings = crate::sim::ngspice::read_values(&point.folder.join(measure::SETTINGS_FILE))?;
     for name in ["vce_peak_v", "base_dc_v", "core_dc_ma"] {
         println!("{name} = {:.6}", settings.get(name)?);
@@ -222,15 +277,15 @@ pub fn bench_harmonic(body: &Path, prediction: &Path) -> Result<()> {
 }
 
 /// The op bench at the point that sign-off's environment names
-pub fn bench_op(body: &Path) -> Result<()> {
-    print!("{}", bench::run_op(&bench::Point::from_environment()?, body)?);
+pub fn bench_op(body: &Path, feeds: &Path) -> Result<()> {
+    print!("{}", bench::run_op(&bench::Point::from_environment()?, body, feeds)?);
     Ok(())
 }
 
 /// The harmonic bench against a quarter of its step at the record's points; fails past a limit.
-pub fn convergence(bench: &Path, points: &Path, netlist: &Path, prediction: &Path, out_dir: &Path) -> Result<()> {
+pub fn convergence(bench: &Path, points: &Path, netlist: &Path, feeds: &Path, prediction: &Path, out_dir: &Path) -> Result<()> {
     use convergence::{BASE_LIMIT_MV, I3_LIMIT_PCT, IMAX_LIMIT_PCT};
-    let runs = convergence::record(bench, points, netlist, prediction, out_dir)?;
+    let runs = convergence::record(bench, points, netlist, feeds, prediction, out_dir)?;
     println!("harmonic bench against a quarter of its step at reltol = 1e-5, netlist {}", netlist.display());
     println!(
         "{:<24} {:<10} {:>12} {:>12} {:>12} {:>8}",
@@ -361,14 +416,16 @@ pub const PREDICTION: &str = "build/predict/prediction.toml";
 /// The picked base bias under drive at every corner and temperature, where today's R4 feed
 /// lands against it, and the prediction of the harmonic bench, from ngspice runs of a netlist
 /// of the cell.
-pub fn pick(design_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
+pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) -> Result<()> {
     let design = Design::load(design_path)?;
     let limits = Path::new(corners::LIMITS);
     let corners = corners::read(limits)?;
     let (temps, fins) = corners::row_points(limits, "i3_prediction")?;
     anyhow::ensure!(!fins.is_empty(), "row i3_prediction names no input frequencies");
     anyhow::ensure!(netlist.exists(), "no netlist at {}", netlist.display());
-    let netlist = netlist.canonicalize()?;
+    probes::read_core(netlist)?;
+    let (netlist, list) = tripler::extraction::write_with_inductance(netlist, feeds, out_dir)?;
+    let copy_feeds = pick::copy_feeds(&list)?;
     let core = probes::read_core(&netlist)?;
     let band = design.targets.band_points_hz();
     let (low, centre, high) = (band[0], band[1], band[2]);
@@ -385,7 +442,7 @@ pub fn pick(design_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
         |(corner, temp)| format!("{} at {temp} C", corner.name),
         |(corner, temp)| {
             let dir = out_dir.join(format!("{}_{temp}", corner.name));
-            pick::study(&dir, &netlist, &core, corner, *temp, design.targets.input_power_dbm, &frequencies)
+            pick::study(&dir, &netlist, &core, copy_feeds, corner, *temp, design.targets.input_power_dbm, &frequencies)
         },
     )?;
 

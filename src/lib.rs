@@ -11,4 +11,5 @@ pub mod output;
 pub mod rules;
 pub mod sim;
 pub mod solve;
+pub mod spice;
 pub mod tripler;

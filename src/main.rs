@@ -2,6 +2,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 use hone_harmonic::commands::{self, DESIGN, DEVICES, GDS, NETLIST, PREDICTION};
 use hone_harmonic::sim::bench::{BENCH, OP_BENCH};
+use hone_harmonic::tripler::extraction::{FEEDS_FILE as FEEDS, NETLIST_FILE as OWN_NETLIST};
 use hone_harmonic::netlist::Form;
 use std::path::PathBuf;
 
@@ -68,6 +69,28 @@ enum Command {
         #[arg(long, default_value = DEVICES)]
         devices: PathBuf,
     },
+    /// The cell's own extraction: sign-off's netlist with the core's units apart and the drawn
+    /// resistance of each RF feed, and the list of inserted elements with their inductance
+    Extract {
+        /// Targets and first-cut sizes
+        #[arg(long, default_value = DESIGN)]
+        design: PathBuf,
+        /// Device GDS that pcells/devices.py drew
+        #[arg(long, default_value = DEVICES)]
+        devices: PathBuf,
+        /// The cell's GDS, which must be this drawing
+        #[arg(long, default_value = GDS)]
+        gds: PathBuf,
+        /// Sign-off's extraction of that GDS
+        #[arg(long, default_value = "build/extracted/hh_tripler.spice")]
+        extracted: PathBuf,
+        /// Folder of the netlist and the list
+        #[arg(long, default_value = "build/feeds")]
+        output: PathBuf,
+        /// Every feed at its budget at the kit's high values, for a what-if
+        #[arg(long)]
+        at_budget: bool,
+    },
     /// Table of I3/Imax against conduction angle, the optimum, and its plot
     Angle {
         /// PNG plot of I3/Imax
@@ -91,9 +114,12 @@ enum Command {
         /// Targets and first-cut sizes
         #[arg(long, default_value = DESIGN)]
         design: PathBuf,
-        /// Netlist of the cell to simulate
-        #[arg(long, default_value = "build/extracted/hh_tripler.spice")]
+        /// The cell's own extraction, which `extract` wrote
+        #[arg(long, default_value = OWN_NETLIST)]
         netlist: PathBuf,
+        /// Its list of inserted elements, whose inductances go in series with the feeds
+        #[arg(long, default_value = FEEDS)]
+        feeds: PathBuf,
         /// Folder of the prediction file and the runs
         #[arg(long, default_value = "build/predict")]
         output: PathBuf,
@@ -106,9 +132,12 @@ enum Command {
         /// Corners, temperatures and frequencies of the record
         #[arg(long, default_value = "benches/convergence.toml")]
         points: PathBuf,
-        /// Extracted netlist of the cell, as `signoff extract` writes it
-        #[arg(long, default_value = "build/extracted/hh_tripler.spice")]
+        /// The cell's own extraction, which `extract` wrote
+        #[arg(long, default_value = OWN_NETLIST)]
         netlist: PathBuf,
+        /// Its list of inserted elements, whose inductances go in series with the feeds
+        #[arg(long, default_value = FEEDS)]
+        feeds: PathBuf,
         /// Prediction file that `pick` wrote, for the driven start
         #[arg(long, default_value = PREDICTION)]
         prediction: PathBuf,
@@ -130,7 +159,7 @@ enum Command {
 
 #[derive(Subcommand)]
 enum Bench {
-    /// i3_ma, imax_ma, i3_opt_pct, settle_pct, angle_deg and i3_dev_pct from a harmonic bench run folder
+    /// i3_ma, imax_ma, i3_opt_pct, settle_pct, skipped_windows, angle_deg and i3_dev_pct from a harmonic bench run folder
     Harmonic {
         /// Run folder of the bench
         folder: PathBuf,
@@ -153,8 +182,11 @@ enum CommandBench {
         /// Body of the bench deck
         #[arg(long, default_value = OP_BENCH)]
         body: PathBuf,
+        /// The own extraction's list of inserted elements
+        #[arg(long, default_value = FEEDS)]
+        feeds: PathBuf,
     },
-    /// The harmonic bench, started at the predicted driven point
+    /// The harmonic bench, started at the predicted driven point and run on once if it has not settled
     Harmonic {
         /// Body of the bench deck
         #[arg(long, default_value = BENCH)]
@@ -162,6 +194,10 @@ enum CommandBench {
         /// Prediction file that `pick` wrote
         #[arg(long, default_value = PREDICTION)]
         prediction: PathBuf,
+        /// The own extraction's list of inserted elements, whose inductances go in series with
+        /// the feeds of sign-off's netlist
+        #[arg(long, default_value = FEEDS)]
+        feeds: PathBuf,
     },
     /// The wires bench: drawn resistance and estimated inductance of the RF feeds
     Wires {
@@ -192,17 +228,20 @@ fn run(cli: Cli) -> Result<()> {
         Command::Layout { design, devices, output } => commands::layout(&design, &devices, &output),
         Command::Lef { design, devices, output } => commands::lef(&design, &devices, &output),
         Command::Wires { design, devices } => commands::wires(&design, &devices),
+        Command::Extract { design, devices, gds, extracted, output, at_budget } => {
+            commands::extract(&design, &devices, &gds, &extracted, &output, at_budget)
+        }
         Command::Angle { output } => commands::angle(&output),
         Command::Drive { design, netlist, output } => commands::drive(&design, &netlist, &output),
-        Command::Pick { design, netlist, output } => commands::pick(&design, &netlist, &output),
-        Command::Convergence { bench, points, netlist, prediction, output } => {
-            commands::convergence(&bench, &points, &netlist, &prediction, &output)
+        Command::Pick { design, netlist, feeds, output } => commands::pick(&design, &netlist, &feeds, &output),
+        Command::Convergence { bench, points, netlist, feeds, prediction, output } => {
+            commands::convergence(&bench, &points, &netlist, &feeds, &prediction, &output)
         }
         Command::Measure { bench: Bench::Harmonic { folder, prediction, corner, temp } } => {
             commands::measure_harmonic(&folder, &prediction, &corner, temp)
         }
-        Command::Bench { bench: CommandBench::Harmonic { body, prediction } } => commands::bench_harmonic(&body, &prediction),
-        Command::Bench { bench: CommandBench::Op { body } } => commands::bench_op(&body),
+        Command::Bench { bench: CommandBench::Harmonic { body, prediction, feeds } } => commands::bench_harmonic(&body, &prediction, &feeds),
+        Command::Bench { bench: CommandBench::Op { body, feeds } } => commands::bench_op(&body, &feeds),
         Command::Bench { bench: CommandBench::Wires { design, devices, gds } } => commands::bench_wires(&design, &devices, &gds),
     }
 }

@@ -61,8 +61,13 @@ fn missing_netlist_fails() {
 fn pick_without_a_netlist_or_a_core_fails_before_any_run() {
     let out = tempfile::tempdir().unwrap();
     let output = out.path().join("predict");
-    for (netlist, phrase) in [("/nonexistent/cell.spice", "no netlist"), ("tests/cases/drive/no_base.spice", "no npn13G2")] {
-        let run = common::tool(&["pick", "--netlist", netlist, "--output", output.to_str().unwrap()], &common::root());
+    for (netlist, phrase) in [
+        ("/nonexistent/cell.spice", "no netlist"),
+        ("tests/cases/drive/no_base.spice", "no npn13G2"),
+        ("tests/cases/netlist/signoff_extraction.spice", "cannot read the feed list"),
+    ] {
+        let arguments = ["pick", "--netlist", netlist, "--feeds", "/nonexistent/feeds.toml", "--output", output.to_str().unwrap()];
+        let run = common::tool(&arguments, &common::root());
         assert!(!run.status.success());
         let message = String::from_utf8_lossy(&run.stderr);
         assert!(message.contains(phrase), "{message}");

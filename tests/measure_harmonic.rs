@@ -137,7 +137,7 @@ fn figures_come_from_the_second_window_in_either_order() {
         ),
     ];
     for (first, second, angle_deg, imax) in cases {
-        let figures = harmonic_figures(&first, &second, TAU).expect("figures");
+        let figures = harmonic_figures(&first, &second, TAU, 0).expect("figures");
         let expected_pct = 100.0 * third_ratio(angle_deg / 360.0) / specified_optimum_ratio();
         assert!(
             (figures.i3_opt_pct - expected_pct).abs() < 0.2,
@@ -161,7 +161,7 @@ fn figures_come_from_the_second_window_in_either_order() {
 fn current_of_the_wrong_sign_fails() {
     let first = window(40e-9, -IMAX, 82.0);
     let second = window(second_start(), -IMAX, 82.0);
-    let text = format!("{:#}", harmonic_figures(&first, &second, TAU).unwrap_err());
+    let text = format!("{:#}", harmonic_figures(&first, &second, TAU, 0).unwrap_err());
     assert!(text.contains("flowing into"), "{text}");
 }
 
@@ -286,7 +286,7 @@ fn command_prints_figures_of_a_settled_run() {
         run.settled(second_start, units);
         let printed = figures(&run.run());
         let names: Vec<&str> = printed.iter().map(|(name, _)| name.as_str()).collect();
-        assert_eq!(names, ["i3_ma", "imax_ma", "i3_opt_pct", "settle_pct", "angle_deg", "predicted_i3_ma", "i3_dev_pct"]);
+        assert_eq!(names, ["i3_ma", "imax_ma", "i3_opt_pct", "settle_pct", "skipped_windows", "angle_deg", "predicted_i3_ma", "i3_dev_pct"]);
         let ratio = third_ratio(82.0 / 360.0);
         assert!(
             (printed[0].1 / (1e3 * IMAX * ratio) - 1.0).abs() < 2e-3,
@@ -301,11 +301,12 @@ fn command_prints_figures_of_a_settled_run() {
             "{printed:?}"
         );
         assert!(printed[3].1 < 1e-3, "{printed:?}");
+        assert_eq!(printed[4].1, 0.0);
         // a cosine pulse train reads its own angle
-        assert!((printed[4].1 - 82.0).abs() < 0.5, "{printed:?}");
+        assert!((printed[5].1 - 82.0).abs() < 0.5, "{printed:?}");
         // 20 mA at 82 degrees has i3 = 3.6404 mA, 4.01 % above the case's 3.5 mA
-        assert_eq!(printed[5].1, 3.5);
-        assert!((printed[6].1 - 4.01).abs() < 0.2, "{printed:?}");
+        assert_eq!(printed[6].1, 3.5);
+        assert!((printed[7].1 - 4.01).abs() < 0.2, "{printed:?}");
     }
 }
 
@@ -371,6 +372,20 @@ fn command_fails_on_empty_or_garbled_files() {
             text.contains(phrase) && text.contains(name),
             "{case_name} as {name}: {text}"
         );
+    }
+}
+
+#[test]
+fn command_reads_an_extended_run_and_fails_on_a_garbled_skip() {
+    let run = RunFolder::new();
+    run.settled(second_start(), 1);
+    std::fs::write(run.folder.path().join("harmonic.txt"), "fin = 2.8e10\ntau_settle = 5e-09\nskipped_windows = 2\n").unwrap();
+    let printed = figures(&run.run());
+    assert!(printed.contains(&("skipped_windows".to_string(), 2.0)), "{printed:?}");
+    for skip in ["", "skipped_windows = 1.5\n", "skipped_windows = -2\n", "skipped_windows = two\n"] {
+        std::fs::write(run.folder.path().join("harmonic.txt"), format!("fin = 2.8e10\ntau_settle = 5e-09\n{skip}")).unwrap();
+        let text = failure(&run.run());
+        assert!(text.contains("skipped_windows") || text.contains("not a number"), "{skip:?}: {text}");
     }
 }
 

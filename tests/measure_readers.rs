@@ -103,9 +103,10 @@ fn values_are_read() {
     let values = read_values(&case("harmonic.txt")).expect("values");
     assert_eq!(values.get("fin").unwrap(), 2.8e10);
     assert_eq!(values.get("tau_settle").unwrap(), 5e-9);
+    assert_eq!(values.get("skipped_windows").unwrap(), 0.0);
     assert_eq!(
         values.names().collect::<Vec<_>>(),
-        vec!["fin", "tau_settle"]
+        vec!["fin", "skipped_windows", "tau_settle"]
     );
     let text = format!("{:#}", values.get("vce_peak").unwrap_err());
     assert!(text.contains("no line gives vce_peak"), "{text}");

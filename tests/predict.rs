@@ -13,6 +13,7 @@ fn setup() -> Setup {
         cascode: Form { nx: 4, m: 1, devices: 1 },
         cascode_base_v: 1.92,
         base_capacitance_f: 0.0,
+        feeds: predict::CopyFeeds::default(),
     }
 }
 

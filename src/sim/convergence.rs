@@ -142,7 +142,7 @@ pub fn head(corner: &Corner, point: &Point) -> String {
     format!("{}.param fin = {:e}\n", corner.bench_head(point.temp), point.fin)
 }
 
-/// Figures of a finished harmonic run folder
+/// Figures of a finished harmonic run folder, which must have settled
 pub fn read_figures(folder: &Path) -> Result<Figures> {
     let harmonic = measure::measure_harmonic(folder)?;
     let settings = ngspice::read_values(&folder.join(measure::SETTINGS_FILE))?;
@@ -161,13 +161,14 @@ pub struct Run {
 
 /// Runs the bench and its reference at every point of the record on `netlist`, both from the
 /// driven start of the prediction file.
-pub fn record(bench_path: &Path, points_path: &Path, netlist: &Path, prediction: &Path, out_dir: &Path) -> Result<Vec<Run>> {
+pub fn record(bench_path: &Path, points_path: &Path, netlist: &Path, feeds: &Path, prediction: &Path, out_dir: &Path) -> Result<Vec<Run>> {
     let bench = std::fs::read_to_string(bench_path).with_context(|| format!("cannot read {}", bench_path.display()))?;
     let reference = reference_body(&bench)?;
     let points = read_points(points_path)?;
     ensure!(netlist.exists(), "no netlist at {}", netlist.display());
-    let netlist = netlist.canonicalize().with_context(|| format!("cannot resolve {}", netlist.display()))?;
+    let (netlist, _) = crate::tripler::extraction::write_with_inductance(netlist, feeds, out_dir)?;
     let core = probes::read_core(&netlist)?;
+    let hbts = bench::read_hbts(&netlist)?;
     let predictions = Predictions::read(prediction)?;
     let limits = Path::new(corners::LIMITS);
 
@@ -178,8 +179,9 @@ pub fn record(bench_path: &Path, points_path: &Path, netlist: &Path, prediction:
         let predicted = predictions.find(&point.corner, point.temp, point.fin)?;
         let folder = out_dir.join(point.folder());
         let head = head(&corner, point);
-        jobs.push((folder.join("bench"), bench::harmonic_deck(&bench, &head, &netlist, &core, predicted)?));
-        jobs.push((folder.join("reference"), bench::harmonic_deck(&reference, &head, &netlist, &core, predicted)?));
+        // the record compares settled runs as written, so it never extends one
+        jobs.push((folder.join("bench"), bench::harmonic_deck(&bench, &head, &netlist, &core, &hbts, predicted, 0)?));
+        jobs.push((folder.join("reference"), bench::harmonic_deck(&reference, &head, &netlist, &core, &hbts, predicted, 0)?));
     }
     let results = run_all(&jobs)?;
     Ok(points
@@ -344,9 +346,33 @@ mod tests {
             (&bench, &points, &missing, &prediction),
             (&bench, &points, &cell, &missing),
         ] {
-            assert!(record(bench, points, netlist, prediction, out.path()).is_err());
+            assert!(record(bench, points, netlist, Path::new("/nonexistent/feeds.toml"), prediction, out.path()).is_err());
         }
         assert_eq!(std::fs::read_dir(out.path()).unwrap().count(), 0, "a failed record left runs behind");
+    }
+
+    #[test]
+    fn an_unsettled_run_is_not_read() {
+        // i3 2 % higher in the later window
+        let folder = tempfile::tempdir().unwrap();
+        let fin = 25e9;
+        let window = |start_s: f64, scale: f64| -> String {
+            (0..20 * 64)
+                .map(|index| {
+                    let t = start_s + index as f64 / (64.0 * fin);
+                    let turn = 2.0 * std::f64::consts::PI * fin * t;
+                    format!("{t:e} {:e}\n", scale * (2e-3 + 3e-3 * turn.cos() + 1e-3 * (3.0 * turn).cos()))
+                })
+                .collect()
+        };
+        let settings = "fin = 2.5e10\ntau_settle = 7e-09\nskipped_windows = 0\nbase_dc_v = 0.4\n";
+        std::fs::write(folder.path().join(measure::SETTINGS_FILE), settings).unwrap();
+        std::fs::write(folder.path().join(measure::FIRST_WINDOW_FILE), window(8e-9, 1.0)).unwrap();
+        std::fs::write(folder.path().join(measure::SECOND_WINDOW_FILE), window(16e-9, 1.02)).unwrap();
+        let text = format!("{:#}", read_figures(folder.path()).unwrap_err());
+        assert!(text.contains("not settled"), "{text}");
+        std::fs::write(folder.path().join(measure::SECOND_WINDOW_FILE), window(16e-9, 1.005)).unwrap();
+        assert!((read_figures(folder.path()).unwrap().base_dc_v - 0.4).abs() < 1e-12);
     }
 
     #[test]

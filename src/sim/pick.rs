@@ -13,7 +13,9 @@ use crate::harmonic;
 use crate::sim::bias::{self, Quiescent};
 use crate::sim::corners::Corner;
 use crate::sim::drive;
-use crate::sim::predict::{self, Copy, Form, Grid, Point, Setup};
+use crate::sim::predict::{self, Copy, CopyFeeds, Form, Grid, Point, Setup, Wire};
+use crate::tripler::extraction::Feeds;
+use crate::tripler::feeds::{BASE, COLLECTOR, EMITTER, RFOUT};
 use crate::tripler::probes::Core;
 
 /// Fraction of the optimum I3/Imax at the edges of the window
@@ -33,7 +35,8 @@ pub struct Study {
 
 /// Runs the quiescent point, the DC law, the drive and the driven grids of one corner and
 /// temperature in `dir`.
-pub fn study(dir: &Path, netlist: &Path, core: &Core, corner: &Corner, temp_c: f64, power_dbm: f64, frequencies_hz: &[f64]) -> Result<Study> {
+#[allow(clippy::too_many_arguments)]
+pub fn study(dir: &Path, netlist: &Path, core: &Core, feeds: CopyFeeds, corner: &Corner, temp_c: f64, power_dbm: f64, frequencies_hz: &[f64]) -> Result<Study> {
     let (nx, m) = core.form()?;
     let form = Form { nx, m, devices: core.units.len() as u32 };
     let cascode = Form { nx: core.cascode.nx, m: core.cascode.m, devices: 1 };
@@ -50,6 +53,7 @@ pub fn study(dir: &Path, netlist: &Path, core: &Core, corner: &Corner, temp_c: f
         cascode,
         cascode_base_v: quiescent.vb4_v,
         base_capacitance_f: core.base_capacitance_f,
+        feeds,
     };
     let at_rest = Copy {
         source_v: quiescent.vb3_v,
@@ -72,6 +76,15 @@ pub fn study(dir: &Path, netlist: &Path, core: &Core, corner: &Corner, temp_c: f
         quiescent_base_current,
         grids,
     })
+}
+
+/// The copies' feeds from the own extraction's list, each with its units joined
+pub fn copy_feeds(feeds: &Feeds) -> Result<CopyFeeds> {
+    let wire = |name: &str| -> Result<Wire> {
+        let (ohm, henry) = feeds.lumped(name)?;
+        Ok(Wire { ohm, henry })
+    };
+    Ok(CopyFeeds { base: wire(BASE)?, collector: wire(COLLECTOR)?, emitter: wire(EMITTER)?, rfout: wire(RFOUT)? })
 }
 
 /// The prediction of the harmonic bench at one point, and the driven start that the bench

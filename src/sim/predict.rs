@@ -203,6 +203,46 @@ pub fn grid_voltages() -> Vec<f64> {
     (0..=steps).map(|k| GRID_FIRST_V + k as f64 * GRID_STEP_V).collect()
 }
 
+/// A feed's resistance and inductance
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Wire {
+    pub ohm: f64,
+    pub henry: f64,
+}
+
+/// The RF feeds that each copy carries at its device terminals, each with its units joined
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct CopyFeeds {
+    pub base: Wire,
+    pub collector: Wire,
+    pub emitter: Wire,
+    pub rfout: Wire,
+}
+
+/// Writes a feed's elements from `from` and returns the node at its far end, `from` itself for
+/// a feed of neither resistance nor inductance
+fn feed_lines(lines: &mut String, name: &str, from: &str, wire: Wire) -> String {
+    let mut at = from.to_string();
+    if wire.ohm > 0.0 {
+        lines.push_str(&format!("R{name} {at} {name}r {:e}\n", wire.ohm));
+        at = format!("{name}r");
+    }
+    if wire.henry > 0.0 {
+        lines.push_str(&format!("L{name} {at} {name}l {:e}\n", wire.henry));
+        at = format!("{name}l");
+    }
+    at
+}
+
+/// A voltage between two nodes as ngspice reads it, ground left out
+fn between(high: &str, low: &str) -> String {
+    if low == "0" {
+        format!("v({high})")
+    } else {
+        format!("v({high}) - v({low})")
+    }
+}
+
 /// What the copies share at one corner and temperature
 #[derive(Debug, Clone)]
 pub struct Setup {
@@ -215,6 +255,14 @@ pub struct Setup {
     pub cascode_base_v: f64,
     /// Wiring capacitance on the core's base, from the netlist
     pub base_capacitance_f: f64,
+    pub feeds: CopyFeeds,
+}
+
+/// The nodes of one copy's devices behind their feeds
+struct CopyNodes {
+    core_collector: String,
+    core_emitter: String,
+    cascode_collector: String,
 }
 
 /// One copy of the grid: its source's DC level and amplitude and the two devices' rises
@@ -236,20 +284,25 @@ impl Setup {
     }
 
     /// One copy's elements; `source` is the base source's value
-    fn copy_lines(&self, index: usize, source: &str, copy: &Copy, fin_hz: f64) -> String {
+    fn copy_lines(&self, index: usize, source: &str, copy: &Copy, fin_hz: f64) -> (String, CopyNodes) {
         let mut lines = format!("Vs{index} s{index} 0 {source}\nRs{index} s{index} b{index} {PORT_OHM}\n");
         if self.base_capacitance_f > 0.0 {
             lines.push_str(&format!("Cb{index} b{index} 0 {:e}\n", self.base_capacitance_f));
         }
         lines.push_str(&format!("Vib{index} b{index} q{index} 0\n"));
+        let feeds = &self.feeds;
+        let base = feed_lines(&mut lines, &format!("fb{index}"), &format!("q{index}"), feeds.base);
+        let emitter = feed_lines(&mut lines, &format!("fe{index}"), "0", feeds.emitter);
+        let collector = feed_lines(&mut lines, &format!("fc{index}"), &format!("c{index}"), feeds.collector);
+        let output = feed_lines(&mut lines, &format!("fo{index}"), &format!("o{index}"), feeds.rfout);
         lines.push_str(&format!(
-            "XQ{index} c{index} q{index} 0 0 npn13G2 Nx={} m={} selft=0 dtemp={}\n",
+            "XQ{index} {collector} {base} {emitter} 0 npn13G2 Nx={} m={} selft=0 dtemp={}\n",
             self.core.nx,
             self.core.units(),
             copy.rise_k
         ));
         lines.push_str(&format!(
-            "XK{index} o{index} vb4 c{index} 0 npn13G2 Nx={} m={} selft=0 dtemp={}\n",
+            "XK{index} {output} vb4 c{index} 0 npn13G2 Nx={} m={} selft=0 dtemp={}\n",
             self.cascode.nx,
             self.cascode.units(),
             copy.cascode_rise_k
@@ -258,18 +311,27 @@ impl Setup {
         lines.push_str(&format!(
             "L{index} vcc o{index} {TANK_HENRY:e}\nC{index} vcc o{index} {tank_farad:e}\nR{index} vcc o{index} {LOAD_OHM}\n"
         ));
-        lines
+        (lines, CopyNodes { core_collector: collector, core_emitter: emitter, cascode_collector: output })
     }
 
     /// The transient of the grid's copies
     pub fn grid_deck(&self, fin_hz: f64, copies: &[Copy]) -> String {
         let mut deck = self.head("the core and its cascode under drive, one copy a base voltage");
         let mut vectors = Vec::new();
+        let mut measured = Vec::new();
         for (index, copy) in copies.iter().enumerate() {
             let source = format!("DC 0 SIN({} {} {fin_hz:e})", copy.source_v, copy.amplitude_v);
-            deck.push_str(&self.copy_lines(index, &source, copy, fin_hz));
-            deck.push_str(&format!(".save @q.xq{index}.qnpn13g2[ic] i(vib{index}) v(b{index}) v(c{index}) v(o{index})\n"));
-            vectors.push(format!("ic{index} ib{index} vb{index} vc{index} vo{index}"));
+            let (lines, nodes) = self.copy_lines(index, &source, copy, fin_hz);
+            deck.push_str(&lines);
+            let mut saved = format!("@q.xq{index}.qnpn13g2[ic] i(vib{index}) v(b{index}) v(c{index})");
+            for node in [&nodes.core_collector, &nodes.core_emitter, &nodes.cascode_collector] {
+                if node != "0" && *node != format!("c{index}") {
+                    saved.push_str(&format!(" v({node})"));
+                }
+            }
+            deck.push_str(&format!(".save {saved}\n"));
+            vectors.push(format!("ic{index} ib{index} vb{index} vcore{index} vcascode{index}"));
+            measured.push(nodes);
         }
         let period = 1.0 / fin_hz;
         let step = period / PERIOD_POINTS as f64;
@@ -279,10 +341,12 @@ impl Setup {
             (SETTLE_PERIODS + 2) as f64 * period,
             SETTLE_PERIODS as f64 * period
         ));
-        for index in 0..copies.len() {
+        for (index, nodes) in measured.iter().enumerate() {
             deck.push_str(&format!(
                 "let ic{index} = @q.xq{index}.qnpn13g2[ic]\nlet ib{index} = i(vib{index})\nlet vb{index} = v(b{index})\n\
-                 let vc{index} = v(c{index})\nlet vo{index} = v(o{index})\n"
+                 let vcore{index} = {}\nlet vcascode{index} = {}\n",
+                between(&nodes.core_collector, &nodes.core_emitter),
+                between(&nodes.cascode_collector, &format!("c{index}"))
             ));
         }
         deck.push_str(&format!("wrdata {GRID_FILE} {}\n.endc\n.end\n", vectors.join(" ")));
@@ -294,7 +358,7 @@ impl Setup {
     pub fn admittance_deck(&self, quiescent: &Copy, frequencies_hz: &[f64]) -> String {
         let mut deck = self.head("the core and its cascode, small-signal input admittance");
         let source = format!("DC {} AC 1", quiescent.source_v);
-        deck.push_str(&self.copy_lines(0, &source, quiescent, frequencies_hz[0]));
+        deck.push_str(&self.copy_lines(0, &source, quiescent, frequencies_hz[0]).0);
         deck.push_str(".control\nset num_threads = 1\n");
         for (index, frequency) in frequencies_hz.iter().enumerate() {
             let redirect = if index == 0 { ">" } else { ">>" };
@@ -329,10 +393,11 @@ fn phasor(spectrum: &spectrum::Spectrum, order: usize) -> Result<Complex64> {
     Ok(Complex64::from_polar(harmonic.magnitude, harmonic.phase_rad))
 }
 
-/// The figures of one copy from its traces over two periods: ic, ib, vb, vc and vo. The
+/// The figures of one copy from its traces over two periods: ic, ib, vb and the Vce of the
+/// core and of the cascode. The
 /// figures are those of the second period, and i3's change from the first is kept.
 pub fn copy_figures(time: &[f64], traces: &[&[f64]; 5], fin_hz: f64) -> Result<CopyFigures> {
-    let [ic, ib, vb, vc, vo] = *traces;
+    let [ic, ib, vb, core_vce, cascode_vce] = *traces;
     let half = time.len() / 2;
     let first = spectrum::coherent_dft(&time[..=half], &ic[..=half], fin_hz, 3).context("first period")?;
     let second = spectrum::coherent_dft(&time[half..], &ic[half..], fin_hz, 3).context("second period")?;
@@ -350,8 +415,8 @@ pub fn copy_figures(time: &[f64], traces: &[&[f64]; 5], fin_hz: f64) -> Result<C
         base_v: base.harmonic(0)?.magnitude,
         base_phasor: phasor(&base, 1)?,
         current_phasor: phasor(&current, 1)?,
-        core_watts: mean_of(&|k| vc[k] * ic[k]),
-        cascode_watts: mean_of(&|k| (vo[k] - vc[k]) * ic[k]),
+        core_watts: mean_of(&|k| core_vce[k] * ic[k]),
+        cascode_watts: mean_of(&|k| cascode_vce[k] * ic[k]),
         settle_pct: 100.0 * (i3 / i3_first - 1.0).abs(),
     })
 }
@@ -553,9 +618,9 @@ mod tests {
         let ic: Vec<f64> = time.iter().map(|t| exponential(0.45, 0.2, *t)).collect();
         let ib: Vec<f64> = time.iter().map(|t| 0.01 * exponential(0.45, 0.2, *t)).collect();
         let vb: Vec<f64> = time.iter().map(|t| 0.45 + 0.2 * (2.0 * std::f64::consts::PI * FIN * t).cos()).collect();
-        let vc = vec![1.0; time.len()];
-        let vo = vec![2.5; time.len()];
-        let f = copy_figures(&time, &[&ic, &ib, &vb, &vc, &vo], FIN).unwrap();
+        let core_vce = vec![1.0; time.len()];
+        let cascode_vce = vec![1.5; time.len()];
+        let f = copy_figures(&time, &[&ic, &ib, &vb, &core_vce, &cascode_vce], FIN).unwrap();
         assert!((f.i3 / f.peak / 0.15839 - 1.0).abs() < 2e-3, "{}", f.i3 / f.peak);
         assert!((f.mean / f.peak / 0.14343 - 1.0).abs() < 2e-3, "{}", f.mean / f.peak);
         assert!((f.base_current / f.mean - 0.01).abs() < 1e-9);
@@ -667,6 +732,7 @@ mod tests {
             cascode: Form { nx: 4, m: 1, devices: 1 },
             cascode_base_v: 1.92,
             base_capacitance_f: 11e-15,
+            feeds: CopyFeeds::default(),
         };
         let copies = [
             Copy { source_v: 0.3, amplitude_v: 0.6, rise_k: 10.0, cascode_rise_k: 12.0 },
@@ -676,7 +742,26 @@ mod tests {
         assert!(deck.contains(".temp -40\nVcc vcc 0 2.5\nVb4 vb4 0 1.92\n"), "{deck}");
         assert!(deck.contains("Vs1 s1 0 DC 0 SIN(0.35 0.61 2.5e10)\nRs1 s1 b1 50\nCb1 b1 0 1.1e-14\nVib1 b1 q1 0\n"), "{deck}");
         assert!(deck.contains("XQ1 c1 q1 0 0 npn13G2 Nx=4 m=1 selft=0 dtemp=12.5\nXK1 o1 vb4 c1 0 npn13G2 Nx=4 m=1 selft=0 dtemp=14\n"), "{deck}");
-        assert!(deck.contains("wrdata grid.txt ic0 ib0 vb0 vc0 vo0 ic1 ib1 vb1 vc1 vo1\n"), "{deck}");
+        assert!(deck.contains("wrdata grid.txt ic0 ib0 vb0 vcore0 vcascode0 ic1 ib1 vb1 vcore1 vcascode1\n"), "{deck}");
+        assert!(deck.contains("let vcore1 = v(c1)\nlet vcascode1 = v(o1) - v(c1)\n"), "{deck}");
+        // with feeds, each in series at its terminal and the Vce taken at the devices
+        let wire = |ohm: f64, henry: f64| Wire { ohm, henry };
+        let fed = Setup {
+            feeds: CopyFeeds { base: wire(0.73, 4.4e-12), collector: wire(0.78, 3.4e-12), emitter: wire(0.1, 0.0), rfout: wire(0.19, 1.3e-12) },
+            ..setup
+        };
+        let deck = fed.grid_deck(25e9, &copies[..1]);
+        for line in [
+            "Rfb0 q0 fb0r 7.3e-1\nLfb0 fb0r fb0l 4.4e-12\n",
+            "Rfe0 0 fe0r 1e-1\n",
+            "Rfc0 c0 fc0r 7.8e-1\nLfc0 fc0r fc0l 3.4e-12\n",
+            "Rfo0 o0 fo0r 1.9e-1\nLfo0 fo0r fo0l 1.3e-12\n",
+            "XQ0 fc0l fb0l fe0r 0 npn13G2",
+            "XK0 fo0l vb4 c0 0 npn13G2",
+            "let vcore0 = v(fc0l) - v(fe0r)\nlet vcascode0 = v(fo0l) - v(c0)\n",
+        ] {
+            assert!(deck.contains(line), "{line} in {deck}");
+        }
     }
 
     #[test]

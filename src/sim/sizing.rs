@@ -56,7 +56,7 @@ pub fn check_base_feed(design: &Design, r4_ohm: f64, dir: &Path) -> Result<Vec<S
     let generator = format!("hone-harmonic pick, R4 = {:.1} kOhm", r4_ohm / 1e3);
     write(&netlist_path, &netlist::subckt(&cell, &generator, netlist::Form::Simulation)?)?;
     let netlist_path = netlist_path.canonicalize()?;
-    let units = bench::unit_lines(&probes::read_core(&netlist_path)?);
+    let units = bench::unit_lines(&probes::read_core(&netlist_path)?) + &bench::terminal_lines(&bench::read_hbts(&netlist_path)?)?;
 
     let limits = Path::new(corners::LIMITS);
     let project = Path::new(PROJECT_ROWS);

@@ -1,5 +1,6 @@
 //! The hh_tripler cell: its schematic, its floorplan and the names by which decks probe it.
 
+pub mod extraction;
 pub mod feeds;
 pub mod floorplan;
 pub mod probes;

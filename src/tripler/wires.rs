@@ -30,7 +30,7 @@ pub struct FeedFigure {
     pub from: String,
     pub to: String,
     pub typical_ohm: f64,
-    pub high_ohm: f64,
+    pub high_ohm: Option<f64>,
     pub ph: Option<f64>,
 }
 
@@ -40,7 +40,7 @@ pub struct UnitFigure {
     pub feed: &'static str,
     pub unit: String,
     pub ohm: f64,
-    pub high_ohm: f64,
+    pub high_ohm: Option<f64>,
     pub length_um: f64,
     pub ph: f64,
 }
@@ -139,7 +139,18 @@ fn near_ends(shapes: &[Shape], net: &str, ends: &[&[Electrode]]) -> Vec<Shape> {
     shapes.iter().filter(|(_, rect, n)| n == net && rect.touches(&area)).cloned().collect()
 }
 
+/// Every feed and unit feed at the kit's typical and high values.
 pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>) -> Result<Report> {
+    report_at(cell, drawn, devices, &[Values::Typical, Values::High])
+}
+
+/// Every feed and unit feed at the typical values and, where `sets` holds them, the high ones.
+pub fn report_at(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>, sets: &[Values]) -> Result<Report> {
+    if !sets.contains(&Values::Typical) {
+        bail!("the wires bench always solves the typical values");
+    }
+    let sets: Vec<Values> = [Values::Typical, Values::High].into_iter().filter(|v| sets.contains(v)).collect();
+    let per = sets.len();
     let bars: BTreeMap<&str, &FeedBars> = drawn.feeds.iter().map(|f| (f.name.as_str(), f)).collect();
     let (_, emitters) = resistance::electrodes(cell, drawn, devices, "VSS", End::Device("Q3"))?;
     let (_, vss_pin) = resistance::electrodes(cell, drawn, devices, "VSS", End::Pin)?;
@@ -151,7 +162,7 @@ pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>
     for (name, feed) in &RF_FEEDS {
         let (from, from_electrodes) = resistance::electrodes(cell, drawn, devices, feed.net, feed.from)?;
         let (to, to_electrodes) = resistance::electrodes(cell, drawn, devices, feed.net, feed.to)?;
-        for values in [Values::Typical, Values::High] {
+        for &values in &sets {
             solves.push(Solve {
                 net: feed.net,
                 from: from_electrodes.clone(),
@@ -176,7 +187,7 @@ pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>
         let net = RF_FEEDS.iter().find(|(n, _)| *n == name).map(|(_, f)| f.net).expect("found above");
         for (unit, branch) in &feed_bars.branches {
             let (from, to) = if core_at_start { (of_unit(from, unit)?, to.clone()) } else { (from.clone(), of_unit(to, unit)?) };
-            for values in [Values::Typical, Values::High] {
+            for &values in &sets {
                 let (from, to) = (from.clone(), to.clone());
                 solves.push(Solve { net, from, to, values, what: format!("{name} feed of {unit}"), shapes: shapes_of(name) });
             }
@@ -191,19 +202,29 @@ pub fn report(cell: &Cell, drawn: &Drawn, devices: &BTreeMap<String, DeviceCell>
             Some(feed_bars) => Some(lumped_ph(&feed_bars.bars).with_context(|| format!("feed {name}"))?),
             None => None,
         };
-        feeds.push(FeedFigure { name, net, from, to, typical_ohm: ohms[2 * index], high_ohm: ohms[2 * index + 1], ph });
+        let high_ohm = (per == 2).then(|| ohms[per * index + 1]);
+        feeds.push(FeedFigure { name, net, from, to, typical_ohm: ohms[per * index], high_ohm, ph });
     }
     let mut units = Vec::new();
-    for ((feed, unit, branch), ohm) in paths.into_iter().zip(ohms[2 * feeds.len()..].chunks(2)) {
+    for ((feed, unit, branch), ohm) in paths.into_iter().zip(ohms[per * feeds.len()..].chunks(per)) {
         let length_um = branch.iter().map(|b| b.length_nm).sum::<i64>() as f64 / 1000.0;
         let ph = path_ph(branch).with_context(|| format!("{feed} feed of {unit}"))?;
-        units.push(UnitFigure { feed, unit, ohm: ohm[0], high_ohm: ohm[1], length_um, ph });
+        units.push(UnitFigure { feed, unit, ohm: ohm[0], high_ohm: ohm.get(1).copied(), length_um, ph });
     }
     Ok(Report { feeds, units })
 }
 
+fn high(value: Option<f64>, what: &str) -> Result<f64> {
+    value.with_context(|| format!("{what} was not solved at the high values"))
+}
+
 impl Report {
-    fn units_of(&self, feed: &str) -> Vec<&UnitFigure> {
+    /// One feed's figures by its name
+    pub fn feed(&self, name: &str) -> Result<&FeedFigure> {
+        self.feeds.iter().find(|f| f.name == name).with_context(|| format!("no feed {name} in the wires report"))
+    }
+
+    pub fn units_of(&self, feed: &str) -> Vec<&UnitFigure> {
         self.units.iter().filter(|u| u.feed == feed).collect()
     }
 
@@ -220,7 +241,7 @@ impl Report {
         let mut out = String::new();
         for feed in &self.feeds {
             writeln!(out, "{}_ohm = {:.6}", feed.name, feed.typical_ohm)?;
-            writeln!(out, "{}_high_ohm = {:.6}", feed.name, feed.high_ohm)?;
+            writeln!(out, "{}_high_ohm = {:.6}", feed.name, high(feed.high_ohm, feed.name)?)?;
             if let Some(ph) = feed.ph {
                 writeln!(out, "{}_ph = {:.4}", feed.name, ph)?;
             }
@@ -232,7 +253,7 @@ impl Report {
             for unit in self.units_of(feed) {
                 let name = unit.unit.to_lowercase();
                 writeln!(out, "{feed}_{name}_ohm = {:.6}", unit.ohm)?;
-                writeln!(out, "{feed}_{name}_high_ohm = {:.6}", unit.high_ohm)?;
+                writeln!(out, "{feed}_{name}_high_ohm = {:.6}", high(unit.high_ohm, &unit.unit)?)?;
                 writeln!(out, "{feed}_{name}_um = {:.3}", unit.length_um)?;
                 writeln!(out, "{feed}_{name}_ph = {:.4}", unit.ph)?;
             }
@@ -254,7 +275,7 @@ impl Report {
                 feed.from,
                 feed.to,
                 resistance::significant(feed.typical_ohm),
-                resistance::significant(feed.high_ohm),
+                resistance::significant(high(feed.high_ohm, feed.name)?),
                 ph
             )?;
         }
@@ -267,7 +288,7 @@ impl Report {
                     "  {:<6} {:>10} Ohm {:>10} Ohm high {:>8.2} um {:>8.2} pH",
                     unit.unit,
                     resistance::significant(unit.ohm),
-                    resistance::significant(unit.high_ohm),
+                    resistance::significant(high(unit.high_ohm, &unit.unit)?),
                     unit.length_um,
                     unit.ph
                 )?;

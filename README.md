@@ -40,12 +40,13 @@ the tool take about 40 s of that, and the picker's ngspice runs most of the rest
 | build/gds/hh_tripler.gds | `hone-harmonic layout` |
 | build/lef/hh_tripler.lef | `hone-harmonic lef` |
 | build/angle/i3_vs_angle.png | `hone-harmonic angle`: I3/Imax against conduction angle |
-| build/signoff/tripler.sim.op/ | `signoff sim`: the op bench on the extracted cell |
-| build/extracted/hh_tripler.spice | `signoff extract`: the cell as sign-off simulates it |
+| build/extracted/hh_tripler.spice | `signoff extract -D own=`: Magic's extraction, capacitance only, with the core's units merged |
+| build/feeds/hh_tripler.spice, build/feeds/hh_tripler.toml | `hone-harmonic extract`: the cell's own extraction, which sign-off simulates, with the core's units apart and the drawn resistance of each RF feed, and the list of inserted elements with their estimated inductance |
+| build/signoff/tripler.sim.op/ | `signoff sim`: the op bench on the own extraction |
 | build/predict/prediction.toml and its runs | `hone-harmonic pick`: the picked bias, the prediction and the driven start of the harmonic bench |
 
 Each step ends with a line `wrote PATH`. When all is well, the op bench prints two lines
-`row iq, met: 2.517327 mA (at least 2.25, at most 2.75) at typ` and `row vce_quiescent, met:
+`row iq, met: 2.526806 mA (at least 2.25, at most 2.75) at typ` and `row vce_quiescent, met:
 ...` and the note `Not a sign-off.`, and `make` ends with the picker's tables and `wrote
 build/predict/prediction.toml`. Only `make check`, through `signoff run`, signs off.
 
@@ -62,11 +63,13 @@ lef/ after a change of the design; the sign-off run checks that they agree. The 
 netlists: cells/hh_tripler.spice, which ngspice simulates, and cells/hh_tripler.cdl, the LVS
 view that both sign-off's LVS and the kit's KLayout LVS deck read (doc/design.rst, The kit's
 LVS deck). `drive` reads the built netlist in build/cells, so it follows the design before
-`make update-views`; `pick` and `convergence` read the extracted netlist in build/extracted.
+`make update-views`. `pick`, `convergence` and `bench harmonic` read the own extraction with
+its list and put each feed's inductance in series before they simulate.
 
 The tool's commands are `hone-harmonic size`, `netlist` (with `--form lvs` for the LVS
 view), `layout`, `lef`, `wires` (the drawn resistance and estimated inductance of the RF
-feeds, as a table), `angle` (the third-harmonic table and the optimum conduction angle),
+feeds, as a table), `extract` (the own extraction, and with `--at-budget` a copy with every
+feed at its budget at the kit's high values), `angle` (the third-harmonic table and the optimum conduction angle),
 `drive` (the base amplitude from an AC run of the cell), `pick` (the base bias under drive and
 the prediction of the harmonic bench), `convergence` (the bench's convergence record), `bench
 op`, `bench harmonic` and `bench wires` (the three command benches as sign-off runs them; the
