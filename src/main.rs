@@ -1,5 +1,5 @@
 use anyhow::Result;
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use hone_harmonic::commands::{self, DESIGN, DEVICES, GDS, NETLIST, PREDICTION};
 use hone_harmonic::sim::bench::{BENCH, OP_BENCH};
 use hone_harmonic::tripler::extraction::{FEEDS_FILE as FEEDS, NETLIST_FILE as OWN_NETLIST};
@@ -72,15 +72,8 @@ enum Command {
     /// The cell's own extraction: sign-off's netlist with the core's units apart and the drawn
     /// resistance of each RF feed, and the list of inserted elements with their inductance
     Extract {
-        /// Targets and first-cut sizes
-        #[arg(long, default_value = DESIGN)]
-        design: PathBuf,
-        /// Device GDS that pcells/devices.py drew
-        #[arg(long, default_value = DEVICES)]
-        devices: PathBuf,
-        /// The cell's GDS, which must be this drawing
-        #[arg(long, default_value = GDS)]
-        gds: PathBuf,
+        #[command(flatten)]
+        drawing: Drawing,
         /// Sign-off's extraction of that GDS
         #[arg(long, default_value = "build/extracted/hh_tripler.spice")]
         extracted: PathBuf,
@@ -201,16 +194,23 @@ enum CommandBench {
     },
     /// The wires bench: drawn resistance and estimated inductance of the RF feeds
     Wires {
-        /// Targets and first-cut sizes
-        #[arg(long, default_value = DESIGN)]
-        design: PathBuf,
-        /// Device GDS that pcells/devices.py drew
-        #[arg(long, default_value = DEVICES)]
-        devices: PathBuf,
-        /// The cell's GDS under sign-off, which must be this drawing
-        #[arg(long, default_value = GDS)]
-        gds: PathBuf,
+        #[command(flatten)]
+        drawing: Drawing,
     },
+}
+
+/// The drawing of the cell and the GDS that must be it
+#[derive(Args)]
+struct Drawing {
+    /// Targets and first-cut sizes
+    #[arg(long, default_value = DESIGN)]
+    design: PathBuf,
+    /// Device GDS that pcells/devices.py drew
+    #[arg(long, default_value = DEVICES)]
+    devices: PathBuf,
+    /// The cell's GDS, which must be this drawing
+    #[arg(long, default_value = GDS)]
+    gds: PathBuf,
 }
 
 fn main() {
@@ -228,7 +228,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Layout { design, devices, output } => commands::layout(&design, &devices, &output),
         Command::Lef { design, devices, output } => commands::lef(&design, &devices, &output),
         Command::Wires { design, devices } => commands::wires(&design, &devices),
-        Command::Extract { design, devices, gds, extracted, output, at_budget } => {
+        Command::Extract { drawing: Drawing { design, devices, gds }, extracted, output, at_budget } => {
             commands::extract(&design, &devices, &gds, &extracted, &output, at_budget)
         }
         Command::Angle { output } => commands::angle(&output),
@@ -242,6 +242,8 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Bench { bench: CommandBench::Harmonic { body, prediction, feeds } } => commands::bench_harmonic(&body, &prediction, &feeds),
         Command::Bench { bench: CommandBench::Op { body, feeds } } => commands::bench_op(&body, &feeds),
-        Command::Bench { bench: CommandBench::Wires { design, devices, gds } } => commands::bench_wires(&design, &devices, &gds),
+        Command::Bench { bench: CommandBench::Wires { drawing: Drawing { design, devices, gds } } } => {
+            commands::bench_wires(&design, &devices, &gds)
+        }
     }
 }

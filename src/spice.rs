@@ -98,7 +98,7 @@ pub struct Subckt {
 }
 
 /// Lines with their continuations joined and comments dropped, each with its first line number
-fn logical_lines(text: &str) -> Vec<(usize, String)> {
+pub fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = raw.trim();

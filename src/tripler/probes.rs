@@ -191,7 +191,7 @@ fn devices(netlist: &str) -> Result<(Vec<Hbt>, Vec<(String, String, f64)>, Vec<(
     let mut wiring = Vec::new();
     let mut inside = false;
     let mut seen_cell = false;
-    for (number, line) in logical_lines(netlist) {
+    for (number, line) in crate::spice::logical_lines(netlist) {
         let tokens: Vec<&str> = line.split_whitespace().collect();
         let Some(first) = tokens.first() else { continue };
         let keyword = first.to_ascii_lowercase();
@@ -243,24 +243,6 @@ fn farad(token: &str) -> Result<f64> {
     Ok(value * scale)
 }
 
-/// Lines with their continuations joined and comments dropped, each with its first line number
-fn logical_lines(text: &str) -> Vec<(usize, String)> {
-    let mut lines: Vec<(usize, String)> = Vec::new();
-    for (index, raw) in text.lines().enumerate() {
-        let line = raw.trim();
-        if line.is_empty() || line.starts_with('*') {
-            continue;
-        }
-        match (line.strip_prefix('+'), lines.last_mut()) {
-            (Some(rest), Some((_, last))) => {
-                last.push(' ');
-                last.push_str(rest.trim());
-            }
-            _ => lines.push((index + 1, line.to_string())),
-        }
-    }
-    lines
-}
 
 /// An npn13G2 instance line, or None for any other subcircuit
 fn hbt(tokens: &[&str]) -> Result<Option<Hbt>> {
