@@ -329,7 +329,8 @@ resistors of wiring, of which 5 are sign-off's own ties of floating nets.
 Sign-off's pex takes no inductor, so the harmonic and op benches add the estimated
 inductances themselves. The list gives each inserted resistor its inductance, split
 over trunk and branches by the same fit. Where the joined inductance lies below the
-units' own in parallel, as for the emitter return (0.51 pH against 2.05 pH a unit), the
+units' own in parallel, as for the emitter return (0.51 pH against 2.05 pH a unit, or
+0.5125 pH for the four in parallel), the
 branches are scaled down together and the trunk has none. The bench puts each inductor
 in series between the resistor and the device terminal, and checks that with the
 inductors shorted the netlist is sign-off's node for node. A list that does not come
@@ -355,8 +356,9 @@ each RF feed moves onto a node of its own, and a resistor of the drawn typical v
 joins that node to its net: 18.4 Ohm at CIN's port side, 16.2 Ohm at the core's base,
 24.6 Ohm at Q4's emitter and 38.8 Ohm at Q4's collector. The nets keep all their wiring
 capacitance, and the resistors do not change with corner or temperature.
-``hone-harmonic convergence`` refuses this netlist ("no npn13G2 of hh_tripler has its
-collector on RFOUT"), because it finds the core by its place in the circuit. We
+``hone-harmonic convergence`` of that release refused this netlist ("no npn13G2 of
+hh_tripler has its collector on RFOUT"), because it found the core by its place in the
+circuit and did not yet follow the feeds. We
 therefore wrote the bench deck with the tool's own functions from a scratch program
 outside the repository. It is the deck of the unchanged netlist except for the netlist
 it includes and a lead of 50 ns, and it keeps the bench's options, its step of T/64,
@@ -368,8 +370,8 @@ between the windows, and a lead of 200 ns settled it at 0.711 mA, 21.6 % of the
 optimum. With the bench's own lead of 8 ns the typical point moved 2.1 % between the
 windows, so the bench as written does not settle once the feeds are in. An earlier
 version of these notes gave 1.586 mA and 64.2 % for the typical point and named
-``hone-harmonic convergence`` as the route. That command refuses the netlist, and we
-could not trace those two figures.
+``hone-harmonic convergence`` as the route. That command refused the netlist then, and
+we could not trace those two figures.
 
 The kit's LVS deck
 ~~~~~~~~~~~~~~~~~~
@@ -586,8 +588,9 @@ The picker reads off each grid the DC base voltage under drive for the optimum a
 82.03 degrees at 26.5 GHz, and the window of base voltages where i3 is at least 80 % of
 the optimum at 25 and 28 GHz. An exponential pulse of small angle has a high I3/Imax,
 so the window runs from below the grid up to an upper edge, where i3 is largest. The
-82 degree angle lies at 0.24 V at typ and 25 C, where i3 is only 0.45 mA, and below the
-grid at 125 C at six of the eleven corners.
+82 degree angle lies at 0.271 V at typ and 25 C, and between 0.153 and 0.189 V at 125 C.
+The figures of this part come from ``hone-harmonic pick`` on this release, whose copies
+of the core carry the drawn feeds.
 
 .. list-table:: Picked bias and today's R4 feed at the typical corner (``hone-harmonic pick``, runs in build/predict/typ_TEMP)
    :header-rows: 1
@@ -598,37 +601,37 @@ grid at 125 C at six of the eleven corners.
      - R4 lands, 26.5 GHz
      - R4 for the upper edges
    * - -40 C
-     - 0.297 V
-     - 0.494 and 0.494 V
-     - 0.494 V
-     - 127.5 kOhm
+     - 0.326 V
+     - 0.510 and 0.512 V
+     - 0.520 V
+     - 149.1 kOhm
    * - 25 C
-     - 0.241 V
-     - 0.434 and 0.432 V
-     - 0.419 V
-     - 98.2 kOhm
+     - 0.271 V
+     - 0.450 and 0.451 V
+     - 0.443 V
+     - 113.4 kOhm
    * - 125 C
-     - below 0.150 V
-     - 0.327 and 0.316 V
-     - 0.322 V
-     - 182.5 kOhm
+     - 0.171 V
+     - 0.343 and 0.339 V
+     - 0.346 V
+     - 199.5 kOhm
 
 R4 fixes the quiescent base through the mirror, so the base under drive is VBq - R4
 (Ib,drive - Ib,q), and R4 can lower the base only while the rectified base current
 exceeds the quiescent one. No R4 reaches the 82 degree angle at typ and 25 C, where the
-core draws 0.45 uA of base current under drive against 3.61 uA at rest. The picker
+core draws 0.53 uA of base current under drive against 3.62 uA at rest. The picker
 therefore sizes R4 for the band, as the least R4 that keeps both 25 and 28 GHz at or
-under the window's upper edge at typ and 25 C. That is 98.2 kOhm, and its check on
+under the window's upper edge at typ and 25 C. That is 113.4 kOhm, and its check on
 the schematic with R3 = 4 R4 keeps iq, vce_quiescent and helper_loop_margin.
 
-The R4 that each point needs runs from 84.9 kOhm (slow, 25 C) to 816 kOhm
-(hbt_wcs_res_bcs, 125 C). The hot points of slow and the hbt_wcs corners need 186 to
-816 kOhm, against 107 to 146 kOhm at the same corners cold. As in the ideal-bias probe,
+The R4 that each point needs runs from 86.3 kOhm (slow, 25 C) to 331.6 kOhm
+(hbt_wcs_res_bcs, 125 C). The hot points of slow and the hbt_wcs corners need 129 to
+332 kOhm, against 116 to 172 kOhm at the same corners cold. As in the ideal-bias probe,
 the hot end at slow and hbt_wcs is where a flat mirror's R4 falls short. The
-largest of these, 816 kOhm, would put every point at or under its window's upper edge,
-at 80.0 % or more by the grids, but the picker refuses it: on the schematic with R3 =
+largest of these, 331.6 kOhm, would put every point at or under its window's upper edge,
+at 79.9 % or more by the grids, but the picker refuses it: on the schematic with R3 =
 4 R4 the helper node rises so far that RREF starves the mirror, and iq falls to
-0.83 mA at typ and 25 C (run build/predict/sized_every/op_typ_25).
+1.52 mA at typ and 25 C (run build/predict/sized_every/op_typ_25).
 The cell keeps 115 kOhm in this release, since the compensated reference resizes R4
 for headroom and the driven bias replaces the feed under drive.
 

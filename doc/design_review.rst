@@ -255,8 +255,9 @@ release builds the test or run of each.
        ``tests/wires.rs`` holds one unit's base feed to a count of its cuts and squares
      - yes. The tool row stood until the own extraction, which carries the drawn
        resistance of each RF feed at each device terminal and which sign-off's pex now
-       passes, so the row is gone. On the first cut, with the feeds in series, the bench
-       read 64.0 % at typ, 25 C, 25 GHz
+       passes, so the row is gone. Sign-off's pex takes no inductor, so the harmonic and
+       op benches add each feed's estimated inductance in series. On the first cut, with
+       the feeds in series, the bench read 64.0 % at typ, 25 C, 25 GHz
    * - DR-16
      - The kit's KLayout LVS deck read an empty schematic from the cell's netlist.
      - costs a rework
