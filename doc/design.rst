@@ -544,9 +544,9 @@ it, each under its own cascode and the bench's tank, with the cascode's base hel
 the cell's VB4. Each copy's base is driven through the port's 50 Ohm, with the base's
 wiring capacitance from the netlist, by a source whose DC level is one grid point from
 0.15 to 0.65 V. The 50 Ohm gives the base the harmonic voltages that the cell's input
-network gives it, which flatten the pulse's top. At typ, 25 C and 25 GHz the copy near
-the bench's base voltage shows 31 and 20 mV at 2 f0 and 3 f0, against the bench's 30
-and 19 mV. Each copy runs four periods to settle and keeps two, at 256 points a period,
+network gives it, which flatten the pulse's top. On the picker's release, before the
+feeds were in the netlist, the copy near the bench's base voltage at typ, 25 C and
+25 GHz showed 31 and 20 mV at 2 f0 and 3 f0, against the bench's 30 and 19 mV. Each copy runs four periods to settle and keeps two, at 256 points a period,
 and its self-heating is held at the rise of its own average power.
 
 Each copy carries the cell's base, collector, emitter and RFOUT feeds in series at its
@@ -564,11 +564,12 @@ Under drive the core takes less charge than at rest, so the base swings about 7 
 above the small-signal division.
 
 The grid's transient sets reltol = 1e-5, as the bench does. We ran a copy of the deck
-of the last pass at typ, 25 C and 25 GHz with a quarter of its step (T/1024). At the copies
-at 0.25, 0.40 and 0.55 V, i3, Imax and the base's fundamental moved by at most 0.07 %
-and the mean collector current by 0.01 %. The rectified base current, a small mean of
-large charging currents, moved by 0.2, 0.3 and 1.0 %, which moves the self-bias point
-by about 0.1 mV near 0.4 V.
+of the last pass at typ, 25 C and 25 GHz with a quarter of its step (T/1024), on this
+release's grid with the feeds in the copies. At the copies at 0.25, 0.40 and 0.55 V,
+i3, Imax and the base's fundamental moved by at most 0.022 % and the mean collector
+current by 0.015 %. The rectified base current, a small mean of large charging
+currents, moved by 4.0, 0.18 and 1.4 % (0.016, 0.009 and 0.27 uA). Near 0.44 V, where
+R4 lands, it moved by 0.009 uA, which moves the self-bias point by about 0.1 mV.
 
 The coherent DFT of each copy gives i3, Imax, the mean collector current and the
 rectified base current against the DC base voltage. The self-bias under drive is
@@ -579,7 +580,8 @@ is printed beside it.
 The conduction angle of a pulse that is not a cosine pulse is the angle of the cosine
 pulse train with the same peak and the same mean, 180 pi I0 / Imax degrees. The bench's
 post step prints the angle of its later window by the same rule. At typ, 25 C and
-25 GHz the prediction gives 108.5 degrees and the bench 110.4 degrees.
+25 GHz the picker's release, before the feeds were in the netlist, gave 108.5 degrees
+by the prediction and 110.4 degrees by the bench.
 
 Picked bias
 ~~~~~~~~~~~
@@ -676,10 +678,11 @@ picker's release.
      - 1.397 mA
      - -1.03 %
 
-The prediction reads the base 4 to 13 mV above the bench at all 66 points. The base's
-fundamental comes out 1.3 to 1.8 % below the bench's at the two points we compared
+On the picker's release, before the feeds were in the netlist, the prediction read the
+base 4 to 13 mV above the bench at all 66 points. The base's fundamental came out 1.3
+to 1.8 % below the bench's at the two points we compared
 (0.6578 against 0.6666 V at typ, 25 C and 25 GHz, and 0.6414 against 0.6531 V at slow,
-125 C and 28 GHz), and that error, not the device model, accounts for most of the
+125 C and 28 GHz), and that error, not the device model, accounted for most of the
 offset. The quasi-static prediction of the earlier release read 3.00 mA at typ, 25 C
 and 25 GHz against the same bench's 2.42 mA.
 
@@ -706,7 +709,8 @@ and i3_dev_pct, and the deck prints vce_peak_v, the largest Vce of every HBT ove
 later window, and the mean base voltage and core current under drive. From the driven
 start i3 settles with about 6 ns, as the self-heating does (rth cth is 5.2 ns). At slow,
 125 C and 28 GHz, where the start's base is furthest off, i3 was 2.4 % off its settled
-value at 2 ns, 0.8 % at 8.6 ns and 0.1 % at 20 ns, in a run of this release to 34 ns.
+value at 2 ns, 0.8 % at 8.6 ns and 0.1 % at 20 ns, in a run to 34 ns of the release
+before, on its capacitance-only extraction.
 With the feeds in the netlist the worst settle_pct over the 66 points is 0.60 %, at
 slow, 125 C and 28 GHz, and no run needed the extension below (``signoff run
 signoff/tripler.toml`` on this release). One run at slow, -40 C and 25 GHz took 13.1,
@@ -827,7 +831,9 @@ high to typical values, 1.17, 2.97, 2.02 and 5.60 Ohm for RFIN, the base, the co
 and RFOUT, and the emitter return and the R4 wire take their high values, 0.21 and
 126 Ohm. The inductances are the drawn ones. We ran ``hone-harmonic bench harmonic
 --feeds build/feeds_budget/hh_tripler.toml`` by hand with sign-off's header of fast,
--40 C and 28 GHz from this release's run and the prediction of the drawn feeds. So the
+-40 C and 28 GHz from this release's run and the prediction of the drawn feeds.
+``hone-harmonic convergence`` on the same netlist and list put the bench within 0.05 % in
+i3 and 0.14 % in Imax of its quarter-step reference at that point. So the
 budgets hold the feeds' cost at that point to 2.6 points against the capacitance-only
 netlist, 1.6 points more than the drawn feeds cost.
 
@@ -928,8 +934,8 @@ the next part says.
        helper_loop_margin 0.847; iq 2.336 mA, 86 uA above its floor
 
 Candidates 1 to 4 are the extracted cell through ``signoff run signoff/tripler.toml
---only spec``, each in a scratch copy of this release with only design/tripler.toml
-changed. Candidate 4 needed two more changes in its copy: with its CIN the core
+--only spec``, each in a scratch copy of an earlier release, on its capacitance-only
+extraction, with only design/tripler.toml changed. Candidate 4 needed two more changes in its copy: with its CIN the core
 settles more slowly, so the bench ran to 100 ns with its windows 20 ns apart, and
 extraction left its Q3 and Q4 units unnamed, so the op bench read the core current at
 RFOUT and the harmonic bench probed the units by their extracted names. Candidate 4
@@ -965,7 +971,7 @@ Worst points with the settled bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran each candidate's worst point again with the bench's settled tolerances, each
-in a scratch copy of this release with the candidate's design file, through
+in a scratch copy of that earlier release with the candidate's design file, through
 ``hone-harmonic convergence`` on the candidate's extracted netlist, so that each figure
 also has its quarter-step reference. Candidate 4's copy kept the changes of its first
 run (windows 20 ns apart ending near 100 ns, the units probed by their extracted

@@ -150,17 +150,9 @@ pub fn wires(design_path: &Path, devices_path: &Path) -> Result<()> {
     Ok(())
 }
 
-/// The wires bench as sign-off runs it: the kit's values checked, the drawing checked against
-/// the GDS under sign-off, and `name = value` figures.
-/// The project rows that bind the RF feeds' drawn resistance, by feed
-const FEED_BUDGETS: [(&str, &str); 4] =
-    [("rfin", "rfin_feed"), ("base", "base_feed"), ("collector", "collector_feed"), ("rfout", "rfout_feed")];
-const SIGNOFF_CONFIG: &str = "signoff/tripler.toml";
-
-/// Writes the cell's own extraction and its list of inserted elements into `out_dir`, from
-/// sign-off's extraction and the drawing, which must be the GDS under sign-off. With
-/// `at_budget` every feed is written at its budget at the high values instead.
-pub fn extract(design_path: &Path, devices_path: &Path, gds_path: &Path, extracted: &Path, out_dir: &Path, at_budget: bool) -> Result<()> {
+/// The drawing of the design with the device GDS, checked to be the GDS at `gds_path`, and that
+/// GDS's bytes
+fn signed_drawing(design_path: &Path, devices_path: &Path, gds_path: &Path) -> Result<(Cell, Drawn, std::collections::BTreeMap<String, device::DeviceCell>, Vec<u8>)> {
     let (cell, drawn, devices) = drawn(design_path, devices_path)?;
     let drawing = layout::gds::bytes(&drawn, &devices)?;
     let signed = std::fs::read(gds_path).with_context(|| format!("cannot read the GDS {}", gds_path.display()))?;
@@ -171,6 +163,19 @@ pub fn extract(design_path: &Path, devices_path: &Path, gds_path: &Path, extract
         design_path.display(),
         devices_path.display()
     );
+    Ok((cell, drawn, devices, signed))
+}
+
+/// The project rows that bind the RF feeds' drawn resistance, by feed
+const FEED_BUDGETS: [(&str, &str); 4] =
+    [("rfin", "rfin_feed"), ("base", "base_feed"), ("collector", "collector_feed"), ("rfout", "rfout_feed")];
+const SIGNOFF_CONFIG: &str = "signoff/tripler.toml";
+
+/// Writes the cell's own extraction and its list of inserted elements into `out_dir`, from
+/// sign-off's extraction and the drawing, which must be the GDS under sign-off. With
+/// `at_budget` every feed is written at its budget at the high values instead.
+pub fn extract(design_path: &Path, devices_path: &Path, gds_path: &Path, extracted: &Path, out_dir: &Path, at_budget: bool) -> Result<()> {
+    let (cell, drawn, devices, signed) = signed_drawing(design_path, devices_path, gds_path)?;
     let magic = crate::spice::Subckt::read(extracted, &cell.name)?;
     let sets: &[resistance::Values] = if at_budget { &[resistance::Values::Typical, resistance::Values::High] } else { &[resistance::Values::Typical] };
     let report = tripler::wires::report_at(&cell, &drawn, &devices, sets)?;
@@ -205,6 +210,8 @@ pub fn extract(design_path: &Path, devices_path: &Path, gds_path: &Path, extract
     Ok(())
 }
 
+/// The wires bench as sign-off runs it: the kit's values checked, the drawing checked against
+/// the GDS under sign-off, and `name = value` figures.
 pub fn bench_wires(design_path: &Path, devices_path: &Path, gds_path: &Path) -> Result<()> {
     for (file, check) in [
         (resistance::kit_file(), resistance::check_against_kit as fn(&str) -> Result<()>),
@@ -213,17 +220,7 @@ pub fn bench_wires(design_path: &Path, devices_path: &Path, gds_path: &Path) -> 
         let text = std::fs::read_to_string(&file).with_context(|| format!("cannot read the kit file {}", file.display()))?;
         check(&text).with_context(|| format!("against {}", file.display()))?;
     }
-    let (cell, drawn, devices) = drawn(design_path, devices_path)?;
-    let drawing = layout::gds::bytes(&drawn, &devices)?;
-    let signed = std::fs::read(gds_path).with_context(|| format!("cannot read the GDS {}", gds_path.display()))?;
-    if drawing != signed {
-        anyhow::bail!(
-            "{} is not the drawing of {} with {}; run make",
-            gds_path.display(),
-            design_path.display(),
-            devices_path.display()
-        );
-    }
+    let (cell, drawn, devices, _) = signed_drawing(design_path, devices_path, gds_path)?;
     // the circuit that sign-off extracted must hold the core on the feeds' nets
     let netlist = PathBuf::from(std::env::var("SIGNOFF_NETLIST").context("SIGNOFF_NETLIST is not set; sign-off runs this bench")?);
     let core = probes::read_core(&netlist)?;
@@ -422,6 +419,7 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
     let corners = corners::read(limits)?;
     let (temps, fins) = corners::row_points(limits, "i3_prediction")?;
     anyhow::ensure!(!fins.is_empty(), "row i3_prediction names no input frequencies");
+    // a netlist without a core fails before the inductance step writes into the output
     anyhow::ensure!(netlist.exists(), "no netlist at {}", netlist.display());
     probes::read_core(netlist)?;
     let (netlist, list) = tripler::extraction::write_with_inductance(netlist, feeds, out_dir)?;

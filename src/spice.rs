@@ -89,6 +89,49 @@ pub fn number(token: &str) -> Result<f64> {
     Ok(value * scale)
 }
 
+/// Nodes joined into nets by two-node elements, in lower case, each net named by its least node
+#[derive(Debug, Clone, Default)]
+pub struct Nets {
+    net: BTreeMap<String, String>,
+}
+
+impl Nets {
+    pub fn new(pairs: &[(String, String)]) -> Nets {
+        let mut parent: BTreeMap<String, String> = BTreeMap::new();
+        fn root(parent: &BTreeMap<String, String>, node: &str) -> String {
+            let mut at = node.to_string();
+            while let Some(next) = parent.get(&at) {
+                at = next.clone();
+            }
+            at
+        }
+        for (a, b) in pairs {
+            let (a, b) = (root(&parent, &a.to_ascii_lowercase()), root(&parent, &b.to_ascii_lowercase()));
+            if a != b {
+                let (low, high) = if a < b { (a, b) } else { (b, a) };
+                parent.insert(high, low);
+            }
+        }
+        let net = parent.keys().map(|node| (node.clone(), root(&parent, node))).collect();
+        Nets { net }
+    }
+
+    /// The net of a node; a node that nothing joins is a net of its own
+    pub fn of(&self, node: &str) -> String {
+        let node = node.to_ascii_lowercase();
+        self.net.get(&node).cloned().unwrap_or(node)
+    }
+
+    /// Every node of a net, its own name among them
+    pub fn members(&self, net: &str) -> Vec<String> {
+        let mut members: Vec<String> = self.net.iter().filter(|(_, n)| *n == net).map(|(node, _)| node.clone()).collect();
+        members.push(net.to_string());
+        members.sort();
+        members.dedup();
+        members
+    }
+}
+
 /// One subcircuit with its ports and elements in the order written
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Subckt {
@@ -187,34 +230,17 @@ impl Subckt {
     /// such names is an error, since the elements then bridged two nets of the other netlist.
     pub fn shorted(&self, names: &BTreeSet<String>, kept: impl Fn(&str) -> bool) -> Result<Subckt> {
         let wanted: BTreeSet<String> = names.iter().map(|n| n.to_ascii_lowercase()).collect();
-        let mut groups: BTreeMap<String, String> = BTreeMap::new();
-        fn root(groups: &BTreeMap<String, String>, node: &str) -> String {
-            let mut at = node.to_string();
-            while let Some(next) = groups.get(&at) {
-                if *next == at {
-                    break;
-                }
-                at = next.clone();
-            }
-            at
-        }
-        let mut shorted = 0;
-        for element in &self.elements {
-            if !wanted.contains(&element.name.to_ascii_lowercase()) {
-                continue;
-            }
+        let mut pairs = Vec::new();
+        for element in self.elements.iter().filter(|e| wanted.contains(&e.name.to_ascii_lowercase())) {
             ensure!(element.nodes.len() == 2, "{} is not a two-node element", element.name);
-            let (a, b) = (root(&groups, &element.nodes[0].to_ascii_lowercase()), root(&groups, &element.nodes[1].to_ascii_lowercase()));
-            if a != b {
-                groups.insert(a, b);
-            }
-            shorted += 1;
+            pairs.push((element.nodes[0].clone(), element.nodes[1].clone()));
         }
-        ensure!(shorted == wanted.len(), "{} of the {} elements to short are in {}", shorted, wanted.len(), self.name);
+        ensure!(pairs.len() == wanted.len(), "{} of the {} elements to short are in {}", pairs.len(), wanted.len(), self.name);
+        let nets = Nets::new(&pairs);
         // the name each group keeps
         let mut members: BTreeMap<String, Vec<String>> = BTreeMap::new();
         for node in self.nodes() {
-            members.entry(root(&groups, &node)).or_default().push(node);
+            members.entry(nets.of(&node)).or_default().push(node);
         }
         let mut rename: BTreeMap<String, String> = BTreeMap::new();
         for group in members.values() {
@@ -345,6 +371,18 @@ mod tests {
         let fewer = Subckt::parse(&CELL.replace("C1 a VSS 1.5f\n", ""), "cell").unwrap();
         assert!(cell.same_as(&fewer).unwrap_err().to_string().contains("c1 is extra"));
         assert!(fewer.same_as(&cell).unwrap_err().to_string().contains("c1 is missing"));
+    }
+
+    #[test]
+    fn nets_join_in_either_order() {
+        let pair = |a: &str, b: &str| (a.to_string(), b.to_string());
+        for pairs in [vec![pair("b3", "Base_Star"), pair("base_star", "base_q3a")], vec![pair("base_q3a", "base_star"), pair("B3", "base_star")]] {
+            let nets = Nets::new(&pairs);
+            assert_eq!(nets.of("BASE_Q3A"), "b3");
+            assert_eq!(nets.members("b3"), ["b3", "base_q3a", "base_star"]);
+        }
+        let nets = Nets::new(&[pair("a", "b")]);
+        assert_eq!((nets.of("c"), nets.members("c")), ("c".to_string(), vec!["c".to_string()]));
     }
 
     #[test]

@@ -64,7 +64,7 @@ fn pick_without_a_netlist_or_a_core_fails_before_any_run() {
     for (netlist, phrase) in [
         ("/nonexistent/cell.spice", "no netlist"),
         ("tests/cases/drive/no_base.spice", "no npn13G2"),
-        ("tests/cases/netlist/signoff_extraction.spice", "cannot read the feed list"),
+        ("tests/cases/netlist/extraction_form.spice", "cannot read the feed list"),
     ] {
         let arguments = ["pick", "--netlist", netlist, "--feeds", "/nonexistent/feeds.toml", "--output", output.to_str().unwrap()];
         let run = common::tool(&arguments, &common::root());

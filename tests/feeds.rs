@@ -1,5 +1,5 @@
-//! The own extraction and the benches' inductance step, on sign-off's extraction of the drawn
-//! cell with the wires bench's figures of the same drawing.
+//! The own extraction and the benches' inductance step, on a netlist in the form of sign-off's
+//! extraction with the wires bench's figures of this release's drawing.
 
 use hone_harmonic::design::Design;
 use hone_harmonic::spice::Subckt;
@@ -14,14 +14,14 @@ fn root() -> &'static Path {
 }
 
 fn magic() -> Subckt {
-    Subckt::read(&root().join("tests/cases/netlist/signoff_extraction.spice"), "hh_tripler").unwrap()
+    Subckt::read(&root().join("tests/cases/netlist/extraction_form.spice"), "hh_tripler").unwrap()
 }
 
 fn cell() -> hone_harmonic::circuit::Cell {
     hone_harmonic::tripler::build(&Design::load(&root().join("design/tripler.toml")).unwrap())
 }
 
-// figures of `hone-harmonic wires` on the same drawing
+// figures of `hone-harmonic wires` on this release's drawing
 fn report() -> Report {
     let feed = |name, net, typical_ohm, high_ohm, ph| FeedFigure {
         name,
@@ -58,7 +58,7 @@ fn report() -> Report {
 const DRAWING: (&str, &str) = ("build/gds/hh_tripler.gds", "0123456789abcdef");
 
 fn own() -> (Subckt, Feeds) {
-    extraction::extract(&magic(), &cell(), &report(), "tests/cases/netlist/signoff_extraction.spice", DRAWING).unwrap()
+    extraction::extract(&magic(), &cell(), &report(), "tests/cases/netlist/extraction_form.spice", DRAWING).unwrap()
 }
 
 #[test]
@@ -119,7 +119,7 @@ fn a_feed_on_the_wrong_unit_fails() {
 
 #[test]
 fn a_netlist_without_the_merged_core_fails() {
-    let text = std::fs::read_to_string(root().join("tests/cases/netlist/signoff_extraction.spice")).unwrap();
+    let text = std::fs::read_to_string(root().join("tests/cases/netlist/extraction_form.spice")).unwrap();
     for (case, edited) in [
         ("core of three emitters", text.replace("XQ3 c3 b3 VSS VSS npn13g2 nx=4", "XQ3 c3 b3 VSS VSS npn13g2 nx=3")),
         ("no CIN", text.replace("X6 b3 RFIN cap_cmim", "X6 b3 RFOUT cap_cmim")),
@@ -133,7 +133,7 @@ fn a_netlist_without_the_merged_core_fails() {
 
 #[test]
 fn units_that_magic_keeps_apart_are_split_as_drawn() {
-    let text = std::fs::read_to_string(root().join("tests/cases/netlist/signoff_extraction.spice")).unwrap();
+    let text = std::fs::read_to_string(root().join("tests/cases/netlist/extraction_form.spice")).unwrap();
     let merged = "XQ3 c3 b3 VSS VSS npn13g2 nx=4";
     for (case, devices, splits) in [
         ("two of two", "XQ3 c3 b3 VSS VSS npn13g2 nx=2\nX20 c3 b3 VSS VSS npn13g2 nx=2", vec![("XQ3", 2), ("X20", 2)]),
@@ -223,9 +223,9 @@ fn the_finder_sees_the_same_units_with_and_without_feeds() {
     assert_eq!(cascode, "XQ4");
     assert_eq!(units(&own), (plain.clone(), cascode.clone(), base));
     assert_eq!(units(&with), (plain, cascode, base));
-    // Magic's wiring capacitance on B3
+    // the wiring capacitance on B3 of the netlist: 2, 25, 1 and 1 fF
     let magic_base = probes::find_core(&magic().text()).unwrap().base_capacitance_f;
-    assert!((base / magic_base - 1.0).abs() < 1e-12 && base > 25e-15, "{base}");
+    assert!((base / magic_base - 1.0).abs() < 1e-12 && (base - 29e-15).abs() < 1e-24, "{base}");
 }
 
 #[test]

@@ -23,6 +23,11 @@ pub const NETLIST_FILE: &str = "build/feeds/hh_tripler.spice";
 const CORE: &str = "Q3";
 const CELL: &str = "hh_tripler";
 
+/// The part of a star between its common end and the star node
+const TRUNK: &str = "trunk";
+/// The part of a feed between two single terminals
+const SINGLE: &str = "feed";
+
 /// One inserted resistor, with its inductance where the drawing gives one
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -261,7 +266,7 @@ pub fn extract(magic: &Subckt, cell: &Cell, report: &wires::Report, source: &str
                 inserted.push(Inserted {
                     name: format!("R{feed_name}"),
                     feed: feed_name.to_string(),
-                    part: "feed".into(),
+                    part: SINGLE.into(),
                     from: kept_node.clone(),
                     to: node,
                     ohm: figure.typical_ohm,
@@ -288,7 +293,7 @@ pub fn extract(magic: &Subckt, cell: &Cell, report: &wires::Report, source: &str
                 inserted.push(Inserted {
                     name: format!("R{feed_name}"),
                     feed: feed_name.to_string(),
-                    part: "trunk".into(),
+                    part: TRUNK.into(),
                     from: kept_node.clone(),
                     to: hub.clone(),
                     ohm: ohms.trunk,
@@ -479,9 +484,7 @@ pub fn check(magic: &Subckt, own: &Subckt, feeds: &Feeds, report: &wires::Report
     };
     for figure in &report.feeds {
         let network = resistors(figure.name)?;
-        let elements: Vec<&Inserted> = feeds.element.iter().filter(|e| e.feed == figure.name).collect();
-        let trunk = elements.iter().find(|e| e.part == "trunk" || e.part == "feed").with_context(|| format!("no {} feed in the netlist", figure.name))?;
-        let branches: Vec<&&Inserted> = elements.iter().filter(|e| e.part != "trunk" && e.part != "feed").collect();
+        let (trunk, branches) = feeds.parts(figure.name)?;
         let ends: Vec<String> = if branches.is_empty() { vec![trunk.to.clone()] } else { branches.iter().map(|b| b.to.clone()).collect() };
         agree(format!("the {} feed", figure.name), network_ohm(&network, &[trunk.from.clone()], &ends)?, figure.typical_ohm)?;
         for branch in branches {
@@ -604,17 +607,25 @@ impl Feeds {
 
     /// A feed's resistance in ohm and inductance in henry, with its units joined
     pub fn lumped(&self, feed: &str) -> Result<(f64, f64)> {
-        let elements: Vec<&Inserted> = self.element.iter().filter(|e| e.feed == feed).collect();
-        ensure!(!elements.is_empty(), "no feed {feed} in the list");
+        let (trunk, branches) = self.parts(feed)?;
         let ph = |e: &Inserted| -> f64 { e.ph.unwrap_or(0.0) };
-        let trunk = elements.iter().find(|e| e.part == "trunk" || e.part == "feed").with_context(|| format!("feed {feed} has no trunk"))?;
-        let branches: Vec<&&Inserted> = elements.iter().filter(|e| e.part != "trunk" && e.part != "feed").collect();
         if branches.is_empty() {
             return Ok((trunk.ohm, 1e-12 * ph(trunk)));
         }
         let ohm = trunk.ohm + parallel(branches.iter().map(|b| b.ohm));
-        let henry = 1e-12 * (ph(trunk) + parallel(branches.iter().map(|b| ph(**b))));
+        let henry = 1e-12 * (ph(trunk) + parallel(branches.iter().map(|b| ph(b))));
         Ok((ohm, henry))
+    }
+
+    /// A feed's element from its common end, the trunk of a star or a single feed's only
+    /// resistor, and the branches to the units, none for a single feed
+    pub fn parts(&self, feed: &str) -> Result<(&Inserted, Vec<&Inserted>)> {
+        let elements: Vec<&Inserted> = self.element.iter().filter(|e| e.feed == feed).collect();
+        ensure!(!elements.is_empty(), "no feed {feed} in the list");
+        let common = |e: &&Inserted| e.part == TRUNK || e.part == SINGLE;
+        let trunks: Vec<&Inserted> = elements.iter().copied().filter(common).collect();
+        let [trunk] = trunks[..] else { bail!("feed {feed} has {} elements at its common end, not one", trunks.len()) };
+        Ok((trunk, elements.into_iter().filter(|e| !common(e)).collect()))
     }
 
     /// The list as a file, with the line that says where it comes from

@@ -104,7 +104,7 @@ impl Core {
 /// that an own extraction inserts at their terminals.
 pub fn find_core(netlist: &str) -> Result<Core> {
     let (hbts, capacitors, wiring) = devices(netlist)?;
-    let nets = Nets::new(&wiring);
+    let nets = crate::spice::Nets::new(&wiring);
     let output = nets.of(OUTPUT_PORT);
     let cascodes: Vec<&Hbt> = hbts.iter().filter(|h| nets.of(&h.collector) == output).collect();
     let cascode = match cascodes.as_slice() {
@@ -134,47 +134,6 @@ pub fn find_core(netlist: &str) -> Result<Core> {
 /// Plain resistors up to this value and every inductor are wiring. Sign-off ties each
 /// floating net to ground through 1e15 Ohm, which must not join it to the ground.
 const WIRING_OHM: f64 = 1e3;
-
-/// Nodes joined by wiring, each named by the group's least node in lower case
-struct Nets {
-    group: std::collections::BTreeMap<String, String>,
-}
-
-impl Nets {
-    fn new(wiring: &[(String, String)]) -> Nets {
-        let mut parent: std::collections::BTreeMap<String, String> = std::collections::BTreeMap::new();
-        fn root(parent: &std::collections::BTreeMap<String, String>, node: &str) -> String {
-            let mut at = node.to_string();
-            while let Some(next) = parent.get(&at) {
-                at = next.clone();
-            }
-            at
-        }
-        for (a, b) in wiring {
-            let (a, b) = (root(&parent, &a.to_ascii_lowercase()), root(&parent, &b.to_ascii_lowercase()));
-            if a != b {
-                let (low, high) = if a < b { (a, b) } else { (b, a) };
-                parent.insert(high, low);
-            }
-        }
-        let nodes: Vec<String> = parent.keys().cloned().collect();
-        let group = nodes.into_iter().map(|n| (n.clone(), root(&parent, &n))).collect();
-        Nets { group }
-    }
-
-    fn of(&self, node: &str) -> String {
-        let node = node.to_ascii_lowercase();
-        self.group.get(&node).cloned().unwrap_or(node)
-    }
-
-    fn members(&self, net: &str) -> Vec<String> {
-        let mut members: Vec<String> = self.group.iter().filter(|(_, g)| *g == net).map(|(n, _)| n.clone()).collect();
-        members.push(net.to_string());
-        members.sort();
-        members.dedup();
-        members
-    }
-}
 
 /// Reads a netlist file and finds the core in it.
 pub fn read_core(path: &std::path::Path) -> Result<Core> {
@@ -207,7 +166,8 @@ fn devices(netlist: &str) -> Result<(Vec<Hbt>, Vec<(String, String, f64)>, Vec<(
             }
         } else if inside && keyword.starts_with('c') {
             ensure!(tokens.len() == 4, "line {number}: {line:?} is not a capacitor of two nets and a value");
-            let farad = farad(tokens[3]).with_context(|| format!("line {number}: {line:?}"))?;
+            let farad = crate::spice::number(tokens[3]).with_context(|| format!("line {number}: {line:?}"))?;
+            ensure!(farad >= 0.0, "line {number}: {line:?} is a negative capacitance");
             capacitors.push((tokens[1].to_string(), tokens[2].to_string(), farad));
         } else if inside && (keyword.starts_with('r') || keyword.starts_with('l')) {
             ensure!(tokens.len() == 4, "line {number}: {line:?} is not an element of two nets and a value");
@@ -220,29 +180,6 @@ fn devices(netlist: &str) -> Result<(Vec<Hbt>, Vec<(String, String, f64)>, Vec<(
     ensure!(seen_cell, "no subcircuit {CELL}");
     Ok((found, capacitors, wiring))
 }
-
-/// A capacitance as SPICE writes it, plain or with a scale suffix
-fn farad(token: &str) -> Result<f64> {
-    let lower = token.to_ascii_lowercase();
-    let (number, scale) = match lower.char_indices().find(|(_, c)| c.is_ascii_alphabetic() && *c != 'e') {
-        Some((at, suffix)) => {
-            let scale = match suffix {
-                'f' => 1e-15,
-                'p' => 1e-12,
-                'n' => 1e-9,
-                'u' => 1e-6,
-                _ => bail!("{token:?} has an unknown scale"),
-            };
-            ensure!(at + 1 == lower.len(), "{token:?} has an unknown scale");
-            (&lower[..at], scale)
-        }
-        None => (lower.as_str(), 1.0),
-    };
-    let value: f64 = number.parse().with_context(|| format!("{token:?} is not a capacitance"))?;
-    ensure!(value.is_finite() && value >= 0.0, "{token:?} is not a capacitance");
-    Ok(value * scale)
-}
-
 
 /// An npn13G2 instance line, or None for any other subcircuit
 fn hbt(tokens: &[&str]) -> Result<Option<Hbt>> {
