@@ -456,15 +456,15 @@ Results
      - at least 0.77
      - same run, project row helper_loop_margin
    * - Largest HBT Vce under drive
-     - 2.153 V, fast, -40 C, 25 GHz
+     - 2.150 V, fast, -40 C, 25 GHz
      - 2.0 V, open
      - same run, project row vce_driven
    * - i3_dev_pct, worst of 66 points
-     - +7.87 %, slow, 125 C, 28 GHz
+     - -1.58 %, hbt_bcs_res_bcs, -40 C, 25 GHz
      - within 20 %
      - same run, row i3_prediction
    * - i3_opt_pct, worst of 66 points
-     - 72.28 %, fast, -40 C, 28 GHz, 41 of 66 points at 80 % or more
+     - 72.68 %, fast, -40 C, 28 GHz, 42 of 66 points at 80 % or more
      - at least 80 %, open
      - same run, row i3_optimum
    * - Drawn feeds, RFIN, base, collector and RFOUT, typical values
@@ -533,43 +533,46 @@ Base bias under drive and the I3 prediction
 -------------------------------------------
 
 ``hone-harmonic pick`` works on the netlist that sign-off extracts. At each of the 33
-corner and temperature points it runs the cell's operating point, a DC sweep of the
-core's device, the drive's AC runs and a driven grid, each in its own folder under
-build/predict. From the operating point and the sweep it takes Vnb, the quiescent base
-VBq, R4 as the corner makes it and the quiescent base current. ``make`` runs it. ``make predict`` took 3 minutes 51 s on six cores of this machine,
-with the views and the extraction that it needs.
+corner and temperature points it runs the cell's operating point, the drawn R4 alone, a
+DC sweep of the core's device, the drive's AC runs and a driven grid, each in its own
+folder under build/predict. From the operating point and the sweep it takes Vnb, the
+quiescent base VBq, R4 and the quiescent base current. ``make`` runs it, and on
+this release it took 6 minutes 17 s on eight cores of this machine, the held-base checks
+below included.
 
 The driven grid is one ngspice transient of 51 copies of the core as the netlist holds
-it, each under its own cascode and the bench's tank, with the cascode's base held at
-the cell's VB4. Each copy's base is driven through the port's 50 Ohm, with the base's
-wiring capacitance from the netlist, by a source whose DC level is one grid point from
-0.15 to 0.65 V. The 50 Ohm gives the base the harmonic voltages that the cell's input
-network gives it, which flatten the pulse's top. On the picker's release, before the
-feeds were in the netlist, the copy near the bench's base voltage at typ, 25 C and
-25 GHz showed 31 and 20 mV at 2 f0 and 3 f0, against the bench's 30 and 19 mV. Each copy runs four periods to settle and keeps two, at 256 points a period,
-and its self-heating is held at the rise of its own average power.
+it, each under its own cascode and the bench's tank, with the cascode's base held at the
+cell's VB4. Each copy carries the cell around the core. Every element of the netlist
+that touches the core's input, base, collector or output net is copied into it, except
+the core, its cascode and the feeds that the copy lumps. That is CIN, the RFIN feed, R4
+with its feed and the wiring capacitance on those nets. A node that the copy does not
+hold becomes ground for a capacitor. For any other element it becomes a source at the
+node's quiescent voltage, which for this cell is NB at R4's far end. The port drives
+each copy as it drives the bench, 0.796 V open circuit through 50 Ohm. Each copy's base
+starts at one level of the grid, from 0.15 to 0.65 V, and an ideal current source holds
+it there with the rectified base current less what R4 carries. Each copy runs four
+periods to settle and keeps two, at 256 points a period, and its self-heating is held at
+the rise of its own average power.
 
 Each copy carries the cell's base, collector, emitter and RFOUT feeds in series at its
 device terminals, each as its resistance and inductance with the units joined, since a
 copy holds the four units as one device with m = 4. The base's DC level, amplitude and
 current are read on the CIN side of the base feed, where the bench reads the base, and
-each device's power on its own collector and emitter behind the feeds.
+each device's power and Vce on its own collector and emitter behind the feeds.
 
-Three passes set the amplitude of each copy's source. The drive's AC runs give the
-cell's input as a Thevenin source at the base, with the core's small-signal admittance
-taken out. Each pass sets the amplitude that puts on the copy's base the fundamental
-that this source gives against the copy's large-signal input admittance, the base
-current's fundamental over the base voltage's, and the rise that the copy's power gave.
-Under drive the core takes less charge than at rest, so the base swings about 7 %
-above the small-signal division.
+Three passes set each copy's hold and rise. The first takes the base current and the
+power of the DC law averaged over the small-signal base amplitude, and each later pass
+takes what the pass before it measured. The base's DC moves with the hold by a few mV
+between passes, so the passes are judged on the base fundamental against the base DC,
+which must move by less than 0.5 % into the last pass. At typ, 125 C and 25 GHz it moved
+0.67 % into the second pass and 0.08 % into the third.
 
-The grid's transient sets reltol = 1e-5, as the bench does. We ran a copy of the deck
-of the last pass at typ, 25 C and 25 GHz with a quarter of its step (T/1024), on this
-release's grid with the feeds in the copies. At the copies at 0.25, 0.40 and 0.55 V,
-i3, Imax and the base's fundamental moved by at most 0.022 % and the mean collector
-current by 0.015 %. The rectified base current, a small mean of large charging
-currents, moved by 4.0, 0.18 and 1.4 % (0.016, 0.009 and 0.27 uA). Near 0.44 V, where
-R4 lands, it moved by 0.009 uA, which moves the self-bias point by about 0.1 mV.
+The grid's transient sets reltol = 1e-5, as the bench does. We ran a copy of the deck of
+the last pass at typ, 25 C and 25 GHz (build/predict/typ_25/grid_25/pass2) with a
+quarter of its step (T/1024). At the copies at 0.25, 0.40 and 0.50 V, i3, Imax and the
+base's fundamental moved by at most 0.06 %, the mean collector current by 0.03 % and
+the base DC by 0.03 mV. The rectified base current, a small mean of large charging
+currents, moved by 1.3, 0.2 and 0.5 % (0.008, 0.011 and 0.07 uA).
 
 The coherent DFT of each copy gives i3, Imax, the mean collector current and the
 rectified base current against the DC base voltage. The self-bias under drive is
@@ -583,6 +586,45 @@ post step prints the angle of its later window by the same rule. At typ, 25 C an
 25 GHz the picker's release, before the feeds were in the netlist, gave 108.5 degrees
 by the prediction and 110.4 degrees by the bench.
 
+The grid against the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before this release each copy was driven through the port's 50 Ohm alone, with only the
+base's wiring capacitance, by a source whose amplitude three passes set from a Thevenin
+model of the cell's input. The drive's AC runs gave that model, the cell's impedance at
+the base with the copy's small-signal input admittance taken out. That grid read the
+base's fundamental low and the harmonics at the base high. At fast, -40 C and 28 GHz,
+read at the free bench's own mean base of 0.5347 V, it gave 0.6106 V of fundamental
+against the bench's 0.6143 V (-0.6 %), and 36.8 and 19.7 mV at 2 f0 and 3 f0 against
+29.3 and 17.1 mV. Its Imax was 1.9 % low, its mean collector current 5 % low and its i3
+1.1 % high.
+
+Two parts of the cell were missing from the copies, and we found each by putting it in
+a copy of that grid's deck by hand.
+
+- The core's collector net carries about 37 fF of wiring. Through the core's
+  base-collector capacitance it raises the real part of the core's input admittance at
+  28 GHz from 0.58 to 0.69 mS, as an AC run of the cell with a zero-volt source in its
+  base feed showed. The Thevenin model took out the copy's admittance, without that
+  capacitance, so it put the rest of the cell wrong and the fundamental came out 0.6 %
+  low.
+- R4's rppd has about 14 fF of its own capacitance at its end, on the base through its
+  66 Ohm feed, and CIN sits between the base and the port. At 2 f0 the cell's network
+  at the base is about 37 Ohm against the copies' 44 Ohm of 50 Ohm and wiring
+  capacitance, so the copies' base carried 25 % more second harmonic.
+
+A copy with the port, the RFIN feed, CIN, R4 with its feed, the base's and the
+collector's wiring, and its base held through a choke, read 0.6154 V, 29.0 and 17.0 mV,
+an Imax 0.8 % high, a mean 0.2 % high and an i3 1.2 % high against the bench. The
+copies of this release carry the cell in that way (above). This release's grid
+(build/predict/fast_-40/grid_28) read at 0.5347 V gives 0.6148 V of fundamental
+(+0.08 %), 29.0 and 16.9 mV at 2 f0 and 3 f0, Imax 26.68 against 26.52 mA (+0.6 %), a
+mean of 5.995 against 6.000 mA (-0.1 %) and i3 3.527 against 3.490 mA (+1.1 %), so
+72.63 % of the optimum against the bench's 72.28 %. The bench here is the free run of
+``signoff run signoff/tripler.toml`` on the RF-feed release, whose netlist this
+release keeps. The rest of the difference in i3 comes from parts that a copy lumps,
+such as the four units' own feeds and the self-heating held at its mean.
+
 Picked bias
 ~~~~~~~~~~~
 
@@ -590,52 +632,202 @@ The picker reads off each grid the DC base voltage under drive for the optimum a
 82.03 degrees at 26.5 GHz, and the window of base voltages where i3 is at least 80 % of
 the optimum at 25 and 28 GHz. An exponential pulse of small angle has a high I3/Imax,
 so the window runs from below the grid up to an upper edge, where i3 is largest. The
-82 degree angle lies at 0.271 V at typ and 25 C, and between 0.153 and 0.189 V at 125 C.
-The figures of this part come from ``hone-harmonic pick`` on this release, whose copies
-of the core carry the drawn feeds.
+82 degree angle lies at 0.296 V at typ and 25 C, and between 0.186 and 0.212 V at 125 C.
+The figures of this part come from ``hone-harmonic pick`` on this release, runs in
+build/predict.
 
-.. list-table:: Picked bias and today's R4 feed at the typical corner (``hone-harmonic pick``, runs in build/predict/typ_TEMP)
+.. list-table:: Picked bias and today's R4 feed at the typical corner (runs in build/predict/typ_TEMP)
    :header-rows: 1
 
    * - Temperature
      - VB for 82 degrees, 26.5 GHz
      - Upper edge, 25 and 28 GHz
      - R4 lands, 26.5 GHz
-     - R4 for the upper edges
+     - Drawn R4 for the upper edges
    * - -40 C
-     - 0.326 V
-     - 0.510 and 0.512 V
-     - 0.520 V
-     - 149.1 kOhm
+     - 0.354 V
+     - 0.503 and 0.508 V
+     - 0.512 V
+     - 136.6 kOhm
    * - 25 C
-     - 0.271 V
-     - 0.450 and 0.451 V
-     - 0.443 V
-     - 113.4 kOhm
+     - 0.296 V
+     - 0.444 and 0.449 V
+     - 0.434 V
+     - 95.3 kOhm
    * - 125 C
-     - 0.171 V
-     - 0.343 and 0.339 V
-     - 0.346 V
-     - 199.5 kOhm
+     - 0.198 V
+     - 0.343 and 0.348 V
+     - 0.336 V
+     - 96.9 kOhm
+
+Every R4 that the picker prints is the drawn value. Each study runs the drawn R4 alone
+at its corner and temperature and at typ and 27 C, where the tool's drawn value holds
+(RUN/resistor). The ratio runs from 0.892 at res_bcs and -40 C to 1.122 at res_wcs and
+125 C. The R4 that the quiescent point gives, (Vnb - VB3) / Ib,q with the base current
+of the core's DC law, reads 0.2 to 2.4 % under the device's own run, most at fast and
+-40 C.
 
 R4 fixes the quiescent base through the mirror, so the base under drive is VBq - R4
 (Ib,drive - Ib,q), and R4 can lower the base only while the rectified base current
 exceeds the quiescent one. No R4 reaches the 82 degree angle at typ and 25 C, where the
-core draws 0.53 uA of base current under drive against 3.62 uA at rest. The picker
+core draws 1.19 uA of base current under drive against 3.62 uA at rest. The picker
 therefore sizes R4 for the band, as the least R4 that keeps both 25 and 28 GHz at or
-under the window's upper edge at typ and 25 C. That is 113.4 kOhm, and its check on
-the schematic with R3 = 4 R4 keeps iq, vce_quiescent and helper_loop_margin.
+under the window's upper edge at typ and 25 C. That is 95.3 kOhm drawn, and its check
+on the schematic with R3 = 4 R4 keeps iq, vce_quiescent and helper_loop_margin
+(build/predict/sized_band).
 
-The R4 that each point needs runs from 86.3 kOhm (slow, 25 C) to 331.6 kOhm
-(hbt_wcs_res_bcs, 125 C). The hot points of slow and the hbt_wcs corners need 129 to
-332 kOhm, against 116 to 172 kOhm at the same corners cold. As in the ideal-bias probe,
-the hot end at slow and hbt_wcs is where a flat mirror's R4 falls short. The
-largest of these, 331.6 kOhm, would put every point at or under its window's upper edge,
-at 79.9 % or more by the grids, but the picker refuses it: on the schematic with R3 =
-4 R4 the helper node rises so far that RREF starves the mirror, and iq falls to
-1.52 mA at typ and 25 C (run build/predict/sized_every/op_typ_25).
-The cell keeps 115 kOhm in this release, since the compensated reference resizes R4
-for headroom and the driven bias replaces the feed under drive.
+A landing with another R4 takes the quiescent point of the schematic with that R4 and
+R3 = 4 R4 at each corner and temperature, and puts the R4 of the corner in the
+self-bias. We call the mirror starved where the core current falls more than 10 %
+below the drawn cell's at the same point, half the width of the iq row. At 95.3 kOhm
+no point starves, and the core current rises 3 to 11 % over the drawn cell's. The R4
+that each point needs runs from 46.3 kOhm (slow, 125 C) to 201.7 kOhm (fast, 125 C),
+and the fast and hbt_bcs corners need the most. The largest, 201.7 kOhm, would put
+every point at or under its window's upper edge by the grids, but the picker refuses
+it: iq falls to 1.98 mA at typ and 25 C (build/predict/sized_every/op_typ_25) and the
+mirror starves at all 33 points. The cell keeps 115 kOhm in this release, since the
+compensated reference resizes R4 for headroom and the driven bias replaces the feed
+under drive.
+
+Upper edges against the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driven bias will be sized from the upper edges, so the picker gives each edge
+beside the base where the largest Vce of the core or its cascode reaches the 2.0 V of
+the row vce_driven, and takes the lower of the two as the target's upper edge. The grid
+reads the Vce of each device behind its feeds, as the bench does.
+
+.. list-table:: Upper edges at the worst points (``hone-harmonic pick``, runs in build/predict)
+   :header-rows: 1
+
+   * - Point
+     - 80 % edge, 25 and 28 GHz
+     - Vce reaches 2.0 V, 25 and 28 GHz
+     - Target's upper edge, 25 and 28 GHz
+   * - fast, -40 C
+     - 0.500 and 0.504 V
+     - 0.475 and 0.492 V
+     - 0.475 and 0.492 V
+   * - hbt_bcs, -40 C
+     - 0.498 and 0.502 V
+     - 0.490 and 0.508 V
+     - 0.490 and 0.502 V
+   * - typ, 25 C
+     - 0.444 and 0.449 V
+     - 0.535 and 0.549 V
+     - 0.444 and 0.449 V
+   * - slow, 125 C
+     - 0.349 and 0.357 V
+     - under 2.0 V over the grid
+     - 0.349 and 0.357 V
+   * - hbt_wcs, 125 C
+     - 0.352 and 0.360 V
+     - under 2.0 V over the grid
+     - 0.352 and 0.360 V
+
+The picker then holds the base at each 80 % edge in the harmonic bench, at fast and
+hbt_bcs at -40 C, slow and hbt_wcs at 125 C and typ at 25 C, each at 25 and 28 GHz.
+The bench is the command bench of sign-off, on the same netlist and header, with a
+choke of 200 nH from the core's base B3 to a source at the edge. ngspice takes an
+inductor's initial current only with ``uic``, which would throw away the bench's
+operating-point start, so the choke is a gyrator and capacitor whose state takes an
+.ic. It starts with R4's current less the grid's base current under drive at the edge,
+and the run starts from the grid's point there. The choke rings with the base node
+near 0.6 GHz and decays over about 5 ns, so a held run's later window can average a mV
+or so off the edge. Each run counts at the base it averaged, and a run more than 2 mV
+off fails. An edge holds when the bench reads 80 % within 1 point there. One that does
+not is refused, and the picker searches the bench's own crossing with up to five held
+runs.
+
+.. list-table:: The picked edges in the held bench (``hone-harmonic pick``, runs in build/predict/held)
+   :header-rows: 1
+
+   * - Point
+     - Picked edge
+     - Bench's base
+     - i3_opt_pct, bench
+     - vce_peak_v, bench
+     - i3 and Imax, bench against grid
+     - Crossing by the grid's slope
+   * - fast, -40 C, 25 GHz
+     - 0.4996 V
+     - 0.4988 V
+     - 79.64 %
+     - 2.085 V
+     - -0.35 and +0.10 %
+     - 0.4971 V (-2.52 mV)
+   * - fast, -40 C, 28 GHz
+     - 0.5044 V
+     - 0.5040 V
+     - 79.36 %
+     - 2.048 V
+     - -0.35 and +0.45 %
+     - 0.5013 V (-3.18 mV)
+   * - hbt_bcs, -40 C, 25 GHz
+     - 0.4977 V
+     - 0.4989 V
+     - 79.56 %
+     - 2.030 V
+     - -0.60 and -0.06 %
+     - 0.4968 V (-0.93 mV)
+   * - hbt_bcs, -40 C, 28 GHz
+     - 0.5018 V
+     - 0.5029 V
+     - 79.46 %
+     - 1.989 V
+     - -0.15 and +0.53 %
+     - 0.5003 V (-1.47 mV)
+   * - hbt_wcs, 125 C, 25 GHz
+     - 0.3525 V
+     - 0.3527 V
+     - 79.81 %
+     - 1.710 V
+     - -0.63 and -0.40 %
+     - 0.3518 V (-0.69 mV)
+   * - hbt_wcs, 125 C, 28 GHz
+     - 0.3602 V
+     - 0.3606 V
+     - 79.85 %
+     - 1.682 V
+     - -0.53 and -0.34 %
+     - 0.3598 V (-0.42 mV)
+   * - slow, 125 C, 25 GHz
+     - 0.3488 V
+     - 0.3486 V
+     - 79.72 %
+     - 1.646 V
+     - -0.94 and -0.60 %
+     - 0.3472 V (-1.61 mV)
+   * - slow, 125 C, 28 GHz
+     - 0.3572 V
+     - 0.3569 V
+     - 79.89 %
+     - 1.617 V
+     - -0.88 and -0.74 %
+     - 0.3564 V (-0.81 mV)
+   * - typ, 25 C, 25 GHz
+     - 0.4443 V
+     - 0.4450 V
+     - 79.80 %
+     - 1.841 V
+     - -0.30 and -0.05 %
+     - 0.4440 V (-0.31 mV)
+   * - typ, 25 C, 28 GHz
+     - 0.4490 V
+     - 0.4497 V
+     - 79.63 %
+     - 1.802 V
+     - -0.23 and +0.24 %
+     - 0.4478 V (-1.24 mV)
+
+All ten edges hold. For an edge that holds, the picker places the bench's crossing by
+the grid's slope of i3_opt_pct at the edge. The furthest lies 3.2 mV below its edge, at fast, -40 C
+and 28 GHz. Two more held runs there by hand, asked for 0.5013 and 0.4993 V (copies of
+the picker's run with only the held voltage changed), averaged 0.5008 and 0.4988 V and
+read 80.06 and 80.50 %. With the run at the edge that puts the bench's crossing at
+0.5011 V, 3.3 mV below the picked edge of 0.5044 V. The
+test tests/held_base.rs holds the base at the free bench's own mean base at typ, 25 C,
+25 GHz, with the choke starting at zero, and reads within 0.5 points of the free run.
 
 I3 prediction
 ~~~~~~~~~~~~~
@@ -643,13 +835,14 @@ I3 prediction
 ``make`` writes the prediction for every corner, temperature and frequency of the
 specification to build/predict/prediction.toml, with the driven start of each point.
 The harmonic bench prints i3_dev_pct = 100 (i3 / predicted i3 - 1) against it. The row
-i3_prediction is met at all 66 points. On the picker's release, with the first cut's
-feeds, it read -5.13 to -1.03 %. With the drawn feeds in the netlist, and in the
-picker's copies of the core, it reads -2.17 to +7.87 %, the worst at slow, 125 C and
-28 GHz (``signoff run signoff/tripler.toml`` on each release). The table below is the
-picker's release.
+i3_prediction is met at all 66 points, from -1.58 % (hbt_bcs_res_bcs, -40 C, 25 GHz)
+to -0.38 % (hbt_wcs_res_bcs, -40 C, 25 GHz), and the predicted base under drive lies
+within -1.0 to +1.5 mV of the bench's at every point (``hone-harmonic pick`` and
+``signoff run signoff/tripler.toml`` on this release). The grid of the release before,
+driven through a Thevenin model of the cell, read -2.17 to +7.87 % and the base 4 to
+13 mV high, mostly from its low fundamental (The grid against the bench, above).
 
-.. list-table:: Prediction against the bench (``hone-harmonic pick`` and ``signoff run signoff/tripler.toml`` on the picker's release)
+.. list-table:: Prediction against the bench (``hone-harmonic pick`` and ``signoff run signoff/tripler.toml`` on this release)
    :header-rows: 1
 
    * - Point
@@ -657,34 +850,29 @@ picker's release.
      - i3, predicted and bench
      - Equation 2
      - i3_dev_pct
-   * - res_bcs, 125 C, 25 GHz, worst i3_dev_pct
-     - 0.3236 and 0.3151 V
-     - 2.068 and 1.962 mA
-     - 2.250 mA
-     - -5.13 %
+   * - hbt_bcs_res_bcs, -40 C, 25 GHz, worst i3_dev_pct
+     - 0.5127 and 0.5131 V
+     - 3.609 and 3.552 mA
+     - 3.350 mA
+     - -1.58 %
    * - fast, -40 C, 28 GHz, worst i3_opt_pct
-     - 0.5114 and 0.5063 V
-     - 3.697 and 3.571 mA
-     - 3.591 mA
-     - -3.40 %
+     - 0.5329 and 0.5335 V
+     - 3.542 and 3.500 mA
+     - 3.423 mA
+     - -1.18 %
    * - typ, 25 C, 25 GHz
-     - 0.4111 and 0.4039 V
-     - 2.521 and 2.416 mA
-     - 2.686 mA
-     - -4.16 %
-   * - slow, 125 C, 28 GHz, least i3_dev_pct
-     - 0.3103 and 0.2974 V
-     - 1.235 and 1.223 mA
-     - 1.397 mA
-     - -1.03 %
+     - 0.4273 and 0.4265 V
+     - 2.464 and 2.444 mA
+     - 2.570 mA
+     - -0.78 %
+   * - hbt_wcs_res_bcs, -40 C, 25 GHz, least i3_dev_pct
+     - 0.5148 and 0.5147 V
+     - 2.318 and 2.309 mA
+     - 2.385 mA
+     - -0.38 %
 
-On the picker's release, before the feeds were in the netlist, the prediction read the
-base 4 to 13 mV above the bench at all 66 points. The base's fundamental came out 1.3
-to 1.8 % below the bench's at the two points we compared
-(0.6578 against 0.6666 V at typ, 25 C and 25 GHz, and 0.6414 against 0.6531 V at slow,
-125 C and 28 GHz), and that error, not the device model, accounted for most of the
-offset. The quasi-static prediction of the earlier release read 3.00 mA at typ, 25 C
-and 25 GHz against the same bench's 2.42 mA.
+The quasi-static prediction of an earlier release read 3.00 mA at typ, 25 C and 25 GHz
+against the bench's 2.42 mA.
 
 The harmonic bench
 ------------------
@@ -711,8 +899,8 @@ start i3 settles with about 6 ns, as the self-heating does (rth cth is 5.2 ns). 
 125 C and 28 GHz, where the start's base is furthest off, i3 was 2.4 % off its settled
 value at 2 ns, 0.8 % at 8.6 ns and 0.1 % at 20 ns, in a run to 34 ns of the release
 before, on its capacitance-only extraction.
-With the feeds in the netlist the worst settle_pct over the 66 points is 0.60 %, at
-slow, 125 C and 28 GHz, and no run needed the extension below (``signoff run
+With the feeds in the netlist and this release's driven start the worst settle_pct over
+the 66 points is 0.86 %, at hbt_bcs_res_bcs, -40 C and 25 GHz, and no run needed the extension below (``signoff run
 signoff/tripler.toml`` on this release). One run at slow, -40 C and 25 GHz took 13.1,
 14.0 and 15.9 s on one core of this machine, three runs one after another, against
 10.7 s at the median on the capacitance-only netlist of the release before.
@@ -757,26 +945,26 @@ review's point and the worst cold and hot points of the first release's sign-off
      - Base DC, bench
      - Base DC, reference
    * - typ, 25 C, 25 GHz
-     - 2.4512 mA
-     - 2.4541 mA (-0.12 %)
-     - 16.200 mA
-     - 16.230 mA (-0.18 %)
-     - 0.42728 V
-     - 0.42726 V (+0.02 mV)
+     - 2.4445 mA
+     - 2.4476 mA (-0.13 %)
+     - 16.126 mA
+     - 16.158 mA (-0.20 %)
+     - 0.42646 V
+     - 0.42644 V (+0.02 mV)
    * - fast, -40 C, 28 GHz
-     - 3.4897 mA
-     - 3.4883 mA (+0.04 %)
-     - 26.524 mA
-     - 26.545 mA (-0.08 %)
-     - 0.53473 V
-     - 0.53512 V (-0.38 mV)
+     - 3.5003 mA
+     - 3.4999 mA (+0.01 %)
+     - 26.459 mA
+     - 26.480 mA (-0.08 %)
+     - 0.53354 V
+     - 0.53382 V (-0.28 mV)
    * - fast, 125 C, 28 GHz
-     - 2.5942 mA
-     - 2.5985 mA (-0.17 %)
-     - 18.595 mA
-     - 18.601 mA (-0.03 %)
-     - 0.36347 V
-     - 0.36343 V (+0.04 mV)
+     - 2.5917 mA
+     - 2.5962 mA (-0.17 %)
+     - 18.563 mA
+     - 18.565 mA (-0.01 %)
+     - 0.36312 V
+     - 0.36308 V (+0.04 mV)
 
 The record's runs start from the same driven point as sign-off's. Sign-off's header
 also loads the kit's MOS and diode libraries, which the cell does not use.
@@ -784,10 +972,10 @@ also loads the kit's MOS and diode libraries, which the cell does not use.
 Figures on the drawn feeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The signed-off harmonic figures of this release carry the drawn feeds, each as its
-resistance from the own extraction and its estimated inductance from the bench, with
-the four units apart. The table sets them beside the capacitance-only extraction of the
-release before, which has the same layout. The base node carries 30.2 fF of wiring
+The signed-off harmonic figures carry the drawn feeds, each as its resistance from the
+own extraction and its estimated inductance from the bench, with the four units apart.
+The table sets the release that put them in (commit b0fea51) beside the
+capacitance-only extraction of the release before it, which has the same layout. The base node carries 30.2 fF of wiring
 against about 10 fF on the first cut, most of it the base tree.
 
 .. list-table:: Harmonic figures with and without the drawn feeds
@@ -815,13 +1003,17 @@ against about 10 fF on the first cut, most of it the base tree.
      - 2.517 mA
      - 2.527 mA
 
-The figures with the feeds come from ``signoff run signoff/tripler.toml`` on this
-release. Those without come from the same command on the release before (commit
+The figures with the feeds come from ``signoff run signoff/tripler.toml`` on commit
+b0fea51. Those without come from the same command on the release before it (commit
 1e1e9b3), except the typical point, which ``signoff sim signoff/tripler.toml harmonic
 --corner typ`` gave in a work tree of that commit. i3_dev_pct is worst low at
 hbt_bcs_res_bcs, -40 C, 25 GHz and worst high at slow, 125 C, 28 GHz. At the worst point
 the feeds cost 1.0 point, 2.1 % of i3, about what the what-if of the release before
-gave with the emitter return lumped (72.28 %, below).
+gave with the emitter return lumped (72.28 %, below). This release keeps the netlist
+and the bench but starts each run from the new grid's prediction, which moves the
+settled figures a little: 83.28 % at the typical point, 72.68 % at the worst, 42 points
+at 80 % or more and 2.150 V at 9 points over 2.0 V (``signoff run
+signoff/tripler.toml`` on this release).
 
 With every feed at its budget at the kit's high values, the worst point reads 70.72 %
 (i3 3.316 mA, Imax 25.76 mA, vce_peak_v 2.122 V, settle_pct 0.78 %). ``hone-harmonic

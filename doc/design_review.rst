@@ -320,8 +320,8 @@ Review of the second landing
 DR-23 to DR-27 come from the review of the second landing, and DR-28 to DR-33 from
 the review of the RF-feed and picker change. The release that drew the feeds answered
 DR-23, DR-24 and DR-28 in the drawing, and this release puts the drawn feeds into every
-signed-off harmonic figure (DR-29 to DR-31 and DR-33). DR-25 to DR-27 and DR-32 come
-with the picker's repair.
+signed-off harmonic figure (DR-29 to DR-31 and DR-33). The picker's repair answers
+DR-25, DR-27 and DR-32, and DR-26 comes with the bench at any point.
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +355,33 @@ with the picker's repair.
      - yes: rows base_feed_spread and base_length_spread are met at 0.041 % and
        0 % (same run), each unit's feed 2.45 Ohm and 21.64 um, and the own extraction
        keeps the units apart, each behind its own branch of every feed
+   * - DR-25
+     - With the base held at the picker's upper edge the bench read 76.1 % at fast,
+       -40 C, 28 GHz, and the grid's base fundamental was 1.3 % low there. A
+       driven-bias law sized from the edges would miss cold.
+     - blocks the driven bias
+     - each copy of the grid carries the cell's own network around the core and is
+       driven from the port, and the picker holds the base at each upper edge in the
+       harmonic bench at the worst points
+     - held-base check at fast and hbt_bcs at -40 C, slow and hbt_wcs at 125 C and
+       typ at 25 C, at 25 and 28 GHz
+     - yes: all ten edges hold, the bench reading 79.36 to 79.89 % at them, and the
+       bench's i3 and Imax there lie within -0.94 to -0.15 % and -0.74 to +0.53 % of
+       the grid's (``hone-harmonic pick`` on this release, runs in
+       build/predict/held). The cause of the low fundamental, and the grid against the
+       bench at one base, are in the design notes (The grid against the bench)
+   * - DR-27
+     - The picker returned R4 at the corner and temperature but compared it with the
+       drawn 115 kOhm, and its landing with another R4 kept the quiescent base fixed.
+     - misleads the sizing
+     - every R4 printed as drawn, through the drawn R4's own resistance at the corner
+       and temperature against typ and 27 C, and a landing with another R4 from the
+       mirror's operating point at that R4 and R3 = 4 R4
+     - unit test of the conversion against the kit's sheet and temperature values
+     - yes: the conversion at slow, 125 C agrees with the hand value from the kit's
+       rppd values within 0.5 % (src/sim/resistor.rs), and the landing table prints
+       VBq, Vnb and iq at the new R4 with the drawn cell's iq beside them, and where
+       the mirror starves
    * - DR-28
      - The first budget (2, 2, 1.5 and 3 Ohm) cost about 1.5 points with the feeds'
        interaction, and a per-unit limit alone lets a shared trunk act lumped.
@@ -402,6 +429,16 @@ with the picker's repair.
      - yes: unit cases in the post step and ngspice cases in tests/bench_ngspice.rs.
        No run of this release's sign-off needed the extension, the worst settle_pct
        being 0.60 % (same run)
+   * - DR-32
+     - A 20 nH choke cancels about 2 fF of base-node capacitance at 25 GHz and raises
+       the base amplitude 0.25 to 0.5 %, up to 1.5 points.
+     - misleads the check
+     - a choke of at least 200 nH that starts with the predicted current, drawn as a
+       gyrator so that its current takes an .ic
+     - held-base check against the free bench at its own base, within 0.5 points
+     - yes: tests/held_base.rs holds the base at the free bench's own mean base at typ,
+       25 C, 25 GHz and reads within 0.5 points of it, 83.00 against 83.28 %
+       (``cargo test --release --test held_base -- --nocapture`` on this release)
    * - DR-33
      - A fault build that leaves the previous own extraction in place simulates the
        unfaulted cell.

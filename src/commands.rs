@@ -6,7 +6,8 @@ use crate::design::Design;
 use crate::harmonic;
 use crate::layout::{self, device, resistance, Drawn, PcellParameters};
 use crate::output::write;
-use crate::sim::{bench, convergence, corners, drive, measure, pick, sizing, workers};
+use crate::sim::surroundings::Surroundings;
+use crate::sim::{bench, convergence, corners, drive, edge, measure, pick, sizing, workers};
 use crate::tripler::probes;
 use crate::{lef, netlist, tripler};
 use anyhow::{Context, Result};
@@ -378,32 +379,58 @@ pub fn drive(design_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
     Ok(())
 }
 
-/// Checks a new R4 on the schematic and prints where it lands at every corner and temperature.
+/// Checks a new drawn R4 on the schematic and prints where it lands at every corner and
+/// temperature, from the mirror's own quiescent point at that R4.
 fn check_and_land(design: &Design, studies: &[pick::Study], r4: f64, frequencies: &[f64], dir: &Path) -> Result<()> {
-    let design_r4 = design.mirror.base_feed_kohm * 1e3;
-    let broken = sizing::check_base_feed(design, r4, dir)?;
-    if broken.is_empty() {
+    let checked = sizing::check_base_feed(design, r4, dir)?;
+    if checked.broken.is_empty() {
         println!("it keeps iq, vce_quiescent and helper_loop_margin on the schematic (runs in {})", dir.display());
     } else {
-        println!("refused: {}", broken.join("; "));
+        println!("refused: {}", checked.broken.join("; "));
     }
-    print!("{:<20}", "run");
+    println!(
+        "VBq, Vnb and iq at {:.1} kOhm drawn, and the drawn cell's iq, come from the schematic (runs in {}/quiescent_RUN); the grids come from the picker's netlist",
+        r4 / 1e3,
+        dir.display()
+    );
+    println!("R4 at each corner is the drawn value times the column rppd x, the drawn R4 alone at the corner over typ and 27 C (runs in RUN/resistor)");
+    println!(
+        "the mirror starves where the core current falls more than {:.0} % below the drawn cell's at the same corner and temperature",
+        100.0 * sizing::STARVING_FRACTION
+    );
+    print!("{:<20} {:>7} {:>7} {:>7} {:>8} {:>8}", "run", "rppd x", "VBq V", "Vnb V", "iq mA", "drawn mA");
     for fin in frequencies {
         print!(" {:>9} {:>6}", format!("lands {}", fin / 1e9), "opt");
     }
-    println!();
+    println!(" {:>8}", "mirror");
     for study in studies {
-        print!("{:<20}", format!("{}_{}", study.corner, study.temp_c));
+        let operating = checked
+            .points
+            .iter()
+            .find(|p| p.corner == study.corner && p.temp_c == study.temp_c)
+            .with_context(|| format!("the check of R4 holds no {} at {} C", study.corner, study.temp_c))?;
+        print!(
+            "{:<20} {:>7.4} {:>7.4} {:>7.4} {:>8.3} {:>8.3}",
+            format!("{}_{}", study.corner, study.temp_c),
+            study.resistor.factor(),
+            operating.sized.vb3_v,
+            operating.sized.vnb_v,
+            1e3 * operating.sized.iq_a,
+            1e3 * operating.drawn.iq_a
+        );
         for fin in frequencies {
-            match study.landing_with(*fin, r4, design_r4) {
+            match study.landing_with(*fin, operating) {
                 Ok(point) => print!(" {:>9.4} {:>6.1}", point.base_v, point.opt_pct()),
                 Err(_) => print!(" {:>9} {:>6}", "off grid", "-"),
             }
         }
-        println!();
+        println!(" {:>8}", if operating.starves() { "starves" } else { "holds" });
     }
     Ok(())
 }
+
+/// The project's row on the largest Vce under drive
+const VCE_ROW: &str = "vce_driven";
 
 /// Where the prediction file goes in the output folder of `pick`
 pub const PREDICTION_FILE: &str = "prediction.toml";
@@ -422,9 +449,13 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
     // a netlist without a core fails before the inductance step writes into the output
     anyhow::ensure!(netlist.exists(), "no netlist at {}", netlist.display());
     probes::read_core(netlist)?;
+    let own = netlist;
     let (netlist, list) = tripler::extraction::write_with_inductance(netlist, feeds, out_dir)?;
     let copy_feeds = pick::copy_feeds(&list)?;
     let core = probes::read_core(&netlist)?;
+    let text = std::fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+    let surroundings = Surroundings::new(&text, &core, &list).with_context(|| format!("netlist {}", netlist.display()))?;
+    let drawn_r4 = tripler::build(&design).device("R4").context("the design has no R4")?.kind.clone();
     let band = design.targets.band_points_hz();
     let (low, centre, high) = (band[0], band[1], band[2]);
     let mut frequencies = band.clone();
@@ -440,14 +471,14 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
         |(corner, temp)| format!("{} at {temp} C", corner.name),
         |(corner, temp)| {
             let dir = out_dir.join(format!("{}_{temp}", corner.name));
-            pick::study(&dir, &netlist, &core, copy_feeds, corner, *temp, design.targets.input_power_dbm, &frequencies)
+            pick::study(&dir, &netlist, &core, &surroundings, copy_feeds, &drawn_r4, corner, *temp, design.targets.input_power_dbm, &frequencies)
         },
     )?;
 
     let optimum = harmonic::optimum();
     let units: Vec<String> = core.units.iter().map(|u| format!("{} (Nx={} m={})", u.name, u.nx, u.m)).collect();
     println!("netlist {}, core {}, cascode {}", netlist.display(), units.join(", "), core.cascode.name);
-    println!("each row's figures come from the runs in {}/RUN: op, sweep, drive, admittance and grid_GHZ", out_dir.display());
+    println!("each row's figures come from the runs in {}/RUN: op, resistor, sweep, drive and grid_GHZ", out_dir.display());
     println!();
     println!(
         "base under drive for the optimum angle ({:.2} deg) at {} GHz, the {} % window at {} and {} GHz, and where today's R4 lands",
@@ -458,17 +489,22 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
         high / 1e9
     );
     println!(
-        "{:<20} {:>7} {:>7} {:>8} {:>16} {:>16} {:>8} {:>6} {:>6} {:>6} {:>10}",
-        "run", "R4 kOhm", "VBq V", "82 deg V", "window 25 V", "window 28 V", "lands V", "angle", "opt25", "opt28", "R4 window"
+        "R4 kOhm and R4 window are drawn: R4 at the corner over rppd x, the drawn R4 alone at the corner over typ and 27 C (runs in RUN/resistor); q-dev is (Vnb - VB3) / Ib,q against that run at the corner"
+    );
+    println!(
+        "{:<20} {:>7} {:>7} {:>6} {:>7} {:>8} {:>16} {:>16} {:>8} {:>6} {:>6} {:>6} {:>10}",
+        "run", "R4 kOhm", "rppd x", "q-dev%", "VBq V", "82 deg V", "window 25 V", "window 28 V", "lands V", "angle", "opt25", "opt28", "R4 window"
     );
     for study in &studies {
         let landing = study.landing(centre)?;
         let window = |fin: f64| -> Result<String> { Ok(study.window(fin)?.map_or("none".to_string(), |w| w.to_string())) };
         let needed = study.base_feed_for_window(&[low, high])?;
         println!(
-            "{:<20} {:>7.1} {:>7.4} {:>8} {:>16} {:>16} {:>8.4} {:>6.1} {:>6.1} {:>6.1} {:>10}",
+            "{:<20} {:>7.1} {:>7.4} {:>+6.2} {:>7.4} {:>8} {:>16} {:>16} {:>8.4} {:>6.1} {:>6.1} {:>6.1} {:>10}",
             format!("{}_{}", study.corner, study.temp_c),
-            study.r4_ohm / 1e3,
+            study.resistor.to_drawn(study.r4_ohm) / 1e3,
+            study.resistor.factor(),
+            100.0 * (study.r4_ohm / study.resistor.corner_ohm - 1.0),
             study.quiescent.vb3_v,
             study.optimum_base(centre)?.map_or_else(|| study.below_grid(centre), |v| format!("{v:.4}")),
             window(low)?,
@@ -481,6 +517,63 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
         );
     }
 
+    // upper edges under drive
+    let (_, vce_limit) = corners::row_bounds(Path::new(sizing::PROJECT_ROWS), VCE_ROW)?;
+    let vce_limit = vce_limit.with_context(|| format!("row {VCE_ROW} has no upper limit"))?;
+    println!();
+    println!(
+        "upper edges under drive: the {} % window's, and where the largest Vce of the core or its cascode reaches {vce_limit} V (row {VCE_ROW}); the target's upper edge is the lower of the two",
+        pick::WINDOW_PCT
+    );
+    println!(
+        "{:<20} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9}",
+        "run", "80% 25", "Vce 25", "target 25", "80% 28", "Vce 28", "target 28"
+    );
+    let shown = |edge: Option<f64>| edge.map_or("none".to_string(), |v| format!("{v:.4}"));
+    for study in &studies {
+        print!("{:<20}", format!("{}_{}", study.corner, study.temp_c));
+        for fin in [low, high] {
+            let window = study.window(fin)?.and_then(|w| w.high_v);
+            print!(" {:>9} {:>9} {:>9}", shown(window), shown(study.vce_edge(fin, vce_limit)?), shown(study.target_edge(fin, vce_limit)?));
+        }
+        println!();
+    }
+
+    // the upper edges against the held bench at the worst points
+    let mut edge_jobs = Vec::new();
+    for (name, temp) in pick::EDGE_POINTS {
+        let study = studies
+            .iter()
+            .find(|s| s.corner == name && s.temp_c == temp)
+            .with_context(|| format!("no study at {name} and {temp} C to hold the base at"))?;
+        edge_jobs.extend([(study, low), (study, high)]);
+    }
+    let held_dir = out_dir.join("held");
+    let checks = workers::map(
+        &edge_jobs,
+        |(study, fin)| format!("the held-base check at {} and {} C, {} GHz", study.corner, study.temp_c, fin / 1e9),
+        |(study, fin)| {
+            let dir = held_dir.join(format!("{}_{}_{}", study.corner, study.temp_c, fin / 1e9));
+            pick::check_edge(study, *fin, own, feeds, &dir)
+        },
+    )?;
+    println!();
+    let mut checked = Vec::new();
+    for ((study, fin), check) in edge_jobs.iter().zip(checks) {
+        match check {
+            Some(check) => checked.push(edge::PointCheck {
+                corner: study.corner.clone(),
+                temp_c: study.temp_c,
+                fin_hz: *fin,
+                slope_pct_per_v: study.opt_slope(*fin, check.edge_v)?,
+                check,
+            }),
+            None => println!("{} at {} C and {} GHz: no upper edge in the grid to hold", study.corner, study.temp_c, fin / 1e9),
+        }
+    }
+    print!("{}", edge::summarize(&checked).lines);
+    println!("held runs in {}/CORNER_TEMP_GHZ/runK", held_dir.display());
+
     // R4 for the band at the design's corner and 25 C
     let sizing = studies
         .iter()
@@ -491,7 +584,7 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
         Some(target) => {
             let point = sizing.grid_at(centre, target)?;
             match sizing.base_feed_for(centre, target)? {
-                Some(r4) => println!("R4 for the optimum angle at {} GHz: {:.1} kOhm (run {})", centre / 1e9, r4 / 1e3, sizing.run.display()),
+                Some(r4) => println!("R4 for the optimum angle at {} GHz: {:.1} kOhm drawn (run {})", centre / 1e9, r4 / 1e3, sizing.run.display()),
                 None => println!(
                     "R4 for the optimum angle at {} GHz: none; at {target:.4} V the core draws {:.3} uA of base current under drive against {:.3} uA quiescent (run {})",
                     centre / 1e9,
@@ -514,7 +607,7 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
         ),
         Some(r4) => {
             println!(
-                "R4 for the band: {:.1} kOhm puts {} and {} GHz at or under the window's upper edge at {} and 25 C (run {})",
+                "R4 for the band: {:.1} kOhm drawn puts {} and {} GHz at or under the window's upper edge at {} and 25 C (run {})",
                 r4 / 1e3,
                 low / 1e9,
                 high / 1e9,
@@ -530,7 +623,7 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
         None => println!("R4 for every corner and temperature: none; some window is open at the top or out of R4's reach"),
         Some(r4) => {
             println!(
-                "R4 for every corner and temperature: {:.1} kOhm, the largest of the column R4 window",
+                "R4 for every corner and temperature: {:.1} kOhm drawn, the largest of the column R4 window",
                 r4 / 1e3
             );
             check_and_land(&design, &studies, r4, &[low, high], &out_dir.join("sized_every"))?;

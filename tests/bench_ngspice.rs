@@ -2,7 +2,8 @@
 
 use std::path::{Path, PathBuf};
 
-use hone_harmonic::sim::bench::{self, run_harmonic, run_op, Point, BENCH, OP_BENCH};
+use hone_harmonic::sim::bench::{self, run_harmonic, run_held, run_op, Held, Point, BENCH, HELD_CHOKE_HENRY, OP_BENCH};
+use hone_harmonic::sim::pick::Predictions;
 use hone_harmonic::sim::measure::{self, EXTRA_WINDOWS};
 use hone_harmonic::sim::ngspice::{self, read_values, read_wrdata};
 use hone_harmonic::tripler::extraction;
@@ -176,4 +177,31 @@ fn a_harmonic_run_unsettled_after_two_more_windows_fails() {
     let run = Run::new(&[CORE, CASCODE, HIGH], "1meg");
     let text = format!("{:#}", run_harmonic(&run.point, FIN, &root().join(BENCH), &run.prediction(), &run.feeds).unwrap_err());
     assert!(text.contains("not settled") && text.contains("between the first two windows"), "{text}");
+}
+
+#[test]
+fn a_held_base_runs_as_the_free_one_and_sits_where_it_is_held() {
+    let run = Run::new(&[CORE, CASCODE, HIGH], "30k");
+    let prediction = run.prediction();
+    let free = run_harmonic(&run.point, FIN, &root().join(BENCH), &prediction, &run.feeds).unwrap();
+    let predictions = Predictions::read(&prediction).unwrap();
+    let predicted = predictions.find("typ", 25.0, FIN).unwrap();
+    // at the free run's own base with no current in the choke, the base's DC is as free
+    let same = Held { base_v: free.base_dc_v, choke_henry: HELD_CHOKE_HENRY, current_a: 0.0 };
+    let held = run_held(&run.point, FIN, &root().join(BENCH), predicted, &run.feeds, &same).unwrap();
+    assert!((held.figures.i3_opt_pct - free.figures.i3_opt_pct).abs() < 0.1, "{held:?} against {free:?}");
+    assert!((held.base_dc_v - free.base_dc_v).abs() < 1e-4, "{held:?} against {free:?}");
+    let deck = std::fs::read_to_string(run.point.folder.join("deck.sp")).unwrap();
+    assert!(deck.contains(&format!("/{}\n", bench::HELD_NETLIST)), "{deck}");
+    assert!(deck.contains(&format!(".ic v(xdut.b3)={} v(xdut.held_current)=0\n", free.base_dc_v)), "{deck}");
+    // 20 mV lower, where the choke takes the difference of R4's current
+    let lower = Held { base_v: free.base_dc_v - 0.02, ..same };
+    let held = run_held(&run.point, FIN, &root().join(BENCH), predicted, &run.feeds, &lower).unwrap();
+    assert!((held.base_dc_v - lower.base_v).abs() <= bench::HELD_BASE_LIMIT_V, "{held:?}");
+    assert!(held.figures.i3_opt_pct != free.figures.i3_opt_pct);
+    let small = Held { choke_henry: HELD_CHOKE_HENRY / 2.0, ..same };
+    assert!(run_held(&run.point, FIN, &root().join(BENCH), predicted, &run.feeds, &small).is_err());
+    let elsewhere = predictions.find("typ", 25.0, FIN).unwrap().clone();
+    let other = hone_harmonic::sim::pick::Predicted { corner: "slow".into(), ..elsewhere };
+    assert!(run_held(&run.point, FIN, &root().join(BENCH), &other, &run.feeds, &same).is_err());
 }

@@ -376,14 +376,28 @@ fn command_fails_on_empty_or_garbled_files() {
 }
 
 #[test]
+fn command_fails_without_the_bench_base_or_peak() {
+    let settings = std::fs::read_to_string(case("harmonic.txt")).unwrap();
+    for (line, name) in [("base_dc_v = 4.272839e-01\n", "base_dc_v"), ("vce_peak_v = 1.790985e+00\n", "vce_peak_v")] {
+        let run = RunFolder::new();
+        run.settled(second_start(), 1);
+        assert!(settings.contains(line), "{settings}");
+        std::fs::write(run.folder.path().join("harmonic.txt"), settings.replace(line, "")).unwrap();
+        let text = failure(&run.run());
+        assert!(text.contains(&format!("no line gives {name}")) && text.contains("harmonic.txt"), "{text}");
+    }
+}
+
+#[test]
 fn command_reads_an_extended_run_and_fails_on_a_garbled_skip() {
     let run = RunFolder::new();
     run.settled(second_start(), 1);
-    std::fs::write(run.folder.path().join("harmonic.txt"), "fin = 2.8e10\ntau_settle = 5e-09\nskipped_windows = 2\n").unwrap();
+    let bench = "vce_peak_v = 1.8\nbase_dc_v = 0.43\n";
+    std::fs::write(run.folder.path().join("harmonic.txt"), format!("fin = 2.8e10\ntau_settle = 5e-09\nskipped_windows = 2\n{bench}")).unwrap();
     let printed = figures(&run.run());
     assert!(printed.contains(&("skipped_windows".to_string(), 2.0)), "{printed:?}");
     for skip in ["", "skipped_windows = 1.5\n", "skipped_windows = -2\n", "skipped_windows = two\n"] {
-        std::fs::write(run.folder.path().join("harmonic.txt"), format!("fin = 2.8e10\ntau_settle = 5e-09\n{skip}")).unwrap();
+        std::fs::write(run.folder.path().join("harmonic.txt"), format!("fin = 2.8e10\ntau_settle = 5e-09\n{skip}{bench}")).unwrap();
         let text = failure(&run.run());
         assert!(text.contains("skipped_windows") || text.contains("not a number"), "{skip:?}: {text}");
     }

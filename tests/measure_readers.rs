@@ -106,7 +106,7 @@ fn values_are_read() {
     assert_eq!(values.get("skipped_windows").unwrap(), 0.0);
     assert_eq!(
         values.names().collect::<Vec<_>>(),
-        vec!["fin", "skipped_windows", "tau_settle"]
+        vec!["base_dc_v", "core_dc_ma", "fin", "skipped_windows", "tau_settle", "vce_peak_v"]
     );
     let text = format!("{:#}", values.get("vce_peak").unwrap_err());
     assert!(text.contains("no line gives vce_peak"), "{text}");

@@ -2,7 +2,8 @@
 //! benches/, with the core's units and the collector and emitter of every HBT that it finds in
 //! the netlist, runs ngspice in the run folder and prints the figures. The harmonic bench also
 //! starts from the driven point of the prediction file, runs on once if it has not settled, and
-//! prints i3_dev_pct against the prediction.
+//! prints i3_dev_pct against the prediction. The picker runs it with the core's base held
+//! through a choke to check its edges.
 
 use std::path::{Path, PathBuf};
 
@@ -11,8 +12,9 @@ use anyhow::{ensure, Context, Result};
 use crate::sim::measure::{self, HarmonicFigures};
 use crate::sim::ngspice;
 use crate::sim::pick::{Predicted, Predictions};
+use crate::spice::{Element, Subckt};
 use crate::tripler::extraction;
-use crate::tripler::probes::{self, Core, Hbt};
+use crate::tripler::probes::{self, Core, Hbt, CORE_BASE};
 
 pub const BENCH: &str = "benches/harmonic.sp";
 pub const OP_BENCH: &str = "benches/op.sp";
@@ -24,6 +26,20 @@ const INPUT_NODE: &str = "rfin";
 const INSTANCE_PATH: &str = "xdut";
 /// The cell's ports in the order of its instance line
 const CELL_PORTS: [&str; 4] = ["VCC", "VSS", "RFIN", "RFOUT"];
+const CELL_NAME: &str = "hh_tripler";
+
+/// The least choke that holds the base, whose reactance at the input stays far above the base's
+pub const HELD_CHOKE_HENRY: f64 = 200e-9;
+/// Largest distance of a held run's mean base from the voltage it is held at. The choke rings
+/// with the base node near 0.6 GHz and decays over about 5 ns, so the later window's mean can
+/// sit a mV or so off.
+pub const HELD_BASE_LIMIT_V: f64 = 2e-3;
+/// The held copy of the netlist in the run folder
+pub const HELD_NETLIST: &str = "hh_tripler_held.spice";
+/// The capacitor whose voltage is the choke's current
+const HELD_STATE_FARAD: f64 = 1e-9;
+const HELD_SOURCE_NODE: &str = "held_source";
+const HELD_CURRENT_NODE: &str = "held_current";
 
 /// The lines that name the core's units' collector currents in the control variable
 /// core_units
@@ -138,30 +154,141 @@ pub fn harmonic_deck(
     predicted: &Predicted,
     skipped_windows: u32,
 ) -> Result<String> {
+    started_deck(body, head, netlist, core, hbts, &start_lines(core, predicted), skipped_windows)
+}
+
+/// The harmonic bench's deck with the start lines given
+fn started_deck(body: &str, head: &str, netlist: &Path, core: &Core, hbts: &[Hbt], start: &str, skipped_windows: u32) -> Result<String> {
     let lines = save_line(core)
         + &terminal_save_line(hbts)?
         + &skip_line(skipped_windows)
         + &unit_lines(core)
         + &terminal_lines(hbts)?
-        + &start_lines(core, predicted);
+        + start;
     deck(body, head, netlist, &lines)
+}
+
+/// A base held at a DC voltage through a choke, which leaves the drive on the base as it is
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Held {
+    pub base_v: f64,
+    pub choke_henry: f64,
+    /// The choke's current at the start, in A, positive when the choke takes current out of
+    /// the base node
+    pub current_a: f64,
+}
+
+/// The core's base node inside the cell, as CORE_BASE reads it
+pub fn base_node() -> Result<String> {
+    let prefix = format!("v({INSTANCE_PATH}.");
+    CORE_BASE
+        .expression
+        .strip_prefix(prefix.as_str())
+        .and_then(|rest| rest.strip_suffix(')'))
+        .map(str::to_string)
+        .with_context(|| format!("the core's base {} is no node inside {INSTANCE_PATH}", CORE_BASE.expression))
+}
+
+/// The cell with its core's base held. ngspice ignores an inductor's initial current unless
+/// the transient skips its operating point, so the choke is a gyrator whose capacitor voltage
+/// is the choke's current and takes an .ic: an ideal inductor of C/g from the base to the
+/// source.
+pub fn held_netlist(cell: &Subckt, held: &Held) -> Result<Subckt> {
+    ensure!(
+        held.choke_henry.is_finite() && held.choke_henry >= HELD_CHOKE_HENRY,
+        "a choke of {} H holds the base; it must be at least {HELD_CHOKE_HENRY} H",
+        held.choke_henry
+    );
+    ensure!(held.base_v.is_finite(), "the base is held at {} V", held.base_v);
+    ensure!(held.current_a.is_finite(), "the choke starts with {} A", held.current_a);
+    let base = base_node()?;
+    let nodes = cell.nodes();
+    ensure!(nodes.contains(&base), "the netlist of {} has no base node {base} to hold", cell.name);
+    for node in [HELD_SOURCE_NODE, HELD_CURRENT_NODE] {
+        ensure!(!nodes.contains(node), "the netlist of {} already has a node {node}", cell.name);
+    }
+    let element = |name: &str, nodes: &[&str], value: f64| Element {
+        name: name.to_string(),
+        nodes: nodes.iter().map(|node| node.to_string()).collect(),
+        rest: vec![value.to_string()],
+    };
+    // the voltage of held_current is the choke's current out of the base
+    let added = [
+        element("Vheld", &[HELD_SOURCE_NODE, "0"], held.base_v),
+        element("Gheld_state", &["0", HELD_CURRENT_NODE, &base, HELD_SOURCE_NODE], HELD_STATE_FARAD / held.choke_henry),
+        element("Cheld_state", &[HELD_CURRENT_NODE, "0"], HELD_STATE_FARAD),
+        element("Gheld", &[&base, "0", HELD_CURRENT_NODE, "0"], 1.0),
+    ];
+    let mut out = cell.clone();
+    for element in added {
+        ensure!(cell.element(&element.name).is_none(), "the netlist of {} already has an element {}", cell.name, element.name);
+        out.elements.push(element);
+    }
+    Ok(out)
+}
+
+/// Writes the held copy of a netlist into `dir` and returns its path
+pub fn write_held(netlist: &Path, held: &Held, dir: &Path) -> Result<PathBuf> {
+    let cell = Subckt::read(netlist, CELL_NAME)?;
+    let copy = held_netlist(&cell, held).with_context(|| format!("netlist {}", netlist.display()))?;
+    let path = dir.join(HELD_NETLIST);
+    crate::output::write(
+        &path,
+        &format!(
+            "* {} with the core's base held at {} V through {} H\n{}",
+            netlist.display(),
+            held.base_v,
+            held.choke_henry,
+            copy.text()
+        ),
+    )?;
+    Ok(path.canonicalize()?)
+}
+
+/// The start at the predicted point with the base at the held voltage, and the choke's current
+pub fn held_start_lines(core: &Core, predicted: &Predicted, held: &Held) -> Result<String> {
+    let start = Predicted { base_dc_v: held.base_v, ..predicted.clone() };
+    Ok(format!(
+        "{}* base held at {} V\n.ic {}={} {}={}\n",
+        start_lines(core, &start),
+        held.base_v,
+        CORE_BASE.expression,
+        held.base_v,
+        node_voltage(HELD_CURRENT_NODE)?,
+        held.current_a
+    ))
 }
 
 /// The figures of a finished run folder with the prediction for its point
 #[derive(Debug, Clone, PartialEq)]
 pub struct Report {
     pub figures: HarmonicFigures,
+    /// Largest Vce of any HBT over the later window
+    pub vce_peak_v: f64,
+    /// Mean of the core's base over the later window
+    pub base_dc_v: f64,
     pub predicted_i3_ma: f64,
     pub i3_dev_pct: f64,
 }
 
 impl Report {
-    /// Settled figures against the prediction for their point
-    pub fn new(figures: HarmonicFigures, predicted: &Predicted) -> Result<Report> {
+    /// Settled figures of a run folder against the prediction for their point
+    pub fn new(folder: &Path, figures: HarmonicFigures, predicted: &Predicted) -> Result<Report> {
+        let path = folder.join(measure::SETTINGS_FILE);
+        let settings = ngspice::read_values(&path)?;
+        let value = |name: &str| settings.get(name).with_context(|| path.display().to_string());
         let i3_dev_pct = measure::deviation_pct(figures.i3_ma, predicted.i3_ma)?;
-        Ok(Report { figures, predicted_i3_ma: predicted.i3_ma, i3_dev_pct })
+        Ok(Report {
+            figures,
+            vce_peak_v: value("vce_peak_v")?,
+            base_dc_v: value("base_dc_v")?,
+            predicted_i3_ma: predicted.i3_ma,
+            i3_dev_pct,
+        })
     }
 
+    /// The lines of the figures against the prediction; sign-off prints vce_peak_v and
+    /// base_dc_v from the run folder
     pub fn lines(&self) -> String {
         format!(
             "{}predicted_i3_ma = {:.6}\ni3_dev_pct = {:.6}\n",
@@ -177,7 +304,7 @@ impl Report {
 pub fn report(folder: &Path, predictions: &Predictions, corner: &str, temp_c: f64) -> Result<Report> {
     let fin = measure::fundamental_hz(folder)?;
     let predicted = predictions.find(corner, temp_c, fin)?;
-    Report::new(measure::measure_harmonic(folder)?, predicted)
+    Report::new(folder, measure::measure_harmonic(folder)?, predicted)
 }
 
 /// What sign-off hands a command bench
@@ -224,26 +351,68 @@ pub fn fundamental_from_environment() -> Result<f64> {
 /// Writes and runs the harmonic deck at one point, once more with its windows later if it has
 /// not settled, and reports its figures
 pub fn run_harmonic(point: &Point, fin_hz: f64, bench: &Path, predictions: &Path, feeds: &Path) -> Result<Report> {
-    let body = std::fs::read_to_string(bench).with_context(|| format!("cannot read {}", bench.display()))?;
     // sign-off's netlist carries the feeds' resistance, and their inductance goes in series here
     let (netlist, _) = extraction::write_with_inductance(&point.netlist, feeds, &point.folder)?;
-    let core = probes::read_core(&netlist)?;
-    let hbts = read_hbts(&netlist)?;
     let predictions = Predictions::read(predictions)?;
     let predicted = predictions.find(&point.corner, point.temp_c, fin_hz)?;
+    run_settled(point, fin_hz, bench, &netlist, predicted, None)
+}
+
+/// The harmonic bench as run_harmonic runs it, with the core's base held through a choke and
+/// the start and prediction that the caller gives. The held run must settle and its mean base
+/// lie within HELD_BASE_LIMIT_V of the voltage it is held at.
+pub fn run_held(point: &Point, fin_hz: f64, bench: &Path, predicted: &Predicted, feeds: &Path, held: &Held) -> Result<Report> {
+    let (netlist, _) = extraction::write_with_inductance(&point.netlist, feeds, &point.folder)?;
+    let netlist = write_held(&netlist, held, &point.folder)?;
+    let report = run_settled(point, fin_hz, bench, &netlist, predicted, Some(held))?;
+    ensure!(
+        (report.base_dc_v - held.base_v).abs() <= HELD_BASE_LIMIT_V,
+        "the base held at {} V averages {} V in {}, more than {} mV away",
+        held.base_v,
+        report.base_dc_v,
+        point.folder.display(),
+        HELD_BASE_LIMIT_V * 1e3
+    );
+    Ok(report)
+}
+
+fn same_frequency(first_hz: f64, second_hz: f64) -> bool {
+    (first_hz / second_hz - 1.0).abs() < 1e-9
+}
+
+/// The settled harmonic bench on a netlist in the run folder, from the predicted start or
+/// with the base held
+fn run_settled(point: &Point, fin_hz: f64, bench: &Path, netlist: &Path, predicted: &Predicted, held: Option<&Held>) -> Result<Report> {
+    let body = std::fs::read_to_string(bench).with_context(|| format!("cannot read {}", bench.display()))?;
+    ensure!(
+        predicted.corner == point.corner && (predicted.temp - point.temp_c).abs() < 1e-9 && same_frequency(predicted.fin, fin_hz),
+        "the prediction is of {} at {} C and {} GHz, not of the run's {} at {} C and {} GHz",
+        predicted.corner,
+        predicted.temp,
+        predicted.fin / 1e9,
+        point.corner,
+        point.temp_c,
+        fin_hz / 1e9
+    );
+    let core = probes::read_core(netlist)?;
+    let hbts = read_hbts(netlist)?;
+    let start = match held {
+        Some(held) => held_start_lines(&core, predicted, held)?,
+        None => start_lines(&core, predicted),
+    };
     let figures = measure::settled_run(|skipped_windows| {
-        let text = harmonic_deck(&body, &point.head(), &netlist, &core, &hbts, predicted, skipped_windows)?;
+        let text = started_deck(&body, &point.head(), netlist, &core, &hbts, &start, skipped_windows)?;
         clear_outputs(&point.folder)?;
         ngspice::run_deck(&point.folder, &text)?;
         let fin = measure::fundamental_hz(&point.folder)?;
         ensure!(
-            predictions.find(&point.corner, point.temp_c, fin)? == predicted,
+            same_frequency(fin, fin_hz),
             "the run in {} records fin = {fin} Hz, not the {fin_hz} Hz it was asked for",
             point.folder.display()
         );
         measure::read_harmonic(&point.folder)
     })?;
-    Report::new(figures, predicted)
+    Report::new(&point.folder, figures, predicted)
 }
 
 /// Removes what an earlier pass wrote, so that a pass reads only its own windows
@@ -394,6 +563,65 @@ mod tests {
         std::fs::write(&path, none).unwrap();
         assert!(read_hbts(&path).is_err());
         assert!(read_hbts(&folder.path().join("missing.spice")).is_err());
+    }
+
+    fn held(choke_henry: f64) -> Held {
+        Held { base_v: 0.5347, choke_henry, current_a: -2.5e-5 }
+    }
+
+    #[test]
+    fn the_held_copy_adds_the_choke_inside_the_cell() {
+        assert_eq!(base_node().unwrap(), "b3");
+        let cell = Subckt::parse(CELL, "hh_tripler").unwrap();
+        let copy = held_netlist(&cell, &held(HELD_CHOKE_HENRY)).unwrap();
+        let text = copy.text();
+        assert!(
+            text.ends_with(
+                "XR1 c3 VSS VSS rppd w=1u l=2u\nVheld held_source 0 0.5347\nGheld_state 0 held_current b3 held_source 0.005\n\
+                 Cheld_state held_current 0 0.000000001\nGheld b3 0 held_current 0 1\n.ends hh_tripler\n"
+            ),
+            "{text}"
+        );
+        assert_eq!(copy.elements[..cell.elements.len()], cell.elements[..]);
+        // a larger choke is a smaller gain of the gyrator
+        let larger = held_netlist(&cell, &held(400e-9)).unwrap();
+        assert_eq!(larger.element("Gheld_state").unwrap().rest, ["0.0025"]);
+        let core = probes::find_core(&text).unwrap();
+        let lines = held_start_lines(&core, &predicted(), &held(HELD_CHOKE_HENRY)).unwrap();
+        assert!(lines.contains(".ic v(xdut.b3)=0.5347 v(rfin)=0 "), "{lines}");
+        assert!(lines.ends_with("* base held at 0.5347 V\n.ic v(xdut.b3)=0.5347 v(xdut.held_current)=-0.000025\n"), "{lines}");
+    }
+
+    #[test]
+    fn a_small_choke_or_a_clashing_netlist_is_refused() {
+        let cell = Subckt::parse(CELL, "hh_tripler").unwrap();
+        assert!(held_netlist(&cell, &held(HELD_CHOKE_HENRY * 0.999)).is_err());
+        assert!(held_netlist(&cell, &held(f64::NAN)).is_err());
+        assert!(held_netlist(&cell, &Held { base_v: f64::INFINITY, ..held(HELD_CHOKE_HENRY) }).is_err());
+        assert!(held_netlist(&cell, &Held { current_a: f64::NAN, ..held(HELD_CHOKE_HENRY) }).is_err());
+        for node in ["held_source", "HELD_CURRENT"] {
+            let clash = Subckt::parse(&CELL.replace("XR1 c3 VSS", &format!("XR1 {node} VSS")), "hh_tripler").unwrap();
+            let text = format!("{:#}", held_netlist(&clash, &held(HELD_CHOKE_HENRY)).unwrap_err());
+            assert!(text.contains("already has a node"), "{text}");
+        }
+        let element = Subckt::parse(&CELL.replace(".ends", "Cheld_state c3 VSS 1f\n.ends"), "hh_tripler").unwrap();
+        assert!(held_netlist(&element, &held(HELD_CHOKE_HENRY)).is_err());
+        let no_base = Subckt::parse(&CELL.replace(" b3 ", " b9 "), "hh_tripler").unwrap();
+        let text = format!("{:#}", held_netlist(&no_base, &held(HELD_CHOKE_HENRY)).unwrap_err());
+        assert!(text.contains("no base node b3"), "{text}");
+    }
+
+    #[test]
+    fn the_held_copy_is_written_beside_the_runs() {
+        let folder = tempfile::tempdir().unwrap();
+        let netlist = folder.path().join("cell.spice");
+        std::fs::write(&netlist, CELL).unwrap();
+        let path = write_held(&netlist, &held(HELD_CHOKE_HENRY), folder.path()).unwrap();
+        assert_eq!(path.file_name().unwrap(), HELD_NETLIST);
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("* ") && text.contains("\nGheld b3 0 held_current 0 1\n.ends hh_tripler\n"), "{text}");
+        assert!(write_held(&netlist, &held(1e-9), folder.path()).is_err());
+        assert!(write_held(&folder.path().join("missing.spice"), &held(HELD_CHOKE_HENRY), folder.path()).is_err());
     }
 
     #[test]

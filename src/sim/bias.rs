@@ -9,6 +9,7 @@ use crate::sim::ngspice;
 use crate::sim::predict::Form;
 use crate::tripler::probes::{Core, CASCODE_BASE, CORE_BASE, CORE_COLLECTOR, MIRROR_OUTPUT, PROBES};
 use anyhow::{bail, ensure, Context, Result};
+use std::collections::BTreeMap;
 use std::path::Path;
 
 /// The quiescent deck's name for the core current, the sum of the units' collector currents
@@ -66,6 +67,10 @@ impl Curve {
     pub fn average_collector_current(&self, vb: f64, amplitude: f64) -> Result<f64> {
         self.average(&self.ic, vb, amplitude)
     }
+
+    pub fn average_base_current(&self, vb: f64, amplitude: f64) -> Result<f64> {
+        self.average(&self.ib, vb, amplitude)
+    }
 }
 
 /// The cell's quiescent point, as the self-bias reads it.
@@ -94,8 +99,9 @@ impl Quiescent {
     }
 }
 
-/// The operating point of the cell with the port's resistance on RFIN and RFOUT held at VCC.
-pub fn quiescent_deck(netlist: &Path, core: &Core, corner: &Corner, temp_c: f64) -> String {
+/// The operating point of the cell with the port's resistance on RFIN and RFOUT held at VCC,
+/// with the voltage of each node of `nodes` inside the cell
+pub fn quiescent_deck(netlist: &Path, core: &Core, corner: &Corner, temp_c: f64, nodes: &[String]) -> String {
     let mut deck = String::from("hh_tripler quiescent point for the self-bias\n");
     deck.push_str(&drive::cell_setup(netlist, corner, temp_c));
     deck.push_str(&format!("Rport RFIN 0 {}\nVtank VCC RFOUT 0\n.control\nset num_threads = 1\nop\n", drive::PORT_OHM));
@@ -103,22 +109,44 @@ pub fn quiescent_deck(netlist: &Path, core: &Core, corner: &Corner, temp_c: f64)
         deck.push_str(&probe.let_line());
     }
     deck.push_str(&format!("let {CORE_CURRENT} = {}\n", core.collector_vectors().join(" + ")));
-    let names: Vec<&str> = PROBES.iter().map(|p| p.name).collect();
-    deck.push_str(&format!("print {} {CORE_CURRENT} > op.txt\n.endc\n.end\n", names.join(" ")));
+    let mut names: Vec<String> = PROBES.iter().map(|p| p.name.to_string()).collect();
+    names.push(CORE_CURRENT.to_string());
+    for node in nodes {
+        deck.push_str(&format!("let {} = v(xdut.{node})\n", node_name(node)));
+        names.push(node_name(node));
+    }
+    deck.push_str(&format!("print {} > op.txt\n.endc\n.end\n", names.join(" ")));
     deck
 }
 
-/// Runs the quiescent deck in `dir` and reads its point.
-pub fn measure_quiescent(dir: &Path, netlist: &Path, core: &Core, corner: &Corner, temp_c: f64) -> Result<Quiescent> {
-    ngspice::run_deck(dir, &quiescent_deck(netlist, core, corner, temp_c))?;
+/// The quiescent deck's name for a node's voltage
+fn node_name(node: &str) -> String {
+    format!("node_{}", node.to_ascii_lowercase())
+}
+
+/// Runs the quiescent deck in `dir` and reads its point and the voltage of each node of `nodes`
+pub fn measure_quiescent(
+    dir: &Path,
+    netlist: &Path,
+    core: &Core,
+    corner: &Corner,
+    temp_c: f64,
+    nodes: &[String],
+) -> Result<(Quiescent, BTreeMap<String, f64>)> {
+    ngspice::run_deck(dir, &quiescent_deck(netlist, core, corner, temp_c, nodes))?;
     let op = ngspice::read_values(&dir.join("op.txt"))?;
-    Ok(Quiescent {
+    let quiescent = Quiescent {
         vnb_v: op.get(MIRROR_OUTPUT.name)?,
         vb3_v: op.get(CORE_BASE.name)?,
         vce3_v: op.get(CORE_COLLECTOR.name)?,
         iq_a: op.get(CORE_CURRENT)?,
         vb4_v: op.get(CASCODE_BASE.name)?,
-    })
+    };
+    let mut voltages = BTreeMap::new();
+    for node in nodes {
+        voltages.insert(node.to_ascii_lowercase(), op.get(&node_name(node))?);
+    }
+    Ok((quiescent, voltages))
 }
 
 /// A DC sweep deck for the core's device at a fixed Vce, at a corner and temperature.
@@ -176,6 +204,9 @@ mod tests {
         let mean = curve.average_collector_current(0.7, 0.1).unwrap();
         let dc = curve.collector_current(0.7).unwrap();
         assert!((mean / dc / 11.3019 - 1.0).abs() < 2e-3, "{}", mean / dc);
+        // the base current follows at a hundredth
+        let base = curve.average_base_current(0.7, 0.1).unwrap();
+        assert!((base / mean - 0.01).abs() < 1e-9, "{}", base / mean);
     }
 
     #[test]
@@ -193,11 +224,11 @@ mod tests {
             ".subckt hh_tripler VCC VSS RFIN RFOUT\nX1 c3 b3 VSS VSS npn13g2\nX2 c3 b3 VSS VSS npn13g2\nX3 RFOUT vb4 c3 VSS npn13g2\n.ends\n",
         )
         .unwrap();
-        let deck = quiescent_deck(Path::new("/cell.spice"), &core, &typ, 25.0);
+        let deck = quiescent_deck(Path::new("/cell.spice"), &core, &typ, 25.0, &["nb".to_string()]);
         assert!(deck.contains("Xdut VCC 0 RFIN RFOUT hh_tripler\nVcc VCC 0 2.5\n"), "{deck}");
         assert!(deck.contains("Rport RFIN 0 50\n"), "{deck}");
         assert!(deck.contains("let iq = @q.xdut.x1.qnpn13g2[ic] + @q.xdut.x2.qnpn13g2[ic]\n"), "{deck}");
-        assert!(deck.contains("print vnb vb3 vce3 vb4 iq > op.txt\n"), "{deck}");
+        assert!(deck.contains("let node_nb = v(xdut.nb)\nprint vnb vb3 vce3 vb4 iq node_nb > op.txt\n"), "{deck}");
     }
 
     #[test]

@@ -9,11 +9,16 @@ use std::path::{Path, PathBuf};
 use anyhow::{ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::circuit::Kind;
 use crate::harmonic;
 use crate::sim::bias::{self, Quiescent};
-use crate::sim::corners::Corner;
+use crate::sim::corners::{self, Corner};
+use crate::sim::{bench, edge};
 use crate::sim::drive;
-use crate::sim::predict::{self, Copy, CopyFeeds, Form, Grid, Point, Setup, Wire};
+use crate::sim::predict::{self, CopyFeeds, Form, Grid, Point, Setup, Wire};
+use crate::sim::resistor::{self, Scale};
+use crate::sim::sizing::Operating;
+use crate::sim::surroundings::Surroundings;
 use crate::tripler::extraction::Feeds;
 use crate::tripler::feeds::{BASE, COLLECTOR, EMITTER, RFOUT};
 use crate::tripler::probes::Core;
@@ -28,19 +33,34 @@ pub struct Study {
     pub temp_c: f64,
     pub run: PathBuf,
     pub quiescent: Quiescent,
+    /// R4 at the corner, (Vnb - VB3) / Ib,q
     pub r4_ohm: f64,
     pub quiescent_base_current: f64,
+    /// The drawn R4 at the corner and at its drawn reference
+    pub resistor: Scale,
     pub grids: Vec<Grid>,
 }
 
-/// Runs the quiescent point, the DC law, the drive and the driven grids of one corner and
-/// temperature in `dir`.
+/// Runs the quiescent point, the drawn R4 alone, the DC law, the drive and the driven grids of
+/// one corner and temperature in `dir`.
 #[allow(clippy::too_many_arguments)]
-pub fn study(dir: &Path, netlist: &Path, core: &Core, feeds: CopyFeeds, corner: &Corner, temp_c: f64, power_dbm: f64, frequencies_hz: &[f64]) -> Result<Study> {
+pub fn study(
+    dir: &Path,
+    netlist: &Path,
+    core: &Core,
+    surroundings: &Surroundings,
+    feeds: CopyFeeds,
+    drawn_r4: &Kind,
+    corner: &Corner,
+    temp_c: f64,
+    power_dbm: f64,
+    frequencies_hz: &[f64],
+) -> Result<Study> {
     let (nx, m) = core.form()?;
     let form = Form { nx, m, devices: core.units.len() as u32 };
     let cascode = Form { nx: core.cascode.nx, m: core.cascode.m, devices: 1 };
-    let quiescent = bias::measure_quiescent(&dir.join("op"), netlist, core, corner, temp_c)?;
+    let (quiescent, held_v) = bias::measure_quiescent(&dir.join("op"), netlist, core, corner, temp_c, &surroundings.held)?;
+    let resistor = resistor::measure(&dir.join("resistor"), drawn_r4, corner, temp_c, quiescent.vnb_v, quiescent.vb3_v)?;
     let rise = form.rise_k(quiescent.vce3_v * quiescent.iq_a);
     let curve = bias::measure_curve(&dir.join("sweep"), corner, temp_c, quiescent.vce3_v, form, rise)?;
     let r4_ohm = quiescent.base_feed_ohm(&curve)?;
@@ -52,20 +72,15 @@ pub fn study(dir: &Path, netlist: &Path, core: &Core, feeds: CopyFeeds, corner: 
         core: form,
         cascode,
         cascode_base_v: quiescent.vb4_v,
-        base_capacitance_f: core.base_capacitance_f,
+        port_v: drive::open_circuit_amplitude(power_dbm, drive::PORT_OHM),
+        surroundings: surroundings.clone(),
+        held_v,
         feeds,
     };
-    let at_rest = Copy {
-        source_v: quiescent.vb3_v,
-        amplitude_v: 0.0,
-        rise_k: rise,
-        cascode_rise_k: cascode.rise_k((corner.vdd - quiescent.vce3_v) * quiescent.iq_a),
-    };
-    let admittances = predict::measure_admittance(&dir.join("admittance"), &setup, &at_rest, frequencies_hz)?;
     let mut grids = Vec::new();
-    for (drive, admittance) in drives.iter().zip(&admittances) {
+    for drive in &drives {
         let folder = dir.join(format!("grid_{}", drive.frequency_hz / 1e9));
-        grids.push(predict::settled_grid(&folder, &setup, drive, *admittance, &curve, quiescent.vce3_v)?);
+        grids.push(predict::settled_grid(&folder, &setup, drive.frequency_hz, drive.base_amplitude_v(), &curve, quiescent.vce3_v)?);
     }
     Ok(Study {
         corner: corner.name.clone(),
@@ -74,6 +89,7 @@ pub fn study(dir: &Path, netlist: &Path, core: &Core, feeds: CopyFeeds, corner: 
         quiescent,
         r4_ohm,
         quiescent_base_current,
+        resistor,
         grids,
     })
 }
@@ -123,7 +139,11 @@ impl Study {
 
     /// The bench's prediction at one frequency
     pub fn predicted(&self, fin_hz: f64) -> Result<Predicted> {
-        let point = self.landing(fin_hz)?;
+        self.predicted_at(fin_hz, &self.landing(fin_hz)?)
+    }
+
+    /// The bench's prediction at a point of the grid at one frequency
+    pub fn predicted_at(&self, fin_hz: f64, point: &Point) -> Result<Predicted> {
         Ok(Predicted {
             corner: self.corner.clone(),
             temp: self.temp_c,
@@ -154,6 +174,13 @@ impl Study {
         self.grid(fin_hz)?.at(base_v)
     }
 
+    /// The grid's slope of i3_opt_pct against the base voltage under drive, in points a volt,
+    /// over a millivolt either side
+    pub fn opt_slope(&self, fin_hz: f64, base_v: f64) -> Result<f64> {
+        let half = 0.5e-3;
+        Ok((self.grid_at(fin_hz, base_v + half)?.opt_pct() - self.grid_at(fin_hz, base_v - half)?.opt_pct()) / (2.0 * half))
+    }
+
     /// How the table shows an optimum angle that the grid does not hold: below its bottom where
     /// the angle there is already wider, else none
     pub fn below_grid(&self, fin_hz: f64) -> String {
@@ -170,9 +197,23 @@ impl Study {
         window_of(grid)
     }
 
-    /// R4 that puts the base on the window's upper edge at each of `frequencies`, the largest
-    /// of them, so that no frequency of the band lands above its edge; None where an edge is
-    /// open or no R4 reaches it
+    /// The lowest base voltage under drive where the largest Vce of the core or its cascode
+    /// reaches `limit_v`, the grid's bottom where it is over the limit there already, or None
+    /// where the grid stays under it
+    pub fn vce_edge(&self, fin_hz: f64, limit_v: f64) -> Result<Option<f64>> {
+        vce_edge_of(self.grid(fin_hz)?, limit_v)
+    }
+
+    /// The upper edge of the target: the lower of the window's upper edge and the Vce edge, or
+    /// None where the window has no upper edge inside the grid
+    pub fn target_edge(&self, fin_hz: f64, limit_v: f64) -> Result<Option<f64>> {
+        let Some(Window { high_v: Some(high), .. }) = self.window(fin_hz)? else { return Ok(None) };
+        Ok(Some(self.vce_edge(fin_hz, limit_v)?.map_or(high, |vce| vce.min(high))))
+    }
+
+    /// The drawn R4 that puts the base on the window's upper edge at each of `frequencies`, the
+    /// largest of them, so that no frequency of the band lands above its edge; None where an
+    /// edge is open or no R4 reaches it
     pub fn base_feed_for_window(&self, frequencies_hz: &[f64]) -> Result<Option<f64>> {
         let mut largest: Option<f64> = None;
         for fin in frequencies_hz {
@@ -183,26 +224,66 @@ impl Study {
         Ok(largest)
     }
 
-    /// Where a base feed of `r4_ohm` at the design's typical value would put the base under
-    /// drive; the mirror holds the quiescent base, so NB rises by R4 Ib,q
-    pub fn landing_with(&self, fin_hz: f64, r4_ohm: f64, design_r4_ohm: f64) -> Result<Point> {
-        let r4 = r4_ohm * self.r4_ohm / design_r4_ohm;
-        let vnb = self.quiescent.vb3_v + r4 * self.quiescent_base_current;
-        self.grid(fin_hz)?.self_bias(vnb, r4)
+    /// Where another R4 puts the base under drive, from the mirror's own quiescent point at that
+    /// R4 and R3 = m R4: NB of that point and the drawn R4 at this corner and temperature
+    pub fn landing_with(&self, fin_hz: f64, operating: &Operating) -> Result<Point> {
+        ensure!(
+            operating.corner == self.corner && operating.temp_c == self.temp_c,
+            "the operating point of {} at {} C lands at {} and {} C",
+            operating.corner,
+            operating.temp_c,
+            self.corner,
+            self.temp_c
+        );
+        self.grid(fin_hz)?.self_bias(operating.sized.vnb_v, self.resistor.at_corner(operating.r4_ohm))
     }
 
-    /// The R4 that lands the base on `target` under drive. The mirror holds the quiescent base
-    /// at VBq whatever R4 is, so the base under drive is VBq - R4 (Ib,drive - Ib,q), and a
-    /// target that asks for less base current than the quiescent one, or for a base above
-    /// VBq, has no R4.
+    /// The drawn R4 that lands the base on `target` under drive. The mirror holds the quiescent
+    /// base at VBq whatever R4 is, so the base under drive is VBq - R4 (Ib,drive - Ib,q) with R4
+    /// at the corner, and a target that asks for less base current than the quiescent one, or
+    /// for a base above VBq, has no R4.
     pub fn base_feed_for(&self, fin_hz: f64, target_v: f64) -> Result<Option<f64>> {
         let driven = self.grid(fin_hz)?.at(target_v)?.base_current;
-        Ok(base_feed(self.quiescent.vb3_v, self.quiescent_base_current, target_v, driven))
+        let at_corner = base_feed(self.quiescent.vb3_v, self.quiescent_base_current, target_v, driven);
+        Ok(at_corner.map(|r4| self.resistor.to_drawn(r4)))
     }
 }
 
-/// One R4 for every study: the largest that any of them needs for its window's upper edges,
-/// or None where one of them has no such R4
+/// The corners and temperatures where the picker holds the base at its window's upper edges
+/// in the harmonic bench, the worst of each temperature
+pub const EDGE_POINTS: [(&str, f64); 5] = [("fast", -40.0), ("hbt_bcs", -40.0), ("typ", 25.0), ("slow", 125.0), ("hbt_wcs", 125.0)];
+
+/// The window's upper edge of a study at one frequency against the harmonic bench with the
+/// core's base held there, each held run in its own folder under `dir`; None where the window
+/// has no upper edge. The choke starts with R4's current less the grid's base current under
+/// drive at the held base, and each run starts from the grid's point there.
+pub fn check_edge(study: &Study, fin_hz: f64, netlist: &Path, feeds: &Path, dir: &Path) -> Result<Option<edge::Check>> {
+    let Some(Window { high_v: Some(edge_v), .. }) = study.window(fin_hz)? else { return Ok(None) };
+    let corner = corners::find(Path::new(corners::LIMITS), &study.corner)?;
+    let bench_body = Path::new(bench::BENCH);
+    let mut count = 0;
+    let check = edge::confirm(edge_v, |base_v| {
+        count += 1;
+        let folder = dir.join(format!("run{count}"));
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+        // ngspice runs inside the folder, so the deck must name its header by a whole path
+        let folder = folder.canonicalize().with_context(|| format!("cannot resolve {}", folder.display()))?;
+        let header = folder.join("header.spice");
+        crate::output::write(&header, &format!("{}.param fin = {fin_hz:e}\n", corner.bench_head(study.temp_c)))?;
+        let point = study.grid_at(fin_hz, base_v)?;
+        let predicted = study.predicted_at(fin_hz, &point)?;
+        let current_a = (study.quiescent.vnb_v - base_v) / study.r4_ohm - point.base_current;
+        let held = bench::Held { base_v, choke_henry: bench::HELD_CHOKE_HENRY, current_a };
+        let run = bench::Point { folder, header, netlist: netlist.to_path_buf(), corner: study.corner.clone(), temp_c: study.temp_c };
+        let report = bench::run_held(&run, fin_hz, bench_body, &predicted, feeds, &held)?;
+        edge::HeldFigure::of(&report, &predicted)
+    })
+    .with_context(|| format!("held-base check of {} at {} C and {} GHz in {}", study.corner, study.temp_c, fin_hz / 1e9, dir.display()))?;
+    Ok(Some(check))
+}
+
+/// One drawn R4 for every study: the largest that any of them needs for its window's upper
+/// edges, or None where one of them has no such R4
 pub fn base_feed_for_every(studies: &[Study], frequencies_hz: &[f64]) -> Result<Option<f64>> {
     let mut largest: Option<f64> = None;
     for study in studies {
@@ -250,6 +331,15 @@ pub fn window_of(grid: &Grid) -> Result<Option<Window>> {
     };
     let low_v = crossings[..below].iter().rev().find(|c| c.1).map(|c| c.0);
     Ok(Some(Window { low_v, high_v, bottom_v, top_v }))
+}
+
+/// The Vce edge of a grid
+pub fn vce_edge_of(grid: &Grid, limit_v: f64) -> Result<Option<f64>> {
+    if grid.points[0].vce_peak_v >= limit_v {
+        return Ok(Some(grid.points[0].base_v));
+    }
+    let crossings = grid.crossings(|p| p.vce_peak_v, limit_v)?;
+    Ok(crossings.into_iter().find(|c| c.1).map(|c| c.0))
 }
 
 /// R4 = (VBq - VB) / (Ib,drive - Ib,q), or None where no positive R4 gives it
@@ -312,14 +402,15 @@ mod tests {
                 amplitude_v: 0.6,
                 rise_k: 10.0,
                 cascode_rise_k: 10.0,
+                vce_peak_v: 1.5,
                 settle_pct: 0.0,
             })
             .collect();
         Grid::new(25e9, points).unwrap()
     }
 
-    /// A study at two frequencies, its grids from `grid_of`, with a quiescent base of 0.9 V
-    /// and 1 uA of quiescent base current
+    /// A study at two frequencies, its grids from `grid_of`, with a quiescent base of 0.9 V,
+    /// 1 uA of quiescent base current and an rppd at 1.2 times its drawn value
     fn study_of(at_25: &[f64], at_28: &[f64], base_scale_28: f64) -> Study {
         let mut high = grid_of(at_28);
         high.fin_hz = 28e9;
@@ -333,6 +424,7 @@ mod tests {
             quiescent: Quiescent { vnb_v: 1.0, vb3_v: 0.9, vce3_v: 1.0, iq_a: 2.5e-3, vb4_v: 1.9 },
             r4_ohm: 100e3,
             quiescent_base_current: 1e-6,
+            resistor: Scale::new(120e3, 100e3, Path::new("run/resistor")).unwrap(),
             grids: vec![grid_of(at_25), high],
         }
     }
@@ -340,13 +432,14 @@ mod tests {
     #[test]
     fn the_band_takes_the_larger_r4_in_either_order() {
         // both windows end at 0.225 V, where the grid's base current is 3.5 uA: R4 = 0.675 V /
-        // 2.5 uA = 270 kOhm at 25 GHz; at 28 GHz the current is scaled by 2 (0.675 V / 6 uA =
-        // 112.5 kOhm, so 25 GHz binds) or by 0.5 (0.675 V / 0.75 uA = 900 kOhm, so 28 GHz binds)
+        // 2.5 uA = 270 kOhm at the corner at 25 GHz; at 28 GHz the current is scaled by 2
+        // (0.675 V / 6 uA = 112.5 kOhm, so 25 GHz binds) or by 0.5 (0.675 V / 0.75 uA = 900
+        // kOhm, so 28 GHz binds). Drawn, over the factor 1.2: 225 and 750 kOhm.
         let levels = [70.0, 90.0, 90.0, 70.0];
         let low_binds = study_of(&levels, &levels, 2.0).base_feed_for_window(&[25e9, 28e9]).unwrap().unwrap();
         let high_binds = study_of(&levels, &levels, 0.5).base_feed_for_window(&[25e9, 28e9]).unwrap().unwrap();
-        assert!((low_binds / 270e3 - 1.0).abs() < 1e-3, "{low_binds}");
-        assert!((high_binds / 900e3 - 1.0).abs() < 1e-3, "{high_binds}");
+        assert!((low_binds / 225e3 - 1.0).abs() < 1e-3, "{low_binds}");
+        assert!((high_binds / 750e3 - 1.0).abs() < 1e-3, "{high_binds}");
         for order in [[25e9, 28e9], [28e9, 25e9]] {
             assert_eq!(study_of(&levels, &levels, 2.0).base_feed_for_window(&order).unwrap(), Some(low_binds));
         }
@@ -356,17 +449,56 @@ mod tests {
 
     #[test]
     fn every_corner_takes_the_largest_r4_in_either_order() {
-        // 270 kOhm for a study whose 28 GHz grid draws twice the current, 900 kOhm for one
-        // that draws half, as in the band's test
+        // 225 kOhm drawn for a study whose 28 GHz grid draws twice the current, 750 kOhm for
+        // one that draws half, as in the band's test
         let levels = [70.0, 90.0, 90.0, 70.0];
         let (hot, cold) = (study_of(&levels, &levels, 2.0), study_of(&levels, &levels, 0.5));
         for pair in [[hot.clone(), cold.clone()], [cold.clone(), hot.clone()]] {
             let r4 = base_feed_for_every(&pair, &[25e9, 28e9]).unwrap().unwrap();
-            assert!((r4 / 900e3 - 1.0).abs() < 1e-3, "{r4}");
+            assert!((r4 / 750e3 - 1.0).abs() < 1e-3, "{r4}");
         }
+        // 270 kOhm at a corner whose rppd is 0.9 of drawn is 300 kOhm drawn, and binds over
+        // 280 kOhm at a corner whose rppd is 1.2 of drawn, 233.3 kOhm drawn
+        let mut low_sheet = study_of(&levels, &levels, 2.0);
+        low_sheet.resistor = Scale::new(90e3, 100e3, Path::new("run/resistor")).unwrap();
+        let mut high_sheet = study_of(&levels, &levels, 2.0);
+        high_sheet.quiescent.vb3_v = 0.925;
+        for pair in [[low_sheet.clone(), high_sheet.clone()], [high_sheet.clone(), low_sheet.clone()]] {
+            let r4 = base_feed_for_every(&pair, &[25e9, 28e9]).unwrap().unwrap();
+            assert!((r4 / 300e3 - 1.0).abs() < 1e-3, "{r4}");
+        }
+        let high_alone = base_feed_for_every(&[high_sheet], &[25e9, 28e9]).unwrap().unwrap();
+        assert!((high_alone / 233.33e3 - 1.0).abs() < 1e-3, "{high_alone}");
         let open = study_of(&levels, &[70.0, 90.0, 90.0], 1.0);
         assert_eq!(base_feed_for_every(&[hot, open], &[25e9, 28e9]).unwrap(), None);
         assert!(base_feed_for_every(&[], &[25e9]).unwrap().is_none());
+    }
+
+    #[test]
+    fn another_r4_lands_from_its_own_mirror_point_and_the_corner_factor() {
+        // the grid's base current is 1e-4 (VB - 0.19) A; 100 kOhm drawn is 120 kOhm at the
+        // corner, so VB = (Vnb + 120e3 1e-4 0.19) / 13 = 0.215 V from Vnb = 0.515 V
+        let study = study_of(&[70.0, 90.0, 90.0, 70.0], &[70.0, 90.0, 90.0, 70.0], 1.0);
+        let at = |vnb_v: f64| Quiescent { vnb_v, vb3_v: 0.9, vce3_v: 1.0, iq_a: 2.5e-3, vb4_v: 1.9 };
+        let operating = Operating {
+            corner: "typ".into(),
+            temp_c: 25.0,
+            r4_ohm: 100e3,
+            sized: at(0.515),
+            drawn: at(0.6),
+            run: PathBuf::from("run"),
+        };
+        let point = study.landing_with(25e9, &operating).unwrap();
+        assert!((point.base_v - 0.215).abs() < 1e-4, "{point:?}");
+        // the drawn cell's NB plays no part
+        let other_drawn = Operating { drawn: at(0.7), ..operating.clone() };
+        assert_eq!(study.landing_with(25e9, &other_drawn).unwrap().base_v, point.base_v);
+        // at the drawn value, 100 kOhm, the base would sit at (0.515 + 1.9) / 11 = 0.2195 V
+        let mut unscaled = study.clone();
+        unscaled.resistor = Scale::new(100e3, 100e3, Path::new("run/resistor")).unwrap();
+        assert!((unscaled.landing_with(25e9, &operating).unwrap().base_v - 0.21955).abs() < 1e-4);
+        let elsewhere = Operating { temp_c: 125.0, ..operating };
+        assert!(study.landing_with(25e9, &elsewhere).is_err());
     }
 
     #[test]
@@ -413,6 +545,48 @@ mod tests {
         let open_below = window_of(&grid_of(&[85.0, 90.0, 60.0])).unwrap().unwrap();
         assert_eq!(open_below.low_v, None);
         assert_eq!(open_below.to_string(), "<0.200 to 0.213");
+    }
+
+    #[test]
+    fn the_vce_edge_is_the_lowest_rise_through_the_limit() {
+        // Vce peaks of 1.9, 1.98, 2.02 and 2.1 V at 0.2 to 0.23 V: 2.0 V at 0.215 V
+        let with_peaks = |peaks: &[f64]| {
+            let mut grid = grid_of(&vec![90.0; peaks.len()]);
+            for (point, peak) in grid.points.iter_mut().zip(peaks) {
+                point.vce_peak_v = *peak;
+            }
+            grid
+        };
+        let edge = vce_edge_of(&with_peaks(&[1.9, 1.98, 2.02, 2.1]), 2.0).unwrap().unwrap();
+        assert!((edge - 0.215).abs() < 1e-6, "{edge}");
+        // just under the limit at the top, and over it at the bottom already
+        assert_eq!(vce_edge_of(&with_peaks(&[1.9, 1.98, 1.999]), 2.0).unwrap(), None);
+        assert_eq!(vce_edge_of(&with_peaks(&[2.001, 2.1]), 2.0).unwrap(), Some(0.2));
+    }
+
+    #[test]
+    fn the_target_takes_the_lower_edge_in_either_order() {
+        // the window's upper edge lies at 0.225 V; a Vce edge at 0.215 V binds, one at
+        // 0.2333 V does not, and a grid under the limit leaves the window's edge
+        let mut study = study_of(&[70.0, 90.0, 90.0, 70.0], &[70.0, 90.0, 90.0, 70.0], 1.0);
+        for (peaks, expected) in [([1.9, 1.98, 2.02, 2.1], 0.215), ([1.9, 1.95, 1.98, 2.01], 0.225), ([1.9, 1.9, 1.9, 1.9], 0.225)] {
+            for (point, peak) in study.grids[0].points.iter_mut().zip(peaks) {
+                point.vce_peak_v = peak;
+            }
+            let target = study.target_edge(25e9, 2.0).unwrap().unwrap();
+            assert!((target - expected).abs() < 1e-6, "{peaks:?}: {target}");
+        }
+        let open = study_of(&[70.0, 90.0, 90.0], &[70.0, 90.0, 90.0], 1.0);
+        assert_eq!(open.target_edge(25e9, 2.0).unwrap(), None);
+    }
+
+    #[test]
+    fn the_slope_is_the_grids() {
+        // 70, 90, 90, 70 % at 10 mV steps: 2000 points a volt rising, then falling
+        let study = study_of(&[70.0, 90.0, 90.0, 70.0], &[70.0, 90.0, 90.0, 70.0], 1.0);
+        assert!((study.opt_slope(25e9, 0.205).unwrap() - 2000.0).abs() < 1e-6);
+        assert!((study.opt_slope(25e9, 0.225).unwrap() + 2000.0).abs() < 1e-6);
+        assert!(study.opt_slope(25e9, 0.2302).is_err());
     }
 
     #[test]

@@ -7,6 +7,7 @@
 //! mean and the rectified base current against the DC base voltage; the self-bias, the picker's
 //! targets and the prediction are read off that grid.
 
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use anyhow::{bail, ensure, Context, Result};
@@ -15,7 +16,8 @@ use num_complex::Complex64;
 use crate::harmonic;
 use crate::sim::bias::{self, Curve};
 use crate::sim::corners::Corner;
-use crate::sim::drive::{Drive, PORT_OHM};
+use crate::sim::drive::PORT_OHM;
+use crate::sim::surroundings::{self, Surroundings};
 use crate::sim::{measure, ngspice, spectrum};
 use crate::solve;
 
@@ -23,19 +25,18 @@ use crate::solve;
 pub const GRID_FIRST_V: f64 = 0.15;
 pub const GRID_LAST_V: f64 = 0.65;
 pub const GRID_STEP_V: f64 = 0.01;
-/// Runs of the grid: the first at the small-signal amplitude, each later one at the amplitude
-/// and rise that the one before gives
+/// Runs of the grid: the first with the hold and rise of the DC law, each later one with the
+/// hold and rise that the one before gives
 pub const PASSES: usize = 3;
-/// Largest change of a copy's source amplitude into the last pass; the passes of this release
-/// moved it by 2 to 4 % into the second and under 0.1 % into the third
-pub const AMPLITUDE_SETTLE_PCT: f64 = 0.5;
+/// Largest change of a copy's base fundamental into the last pass
+pub const FUNDAMENTAL_SETTLE_PCT: f64 = 0.5;
 /// The bench's tank at RFOUT: 150 pH tuned to 3 fin, in parallel with 50 Ohm
 pub const TANK_HENRY: f64 = 150e-12;
 pub const LOAD_OHM: f64 = 50.0;
 /// Samples of one period
 pub const PERIOD_POINTS: usize = 256;
-/// Periods before the two that are kept; the copies have no bias network, so only the
-/// device's own charge has to settle
+/// Periods before the two that are kept. Each copy starts with its base at its DC level and
+/// its hold at the previous pass's current, so only the device's own charge has to settle.
 pub const SETTLE_PERIODS: usize = 4;
 /// Largest change of i3 between the two kept periods
 pub const GRID_SETTLE_PCT: f64 = 0.1;
@@ -78,6 +79,8 @@ pub struct Point {
     pub amplitude_v: f64,
     pub rise_k: f64,
     pub cascode_rise_k: f64,
+    /// Largest Vce of the core and of the cascode
+    pub vce_peak_v: f64,
     /// Change of i3 between the two kept periods, in percent
     pub settle_pct: f64,
 }
@@ -162,6 +165,7 @@ impl Grid {
             amplitude_v: mix(a.amplitude_v, b.amplitude_v),
             rise_k: mix(a.rise_k, b.rise_k),
             cascode_rise_k: mix(a.cascode_rise_k, b.cascode_rise_k),
+            vce_peak_v: mix(a.vce_peak_v, b.vce_peak_v),
             settle_pct: a.settle_pct.max(b.settle_pct),
         })
     }
@@ -253,8 +257,11 @@ pub struct Setup {
     pub cascode: Form,
     /// The cascode's base, from the cell's quiescent point
     pub cascode_base_v: f64,
-    /// Wiring capacitance on the core's base, from the netlist
-    pub base_capacitance_f: f64,
+    /// The port's open-circuit amplitude
+    pub port_v: f64,
+    /// The cell around the core, and the quiescent voltage of each node that it holds
+    pub surroundings: Surroundings,
+    pub held_v: BTreeMap<String, f64>,
     pub feeds: CopyFeeds,
 }
 
@@ -265,11 +272,14 @@ struct CopyNodes {
     cascode_collector: String,
 }
 
-/// One copy of the grid: its source's DC level and amplitude and the two devices' rises
+/// One copy of the grid: the DC level of its base, the current that holds it there and the
+/// two devices' rises
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Copy {
-    pub source_v: f64,
-    pub amplitude_v: f64,
+    pub base_v: f64,
+    /// DC current into the base from the hold, the rectified base current less what the cell's
+    /// own network carries
+    pub hold_a: f64,
     pub rise_k: f64,
     pub cascode_rise_k: f64,
 }
@@ -283,56 +293,69 @@ impl Setup {
         deck
     }
 
-    /// One copy's elements; `source` is the base source's value
-    fn copy_lines(&self, index: usize, source: &str, copy: &Copy, fin_hz: f64) -> (String, CopyNodes) {
-        let mut lines = format!("Vs{index} s{index} 0 {source}\nRs{index} s{index} b{index} {PORT_OHM}\n");
-        if self.base_capacitance_f > 0.0 {
-            lines.push_str(&format!("Cb{index} b{index} 0 {:e}\n", self.base_capacitance_f));
-        }
-        lines.push_str(&format!("Vib{index} b{index} q{index} 0\n"));
+    /// One copy's elements: the port, the cell's network around the core, the hold, the feeds,
+    /// the core and its cascode, and the tank
+    fn copy_lines(&self, index: usize, copy: &Copy, fin_hz: f64) -> Result<(String, CopyNodes)> {
+        let base = surroundings::base_node(index);
+        let collector_node = surroundings::collector_node(index);
+        let output_node = surroundings::output_node(index);
+        let mut lines = format!(
+            "Vs{index} s{index} 0 DC 0 SIN(0 {} {fin_hz:e})\nRs{index} s{index} {} {PORT_OHM}\n",
+            self.port_v,
+            self.surroundings.input_node(index)
+        );
+        lines.push_str(&self.surroundings.lines(index, &self.held_v)?);
+        lines.push_str(&format!("Ihold{index} 0 {base} DC {:e}\nVib{index} {base} q{index} 0\n", copy.hold_a));
         let feeds = &self.feeds;
-        let base = feed_lines(&mut lines, &format!("fb{index}"), &format!("q{index}"), feeds.base);
+        let base_end = feed_lines(&mut lines, &format!("fb{index}"), &format!("q{index}"), feeds.base);
         let emitter = feed_lines(&mut lines, &format!("fe{index}"), "0", feeds.emitter);
-        let collector = feed_lines(&mut lines, &format!("fc{index}"), &format!("c{index}"), feeds.collector);
-        let output = feed_lines(&mut lines, &format!("fo{index}"), &format!("o{index}"), feeds.rfout);
+        let collector = feed_lines(&mut lines, &format!("fc{index}"), &collector_node, feeds.collector);
+        let output = feed_lines(&mut lines, &format!("fo{index}"), &output_node, feeds.rfout);
         lines.push_str(&format!(
-            "XQ{index} {collector} {base} {emitter} 0 npn13G2 Nx={} m={} selft=0 dtemp={}\n",
+            "XQ{index} {collector} {base_end} {emitter} 0 npn13G2 Nx={} m={} selft=0 dtemp={}\n",
             self.core.nx,
             self.core.units(),
             copy.rise_k
         ));
         lines.push_str(&format!(
-            "XK{index} {output} vb4 c{index} 0 npn13G2 Nx={} m={} selft=0 dtemp={}\n",
+            "XK{index} {output} vb4 {collector_node} 0 npn13G2 Nx={} m={} selft=0 dtemp={}\n",
             self.cascode.nx,
             self.cascode.units(),
             copy.cascode_rise_k
         ));
-        let tank_farad = 1.0 / ((6.0 * std::f64::consts::PI * fin_hz).powi(2) * TANK_HENRY);
         lines.push_str(&format!(
-            "L{index} vcc o{index} {TANK_HENRY:e}\nC{index} vcc o{index} {tank_farad:e}\nR{index} vcc o{index} {LOAD_OHM}\n"
+            "L{index} vcc {output_node} {TANK_HENRY:e}\nC{index} vcc {output_node} {:e}\nR{index} vcc {output_node} {LOAD_OHM}\n",
+            tank_farad(fin_hz)
         ));
-        (lines, CopyNodes { core_collector: collector, core_emitter: emitter, cascode_collector: output })
+        Ok((lines, CopyNodes { core_collector: collector, core_emitter: emitter, cascode_collector: output }))
     }
 
-    /// The transient of the grid's copies
-    pub fn grid_deck(&self, fin_hz: f64, copies: &[Copy]) -> String {
-        let mut deck = self.head("the core and its cascode under drive, one copy a base voltage");
+    /// The transient of the grid's copies, each started with its base at its DC level
+    pub fn grid_deck(&self, fin_hz: f64, copies: &[Copy]) -> Result<String> {
+        let mut deck = self.head("the core and its cascode under drive in the cell's network, one copy a base voltage");
         let mut vectors = Vec::new();
         let mut measured = Vec::new();
+        let mut starts = Vec::new();
         for (index, copy) in copies.iter().enumerate() {
-            let source = format!("DC 0 SIN({} {} {fin_hz:e})", copy.source_v, copy.amplitude_v);
-            let (lines, nodes) = self.copy_lines(index, &source, copy, fin_hz);
+            let (lines, nodes) = self.copy_lines(index, copy, fin_hz)?;
             deck.push_str(&lines);
-            let mut saved = format!("@q.xq{index}.qnpn13g2[ic] i(vib{index}) v(b{index}) v(c{index})");
+            let base = surroundings::base_node(index);
+            let collector = surroundings::collector_node(index);
+            let mut saved = format!("@q.xq{index}.qnpn13g2[ic] i(vib{index}) v({base}) v({collector})");
             for node in [&nodes.core_collector, &nodes.core_emitter, &nodes.cascode_collector] {
-                if node != "0" && *node != format!("c{index}") {
+                if node != "0" && *node != collector {
                     saved.push_str(&format!(" v({node})"));
                 }
             }
+            for node in &self.surroundings.held {
+                saved.push_str(&format!(" i({})", surroundings::held_source(node, index)));
+            }
             deck.push_str(&format!(".save {saved}\n"));
-            vectors.push(format!("ic{index} ib{index} vb{index} vcore{index} vcascode{index}"));
+            starts.push(format!("v({base})={}", copy.base_v));
+            vectors.push(format!("ic{index} ib{index} vb{index} vcore{index} vcascode{index} hold{index}"));
             measured.push(nodes);
         }
+        deck.push_str(&format!(".ic {}\n", starts.join(" ")));
         let period = 1.0 / fin_hz;
         let step = period / PERIOD_POINTS as f64;
         deck.push_str(".control\nset num_threads = 1\n");
@@ -342,34 +365,27 @@ impl Setup {
             SETTLE_PERIODS as f64 * period
         ));
         for (index, nodes) in measured.iter().enumerate() {
+            let collector = surroundings::collector_node(index);
+            let hold = match self.surroundings.held_current(index) {
+                Some(held) => format!("i(vib{index}) - ({held})"),
+                None => format!("i(vib{index})"),
+            };
             deck.push_str(&format!(
-                "let ic{index} = @q.xq{index}.qnpn13g2[ic]\nlet ib{index} = i(vib{index})\nlet vb{index} = v(b{index})\n\
-                 let vcore{index} = {}\nlet vcascode{index} = {}\n",
+                "let ic{index} = @q.xq{index}.qnpn13g2[ic]\nlet ib{index} = i(vib{index})\nlet vb{index} = v({})\n\
+                 let vcore{index} = {}\nlet vcascode{index} = {}\nlet hold{index} = {hold}\n",
+                surroundings::base_node(index),
                 between(&nodes.core_collector, &nodes.core_emitter),
-                between(&nodes.cascode_collector, &format!("c{index}"))
+                between(&nodes.cascode_collector, &collector)
             ));
         }
         deck.push_str(&format!("wrdata {GRID_FILE} {}\n.endc\n.end\n", vectors.join(" ")));
-        deck
+        Ok(deck)
     }
+}
 
-    /// The AC deck of one copy at the quiescent base, for the core's small-signal input
-    /// admittance at each frequency
-    pub fn admittance_deck(&self, quiescent: &Copy, frequencies_hz: &[f64]) -> String {
-        let mut deck = self.head("the core and its cascode, small-signal input admittance");
-        let source = format!("DC {} AC 1", quiescent.source_v);
-        deck.push_str(&self.copy_lines(0, &source, quiescent, frequencies_hz[0]).0);
-        deck.push_str(".control\nset num_threads = 1\n");
-        for (index, frequency) in frequencies_hz.iter().enumerate() {
-            let redirect = if index == 0 { ">" } else { ">>" };
-            deck.push_str(&format!(
-                "ac lin 1 {frequency:e} {frequency:e}\nlet y_re_{index} = real(i(vib0) / v(b0))\n\
-                 let y_im_{index} = imag(i(vib0) / v(b0))\nprint y_re_{index} y_im_{index} {redirect} admittance.txt\n"
-            ));
-        }
-        deck.push_str(".endc\n.end\n");
-        deck
-    }
+/// The tank's capacitance, 150 pH tuned to 3 fin
+pub fn tank_farad(fin_hz: f64) -> f64 {
+    1.0 / ((6.0 * std::f64::consts::PI * fin_hz).powi(2) * TANK_HENRY)
 }
 
 /// One copy's kept periods
@@ -380,11 +396,14 @@ pub struct CopyFigures {
     pub mean: f64,
     pub base_current: f64,
     pub base_v: f64,
-    /// Fundamentals of the base voltage and the base current
+    /// Fundamental of the base voltage
     pub base_phasor: Complex64,
-    pub current_phasor: Complex64,
+    /// The hold's current that keeps the base where it is
+    pub hold_a: f64,
     pub core_watts: f64,
     pub cascode_watts: f64,
+    /// Largest Vce of the core and of the cascode
+    pub vce_peak_v: f64,
     pub settle_pct: f64,
 }
 
@@ -393,105 +412,84 @@ fn phasor(spectrum: &spectrum::Spectrum, order: usize) -> Result<Complex64> {
     Ok(Complex64::from_polar(harmonic.magnitude, harmonic.phase_rad))
 }
 
-/// The figures of one copy from its traces over two periods: ic, ib, vb and the Vce of the
-/// core and of the cascode. The
-/// figures are those of the second period, and i3's change from the first is kept.
-pub fn copy_figures(time: &[f64], traces: &[&[f64]; 5], fin_hz: f64) -> Result<CopyFigures> {
-    let [ic, ib, vb, core_vce, cascode_vce] = *traces;
+/// Traces of one copy
+pub const TRACES: usize = 6;
+
+/// The figures of one copy from its traces over two periods: ic, ib, vb, the Vce of the core
+/// and of the cascode, and the base current less the cell network's DC. The figures are those
+/// of the second period, and i3's change from the first is kept.
+pub fn copy_figures(time: &[f64], traces: &[&[f64]; TRACES], fin_hz: f64) -> Result<CopyFigures> {
+    let [ic, ib, vb, core_vce, cascode_vce, hold] = *traces;
     let half = time.len() / 2;
     let first = spectrum::coherent_dft(&time[..=half], &ic[..=half], fin_hz, 3).context("first period")?;
     let second = spectrum::coherent_dft(&time[half..], &ic[half..], fin_hz, 3).context("second period")?;
     let (i3_first, i3) = (first.harmonic(3)?.magnitude, second.harmonic(3)?.magnitude);
     ensure!(i3 > 0.0 && i3_first > 0.0, "no third harmonic");
     let base = spectrum::coherent_dft(&time[half..], &vb[half..], fin_hz, 1)?;
-    let current = spectrum::coherent_dft(&time[half..], &ib[half..], fin_hz, 1)?;
     let samples = time.len() - half - 1;
-    let mean_of = |f: &dyn Fn(usize) -> f64| (half..half + samples).map(f).sum::<f64>() / samples as f64;
+    let kept = half..half + samples;
+    let mean_of = |f: &dyn Fn(usize) -> f64| kept.clone().map(f).sum::<f64>() / samples as f64;
+    let vce_peak_v = kept.clone().map(|k| core_vce[k].max(cascode_vce[k])).fold(f64::NEG_INFINITY, f64::max);
     Ok(CopyFigures {
         i3,
         peak: second.peak,
         mean: second.harmonic(0)?.magnitude,
-        base_current: current.harmonic(0)?.magnitude,
+        base_current: mean_of(&|k| ib[k]),
         base_v: base.harmonic(0)?.magnitude,
         base_phasor: phasor(&base, 1)?,
-        current_phasor: phasor(&current, 1)?,
+        hold_a: mean_of(&|k| hold[k]),
         core_watts: mean_of(&|k| core_vce[k] * ic[k]),
         cascode_watts: mean_of(&|k| cascode_vce[k] * ic[k]),
+        vce_peak_v,
         settle_pct: 100.0 * (i3 / i3_first - 1.0).abs(),
     })
 }
 
 /// Runs the grid's copies in `dir` and reads each
 pub fn run_grid(dir: &Path, setup: &Setup, fin_hz: f64, copies: &[Copy]) -> Result<Vec<CopyFigures>> {
-    ngspice::run_deck(dir, &setup.grid_deck(fin_hz, copies))?;
+    ngspice::run_deck(dir, &setup.grid_deck(fin_hz, copies)?)?;
     let data = ngspice::read_wrdata(&dir.join(GRID_FILE))?;
-    ensure!(data.traces.len() == 5 * copies.len(), "the grid wrote {} traces for {} copies", data.traces.len(), copies.len());
+    ensure!(
+        data.traces.len() == TRACES * copies.len(),
+        "the grid wrote {} traces for {} copies",
+        data.traces.len(),
+        copies.len()
+    );
     copies
         .iter()
         .enumerate()
         .map(|(index, copy)| {
-            let t = &data.traces[5 * index..5 * index + 5];
-            copy_figures(&data.scale, &[&t[0], &t[1], &t[2], &t[3], &t[4]], fin_hz)
-                .with_context(|| format!("copy at {:.3} V in {}", copy.source_v, dir.display()))
+            let t = &data.traces[TRACES * index..TRACES * (index + 1)];
+            copy_figures(&data.scale, &[&t[0], &t[1], &t[2], &t[3], &t[4], &t[5]], fin_hz)
+                .with_context(|| format!("copy at {:.3} V in {}", copy.base_v, dir.display()))
         })
         .collect()
 }
 
-/// The cell's input seen from the core's base at one frequency: a Thevenin source and
-/// impedance, from the drive's division and base impedance with the core's small-signal
-/// admittance taken out
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Source {
-    pub voltage: Complex64,
-    pub impedance: Complex64,
-}
-
-impl Source {
-    pub fn new(drive: &Drive, core_admittance: Complex64) -> Result<Source> {
-        let total = drive.base_impedance;
-        ensure!(total.norm() > 0.0, "no impedance at the base");
-        let rest = total.inv() - core_admittance;
-        ensure!(rest.norm() > 0.0, "the base sees nothing but the core");
-        let impedance = rest.inv();
-        let small_signal = drive.division * drive.open_circuit_v;
-        Ok(Source { voltage: small_signal / total * impedance, impedance })
-    }
-
-    /// The base's fundamental against a core of input admittance `core`
-    pub fn base(&self, core: Complex64) -> Complex64 {
-        self.voltage / (1.0 + self.impedance * core)
-    }
-}
-
-/// The source amplitude of a copy that puts `base` on its base against a core of input
-/// admittance `core`, through the port's resistance and the base's wiring capacitance
-pub fn copy_amplitude(base: Complex64, core: Complex64, base_capacitance_f: f64, fin_hz: f64) -> f64 {
-    let wiring = Complex64::new(0.0, 2.0 * std::f64::consts::PI * fin_hz * base_capacitance_f);
-    (base * (1.0 + PORT_OHM * (core + wiring))).norm()
-}
-
-/// The grid at one frequency after its passes, each copy at the amplitude and rises that the
-/// pass before it gave
-pub fn settled_grid(dir: &Path, setup: &Setup, drive: &Drive, core_admittance: Complex64, curve: &Curve, quiescent_vce: f64) -> Result<Grid> {
-    let fin_hz = drive.frequency_hz;
-    let source = Source::new(drive, core_admittance)?;
-    let first_amplitude = copy_amplitude(source.base(core_admittance), core_admittance, setup.base_capacitance_f, fin_hz);
+/// The grid at one frequency after its passes. The first pass starts each copy's hold and
+/// rises from the DC law at the small-signal base amplitude, each later one from the pass
+/// before it.
+pub fn settled_grid(dir: &Path, setup: &Setup, fin_hz: f64, amplitude_v: f64, curve: &Curve, quiescent_vce: f64) -> Result<Grid> {
     let cascode_vce = setup.corner.vdd - quiescent_vce;
     let mut copies = Vec::new();
     for base_v in grid_voltages() {
-        let mean = curve.average_collector_current(base_v, drive.base_amplitude_v())?;
+        let mean = curve.average_collector_current(base_v, amplitude_v)?;
         copies.push(Copy {
-            source_v: base_v,
-            amplitude_v: first_amplitude,
+            base_v,
+            hold_a: curve.average_base_current(base_v, amplitude_v)?,
             rise_k: setup.core.rise_k(quiescent_vce * mean),
             cascode_rise_k: setup.cascode.rise_k(cascode_vce * mean),
         });
     }
     let mut change = f64::INFINITY;
+    let mut before: Option<Vec<CopyFigures>> = None;
     for pass in 0..PASSES {
         let figures = run_grid(&dir.join(format!("pass{pass}")), setup, fin_hz, &copies)?;
+        if let Some(before) = &before {
+            change = fundamental_change_pct(before, &figures).with_context(|| format!("grid in {}", dir.display()))?;
+        }
         if pass + 1 == PASSES {
-            amplitude_settled(change).with_context(|| format!("grid in {}", dir.display()))?;
+            fundamental_settled(change).with_context(|| format!("grid in {}", dir.display()))?;
             let points = figures
                 .iter()
                 .zip(&copies)
@@ -504,48 +502,57 @@ pub fn settled_grid(dir: &Path, setup: &Setup, drive: &Drive, core_admittance: C
                     amplitude_v: f.base_phasor.norm(),
                     rise_k: c.rise_k,
                     cascode_rise_k: c.cascode_rise_k,
+                    vce_peak_v: f.vce_peak_v,
                     settle_pct: f.settle_pct,
                 })
                 .collect();
             return Grid::new(fin_hz, points).with_context(|| format!("grid in {}", dir.display()));
         }
-        change = 0.0;
-        let largest = figures.iter().map(|f| f.i3).fold(0.0, f64::max);
         for (copy, f) in copies.iter_mut().zip(&figures) {
-            let admittance = f.current_phasor / f.base_phasor;
-            let amplitude = copy_amplitude(source.base(admittance), admittance, setup.base_capacitance_f, fin_hz);
-            if f.i3 >= GRID_FLOOR * largest {
-                change = change.max(100.0 * (amplitude / copy.amplitude_v - 1.0).abs());
-            }
-            copy.amplitude_v = amplitude;
+            copy.hold_a = f.hold_a;
             copy.rise_k = setup.core.rise_k(f.core_watts);
             copy.cascode_rise_k = setup.cascode.rise_k(f.cascode_watts);
         }
+        before = Some(figures);
     }
     bail!("the grid ran no pass")
 }
 
-/// Fails where a copy's amplitude moved more than AMPLITUDE_SETTLE_PCT into the last pass
-pub fn amplitude_settled(change_pct: f64) -> Result<()> {
-    ensure!(
-        change_pct <= AMPLITUDE_SETTLE_PCT,
-        "a copy's amplitude moved {change_pct:.3} % into the last pass, above {AMPLITUDE_SETTLE_PCT} %"
-    );
-    Ok(())
+/// The largest change of the base fundamental against the base DC between two passes, over
+/// the copies whose i3 is above the grid's floor in the later one. A copy's base DC moves
+/// between passes with its hold, so the earlier pass is read at the later one's base DC,
+/// linearly between its copies and along its end copies beyond them.
+pub fn fundamental_change_pct(before: &[CopyFigures], after: &[CopyFigures]) -> Result<f64> {
+    ensure!(before.len() >= 2, "a pass of {} copies", before.len());
+    ensure!(before.windows(2).all(|w| w[1].base_v > w[0].base_v), "the base DC of the earlier pass does not rise from copy to copy");
+    let largest = after.iter().map(|f| f.i3).fold(0.0, f64::max);
+    let mut change: f64 = 0.0;
+    for copy in after.iter().filter(|a| a.i3 >= GRID_FLOOR * largest) {
+        let index = before.partition_point(|b| b.base_v <= copy.base_v).clamp(1, before.len() - 1);
+        let (low, high) = (&before[index - 1], &before[index]);
+        let t = (copy.base_v - low.base_v) / (high.base_v - low.base_v);
+        let earlier = low.base_phasor.norm() + t * (high.base_phasor.norm() - low.base_phasor.norm());
+        change = change.max(100.0 * (copy.base_phasor.norm() / earlier - 1.0).abs());
+    }
+    Ok(change)
 }
 
-/// Runs the admittance deck in `dir` and reads the core's input admittance at each frequency
-pub fn measure_admittance(dir: &Path, setup: &Setup, quiescent: &Copy, frequencies_hz: &[f64]) -> Result<Vec<Complex64>> {
-    ngspice::run_deck(dir, &setup.admittance_deck(quiescent, frequencies_hz))?;
-    let values = ngspice::read_values(&dir.join("admittance.txt"))?;
-    (0..frequencies_hz.len())
-        .map(|index| Ok(Complex64::new(values.get(&format!("y_re_{index}"))?, values.get(&format!("y_im_{index}"))?)))
-        .collect()
+/// Fails where a copy's base fundamental moved more than FUNDAMENTAL_SETTLE_PCT into the
+/// last pass
+pub fn fundamental_settled(change_pct: f64) -> Result<()> {
+    ensure!(
+        change_pct <= FUNDAMENTAL_SETTLE_PCT,
+        "a copy's base fundamental moved {change_pct:.3} % into the last pass, above {FUNDAMENTAL_SETTLE_PCT} %"
+    );
+    Ok(())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const LOWEST_OPTIMUM_V: f64 = 0.1857;
+    const HIGHEST_EDGE_V: f64 = 0.517;
 
     const FIN: f64 = 25e9;
 
@@ -575,6 +582,7 @@ mod tests {
                     amplitude_v: amplitude,
                     rise_k: 0.0,
                     cascode_rise_k: 0.0,
+                    vce_peak_v: 1.5,
                     settle_pct: 0.0,
                 }
             })
@@ -603,6 +611,7 @@ mod tests {
             amplitude_v: 0.6,
             rise_k: 0.0,
             cascode_rise_k: 0.0,
+            vce_peak_v: 1.5,
             settle_pct: 0.0,
         };
         assert!((point.angle_deg() - 60.0).abs() < 1e-9);
@@ -611,23 +620,27 @@ mod tests {
 
     #[test]
     fn one_copy_reads_the_bessel_harmonics_of_an_exponential() {
-        // at A/Vt = 8, I3/Imax = 2 I3(8) / exp(8) = 0.15839, mean/peak = I0(8) / exp(8) =
-        // 0.14343 and I1/I0 = 2 I1(8) / I0(8) = 1.8706; the base current is 1 % of the
-        // collector's and leads the base voltage by a quarter turn of its own fundamental
+        // at A/Vt = 8, I3/Imax = 2 I3(8) / exp(8) = 0.15839 and mean/peak = I0(8) / exp(8) =
+        // 0.14343; the base current is 1 % of the collector's and the network carries 0.2 uA of it
         let time = times(2);
         let ic: Vec<f64> = time.iter().map(|t| exponential(0.45, 0.2, *t)).collect();
         let ib: Vec<f64> = time.iter().map(|t| 0.01 * exponential(0.45, 0.2, *t)).collect();
+        let hold: Vec<f64> = ib.iter().map(|i| i - 0.2e-6).collect();
         let vb: Vec<f64> = time.iter().map(|t| 0.45 + 0.2 * (2.0 * std::f64::consts::PI * FIN * t).cos()).collect();
         let core_vce = vec![1.0; time.len()];
-        let cascode_vce = vec![1.5; time.len()];
-        let f = copy_figures(&time, &[&ic, &ib, &vb, &core_vce, &cascode_vce], FIN).unwrap();
+        // the cascode's Vce peaks at 2.1 V once in the kept period and at 2.4 V in the first
+        let mut cascode_vce = vec![1.5; time.len()];
+        cascode_vce[PERIOD_POINTS + 40] = 2.1;
+        cascode_vce[40] = 2.4;
+        let f = copy_figures(&time, &[&ic, &ib, &vb, &core_vce, &cascode_vce, &hold], FIN).unwrap();
         assert!((f.i3 / f.peak / 0.15839 - 1.0).abs() < 2e-3, "{}", f.i3 / f.peak);
         assert!((f.mean / f.peak / 0.14343 - 1.0).abs() < 2e-3, "{}", f.mean / f.peak);
         assert!((f.base_current / f.mean - 0.01).abs() < 1e-9);
-        assert!((f.current_phasor.norm() / (0.01 * f.mean) / 1.8706 - 1.0).abs() < 2e-3);
+        assert!((f.base_current - f.hold_a - 0.2e-6).abs() < 1e-12);
         assert!((f.base_v - 0.45).abs() < 1e-9 && (f.base_phasor.norm() - 0.2).abs() < 1e-9);
-        // Vce of 1 V on the core and 1.5 V on the cascode
-        assert!((f.core_watts / f.mean - 1.0).abs() < 1e-3 && (f.cascode_watts / f.mean - 1.5).abs() < 1e-3);
+        // Vce of 1 V on the core and 1.5 V on the cascode, and the peak of the kept period
+        assert!((f.core_watts / f.mean - 1.0).abs() < 1e-3 && (f.cascode_watts / f.mean - 1.5).abs() < 2e-3);
+        assert_eq!(f.vce_peak_v, 2.1);
         assert!(f.settle_pct < 1e-6);
     }
 
@@ -638,7 +651,7 @@ mod tests {
         let pulse = |t: f64, grow: f64| (1.0 + grow * t * FIN) * ((2.0 * std::f64::consts::PI * FIN * t).cos() - 0.5).max(0.0);
         let flat = vec![1e-5; time.len()];
         let steady: Vec<f64> = time.iter().map(|t| pulse(*t, 0.0)).collect();
-        let traces = |ic: &[f64]| copy_figures(&time, &[ic, &flat, &flat, &flat, &flat], FIN);
+        let traces = |ic: &[f64]| copy_figures(&time, &[ic, &flat, &flat, &flat, &flat, &flat], FIN);
         assert!(traces(&steady).unwrap().settle_pct < 1e-6);
         let growing: Vec<f64> = time.iter().map(|t| pulse(*t, 0.002)).collect();
         let change = traces(&growing).unwrap().settle_pct;
@@ -694,63 +707,104 @@ mod tests {
     }
 
     #[test]
-    fn amplitude_passes_settle_just_inside_the_limit() {
-        assert!(amplitude_settled(0.499).is_ok());
-        assert!(amplitude_settled(0.501).is_err());
-        assert!(amplitude_settled(f64::NAN).is_err());
+    fn passes_settle_just_inside_the_limit() {
+        assert!(fundamental_settled(0.499).is_ok());
+        assert!(fundamental_settled(0.501).is_err());
+        assert!(fundamental_settled(f64::NAN).is_err());
+    }
+
+    fn figures(i3: f64, base_v: f64, fundamental: f64) -> CopyFigures {
+        CopyFigures {
+            i3,
+            peak: 10.0 * i3,
+            mean: i3,
+            base_current: 1e-6,
+            base_v,
+            base_phasor: Complex64::new(fundamental, 0.0),
+            hold_a: 1e-6,
+            core_watts: 1e-3,
+            cascode_watts: 1e-3,
+            vce_peak_v: 1.5,
+            settle_pct: 0.0,
+        }
     }
 
     #[test]
-    fn the_source_gives_back_the_small_signal_division() {
-        // with the core at its small-signal admittance the base must read the AC division
-        let drive = Drive {
-            frequency_hz: FIN,
-            open_circuit_v: 0.796,
-            division: Complex64::new(0.70, -0.32),
-            input_impedance: Complex64::new(40.0, -20.0),
-            base_impedance: Complex64::new(32.0, -24.4),
-        };
-        let core = Complex64::new(0.012, 0.018);
-        let source = Source::new(&drive, core).unwrap();
-        let base = source.base(core);
-        assert!((base - drive.division * 0.796).norm() < 1e-12, "{base}");
-        // a core that takes less current lets the base swing further
-        assert!(source.base(core * 0.8).norm() > base.norm());
-        // through 50 Ohm alone the source must be |1 + 50 Y| times the base
-        let amplitude = copy_amplitude(Complex64::new(0.5, 0.0), core, 0.0, FIN);
-        assert!((amplitude - 0.5 * (Complex64::new(1.0, 0.0) + 50.0 * core).norm()).abs() < 1e-12);
-        assert!(copy_amplitude(Complex64::new(0.5, 0.0), core, 10e-15, FIN) != amplitude);
+    fn the_largest_change_above_the_floor_counts() {
+        // the earlier pass falls from 0.62 to 0.60 V of fundamental over 0.40 to 0.42 V of base
+        let before = [figures(1.0, 0.40, 0.62), figures(1.0, 0.41, 0.61), figures(1.0, 0.42, 0.60)];
+        // read at 0.405 V it gives 0.615 V, so 0.61746 V is 0.4 % up; at 0.415 V it gives 0.605
+        // V, so 0.59895 V is 1 % down; a copy under the floor moves 50 % and is left out
+        let after = [figures(1.0, 0.405, 0.61746), figures(1.0, 0.415, 0.59895), figures(0.001, 0.418, 0.9)];
+        let change = fundamental_change_pct(&before, &after).unwrap();
+        assert!((change - 1.0).abs() < 1e-6, "{change}");
+        let swapped = [after[1], after[0], after[2]];
+        assert!((fundamental_change_pct(&before, &swapped).unwrap() - 1.0).abs() < 1e-6);
+        assert!(fundamental_settled(change).is_err());
+        // a copy whose base DC moved with the fundamental along the earlier pass has not moved
+        let along = [figures(1.0, 0.4133, 0.6067)];
+        assert!(fundamental_change_pct(&before, &along).unwrap() < 1e-9);
+        // beyond the end copies the end segment carries on
+        let beyond = [figures(1.0, 0.43, 0.59)];
+        assert!(fundamental_change_pct(&before, &beyond).unwrap() < 1e-9);
+        // an earlier pass whose base DC does not rise fails
+        let garbled = [figures(1.0, 0.41, 0.61), figures(1.0, 0.40, 0.62)];
+        assert!(fundamental_change_pct(&garbled, &after).is_err());
     }
 
-    #[test]
-    fn grid_deck_holds_each_copy_at_its_rise() {
+    fn typ_setup() -> Setup {
         let typ = Corner { name: "typ".into(), process: "tt".into(), vdd: 2.5, temp: 25.0, hbt: None, res: None, cap: None };
-        let setup = Setup {
+        let cell = ".subckt hh_tripler VCC VSS RFIN RFOUT\nXQ3 c3 b3 VSS VSS npn13g2 nx=1 m=4\n\
+            XQ4 RFOUT vb4 c3 VSS npn13g2 nx=4\nXCIN b3 RFIN cap_cmim l=18u w=18u\nXR4 b3 nb VSS rppd l=27u w=0.5u\n\
+            Cw0 b3 VSS 11f\n.ends\n";
+        let core = crate::tripler::probes::find_core(cell).unwrap();
+        let feeds = crate::tripler::extraction::Feeds {
+            extracted: String::new(),
+            drawing: String::new(),
+            fingerprint: String::new(),
+            split: vec![],
+            element: vec![],
+        };
+        Setup {
             corner: typ,
             temp_c: -40.0,
             core: Form { nx: 4, m: 1, devices: 1 },
             cascode: Form { nx: 4, m: 1, devices: 1 },
             cascode_base_v: 1.92,
-            base_capacitance_f: 11e-15,
+            port_v: 0.7962,
+            surroundings: Surroundings::new(cell, &core, &feeds).unwrap(),
+            held_v: BTreeMap::from([("nb".to_string(), 1.05)]),
             feeds: CopyFeeds::default(),
-        };
+        }
+    }
+
+    #[test]
+    fn grid_deck_holds_each_copy_at_its_rise() {
+        let setup = typ_setup();
         let copies = [
-            Copy { source_v: 0.3, amplitude_v: 0.6, rise_k: 10.0, cascode_rise_k: 12.0 },
-            Copy { source_v: 0.35, amplitude_v: 0.61, rise_k: 12.5, cascode_rise_k: 14.0 },
+            Copy { base_v: 0.3, hold_a: 1e-6, rise_k: 10.0, cascode_rise_k: 12.0 },
+            Copy { base_v: 0.35, hold_a: -2e-6, rise_k: 12.5, cascode_rise_k: 14.0 },
         ];
-        let deck = setup.grid_deck(25e9, &copies);
-        assert!(deck.contains(".temp -40\nVcc vcc 0 2.5\nVb4 vb4 0 1.92\n"), "{deck}");
-        assert!(deck.contains("Vs1 s1 0 DC 0 SIN(0.35 0.61 2.5e10)\nRs1 s1 b1 50\nCb1 b1 0 1.1e-14\nVib1 b1 q1 0\n"), "{deck}");
-        assert!(deck.contains("XQ1 c1 q1 0 0 npn13G2 Nx=4 m=1 selft=0 dtemp=12.5\nXK1 o1 vb4 c1 0 npn13G2 Nx=4 m=1 selft=0 dtemp=14\n"), "{deck}");
-        assert!(deck.contains("wrdata grid.txt ic0 ib0 vb0 vcore0 vcascode0 ic1 ib1 vb1 vcore1 vcascode1\n"), "{deck}");
-        assert!(deck.contains("let vcore1 = v(c1)\nlet vcascode1 = v(o1) - v(c1)\n"), "{deck}");
+        let deck = setup.grid_deck(25e9, &copies).unwrap();
+        for line in [
+            ".temp -40\nVcc vcc 0 2.5\nVb4 vb4 0 1.92\n",
+            "Vs1 s1 0 DC 0 SIN(0 0.7962 2.5e10)\nRs1 s1 rfin_1 50\nVheld1_nb held1_nb 0 1.05\n",
+            "XCIN_1 b1 rfin_1 cap_cmim l=18u w=18u\nXR4_1 b1 held1_nb 0 rppd l=27u w=0.5u\nCw0_1 b1 0 11f\n",
+            "Ihold1 0 b1 DC -2e-6\nVib1 b1 q1 0\n",
+            "XQ1 c1 q1 0 0 npn13G2 Nx=4 m=1 selft=0 dtemp=12.5\nXK1 o1 vb4 c1 0 npn13G2 Nx=4 m=1 selft=0 dtemp=14\n",
+            ".ic v(b0)=0.3 v(b1)=0.35\n",
+            "wrdata grid.txt ic0 ib0 vb0 vcore0 vcascode0 hold0 ic1 ib1 vb1 vcore1 vcascode1 hold1\n",
+            "let vcore1 = v(c1)\nlet vcascode1 = v(o1) - v(c1)\nlet hold1 = i(vib1) - (- i(vheld1_nb))\n",
+        ] {
+            assert!(deck.contains(line), "{line} in {deck}");
+        }
         // with feeds, each in series at its terminal and the Vce taken at the devices
         let wire = |ohm: f64, henry: f64| Wire { ohm, henry };
         let fed = Setup {
             feeds: CopyFeeds { base: wire(0.73, 4.4e-12), collector: wire(0.78, 3.4e-12), emitter: wire(0.1, 0.0), rfout: wire(0.19, 1.3e-12) },
             ..setup
         };
-        let deck = fed.grid_deck(25e9, &copies[..1]);
+        let deck = fed.grid_deck(25e9, &copies[..1]).unwrap();
         for line in [
             "Rfb0 q0 fb0r 7.3e-1\nLfb0 fb0r fb0l 4.4e-12\n",
             "Rfe0 0 fe0r 1e-1\n",
@@ -762,6 +816,30 @@ mod tests {
         ] {
             assert!(deck.contains(line), "{line} in {deck}");
         }
+        // a held node without its quiescent voltage fails
+        let mut bare = typ_setup();
+        bare.held_v.clear();
+        assert!(bare.grid_deck(25e9, &copies).is_err());
+    }
+
+    #[test]
+    fn the_tank_resonates_at_three_fin() {
+        // 150 pH at 75 GHz: C = 1 / ((2 pi 75e9)^2 150e-12) = 30.02 fF, written into the deck
+        assert!((tank_farad(25e9) / 30.02e-15 - 1.0).abs() < 1e-3, "{}", tank_farad(25e9));
+        let deck = typ_setup().grid_deck(25e9, &[Copy { base_v: 0.3, hold_a: 0.0, rise_k: 0.0, cascode_rise_k: 0.0 }]).unwrap();
+        let line = deck.lines().find(|l| l.starts_with("C0 vcc o0 ")).unwrap();
+        let farad: f64 = line.split_whitespace().last().unwrap().parse().unwrap();
+        assert!((farad / 30.02e-15 - 1.0).abs() < 1e-3, "{line}");
+    }
+
+    #[test]
+    fn the_grid_spans_every_picked_optimum_angle() {
+        // The lowest base for the optimum angle that `hone-harmonic pick` found on this
+        // release must lie inside the grid, and the highest upper edge of the window must have
+        // ten levels above it.
+        let levels = grid_voltages();
+        assert!(levels[0] < LOWEST_OPTIMUM_V, "{:?}", &levels[..2]);
+        assert!(levels.iter().filter(|v| **v > HIGHEST_EDGE_V).count() >= 10);
     }
 
     #[test]

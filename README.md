@@ -44,7 +44,7 @@ cargo's own count, and the picker's ngspice runs most of the rest. With a HOME o
 | build/extracted/hh_tripler.spice | `signoff extract -D own=`: Magic's extraction, capacitance only, with the core's units merged |
 | build/feeds/hh_tripler.spice, build/feeds/hh_tripler.toml | `hone-harmonic extract`: the cell's own extraction, which sign-off simulates, with the core's units apart and the drawn resistance of each RF feed, and the list of inserted elements with their estimated inductance |
 | build/signoff/tripler.sim.op/ | `signoff sim`: the op bench on the own extraction |
-| build/predict/prediction.toml and its runs | `hone-harmonic pick`: the picked bias, the prediction and the driven start of the harmonic bench |
+| build/predict/prediction.toml and its runs | `hone-harmonic pick`: the picked bias, the prediction and the driven start of the harmonic bench, and in build/predict/held the harmonic bench with the core's base held at the picked upper edges |
 
 Each step ends with a line `wrote PATH`. When all is well, the op bench prints two lines
 `row iq, met: 2.526806 mA (at least 2.25, at most 2.75) at typ` and `row vce_quiescent, met:
@@ -71,8 +71,8 @@ The tool's commands are `hone-harmonic size`, `netlist` (with `--form lvs` for t
 view), `layout`, `lef`, `wires` (the drawn resistance and estimated inductance of the RF
 feeds, as a table), `extract` (the own extraction, and with `--at-budget` a copy with every
 feed at its budget at the kit's high values), `angle` (the third-harmonic table and the optimum conduction angle),
-`drive` (the base amplitude from an AC run of the cell), `pick` (the base bias under drive and
-the prediction of the harmonic bench), `convergence` (the bench's convergence record), `bench
+`drive` (the base amplitude from an AC run of the cell), `pick` (the base bias under drive, its upper edges held in the harmonic bench, and
+the prediction of the bench), `convergence` (the bench's convergence record), `bench
 op`, `bench harmonic` and `bench wires` (the three command benches as sign-off runs them; the
 wires bench checks that build/gds/hh_tripler.gds is its drawing) and `measure harmonic FOLDER`
 (the harmonic bench's post step on a finished run). Each takes its input as `--design` and its output as `--output`, with
