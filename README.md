@@ -28,9 +28,10 @@ folder stop with `cannot read the limits file`. On a machine with the tools list
                     pick the base bias and predict the harmonic bench
     make check      the tool's tests (cargo test) and the whole sign-off run, as CI runs them
 
-The first `make` took 391 s on six cores of this machine, from a clean clone with an empty
-cargo home, while a CI run took the other two cores. Compiling the tool took 55 s of that, by
-cargo's own count, and the picker's ngspice runs most of the rest. With a HOME other than the toolchain owner's (an empty one, as in CI), cargo needs
+The first `make` took 457 s on six cores of this machine, from a clean clone with an empty
+HOME and the machine's cargo home, while a CI run took the other two cores. Compiling the
+tool took 56 s of that, by cargo's own count, and the picker's ngspice runs most of the
+rest. With a HOME other than the toolchain owner's (an empty one, as in CI), cargo needs
 `export RUSTUP_HOME=/root/.rustup` first, which .ci/run also sets. The outputs:
 
 | output | written by |
