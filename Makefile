@@ -39,14 +39,14 @@ build/gds/hh_tripler.gds: build/pcells/devices.gds design/tripler.toml $(TOOL)
 build/lef/hh_tripler.lef: build/pcells/devices.gds design/tripler.toml $(TOOL)
 	$(TOOL) lef --design design/tripler.toml --devices $< --output $@
 
-build/angle/i3_vs_angle.png: $(TOOL)
+build/angle/i3_vs_angle.svg: $(TOOL)
 	$(TOOL) angle --output $@
 
 views: build/cells/hh_tripler.spice build/cells/hh_tripler.cdl build/gds/hh_tripler.gds build/lef/hh_tripler.lef
 
 gds: build/gds/hh_tripler.gds
 
-angle: build/angle/i3_vs_angle.png
+angle: build/angle/i3_vs_angle.svg
 
 # Magic's extraction of the cell, with the own extraction left out
 build/extracted/hh_tripler.spice: build/gds/hh_tripler.gds build/cells/hh_tripler.cdl

@@ -549,10 +549,19 @@ with its feed and the wiring capacitance on those nets. A node that the copy doe
 hold becomes ground for a capacitor. For any other element it becomes a source at the
 node's quiescent voltage, which for this cell is NB at R4's far end. The port drives
 each copy as it drives the bench, 0.796 V open circuit through 50 Ohm. Each copy's base
-starts at one level of the grid, from 0.15 to 0.65 V, and an ideal current source holds
-it there with the rectified base current less what R4 carries. Each copy runs four
-periods to settle and keeps two, at 256 points a period, and its self-heating is held at
-the rise of its own average power.
+starts at one level of the grid, and an ideal current source holds it there with the
+rectified base current less what R4 carries. Each copy runs four periods to settle and
+keeps two, at 128 points a period, and its self-heating is held at the rise of its own
+average power.
+
+The levels run in 10 mV steps from 0.15 V up to 0.1 V above the self-bias that the DC
+law gives, VB = Vnb - R4 Ib(VB) with the law's base current averaged over the drive's
+small-signal base amplitude, and at most to 0.65 V. The copies above that sit deep in
+saturation, where they run slowest and settle last, and no target of the picker lies
+there. The law's self-bias reads about 15 to 25 mV above the grid's own, and every
+window edge and Vce edge lies within 20 mV of the grid's landing, so the margin leaves
+at least 55 mV of grid above each of them. Hot, the grid stops near 0.45 V, and at
+-40 C it runs to 0.63 V or 0.65 V.
 
 Each copy carries the cell's base, collector, emitter and RFOUT feeds in series at its
 device terminals, each as its resistance and inductance with the units joined, since a
@@ -560,19 +569,26 @@ copy holds the four units as one device with m = 4. The base's DC level, amplitu
 current are read on the CIN side of the base feed, where the bench reads the base, and
 each device's power and Vce on its own collector and emitter behind the feeds.
 
-Three passes set each copy's hold and rise. The first takes the base current and the
-power of the DC law averaged over the small-signal base amplitude, and each later pass
-takes what the pass before it measured. The base's DC moves with the hold by a few mV
-between passes, so the passes are judged on the base fundamental against the base DC,
-which must move by less than 0.5 % into the last pass. At typ, 125 C and 25 GHz it moved
-0.67 % into the second pass and 0.08 % into the third.
+Two or three passes set each copy's hold and rise. The first takes the base current and
+the power of the DC law averaged over the small-signal base amplitude, and runs every
+other level only, since it serves only as the next pass's start. Each later pass runs
+every level with what the pass before it measured, read linearly between the levels that
+it ran. The base's DC moves with the hold by a few mV between passes, so the passes are
+judged on the base fundamental against the base DC. The grid is taken from the second
+pass where that moved by less than 0.5 %, and from the third otherwise, which must then
+have moved by less than 0.5 %. On the full range the copies deep in saturation moved
+0.67 % into the second pass at typ, 125 C and 25 GHz, and with the grid stopped above
+the landing every grid of this release settled in two passes.
 
 The grid's transient sets reltol = 1e-5, as the bench does. We ran a copy of the deck of
-the last pass at typ, 25 C and 25 GHz (build/predict/typ_25/grid_25/pass2) with a
-quarter of its step (T/1024). At the copies at 0.25, 0.40 and 0.50 V, i3, Imax and the
-base's fundamental moved by at most 0.06 %, the mean collector current by 0.03 % and
-the base DC by 0.03 mV. The rectified base current, a small mean of large charging
-currents, moved by 1.3, 0.2 and 0.5 % (0.008, 0.011 and 0.07 uA).
+the last pass at typ, 25 C and 25 GHz (build/predict/typ_25/grid_25/pass1) with a
+quarter of its step (T/512). At the copies at 0.25, 0.40 and 0.50 V, i3 moved by at most
+0.04 %, Imax by 0.09 %, the base's fundamental by 0.01 %, the mean collector current by
+0.04 % and the base DC by 0.04 mV. The rectified base current, a small mean of large
+charging currents, moved by 0.9, 0.2 and 0.7 % (0.006, 0.011 and 0.10 uA). A grid at
+reltol = 1e-4 and T/128 ran twice as fast at typ and 25 C, but at typ, 125 C every copy's
+i3 moved 0.17 % between its two kept periods, against 0.005 % at reltol = 1e-5, so we
+kept the tighter tolerance.
 
 The coherent DFT of each copy gives i3, Imax, the mean collector current and the
 rectified base current against the DC base voltage. The self-bias under drive is
@@ -646,19 +662,19 @@ build/predict.
      - Drawn R4 for the upper edges
    * - -40 C
      - 0.354 V
-     - 0.503 and 0.508 V
+     - 0.504 and 0.509 V
      - 0.512 V
-     - 136.6 kOhm
+     - 135.5 kOhm
    * - 25 C
      - 0.296 V
      - 0.444 and 0.449 V
      - 0.434 V
-     - 95.3 kOhm
+     - 94.4 kOhm
    * - 125 C
-     - 0.198 V
+     - 0.197 V
      - 0.343 and 0.348 V
-     - 0.336 V
-     - 96.9 kOhm
+     - 0.335 V
+     - 96.0 kOhm
 
 Every R4 that the picker prints is the drawn value. Each study runs the drawn R4 alone
 at its corner and temperature and at typ and 27 C, where the tool's drawn value holds
@@ -672,17 +688,17 @@ R4 fixes the quiescent base through the mirror, so the base under drive is VBq -
 exceeds the quiescent one. No R4 reaches the 82 degree angle at typ and 25 C, where the
 core draws 1.19 uA of base current under drive against 3.62 uA at rest. The picker
 therefore sizes R4 for the band, as the least R4 that keeps both 25 and 28 GHz at or
-under the window's upper edge at typ and 25 C. That is 95.3 kOhm drawn, and its check
+under the window's upper edge at typ and 25 C. That is 94.4 kOhm drawn, and its check
 on the schematic with R3 = 4 R4 keeps iq, vce_quiescent and helper_loop_margin
 (build/predict/sized_band).
 
 A landing with another R4 takes the quiescent point of the schematic with that R4 and
 R3 = 4 R4 at each corner and temperature, and puts the R4 of the corner in the
 self-bias. We call the mirror starved where the core current falls more than 10 %
-below the drawn cell's at the same point, half the width of the iq row. At 95.3 kOhm
-no point starves, and the core current rises 3 to 11 % over the drawn cell's. The R4
-that each point needs runs from 46.3 kOhm (slow, 125 C) to 201.7 kOhm (fast, 125 C),
-and the fast and hbt_bcs corners need the most. The largest, 201.7 kOhm, would put
+below the drawn cell's at the same point, half the width of the iq row. At 94.4 kOhm
+no point starves, and the core current rises 3 to 12 % over the drawn cell's. The R4
+that each point needs runs from 46.2 kOhm (slow, 125 C) to 201.6 kOhm (fast, 125 C),
+and the fast and hbt_bcs corners need the most. The largest, 201.6 kOhm, would put
 every point at or under its window's upper edge by the grids, but the picker refuses
 it: iq falls to 1.98 mA at typ and 25 C (build/predict/sized_every/op_typ_25) and the
 mirror starves at all 33 points. The cell keeps 115 kOhm in this release, since the
@@ -710,19 +726,19 @@ reads the Vce of each device behind its feeds, as the bench does.
      - 0.475 and 0.492 V
    * - hbt_bcs, -40 C
      - 0.498 and 0.502 V
-     - 0.490 and 0.508 V
-     - 0.490 and 0.502 V
+     - 0.491 and 0.508 V
+     - 0.491 and 0.502 V
    * - typ, 25 C
      - 0.444 and 0.449 V
-     - 0.535 and 0.549 V
+     - 0.536 and 0.550 V
      - 0.444 and 0.449 V
    * - slow, 125 C
      - 0.349 and 0.357 V
-     - under 2.0 V over the grid
+     - under 2.0 V up to the grid's top, 0.423 and 0.443 V
      - 0.349 and 0.357 V
    * - hbt_wcs, 125 C
      - 0.352 and 0.360 V
-     - under 2.0 V over the grid
+     - under 2.0 V up to the grid's top, 0.442 and 0.462 V
      - 0.352 and 0.360 V
 
 The picker then holds the base at each 80 % edge in the harmonic bench, at fast and
@@ -752,80 +768,81 @@ runs.
    * - fast, -40 C, 25 GHz
      - 0.4996 V
      - 0.4988 V
-     - 79.64 %
+     - 79.58 %
      - 2.085 V
-     - -0.35 and +0.10 %
-     - 0.4971 V (-2.52 mV)
+     - -0.35 and +0.17 %
+     - 0.4968 V (-2.75 mV)
    * - fast, -40 C, 28 GHz
-     - 0.5044 V
+     - 0.5045 V
      - 0.5040 V
-     - 79.36 %
+     - 79.39 %
      - 2.048 V
-     - -0.35 and +0.45 %
-     - 0.5013 V (-3.18 mV)
+     - -0.35 and +0.42 %
+     - 0.5014 V (-3.08 mV)
    * - hbt_bcs, -40 C, 25 GHz
      - 0.4977 V
      - 0.4989 V
      - 79.56 %
      - 2.030 V
-     - -0.60 and -0.06 %
-     - 0.4968 V (-0.93 mV)
+     - -0.61 and -0.06 %
+     - 0.4968 V (-0.96 mV)
    * - hbt_bcs, -40 C, 28 GHz
      - 0.5018 V
      - 0.5029 V
-     - 79.46 %
+     - 79.45 %
      - 1.989 V
-     - -0.15 and +0.53 %
-     - 0.5003 V (-1.47 mV)
+     - -0.15 and +0.55 %
+     - 0.5003 V (-1.48 mV)
    * - hbt_wcs, 125 C, 25 GHz
+     - 0.3522 V
      - 0.3525 V
-     - 0.3527 V
-     - 79.81 %
-     - 1.710 V
-     - -0.63 and -0.40 %
-     - 0.3518 V (-0.69 mV)
-   * - hbt_wcs, 125 C, 28 GHz
-     - 0.3602 V
-     - 0.3606 V
      - 79.85 %
-     - 1.682 V
-     - -0.53 and -0.34 %
-     - 0.3598 V (-0.42 mV)
+     - 1.709 V
+     - -0.57 and -0.39 %
+     - 0.3517 V (-0.50 mV)
+   * - hbt_wcs, 125 C, 28 GHz
+     - 0.3600 V
+     - 0.3603 V
+     - 79.91 %
+     - 1.681 V
+     - -0.42 and -0.31 %
+     - 0.3599 V (-0.12 mV)
    * - slow, 125 C, 25 GHz
-     - 0.3488 V
-     - 0.3486 V
-     - 79.72 %
+     - 0.3487 V
+     - 0.3484 V
+     - 79.75 %
      - 1.646 V
-     - -0.94 and -0.60 %
-     - 0.3472 V (-1.61 mV)
+     - -0.92 and -0.60 %
+     - 0.3472 V (-1.50 mV)
    * - slow, 125 C, 28 GHz
-     - 0.3572 V
-     - 0.3569 V
-     - 79.89 %
+     - 0.3570 V
+     - 0.3567 V
+     - 79.90 %
      - 1.617 V
-     - -0.88 and -0.74 %
-     - 0.3564 V (-0.81 mV)
+     - -0.81 and -0.69 %
+     - 0.3562 V (-0.75 mV)
    * - typ, 25 C, 25 GHz
-     - 0.4443 V
-     - 0.4450 V
-     - 79.80 %
-     - 1.841 V
-     - -0.30 and -0.05 %
-     - 0.4440 V (-0.31 mV)
+     - 0.4441 V
+     - 0.4448 V
+     - 79.91 %
+     - 1.840 V
+     - -0.27 and -0.16 %
+     - 0.4444 V (+0.25 mV)
    * - typ, 25 C, 28 GHz
-     - 0.4490 V
-     - 0.4497 V
-     - 79.63 %
-     - 1.802 V
-     - -0.23 and +0.24 %
-     - 0.4478 V (-1.24 mV)
+     - 0.4489 V
+     - 0.4495 V
+     - 79.65 %
+     - 1.801 V
+     - -0.20 and +0.25 %
+     - 0.4477 V (-1.14 mV)
 
 All ten edges hold. For an edge that holds, the picker places the bench's crossing by
-the grid's slope of i3_opt_pct at the edge. The furthest lies 3.2 mV below its edge, at fast, -40 C
-and 28 GHz. Two more held runs there by hand, asked for 0.5013 and 0.4993 V (copies of
-the picker's run with only the held voltage changed), averaged 0.5008 and 0.4988 V and
-read 80.06 and 80.50 %. With the run at the edge that puts the bench's crossing at
-0.5011 V, 3.3 mV below the picked edge of 0.5044 V. The
+the grid's slope of i3_opt_pct at the edge. The furthest lies 3.1 mV below its edge, at
+fast, -40 C and 28 GHz. On the release before, whose bench and netlist this release keeps,
+two more held runs there by hand, asked for 0.5013 and 0.4993 V (copies of the picker's
+run with only the held voltage changed), averaged 0.5008 and 0.4988 V and read 80.06 and
+80.50 %. With the held run at that release's edge of 0.5044 V, 79.36 %, that puts the
+bench's crossing at 0.5011 V, 3.4 mV below this release's edge of 0.5045 V. The
 test tests/held_base.rs holds the base at the free bench's own mean base at typ, 25 C,
 25 GHz, with the choke starting at zero, and reads within 0.5 points of the free run.
 
@@ -913,6 +930,22 @@ runs pay for the longer stop. The bench prints skipped_windows, 0 or 2, so the r
 shows which runs went on. The tool lists the collector and emitter node of every npn13G2
 in the netlist, and both the op and the harmonic bench take their largest Vce over that
 list.
+
+The bench runs at any corner, temperature and frequency inside the specification's
+ranges, -40 to 125 C and 25 to 28 GHz, not only at the 66 points of the rows. The
+prediction file records a fingerprint of the netlist that the picker simulated, its
+lines without the comments, and the bench takes a point from the file only where the
+file holds that point for the netlist that the bench itself simulates. Otherwise the
+bench predicts the point first, in predict/ of its run folder, by the picker's own study
+at that corner, temperature and frequency alone, and says why on standard error. A point
+outside the ranges fails before any run. ``make`` keeps the picker's predictions at
+26.5 GHz in the file too. At typ, 60 C and 26.5 GHz (``signoff sim
+signoff/tripler.toml harmonic --corner typ --at temp=60 --at fin=26.5e9`` on this
+release) the prediction took 8.4 s and the bench 18.8 s on one core. The bench read
+i3_opt_pct 82.84 %, i3 2.196 mA against the predicted 2.215 mA (i3_dev_pct -0.84 %),
+settle_pct 0.36 % with no extension and vce_peak_v 1.756 V. The bench no longer starts
+from a neighbouring point's values, which had moved i3 by 2.8 % between the windows, and a
+start that is still off runs on through the extension above.
 
 Tolerances
 ~~~~~~~~~~

@@ -321,7 +321,7 @@ DR-23 to DR-27 come from the review of the second landing, and DR-28 to DR-33 fr
 the review of the RF-feed and picker change. The release that drew the feeds answered
 DR-23, DR-24 and DR-28 in the drawing, and this release puts the drawn feeds into every
 signed-off harmonic figure (DR-29 to DR-31 and DR-33). The picker's repair answers
-DR-25, DR-27 and DR-32, and DR-26 comes with the bench at any point.
+DR-25, DR-27 and DR-32, and the bench at any point answers DR-26.
 
 .. list-table::
    :header-rows: 1
@@ -370,6 +370,23 @@ DR-25, DR-27 and DR-32, and DR-26 comes with the bench at any point.
        the grid's (``hone-harmonic pick`` on this release, runs in
        build/predict/held). The cause of the low fundamental, and the grid against the
        bench at one base, are in the design notes (The grid against the bench)
+   * - DR-26
+     - The bench stopped off its grid ("no prediction for typ at 60 C and 27 GHz"), also
+       at 26.5 GHz, whose grid the picker ran, and started from a neighbouring grid
+       point's values it failed its settle check (i3 moved 2.8 %).
+     - costs a rework
+     - the bench predicts a point that the prediction file lacks for its netlist, in its
+       own run folder, by the picker's study at that point alone; the file keeps the
+       26.5 GHz points; an unsettled run goes on for two more windows
+     - the bench at an off-grid point, and with a prediction file of another netlist
+     - yes: tests/bench_anywhere.rs runs the bench at typ, 60 C and 26.5 GHz, and with a
+       file whose points are doubled and marked as another netlist's at typ, 25 C and
+       25 GHz. Both predict the point themselves, and they read i3_dev_pct -0.84 and
+       -0.72 % against the test's limit of 5 %. ``signoff sim
+       signoff/tripler.toml harmonic --corner typ --at temp=60 --at fin=26.5e9`` read
+       82.84 % and i3_dev_pct -0.84 % with no extension (design notes, The harmonic
+       bench). tests/predict_subset.rs checks that ``pick`` on one point prints the whole
+       run's digits there
    * - DR-27
      - The picker returned R4 at the corner and temperature but compared it with the
        drawn 115 kOhm, and its landing with another R4 kept the quiescent base fixed.

@@ -5,13 +5,13 @@ use crate::circuit::{Cell, Kind};
 use crate::design::Design;
 use crate::harmonic;
 use crate::layout::{self, device, resistance, Drawn, PcellParameters};
-use crate::output::write;
-use crate::sim::surroundings::Surroundings;
+use crate::output::{create_folder, write};
 use crate::sim::{bench, convergence, corners, drive, edge, measure, pick, sizing, workers};
 use crate::tripler::probes;
 use crate::{lef, netlist, tripler};
 use anyhow::{Context, Result};
 use serde::Serialize;
+use std::fmt::Write as _;
 use std::io::Write;
 use std::path::{Path, PathBuf};
 
@@ -178,6 +178,9 @@ const SIGNOFF_CONFIG: &str = "signoff/tripler.toml";
 pub fn extract(design_path: &Path, devices_path: &Path, gds_path: &Path, extracted: &Path, out_dir: &Path, at_budget: bool) -> Result<()> {
     let (cell, drawn, devices, signed) = signed_drawing(design_path, devices_path, gds_path)?;
     let magic = crate::spice::Subckt::read(extracted, &cell.name)?;
+    // Make the output folder before the raster of the feeds, which takes minutes, so that a
+    // file in the way fails at once.
+    create_folder(out_dir)?;
     let sets: &[resistance::Values] = if at_budget { &[resistance::Values::Typical, resistance::Values::High] } else { &[resistance::Values::Typical] };
     let report = tripler::wires::report_at(&cell, &drawn, &devices, sets)?;
     let source = extracted.display().to_string();
@@ -263,9 +266,9 @@ pub fn measure_harmonic(folder: &Path, prediction: &Path, corner: &str, temp_c: 
 }
 
 /// The harmonic bench at the point that sign-off's environment names
-pub fn bench_harmonic(body: &Path, prediction: &Path, feeds: &Path) -> Result<()> {
+pub fn bench_harmonic(body: &Path, prediction: &Path, feeds: &Path, design: &Path) -> Result<()> {
     let point = bench::Point::from_environment()?;
-    let report = bench::run_harmonic(&point, bench::fundamental_from_environment()?, body, prediction, feeds)?;
+    let report = bench::run_harmonic(&point, bench::fundamental_from_environment()?, body, prediction, feeds, design)?;
     let settings = crate::sim::ngspice::read_values(&point.folder.join(measure::SETTINGS_FILE))?;
     for name in ["vce_peak_v", "base_dc_v", "core_dc_ma"] {
         println!("{name} = {:.6}", settings.get(name)?);
@@ -379,37 +382,40 @@ pub fn drive(design_path: &Path, netlist: &Path, out_dir: &Path) -> Result<()> {
     Ok(())
 }
 
-/// Checks a new drawn R4 on the schematic and prints where it lands at every corner and
+/// Checks a new drawn R4 on the schematic and writes where it lands at every corner and
 /// temperature, from the mirror's own quiescent point at that R4.
-fn check_and_land(design: &Design, studies: &[pick::Study], r4: f64, frequencies: &[f64], dir: &Path) -> Result<()> {
+fn check_and_land(report: &mut String, design: &Design, studies: &[pick::Study], r4: f64, frequencies: &[f64], dir: &Path) -> Result<()> {
     let checked = sizing::check_base_feed(design, r4, dir)?;
     if checked.broken.is_empty() {
-        println!("it keeps iq, vce_quiescent and helper_loop_margin on the schematic (runs in {})", dir.display());
+        writeln!(report, "it keeps iq, vce_quiescent and helper_loop_margin on the schematic (runs in {})", dir.display())?;
     } else {
-        println!("refused: {}", checked.broken.join("; "));
+        writeln!(report, "refused: {}", checked.broken.join("; "))?;
     }
-    println!(
+    writeln!(
+        report,
         "VBq, Vnb and iq at {:.1} kOhm drawn, and the drawn cell's iq, come from the schematic (runs in {}/quiescent_RUN); the grids come from the picker's netlist",
         r4 / 1e3,
         dir.display()
-    );
-    println!("R4 at each corner is the drawn value times the column rppd x, the drawn R4 alone at the corner over typ and 27 C (runs in RUN/resistor)");
-    println!(
+    )?;
+    writeln!(report, "R4 at each corner is the drawn value times the column rppd x, the drawn R4 alone at the corner over typ and 27 C (runs in RUN/resistor)")?;
+    writeln!(
+        report,
         "the mirror starves where the core current falls more than {:.0} % below the drawn cell's at the same corner and temperature",
         100.0 * sizing::STARVING_FRACTION
-    );
-    print!("{:<20} {:>7} {:>7} {:>7} {:>8} {:>8}", "run", "rppd x", "VBq V", "Vnb V", "iq mA", "drawn mA");
+    )?;
+    write!(report, "{:<20} {:>7} {:>7} {:>7} {:>8} {:>8}", "run", "rppd x", "VBq V", "Vnb V", "iq mA", "drawn mA")?;
     for fin in frequencies {
-        print!(" {:>9} {:>6}", format!("lands {}", fin / 1e9), "opt");
+        write!(report, " {:>9} {:>6}", format!("lands {}", fin / 1e9), "opt")?;
     }
-    println!(" {:>8}", "mirror");
+    writeln!(report, " {:>8}", "mirror")?;
     for study in studies {
         let operating = checked
             .points
             .iter()
             .find(|p| p.corner == study.corner && p.temp_c == study.temp_c)
             .with_context(|| format!("the check of R4 holds no {} at {} C", study.corner, study.temp_c))?;
-        print!(
+        write!(
+            report,
             "{:<20} {:>7.4} {:>7.4} {:>7.4} {:>8.3} {:>8.3}",
             format!("{}_{}", study.corner, study.temp_c),
             study.resistor.factor(),
@@ -417,14 +423,14 @@ fn check_and_land(design: &Design, studies: &[pick::Study], r4: f64, frequencies
             operating.sized.vnb_v,
             1e3 * operating.sized.iq_a,
             1e3 * operating.drawn.iq_a
-        );
+        )?;
         for fin in frequencies {
             match study.landing_with(*fin, operating) {
-                Ok(point) => print!(" {:>9.4} {:>6.1}", point.base_v, point.opt_pct()),
-                Err(_) => print!(" {:>9} {:>6}", "off grid", "-"),
+                Ok(point) => write!(report, " {:>9.4} {:>6.1}", point.base_v, point.opt_pct())?,
+                Err(_) => write!(report, " {:>9} {:>6}", "off grid", "-")?,
             }
         }
-        println!(" {:>8}", if operating.starves() { "starves" } else { "holds" });
+        writeln!(report, " {:>8}", if operating.starves() { "starves" } else { "holds" })?;
     }
     Ok(())
 }
@@ -434,72 +440,160 @@ const VCE_ROW: &str = "vce_driven";
 
 /// Where the prediction file goes in the output folder of `pick`
 pub const PREDICTION_FILE: &str = "prediction.toml";
+/// Where `pick` copies the tables that it prints
+pub const PICK_REPORT_FILE: &str = "pick.txt";
 /// The prediction file that `make` writes and the harmonic bench reads
 pub const PREDICTION: &str = "build/predict/prediction.toml";
 
+/// The corners, temperatures and frequencies that `pick` studies; each left out means all
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Subset {
+    pub corner: Option<String>,
+    pub temp_c: Option<f64>,
+    pub fin_hz: Option<f64>,
+}
+
+impl Subset {
+    fn is_whole(&self) -> bool {
+        *self == Subset::default()
+    }
+}
+
+fn same_frequency(first_hz: f64, second_hz: f64) -> bool {
+    (first_hz / second_hz - 1.0).abs() < 1e-9
+}
+
 /// The picked base bias under drive at every corner and temperature, where today's R4 feed
 /// lands against it, and the prediction of the harmonic bench, from ngspice runs of a netlist
-/// of the cell.
-pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) -> Result<()> {
+/// of the cell. A subset studies only its corner, temperature or frequency, and leaves out
+/// what needs every corner: the held-base check and the R4 for the band.
+pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path, subset: &Subset) -> Result<()> {
     let design = Design::load(design_path)?;
     let limits = Path::new(corners::LIMITS);
-    let corners = corners::read(limits)?;
-    let (temps, fins) = corners::row_points(limits, "i3_prediction")?;
-    anyhow::ensure!(!fins.is_empty(), "row i3_prediction names no input frequencies");
-    // a netlist without a core fails before the inductance step writes into the output
-    anyhow::ensure!(netlist.exists(), "no netlist at {}", netlist.display());
-    probes::read_core(netlist)?;
-    let own = netlist;
-    let (netlist, list) = tripler::extraction::write_with_inductance(netlist, feeds, out_dir)?;
-    let copy_feeds = pick::copy_feeds(&list)?;
-    let core = probes::read_core(&netlist)?;
-    let text = std::fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
-    let surroundings = Surroundings::new(&text, &core, &list).with_context(|| format!("netlist {}", netlist.display()))?;
-    let drawn_r4 = tripler::build(&design).device("R4").context("the design has no R4")?.kind.clone();
+    let mut corners = corners::read(limits)?;
+    let (mut temps, fins) = corners::row_points(limits, pick::PREDICTION_ROW)?;
+    anyhow::ensure!(!fins.is_empty(), "row {} names no input frequencies", pick::PREDICTION_ROW);
+    let ranges = pick::Ranges::of(&temps, &fins)?;
     let band = design.targets.band_points_hz();
     let (low, centre, high) = (band[0], band[1], band[2]);
     let mut frequencies = band.clone();
     for fin in &fins {
-        if !frequencies.iter().any(|f| (f / fin - 1.0).abs() < 1e-9) {
+        if !frequencies.iter().any(|f| same_frequency(*f, *fin)) {
             frequencies.push(*fin);
         }
     }
+    if let Some(name) = &subset.corner {
+        corners.retain(|c| &c.name == name);
+        anyhow::ensure!(!corners.is_empty(), "no corner {name} in {}", limits.display());
+    }
+    if let Some(temp) = subset.temp_c {
+        ranges.check(temp, centre)?;
+        temps = vec![temp];
+    }
+    if let Some(fin) = subset.fin_hz {
+        ranges.check(temps[0], fin)?;
+        frequencies = vec![fin];
+    }
+    let has_band = band.iter().all(|b| frequencies.iter().any(|f| same_frequency(*f, *b)));
+    let cell = pick::Cell::with_inductance(&design, netlist, feeds, out_dir)?;
     let jobs: Vec<(corners::Corner, f64)> =
         corners.iter().flat_map(|c| temps.iter().map(move |t| (c.clone(), *t))).collect();
+    let done = std::sync::atomic::AtomicUsize::new(0);
     let studies = workers::map(
         &jobs,
         |(corner, temp)| format!("{} at {temp} C", corner.name),
         |(corner, temp)| {
-            let dir = out_dir.join(format!("{}_{temp}", corner.name));
-            pick::study(&dir, &netlist, &core, &surroundings, copy_feeds, &drawn_r4, corner, *temp, design.targets.input_power_dbm, &frequencies)
+            let start = std::time::Instant::now();
+            let study = cell.study(&out_dir.join(format!("{}_{temp}", corner.name)), corner, *temp, &frequencies)?;
+            let count = done.fetch_add(1, std::sync::atomic::Ordering::SeqCst) + 1;
+            eprintln!("pick: {} at {temp} C in {:.0} s, {count} of {}", corner.name, start.elapsed().as_secs_f64(), jobs.len());
+            Ok(study)
         },
     )?;
 
+    let mut report = String::new();
     let optimum = harmonic::optimum();
-    let units: Vec<String> = core.units.iter().map(|u| format!("{} (Nx={} m={})", u.name, u.nx, u.m)).collect();
-    println!("netlist {}, core {}, cascode {}", netlist.display(), units.join(", "), core.cascode.name);
-    println!("each row's figures come from the runs in {}/RUN: op, resistor, sweep, drive and grid_GHZ", out_dir.display());
-    println!();
-    println!(
+    let units: Vec<String> = cell.core.units.iter().map(|u| format!("{} (Nx={} m={})", u.name, u.nx, u.m)).collect();
+    writeln!(report, "netlist {}, core {}, cascode {}", cell.netlist.display(), units.join(", "), cell.core.cascode.name)?;
+    writeln!(report, "each row's figures come from the runs in {}/RUN: op, resistor, sweep, drive and grid_GHZ", out_dir.display())?;
+    if has_band {
+        band_tables(&mut report, &studies, optimum.angle_deg, (low, centre, high))?;
+    }
+    if subset.is_whole() {
+        held_checks(&mut report, &studies, netlist, feeds, out_dir, (low, high))?;
+        band_sizing(&mut report, &design, &studies, out_dir, (low, centre, high))?;
+    } else {
+        writeln!(report)?;
+        writeln!(report, "a subset: the held-base check and the R4 for the band need every corner and are left out")?;
+    }
+
+    writeln!(report)?;
+    writeln!(report, "prediction of the harmonic bench where today's R4 feed lands, beside equation 2 at the predicted Imax and angle")?;
+    writeln!(
+        report,
+        "{:<20} {:>6} {:>8} {:>8} {:>8} {:>8} {:>7} {:>8} {:>8} {:>8}",
+        "run", "GHz", "amp V", "VB V", "core mA", "Imax mA", "angle", "i3 mA", "eq.2 mA", "opt %"
+    )?;
+    let mut predicted = Vec::new();
+    for study in &studies {
+        for fin in &frequencies {
+            let p = study.predicted(*fin).with_context(|| format!("{} at {} C", study.corner, study.temp_c))?;
+            writeln!(
+                report,
+                "{:<20} {:>6.2} {:>8.4} {:>8.4} {:>8.3} {:>8.3} {:>7.2} {:>8.4} {:>8.4} {:>8.2}",
+                format!("{}_{}", p.corner, p.temp),
+                p.fin / 1e9,
+                p.base_amplitude_v,
+                p.base_dc_v,
+                p.core_dc_ma,
+                p.imax_ma,
+                p.angle_deg,
+                p.i3_ma,
+                p.equation_i3_ma,
+                p.i3_opt_pct
+            )?;
+            predicted.push(p);
+        }
+    }
+    let predictions = pick::Predictions { netlist: cell.netlist.display().to_string(), fingerprint: cell.fingerprint.clone(), point: predicted };
+    let path = out_dir.join(PREDICTION_FILE);
+    let header = format!("# written by `hone-harmonic pick` from {}; runs in {}\n", cell.netlist.display(), out_dir.display());
+    write(&path, &(header + &toml::to_string(&predictions)?))?;
+    let copy = out_dir.join(PICK_REPORT_FILE);
+    write(&copy, &report)?;
+    print!("{report}");
+    println!("wrote {} and {}", path.display(), copy.display());
+    Ok(())
+}
+
+/// The picked bias against today's R4, and the upper edges, of studies at the band's edges
+/// and centre
+fn band_tables(report: &mut String, studies: &[pick::Study], optimum_deg: f64, (low, centre, high): (f64, f64, f64)) -> Result<()> {
+    writeln!(report)?;
+    writeln!(
+        report,
         "base under drive for the optimum angle ({:.2} deg) at {} GHz, the {} % window at {} and {} GHz, and where today's R4 lands",
-        optimum.angle_deg,
+        optimum_deg,
         centre / 1e9,
         pick::WINDOW_PCT,
         low / 1e9,
         high / 1e9
-    );
-    println!(
+    )?;
+    writeln!(
+        report,
         "R4 kOhm and R4 window are drawn: R4 at the corner over rppd x, the drawn R4 alone at the corner over typ and 27 C (runs in RUN/resistor); q-dev is (Vnb - VB3) / Ib,q against that run at the corner"
-    );
-    println!(
+    )?;
+    writeln!(
+        report,
         "{:<20} {:>7} {:>7} {:>6} {:>7} {:>8} {:>16} {:>16} {:>8} {:>6} {:>6} {:>6} {:>10}",
         "run", "R4 kOhm", "rppd x", "q-dev%", "VBq V", "82 deg V", "window 25 V", "window 28 V", "lands V", "angle", "opt25", "opt28", "R4 window"
-    );
-    for study in &studies {
+    )?;
+    for study in studies {
         let landing = study.landing(centre)?;
         let window = |fin: f64| -> Result<String> { Ok(study.window(fin)?.map_or("none".to_string(), |w| w.to_string())) };
         let needed = study.base_feed_for_window(&[low, high])?;
-        println!(
+        writeln!(
+            report,
             "{:<20} {:>7.1} {:>7.4} {:>+6.2} {:>7.4} {:>8} {:>16} {:>16} {:>8.4} {:>6.1} {:>6.1} {:>6.1} {:>10}",
             format!("{}_{}", study.corner, study.temp_c),
             study.resistor.to_drawn(study.r4_ohm) / 1e3,
@@ -514,32 +608,35 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
             study.landing(low)?.opt_pct(),
             study.landing(high)?.opt_pct(),
             needed.map_or("none".to_string(), |r| format!("{:.1}", r / 1e3)),
-        );
+        )?;
     }
 
     // upper edges under drive
     let (_, vce_limit) = corners::row_bounds(Path::new(sizing::PROJECT_ROWS), VCE_ROW)?;
     let vce_limit = vce_limit.with_context(|| format!("row {VCE_ROW} has no upper limit"))?;
-    println!();
-    println!(
-        "upper edges under drive: the {} % window's, and where the largest Vce of the core or its cascode reaches {vce_limit} V (row {VCE_ROW}); the target's upper edge is the lower of the two",
+    writeln!(report)?;
+    writeln!(
+        report,
+        "upper edges under drive: the {} % window's, and where the largest Vce of the core or its cascode reaches {vce_limit} V (row {VCE_ROW}, >V where it stays under up to the grid's top); the target's upper edge is the lower of the two",
         pick::WINDOW_PCT
-    );
-    println!(
-        "{:<20} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9}",
-        "run", "80% 25", "Vce 25", "target 25", "80% 28", "Vce 28", "target 28"
-    );
+    )?;
+    writeln!(report, "{:<20} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9}", "run", "80% 25", "Vce 25", "target 25", "80% 28", "Vce 28", "target 28")?;
     let shown = |edge: Option<f64>| edge.map_or("none".to_string(), |v| format!("{v:.4}"));
-    for study in &studies {
-        print!("{:<20}", format!("{}_{}", study.corner, study.temp_c));
+    for study in studies {
+        write!(report, "{:<20}", format!("{}_{}", study.corner, study.temp_c))?;
         for fin in [low, high] {
             let window = study.window(fin)?.and_then(|w| w.high_v);
-            print!(" {:>9} {:>9} {:>9}", shown(window), shown(study.vce_edge(fin, vce_limit)?), shown(study.target_edge(fin, vce_limit)?));
+            // a Vce under the limit up to the grid's top
+            let vce = study.vce_edge(fin, vce_limit)?.map_or(format!(">{:.3}", study.grid_top(fin)?), |v| format!("{v:.4}"));
+            write!(report, " {:>9} {:>9} {:>9}", shown(window), vce, shown(study.target_edge(fin, vce_limit)?))?;
         }
-        println!();
+        writeln!(report)?;
     }
+    Ok(())
+}
 
-    // the upper edges against the held bench at the worst points
+/// The upper edges against the harmonic bench with the base held, at the worst points
+fn held_checks(report: &mut String, studies: &[pick::Study], netlist: &Path, feeds: &Path, out_dir: &Path, (low, high): (f64, f64)) -> Result<()> {
     let mut edge_jobs = Vec::new();
     for (name, temp) in pick::EDGE_POINTS {
         let study = studies
@@ -549,15 +646,27 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
         edge_jobs.extend([(study, low), (study, high)]);
     }
     let held_dir = out_dir.join("held");
+    let done = std::sync::atomic::AtomicUsize::new(0);
     let checks = workers::map(
         &edge_jobs,
         |(study, fin)| format!("the held-base check at {} and {} C, {} GHz", study.corner, study.temp_c, fin / 1e9),
         |(study, fin)| {
+            let start = std::time::Instant::now();
             let dir = held_dir.join(format!("{}_{}_{}", study.corner, study.temp_c, fin / 1e9));
-            pick::check_edge(study, *fin, own, feeds, &dir)
+            let check = pick::check_edge(study, *fin, netlist, feeds, &dir)?;
+            let count = done.fetch_add(1, std::sync::atomic::Ordering::SeqCst) + 1;
+            eprintln!(
+                "pick: held-base check at {} and {} C, {} GHz in {:.0} s, {count} of {}",
+                study.corner,
+                study.temp_c,
+                fin / 1e9,
+                start.elapsed().as_secs_f64(),
+                edge_jobs.len()
+            );
+            Ok(check)
         },
     )?;
-    println!();
+    writeln!(report)?;
     let mut checked = Vec::new();
     for ((study, fin), check) in edge_jobs.iter().zip(checks) {
         match check {
@@ -568,100 +677,74 @@ pub fn pick(design_path: &Path, netlist: &Path, feeds: &Path, out_dir: &Path) ->
                 slope_pct_per_v: study.opt_slope(*fin, check.edge_v)?,
                 check,
             }),
-            None => println!("{} at {} C and {} GHz: no upper edge in the grid to hold", study.corner, study.temp_c, fin / 1e9),
+            None => writeln!(report, "{} at {} C and {} GHz: no upper edge in the grid to hold", study.corner, study.temp_c, fin / 1e9)?,
         }
     }
-    print!("{}", edge::summarize(&checked).lines);
-    println!("held runs in {}/CORNER_TEMP_GHZ/runK", held_dir.display());
+    write!(report, "{}", edge::summarize(&checked).lines)?;
+    writeln!(report, "held runs in {}/CORNER_TEMP_GHZ/runK", held_dir.display())?;
+    Ok(())
+}
 
-    // R4 for the band at the design's corner and 25 C
+/// R4 for the optimum angle and for the band at the design's corner and 25 C, and for every
+/// corner and temperature at once, each with where it lands
+fn band_sizing(report: &mut String, design: &Design, studies: &[pick::Study], out_dir: &Path, (low, centre, high): (f64, f64, f64)) -> Result<()> {
     let sizing = studies
         .iter()
         .find(|s| s.corner == design.targets.corner && s.temp_c == 25.0)
         .with_context(|| format!("no study at {} and 25 C", design.targets.corner))?;
-    println!();
+    writeln!(report)?;
     match sizing.optimum_base(centre)? {
         Some(target) => {
             let point = sizing.grid_at(centre, target)?;
             match sizing.base_feed_for(centre, target)? {
-                Some(r4) => println!("R4 for the optimum angle at {} GHz: {:.1} kOhm drawn (run {})", centre / 1e9, r4 / 1e3, sizing.run.display()),
-                None => println!(
+                Some(r4) => writeln!(
+                    report,
+                    "R4 for the optimum angle at {} GHz: {:.1} kOhm drawn (run {})",
+                    centre / 1e9,
+                    r4 / 1e3,
+                    sizing.run.display()
+                )?,
+                None => writeln!(
+                    report,
                     "R4 for the optimum angle at {} GHz: none; at {target:.4} V the core draws {:.3} uA of base current under drive against {:.3} uA quiescent (run {})",
                     centre / 1e9,
                     1e6 * point.base_current,
                     1e6 * sizing.quiescent_base_current,
                     sizing.run.display()
-                ),
+                )?,
             }
         }
-        None => println!("R4 for the optimum angle at {} GHz: none; the grid holds no such angle (run {})", centre / 1e9, sizing.run.display()),
+        None => writeln!(report, "R4 for the optimum angle at {} GHz: none; the grid holds no such angle (run {})", centre / 1e9, sizing.run.display())?,
     }
-    let band = sizing.base_feed_for_window(&[low, high])?;
-    match band {
-        None => println!(
+    match sizing.base_feed_for_window(&[low, high])? {
+        None => writeln!(
+            report,
             "R4 for the band: none; at {} and 25 C no R4 keeps {} and {} GHz inside the window (run {})",
             design.targets.corner,
             low / 1e9,
             high / 1e9,
             sizing.run.display()
-        ),
+        )?,
         Some(r4) => {
-            println!(
+            writeln!(
+                report,
                 "R4 for the band: {:.1} kOhm drawn puts {} and {} GHz at or under the window's upper edge at {} and 25 C (run {})",
                 r4 / 1e3,
                 low / 1e9,
                 high / 1e9,
                 design.targets.corner,
                 sizing.run.display()
-            );
-            check_and_land(&design, &studies, r4, &[low, high], &out_dir.join("sized_band"))?;
+            )?;
+            check_and_land(report, design, studies, r4, &[low, high], &out_dir.join("sized_band"))?;
         }
     }
-    // the same for every corner and temperature at once
-    println!();
-    match pick::base_feed_for_every(&studies, &[low, high])? {
-        None => println!("R4 for every corner and temperature: none; some window is open at the top or out of R4's reach"),
+    writeln!(report)?;
+    match pick::base_feed_for_every(studies, &[low, high])? {
+        None => writeln!(report, "R4 for every corner and temperature: none; some window is open at the top or out of R4's reach")?,
         Some(r4) => {
-            println!(
-                "R4 for every corner and temperature: {:.1} kOhm drawn, the largest of the column R4 window",
-                r4 / 1e3
-            );
-            check_and_land(&design, &studies, r4, &[low, high], &out_dir.join("sized_every"))?;
+            writeln!(report, "R4 for every corner and temperature: {:.1} kOhm drawn, the largest of the column R4 window", r4 / 1e3)?;
+            check_and_land(report, design, studies, r4, &[low, high], &out_dir.join("sized_every"))?;
         }
     }
-
-    println!();
-    println!("prediction of the harmonic bench where today's R4 feed lands, beside equation 2 at the predicted Imax and angle");
-    println!(
-        "{:<20} {:>6} {:>8} {:>8} {:>8} {:>8} {:>7} {:>8} {:>8} {:>8}",
-        "run", "GHz", "amp V", "VB V", "core mA", "Imax mA", "angle", "i3 mA", "eq.2 mA", "opt %"
-    );
-    let mut predicted = Vec::new();
-    for study in &studies {
-        for fin in &frequencies {
-            let p = study.predicted(*fin).with_context(|| format!("{} at {} C", study.corner, study.temp_c))?;
-            println!(
-                "{:<20} {:>6.2} {:>8.4} {:>8.4} {:>8.3} {:>8.3} {:>7.2} {:>8.4} {:>8.4} {:>8.2}",
-                format!("{}_{}", p.corner, p.temp),
-                p.fin / 1e9,
-                p.base_amplitude_v,
-                p.base_dc_v,
-                p.core_dc_ma,
-                p.imax_ma,
-                p.angle_deg,
-                p.i3_ma,
-                p.equation_i3_ma,
-                p.i3_opt_pct
-            );
-            if fins.iter().any(|f| (f / fin - 1.0).abs() < 1e-9) {
-                predicted.push(p);
-            }
-        }
-    }
-    let predictions = pick::Predictions { netlist: netlist.display().to_string(), point: predicted };
-    let path = out_dir.join(PREDICTION_FILE);
-    let header = format!("# written by `hone-harmonic pick` from {}; runs in {}\n", netlist.display(), out_dir.display());
-    write(&path, &(header + &toml::to_string(&predictions)?))?;
-    println!("wrote {}", path.display());
     Ok(())
 }

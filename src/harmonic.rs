@@ -21,7 +21,7 @@ pub const PAPER_OPTIMUM_ANGLE_DEG: f64 = 80.0;
 pub const WINDOW_FRACTION: f64 = 0.8;
 
 /// Default path of the I3/Imax plot
-pub const DEFAULT_PLOT_PATH: &str = "build/angle/i3_vs_angle.png";
+pub const DEFAULT_PLOT_PATH: &str = "build/angle/i3_vs_angle.svg";
 
 // first lobe of I3, zero at both ends
 const LOBE_START_DUTY: f64 = 0.0;
@@ -236,40 +236,32 @@ pub fn plot_legend(optimum: &Optimum, window: &Window) -> PlotLegend {
     }
 }
 
-/// PNG of I3/Imax against the conduction angle, with the optimum and the window marked
+/// SVG of I3/Imax against the conduction angle, with the optimum and the window marked
 pub fn write_plot(path: &Path, optimum: &Optimum, window: &Window) -> Result<()> {
-    register_plot_font()?;
     crate::output::write_with(path, |temporary| {
         draw_plot(temporary, optimum, window).map_err(plot_error)?;
-        // The PNG encoder drops its buffered file without flushing it, so a failure in the
-        // last bytes shows only as a file that stops short of its end chunk.
+        // The SVG backend drops its buffered file without flushing it, so a failure in the
+        // last bytes shows only as a file that stops short of its closing tag.
         let bytes = std::fs::read(temporary)?;
         ensure!(
-            bytes.ends_with(PNG_END),
-            "the PNG stops short of its end chunk"
+            bytes.ends_with(SVG_END),
+            "the SVG stops short of its closing tag"
         );
         Ok(())
     })
 }
 
-// IEND chunk, empty, with its CRC
-const PNG_END: &[u8] = b"\0\0\0\0IEND\xae\x42\x60\x82";
+// closing tag of the root element, as the SVG backend writes it
+const SVG_END: &[u8] = b"</svg>\n";
 
-/// plotters shows its bitmap errors in debug form; we keep the message underneath
+/// plotters shows its backend errors behind two prefixes; we keep the message underneath
 fn plot_error(error: Box<dyn std::error::Error>) -> anyhow::Error {
     use plotters_backend::DrawingErrorKind::DrawingError;
-    use plotters_bitmap::BitMapBackendError::{IOError, ImageError};
     use DrawingAreaErrorKind::BackendError;
-    match error.downcast_ref::<DrawingAreaErrorKind<plotters_bitmap::BitMapBackendError>>() {
-        Some(BackendError(DrawingError(IOError(inner)))) => anyhow!("{inner}"),
-        Some(BackendError(DrawingError(ImageError(inner)))) => anyhow!("{inner}"),
+    match error.downcast_ref::<DrawingAreaErrorKind<std::io::Error>>() {
+        Some(BackendError(DrawingError(inner))) => anyhow!("{inner}"),
         _ => anyhow!("{error}"),
     }
-}
-
-fn register_plot_font() -> Result<()> {
-    plotters::style::register_font("sans-serif", FontStyle::Normal, dejavu::sans::regular())
-        .map_err(|_| anyhow!("the embedded DejaVu Sans font did not load"))
 }
 
 fn draw_plot(
@@ -277,7 +269,7 @@ fn draw_plot(
     optimum: &Optimum,
     window: &Window,
 ) -> std::result::Result<(), Box<dyn std::error::Error>> {
-    let root = BitMapBackend::new(path, (900, 600)).into_drawing_area();
+    let root = SVGBackend::new(path, (900, 600)).into_drawing_area();
     draw_chart(&root, optimum, window)
 }
 
@@ -412,8 +404,6 @@ mod tests {
 
     #[test]
     fn plot_draws_its_legend_from_plot_legend() {
-        // text extents for the legend box come from the registered font
-        register_plot_font().unwrap();
         let computed = optimum();
         let edges = window(&computed, WINDOW_FRACTION).unwrap();
         let texts = Rc::new(RefCell::new(Vec::new()));

@@ -86,7 +86,7 @@ enum Command {
     },
     /// Table of I3/Imax against conduction angle, the optimum, and its plot
     Angle {
-        /// PNG plot of I3/Imax
+        /// SVG plot of I3/Imax
         #[arg(long, default_value = hone_harmonic::harmonic::DEFAULT_PLOT_PATH)]
         output: PathBuf,
     },
@@ -116,6 +116,15 @@ enum Command {
         /// Folder of the prediction file and the runs
         #[arg(long, default_value = "build/predict")]
         output: PathBuf,
+        /// Study this corner alone
+        #[arg(long)]
+        corner: Option<String>,
+        /// Study this temperature alone, in degrees Celsius
+        #[arg(long, allow_hyphen_values = true)]
+        temp: Option<f64>,
+        /// Study this input frequency alone, in Hz
+        #[arg(long)]
+        fin: Option<f64>,
     },
     /// Harmonic bench against a quarter of its step at reltol = 1e-5, at fixed points
     Convergence {
@@ -191,6 +200,9 @@ enum CommandBench {
         /// the feeds of sign-off's netlist
         #[arg(long, default_value = FEEDS)]
         feeds: PathBuf,
+        /// Targets and first-cut sizes, for a point that the prediction file lacks
+        #[arg(long, default_value = DESIGN)]
+        design: PathBuf,
     },
     /// The wires bench: drawn resistance and estimated inductance of the RF feeds
     Wires {
@@ -233,14 +245,18 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Angle { output } => commands::angle(&output),
         Command::Drive { design, netlist, output } => commands::drive(&design, &netlist, &output),
-        Command::Pick { design, netlist, feeds, output } => commands::pick(&design, &netlist, &feeds, &output),
+        Command::Pick { design, netlist, feeds, output, corner, temp, fin } => {
+            commands::pick(&design, &netlist, &feeds, &output, &commands::Subset { corner, temp_c: temp, fin_hz: fin })
+        }
         Command::Convergence { bench, points, netlist, feeds, prediction, output } => {
             commands::convergence(&bench, &points, &netlist, &feeds, &prediction, &output)
         }
         Command::Measure { bench: Bench::Harmonic { folder, prediction, corner, temp } } => {
             commands::measure_harmonic(&folder, &prediction, &corner, temp)
         }
-        Command::Bench { bench: CommandBench::Harmonic { body, prediction, feeds } } => commands::bench_harmonic(&body, &prediction, &feeds),
+        Command::Bench { bench: CommandBench::Harmonic { body, prediction, feeds, design } } => {
+            commands::bench_harmonic(&body, &prediction, &feeds, &design)
+        }
         Command::Bench { bench: CommandBench::Op { body, feeds } } => commands::bench_op(&body, &feeds),
         Command::Bench { bench: CommandBench::Wires { drawing: Drawing { design, devices, gds } } } => {
             commands::bench_wires(&design, &devices, &gds)

@@ -27,7 +27,7 @@ pub fn write_with(path: &Path, fill: impl FnOnce(&Path) -> Result<()>) -> Result
     Ok(())
 }
 
-/// Hidden name beside the target that keeps its extension, which plotters reads
+/// Hidden name beside the target that keeps its extension
 fn temporary_path(path: &Path) -> Result<PathBuf> {
     let name = path.file_name().with_context(|| format!("{} names no file", path.display()))?;
     let mut hidden = std::ffi::OsString::from(format!(".{}.", std::process::id()));
@@ -35,7 +35,8 @@ fn temporary_path(path: &Path) -> Result<PathBuf> {
     Ok(path.with_file_name(hidden))
 }
 
-fn create_folder(folder: &Path) -> Result<()> {
+/// Creates a folder and its parents, naming any file in the way
+pub fn create_folder(folder: &Path) -> Result<()> {
     let Err(error) = std::fs::create_dir_all(folder) else { return Ok(()) };
     // the system reports only "File exists" or "Not a directory" here
     match folder.ancestors().find(|a| a.exists() && !a.is_dir()) {
@@ -94,8 +95,8 @@ mod tests {
 
     #[test]
     fn temporary_name_is_hidden_and_keeps_the_extension() {
-        let temporary = temporary_path(Path::new("build/angle/i3_vs_angle.png")).unwrap();
-        assert_eq!(temporary, Path::new(&format!("build/angle/.{}.i3_vs_angle.png", std::process::id())));
+        let temporary = temporary_path(Path::new("build/angle/i3_vs_angle.svg")).unwrap();
+        assert_eq!(temporary, Path::new(&format!("build/angle/.{}.i3_vs_angle.svg", std::process::id())));
         assert!(temporary_path(Path::new("build/..")).is_err());
     }
 

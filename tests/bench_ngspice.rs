@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use hone_harmonic::sim::bench::{self, run_harmonic, run_held, run_op, Held, Point, BENCH, HELD_CHOKE_HENRY, OP_BENCH};
-use hone_harmonic::sim::pick::Predictions;
+use hone_harmonic::sim::pick::{self, Predictions};
 use hone_harmonic::sim::measure::{self, EXTRA_WINDOWS};
 use hone_harmonic::sim::ngspice::{self, read_values, read_wrdata};
 use hone_harmonic::tripler::extraction;
@@ -86,13 +86,17 @@ impl Run {
         Run { folder, point, feeds }
     }
 
-    /// A prediction at the point that starts the base on its bias source
+    /// A prediction at the point that starts the base on its bias source, for the netlist
+    /// that the bench simulates
     fn prediction(&self) -> PathBuf {
+        let scratch = self.folder.path().join("fingerprint");
+        let (simulated, _) = extraction::write_with_inductance(&self.point.netlist, &self.feeds, &scratch).unwrap();
+        let fingerprint = pick::netlist_fingerprint(&std::fs::read_to_string(simulated).unwrap());
         let path = self.folder.path().join("prediction.toml");
         std::fs::write(
             &path,
             format!(
-                "netlist = \"cell.spice\"\n\n[[point]]\ncorner = \"typ\"\ntemp = 25.0\nfin = {FIN:.1}\nrun = \"none\"\n\
+                "netlist = \"cell.spice\"\nfingerprint = \"{fingerprint}\"\n\n[[point]]\ncorner = \"typ\"\ntemp = 25.0\nfin = {FIN:.1}\nrun = \"none\"\n\
                  base_amplitude_v = 0.6\nbase_dc_v = 0.75\ncore_dc_ma = 1.0\ni3_ma = 1.0\nimax_ma = 10.0\n\
                  angle_deg = 110.0\nequation_i3_ma = 1.0\ni3_opt_pct = 80.0\nunit_rise_k = 11.5\ncascode_rise_k = 15.0\n"
             ),
@@ -141,7 +145,7 @@ fn harmonic_takes_the_largest_vce_on_the_first_or_the_last_device() {
     // the base's bias settles within the first pass: i3 moves 0.16 %
     for order in [[HIGH, CORE, CASCODE, ON_SUPPLY], [ON_SUPPLY, CORE, CASCODE, HIGH]] {
         let run = Run::new(&order, "30k");
-        let report = run_harmonic(&run.point, FIN, &root().join(BENCH), &run.prediction(), &run.feeds).unwrap();
+        let report = run_harmonic(&run.point, FIN, &root().join(BENCH), &run.prediction(), &run.feeds, &root().join("design/tripler.toml")).unwrap();
         let settings = read_values(&run.point.folder.join(measure::SETTINGS_FILE)).unwrap();
         assert!((settings.get("vce_peak_v").unwrap() - 2.3).abs() < 1e-9, "{order:?}: {settings:?}");
         assert_eq!(settings.get("skipped_windows").unwrap(), 0.0);
@@ -159,7 +163,7 @@ fn an_unsettled_harmonic_run_goes_on_two_windows() {
     // 100 kOhm behind the base: i3 moves 7 % between the first two windows and 0.004 % between
     // the two after them
     let run = Run::new(&[CORE, CASCODE, ON_SUPPLY, HIGH], "100k");
-    let report = run_harmonic(&run.point, FIN, &root().join(BENCH), &run.prediction(), &run.feeds).unwrap();
+    let report = run_harmonic(&run.point, FIN, &root().join(BENCH), &run.prediction(), &run.feeds, &root().join("design/tripler.toml")).unwrap();
     assert_eq!(report.figures.skipped_windows, EXTRA_WINDOWS);
     assert!(report.figures.settle_pct < 0.1, "{report:?}");
     assert!(report.lines().contains("skipped_windows = 2\n"), "{}", report.lines());
@@ -175,7 +179,7 @@ fn an_unsettled_harmonic_run_goes_on_two_windows() {
 fn a_harmonic_run_unsettled_after_two_more_windows_fails() {
     // 1 MOhm behind the base: 42 % and then 13 %
     let run = Run::new(&[CORE, CASCODE, HIGH], "1meg");
-    let text = format!("{:#}", run_harmonic(&run.point, FIN, &root().join(BENCH), &run.prediction(), &run.feeds).unwrap_err());
+    let text = format!("{:#}", run_harmonic(&run.point, FIN, &root().join(BENCH), &run.prediction(), &run.feeds, &root().join("design/tripler.toml")).unwrap_err());
     assert!(text.contains("not settled") && text.contains("between the first two windows"), "{text}");
 }
 
@@ -183,7 +187,7 @@ fn a_harmonic_run_unsettled_after_two_more_windows_fails() {
 fn a_held_base_runs_as_the_free_one_and_sits_where_it_is_held() {
     let run = Run::new(&[CORE, CASCODE, HIGH], "30k");
     let prediction = run.prediction();
-    let free = run_harmonic(&run.point, FIN, &root().join(BENCH), &prediction, &run.feeds).unwrap();
+    let free = run_harmonic(&run.point, FIN, &root().join(BENCH), &prediction, &run.feeds, &root().join("design/tripler.toml")).unwrap();
     let predictions = Predictions::read(&prediction).unwrap();
     let predicted = predictions.find("typ", 25.0, FIN).unwrap();
     // at the free run's own base with no current in the choke, the base's DC is as free

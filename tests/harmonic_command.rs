@@ -1,4 +1,4 @@
-// `hone-harmonic angle`: printed figures and the PNG plot
+// `hone-harmonic angle`: printed figures and the SVG plot
 
 use std::path::Path;
 use std::process::{Command, Output};
@@ -20,24 +20,28 @@ fn angle(folder: &Path, arguments: &[&str]) -> Output {
     output
 }
 
-/// Width and height from a PNG's header
-fn png_size(path: &Path) -> (u32, u32) {
-    let bytes = std::fs::read(path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
-    assert_eq!(
-        &bytes[..8],
-        b"\x89PNG\r\n\x1a\n",
-        "{} is not a PNG",
+/// Width and height from the root element of a whole SVG
+fn svg_size(path: &Path) -> (u32, u32) {
+    let text =
+        std::fs::read_to_string(path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    assert!(
+        text.starts_with("<svg ") && text.ends_with("</svg>\n"),
+        "{} is not a whole SVG",
         path.display()
     );
-    assert_eq!(&bytes[12..16], b"IHDR");
-    let word = |at: usize| u32::from_be_bytes(bytes[at..at + 4].try_into().unwrap());
-    (word(16), word(20))
+    let root = &text[..text.find('>').unwrap()];
+    let attribute = |name: &str| -> u32 {
+        let start = root.find(&format!(" {name}=\"")).unwrap() + name.len() + 3;
+        let length = root[start..].find('"').unwrap();
+        root[start..start + length].parse().unwrap()
+    };
+    (attribute("width"), attribute("height"))
 }
 
 #[test]
 fn angle_prints_table_optimum_window_and_paper_figure() {
     let folder = tempfile::tempdir().unwrap();
-    let output = angle(folder.path(), &["--output", "plots/i3.png"]);
+    let output = angle(folder.path(), &["--output", "plots/i3.svg"]);
     let text = String::from_utf8(output.stdout).unwrap();
     let computed = optimum();
     let edges = window(&computed, WINDOW_FRACTION).unwrap();
@@ -61,8 +65,8 @@ fn angle_prints_table_optimum_window_and_paper_figure() {
         "{text}"
     );
     assert!(text.contains("paper: about 80 deg"), "{text}");
-    assert!(text.contains("wrote plots/i3.png"), "{text}");
-    assert_eq!(png_size(&folder.path().join("plots/i3.png")), (900, 600));
+    assert!(text.contains("wrote plots/i3.svg"), "{text}");
+    assert_eq!(svg_size(&folder.path().join("plots/i3.svg")), (900, 600));
 }
 
 #[test]
@@ -129,7 +133,7 @@ fn angle_writes_the_plot_to_its_default_path() {
     let folder = tempfile::tempdir().unwrap();
     angle(folder.path(), &[]);
     assert_eq!(
-        png_size(&folder.path().join("build/angle/i3_vs_angle.png")),
+        svg_size(&folder.path().join("build/angle/i3_vs_angle.svg")),
         (900, 600)
     );
 }
@@ -143,7 +147,7 @@ fn angle_fails_when_the_plot_cannot_be_written() {
     )
     .unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_hone-harmonic"))
-        .args(["angle", "--output", "occupied/i3.png"])
+        .args(["angle", "--output", "occupied/i3.svg"])
         .current_dir(folder.path())
         .output()
         .unwrap();

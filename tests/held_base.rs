@@ -9,6 +9,7 @@ use hone_harmonic::sim::pick::Predictions;
 use hone_harmonic::tripler::extraction::{FEEDS_FILE, NETLIST_FILE};
 
 const PREDICTION_FILE: &str = "build/predict/prediction.toml";
+const DESIGN: &str = "design/tripler.toml";
 const CORNER: &str = "typ";
 const TEMP_C: f64 = 25.0;
 const FIN: f64 = 25e9;
@@ -45,7 +46,7 @@ fn the_held_base_agrees_with_the_free_bench_at_its_own_base() {
 
     let free_point = point(dir.path(), "free");
     let start = Instant::now();
-    let free = run_harmonic(&free_point, FIN, &bench, &prediction, &feeds).unwrap();
+    let free = run_harmonic(&free_point, FIN, &bench, &prediction, &feeds, &built(DESIGN)).unwrap();
     let free_seconds = start.elapsed().as_secs_f64();
 
     // no current in the choke at the start, so R4 alone feeds the base's DC as in the free run

@@ -330,7 +330,7 @@ fn command_fails_on_a_garbled_or_zero_prediction() {
         (text.replace("i3_ma = 3.5\n", ""), "garbled"),
         (text.replace("i3_ma = 3.5", "i3_ma = 3.5\nslope = 1"), "garbled"),
         (text.replace("i3_ma = 3.5", "i3_ma = 0.0"), "not a positive current"),
-        ("netlist = \"x\"\npoint = []\n".to_string(), "holds no point"),
+        ("netlist = \"x\"\nfingerprint = \"0\"\npoint = []\n".to_string(), "holds no point"),
     ];
     for (prediction, phrase) in cases {
         let run = RunFolder::new();

@@ -20,7 +20,7 @@ fn commands(folder: &Path) -> Vec<(Vec<String>, PathBuf)> {
         args.extend(["--output".to_string(), output.display().to_string()]);
         (args, output)
     };
-    let plot = folder.join("angle/i3.png");
+    let plot = folder.join("angle/i3.svg");
     vec![
         (vec!["angle".to_string(), "--output".to_string(), plot.display().to_string()], plot),
         view("layout", "hh_tripler.gds"),

@@ -1,8 +1,9 @@
 //! The benches that sign-off runs as commands. The tool writes each deck from its body in
 //! benches/, with the core's units and the collector and emitter of every HBT that it finds in
 //! the netlist, runs ngspice in the run folder and prints the figures. The harmonic bench also
-//! starts from the driven point of the prediction file, runs on once if it has not settled, and
-//! prints i3_dev_pct against the prediction. The picker runs it with the core's base held
+//! starts from the driven point of the prediction file, or of its own prediction where the file
+//! lacks the point, runs on once if it has not settled, and prints i3_dev_pct against the
+//! prediction. The picker runs it with the core's base held
 //! through a choke to check its edges.
 
 use std::path::{Path, PathBuf};
@@ -11,9 +12,11 @@ use anyhow::{ensure, Context, Result};
 
 use crate::sim::measure::{self, HarmonicFigures};
 use crate::sim::ngspice;
-use crate::sim::pick::{Predicted, Predictions};
+use crate::design::Design;
+use crate::sim::corners;
+use crate::sim::pick::{self, Predicted, Predictions};
 use crate::spice::{Element, Subckt};
-use crate::tripler::extraction;
+use crate::tripler::extraction::{self, Feeds};
 use crate::tripler::probes::{self, Core, Hbt, CORE_BASE};
 
 pub const BENCH: &str = "benches/harmonic.sp";
@@ -349,13 +352,42 @@ pub fn fundamental_from_environment() -> Result<f64> {
 }
 
 /// Writes and runs the harmonic deck at one point, once more with its windows later if it has
-/// not settled, and reports its figures
-pub fn run_harmonic(point: &Point, fin_hz: f64, bench: &Path, predictions: &Path, feeds: &Path) -> Result<Report> {
+/// not settled, and reports its figures. The prediction comes from the file where it holds the
+/// point for this netlist; otherwise the tool predicts the point first, in the run's folder.
+pub fn run_harmonic(point: &Point, fin_hz: f64, bench: &Path, predictions: &Path, feeds: &Path, design: &Path) -> Result<Report> {
     // sign-off's netlist carries the feeds' resistance, and their inductance goes in series here
-    let (netlist, _) = extraction::write_with_inductance(&point.netlist, feeds, &point.folder)?;
-    let predictions = Predictions::read(predictions)?;
-    let predicted = predictions.find(&point.corner, point.temp_c, fin_hz)?;
-    run_settled(point, fin_hz, bench, &netlist, predicted, None)
+    let (netlist, list) = extraction::write_with_inductance(&point.netlist, feeds, &point.folder)?;
+    let file = Predictions::read(predictions)?;
+    let text = std::fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+    let fingerprint = pick::netlist_fingerprint(&text);
+    let predicted = match file.for_netlist(&fingerprint, &point.corner, point.temp_c, fin_hz) {
+        Some(predicted) => predicted.clone(),
+        None => {
+            let reason = if file.fingerprint != fingerprint {
+                format!("{} was made from another netlist", predictions.display())
+            } else {
+                format!("{} holds no prediction for {} at {} C and {} GHz", predictions.display(), point.corner, point.temp_c, fin_hz / 1e9)
+            };
+            predict_here(point, fin_hz, &netlist, &list, design, &reason)?
+        }
+    };
+    run_settled(point, fin_hz, bench, &netlist, &predicted, None)
+}
+
+/// Where the bench predicts a point that the prediction file lacks, in the run's folder
+pub const PREDICTION_FOLDER: &str = "predict";
+
+/// The prediction at a point that the file does not hold for this netlist, from the picker's
+/// study at that point alone; the reason goes to standard error, since sign-off reads
+/// standard output
+fn predict_here(point: &Point, fin_hz: f64, netlist: &Path, list: &Feeds, design: &Path, reason: &str) -> Result<Predicted> {
+    pick::Ranges::read()?.check(point.temp_c, fin_hz)?;
+    let dir = point.folder.join(PREDICTION_FOLDER);
+    eprintln!("bench harmonic: {reason}; predicting the point in {}", dir.display());
+    let design = Design::load(design)?;
+    let corner = corners::find(Path::new(corners::LIMITS), &point.corner)?;
+    let cell = pick::Cell::new(&design, netlist, list)?;
+    cell.predict(&dir, &corner, point.temp_c, fin_hz).with_context(|| format!("the prediction in {}", dir.display()))
 }
 
 /// The harmonic bench as run_harmonic runs it, with the core's base held through a choke and

@@ -169,7 +169,7 @@ pub const OPTIONS: &str = ".options reltol=1e-5 abstol=1e-12 vntol=1e-6\n";
 /// Runs one deck in batch mode in a folder of its own, with one thread and the kit's
 /// .spiceinit, and fails on a non-zero exit or on any error that ngspice prints.
 pub fn run_deck(dir: &Path, deck: &str) -> Result<String> {
-    std::fs::create_dir_all(dir).with_context(|| format!("cannot create run folder {}", dir.display()))?;
+    crate::output::create_folder(dir)?;
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
     let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
     std::fs::copy(&spiceinit, dir.join(".spiceinit"))

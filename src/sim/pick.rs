@@ -10,6 +10,7 @@ use anyhow::{ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::circuit::Kind;
+use crate::design::Design;
 use crate::harmonic;
 use crate::sim::bias::{self, Quiescent};
 use crate::sim::corners::{self, Corner};
@@ -19,9 +20,9 @@ use crate::sim::predict::{self, CopyFeeds, Form, Grid, Point, Setup, Wire};
 use crate::sim::resistor::{self, Scale};
 use crate::sim::sizing::Operating;
 use crate::sim::surroundings::Surroundings;
-use crate::tripler::extraction::Feeds;
+use crate::tripler::extraction::{self, Feeds};
 use crate::tripler::feeds::{BASE, COLLECTOR, EMITTER, RFOUT};
-use crate::tripler::probes::Core;
+use crate::tripler::probes::{self, Core};
 
 /// Fraction of the optimum I3/Imax at the edges of the window
 pub const WINDOW_PCT: f64 = 100.0 * harmonic::WINDOW_FRACTION;
@@ -40,6 +41,107 @@ pub struct Study {
     pub resistor: Scale,
     pub grids: Vec<Grid>,
 }
+
+/// The netlist that the picker simulates, with the feeds' inductances in series, and what the
+/// grid's copies take from it
+#[derive(Debug, Clone)]
+pub struct Cell {
+    pub netlist: PathBuf,
+    pub fingerprint: String,
+    pub core: Core,
+    pub surroundings: Surroundings,
+    pub feeds: CopyFeeds,
+    pub drawn_r4: Kind,
+    pub power_dbm: f64,
+}
+
+impl Cell {
+    /// From a netlist that already carries the inductances, and the list they came from
+    pub fn new(design: &Design, netlist: &Path, list: &Feeds) -> Result<Cell> {
+        let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+        let core = probes::read_core(netlist)?;
+        let surroundings = Surroundings::new(&text, &core, list).with_context(|| format!("netlist {}", netlist.display()))?;
+        let drawn_r4 = crate::tripler::build(design).device("R4").context("the design has no R4")?.kind.clone();
+        Ok(Cell {
+            netlist: netlist.to_path_buf(),
+            fingerprint: netlist_fingerprint(&text),
+            core,
+            surroundings,
+            feeds: copy_feeds(list)?,
+            drawn_r4,
+            power_dbm: design.targets.input_power_dbm,
+        })
+    }
+
+    /// From the own extraction and its list, with the inductances written into `dir`
+    pub fn with_inductance(design: &Design, own: &Path, feeds: &Path, dir: &Path) -> Result<Cell> {
+        // a netlist without a core fails before the inductance step writes into the folder
+        ensure!(own.exists(), "no netlist at {}", own.display());
+        probes::read_core(own)?;
+        let (netlist, list) = extraction::write_with_inductance(own, feeds, dir)?;
+        Cell::new(design, &netlist, &list)
+    }
+
+    /// The study of one corner and temperature at the given frequencies, in `dir`
+    pub fn study(&self, dir: &Path, corner: &Corner, temp_c: f64, frequencies_hz: &[f64]) -> Result<Study> {
+        study(dir, &self.netlist, &self.core, &self.surroundings, self.feeds, &self.drawn_r4, corner, temp_c, self.power_dbm, frequencies_hz)
+    }
+
+    /// The bench's prediction at one point, from a study at that frequency alone in `dir`
+    pub fn predict(&self, dir: &Path, corner: &Corner, temp_c: f64, fin_hz: f64) -> Result<Predicted> {
+        self.study(dir, corner, temp_c, &[fin_hz])?.predicted(fin_hz)
+    }
+}
+
+/// A fingerprint of a netlist's elements, its comment lines left out, so that the bench's
+/// copy of the own extraction and the picker's give the same one
+pub fn netlist_fingerprint(text: &str) -> String {
+    let lines: Vec<&str> = text.lines().map(str::trim_end).filter(|l| !l.is_empty() && !l.starts_with('*')).collect();
+    extraction::fingerprint(lines.join("\n").as_bytes())
+}
+
+/// The temperatures and input frequencies that a prediction may be asked for: the spans of
+/// the rows on the bench's figures
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Ranges {
+    pub temp_c: (f64, f64),
+    pub fin_hz: (f64, f64),
+}
+
+impl Ranges {
+    pub fn of(temps: &[f64], fins: &[f64]) -> Result<Ranges> {
+        let span = |values: &[f64], what: &str| -> Result<(f64, f64)> {
+            ensure!(!values.is_empty(), "the rows name no {what}");
+            Ok((values.iter().copied().fold(f64::INFINITY, f64::min), values.iter().copied().fold(f64::NEG_INFINITY, f64::max)))
+        };
+        Ok(Ranges { temp_c: span(temps, "temperatures")?, fin_hz: span(fins, "input frequencies")? })
+    }
+
+    /// From the rows of the limits file
+    pub fn read() -> Result<Ranges> {
+        let (temps, fins) = corners::row_points(Path::new(corners::LIMITS), PREDICTION_ROW)?;
+        Ranges::of(&temps, &fins)
+    }
+
+    /// Fails outside the ranges, ends included
+    pub fn check(&self, temp_c: f64, fin_hz: f64) -> Result<()> {
+        let (low, high) = self.temp_c;
+        ensure!((low..=high).contains(&temp_c), "{temp_c} C lies outside the specification's {low} to {high} C");
+        let (low, high) = self.fin_hz;
+        let close = |a: f64, b: f64| (a / b - 1.0).abs() < 1e-9;
+        ensure!(
+            (low..=high).contains(&fin_hz) || close(fin_hz, low) || close(fin_hz, high),
+            "{} GHz lies outside the specification's {} to {} GHz",
+            fin_hz / 1e9,
+            low / 1e9,
+            high / 1e9
+        );
+        Ok(())
+    }
+}
+
+/// The row whose points the prediction file must hold
+pub const PREDICTION_ROW: &str = "i3_prediction";
 
 /// Runs the quiescent point, the drawn R4 alone, the DC law, the drive and the driven grids of
 /// one corner and temperature in `dir`.
@@ -80,7 +182,8 @@ pub fn study(
     let mut grids = Vec::new();
     for drive in &drives {
         let folder = dir.join(format!("grid_{}", drive.frequency_hz / 1e9));
-        grids.push(predict::settled_grid(&folder, &setup, drive.frequency_hz, drive.base_amplitude_v(), &curve, quiescent.vce3_v)?);
+        let top = predict::grid_top(&curve, drive.base_amplitude_v(), quiescent.vnb_v, r4_ohm)?;
+        grids.push(predict::settled_grid(&folder, &setup, drive.frequency_hz, drive.base_amplitude_v(), &curve, quiescent.vce3_v, top)?);
     }
     Ok(Study {
         corner: corner.name.clone(),
@@ -167,6 +270,12 @@ impl Study {
     pub fn optimum_base(&self, fin_hz: f64) -> Result<Option<f64>> {
         let crossings = self.grid(fin_hz)?.crossings(Point::angle_deg, harmonic::optimum().angle_deg)?;
         Ok(crossings.into_iter().find(|c| c.1).map(|c| c.0))
+    }
+
+    /// The highest base voltage of the settled grid at one frequency
+    pub fn grid_top(&self, fin_hz: f64) -> Result<f64> {
+        let points = &self.grid(fin_hz)?.points;
+        Ok(points[points.len() - 1].base_v)
     }
 
     /// The grid's point at one base voltage
@@ -265,7 +374,7 @@ pub fn check_edge(study: &Study, fin_hz: f64, netlist: &Path, feeds: &Path, dir:
     let check = edge::confirm(edge_v, |base_v| {
         count += 1;
         let folder = dir.join(format!("run{count}"));
-        std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+        crate::output::create_folder(&folder)?;
         // ngspice runs inside the folder, so the deck must name its header by a whole path
         let folder = folder.canonicalize().with_context(|| format!("cannot resolve {}", folder.display()))?;
         let header = folder.join("header.spice");
@@ -354,6 +463,8 @@ pub fn base_feed(quiescent_v: f64, quiescent_current: f64, target_v: f64, driven
 #[serde(deny_unknown_fields)]
 pub struct Predictions {
     pub netlist: String,
+    /// netlist_fingerprint of the netlist that the points come from
+    pub fingerprint: String,
     pub point: Vec<Predicted>,
 }
 
@@ -365,6 +476,14 @@ impl Predictions {
             toml::from_str(&text).with_context(|| format!("the prediction file {} is garbled", path.display()))?;
         ensure!(!predictions.point.is_empty(), "the prediction file {} holds no point", path.display());
         Ok(predictions)
+    }
+
+    /// The prediction at one point for the netlist of that fingerprint, if the file holds it
+    pub fn for_netlist(&self, fingerprint: &str, corner: &str, temp_c: f64, fin_hz: f64) -> Option<&Predicted> {
+        if self.fingerprint != fingerprint {
+            return None;
+        }
+        self.find(corner, temp_c, fin_hz).ok()
     }
 
     /// The prediction at one corner, temperature and frequency; any other is an error

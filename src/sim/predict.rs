@@ -25,16 +25,26 @@ use crate::solve;
 pub const GRID_FIRST_V: f64 = 0.15;
 pub const GRID_LAST_V: f64 = 0.65;
 pub const GRID_STEP_V: f64 = 0.01;
+/// The grid stops this far above the DC law's self-bias under drive, or at GRID_LAST_V. The
+/// copies above it sit deep in saturation, where they run slowest and take longest to settle,
+/// and every target lies below it: the window's upper edges and the Vce edge within 20 mV
+/// of the landing on this release.
+pub const GRID_MARGIN_V: f64 = 0.1;
 /// Runs of the grid: the first with the hold and rise of the DC law, each later one with the
-/// hold and rise that the one before gives
-pub const PASSES: usize = 3;
+/// hold and rise that the one before gives, until a pass has settled against the one before
+pub const MIN_PASSES: usize = 2;
+pub const MAX_PASSES: usize = 3;
 /// Largest change of a copy's base fundamental into the last pass
 pub const FUNDAMENTAL_SETTLE_PCT: f64 = 0.5;
+/// Tolerances of the grid's transient. Its copies run six periods, too short for the drift
+/// behind R4 that reltol = 1e-3 builds up in the bench, and the record in the design notes
+/// holds them against a quarter of the step at reltol = 1e-5.
+pub const GRID_OPTIONS: &str = ".options reltol=1e-5 abstol=1e-12 vntol=1e-6\n";
 /// The bench's tank at RFOUT: 150 pH tuned to 3 fin, in parallel with 50 Ohm
 pub const TANK_HENRY: f64 = 150e-12;
 pub const LOAD_OHM: f64 = 50.0;
 /// Samples of one period
-pub const PERIOD_POINTS: usize = 256;
+pub const PERIOD_POINTS: usize = 128;
 /// Periods before the two that are kept. Each copy starts with its base at its DC level and
 /// its hold at the previous pass's current, so only the device's own charge has to settle.
 pub const SETTLE_PERIODS: usize = 4;
@@ -201,10 +211,27 @@ impl Grid {
     }
 }
 
-/// Base voltages of the grid
-pub fn grid_voltages() -> Vec<f64> {
-    let steps = ((GRID_LAST_V - GRID_FIRST_V) / GRID_STEP_V).round() as usize;
+/// Base voltages of the grid up to `top`, which is rounded up to a level and held to
+/// GRID_LAST_V
+pub fn grid_voltages(top_v: f64) -> Vec<f64> {
+    let last = ((GRID_LAST_V - GRID_FIRST_V) / GRID_STEP_V).round() as usize;
+    let steps = (((top_v - GRID_FIRST_V) / GRID_STEP_V - 1e-9).ceil().max(1.0) as usize).min(last);
     (0..=steps).map(|k| GRID_FIRST_V + k as f64 * GRID_STEP_V).collect()
+}
+
+/// The top of the grid: GRID_MARGIN_V above where the DC law, averaged over the base
+/// amplitude, puts the self-bias VB = Vnb - R4 Ib(VB)
+pub fn grid_top(curve: &Curve, amplitude_v: f64, vnb: f64, r4_ohm: f64) -> Result<f64> {
+    let residual = |v: f64| -> Result<f64> { Ok(vnb - r4_ohm * curve.average_base_current(v, amplitude_v)? - v) };
+    let (low, high) = (GRID_FIRST_V, GRID_LAST_V.min(vnb));
+    let landing = if residual(high)? >= 0.0 {
+        high
+    } else if residual(low)? <= 0.0 {
+        low
+    } else {
+        solve::bisect(residual, low, high, TARGET_TOLERANCE_V)?
+    };
+    Ok(landing + GRID_MARGIN_V)
 }
 
 /// A feed's resistance and inductance
@@ -288,7 +315,7 @@ impl Setup {
     fn head(&self, title: &str) -> String {
         let mut deck = format!("{title}\n");
         deck.push_str(&self.corner.lib_lines());
-        deck.push_str(ngspice::OPTIONS);
+        deck.push_str(GRID_OPTIONS);
         deck.push_str(&format!(".temp {}\nVcc vcc 0 {}\nVb4 vb4 0 {}\n", self.temp_c, self.corner.vdd, self.cascode_base_v));
         deck
     }
@@ -466,13 +493,17 @@ pub fn run_grid(dir: &Path, setup: &Setup, fin_hz: f64, copies: &[Copy]) -> Resu
         .collect()
 }
 
-/// The grid at one frequency after its passes. The first pass starts each copy's hold and
-/// rises from the DC law at the small-signal base amplitude, each later one from the pass
-/// before it.
-pub fn settled_grid(dir: &Path, setup: &Setup, fin_hz: f64, amplitude_v: f64, curve: &Curve, quiescent_vce: f64) -> Result<Grid> {
+/// The grid at one frequency after its passes, up to `top_v`. The first pass runs every
+/// other level, from the hold and rises of the DC law at the small-signal base amplitude,
+/// since it only sets where the next one starts. Each later pass runs every level from the
+/// hold and rises that the pass before measured, read between its levels where it skipped
+/// one. The grid is taken from the first pass after the second whose base fundamental has
+/// settled against the pass before.
+pub fn settled_grid(dir: &Path, setup: &Setup, fin_hz: f64, amplitude_v: f64, curve: &Curve, quiescent_vce: f64, top_v: f64) -> Result<Grid> {
     let cascode_vce = setup.corner.vdd - quiescent_vce;
+    let levels = grid_voltages(top_v);
     let mut copies = Vec::new();
-    for base_v in grid_voltages() {
+    for base_v in first_pass_levels(&levels) {
         let mean = curve.average_collector_current(base_v, amplitude_v)?;
         copies.push(Copy {
             base_v,
@@ -481,41 +512,83 @@ pub fn settled_grid(dir: &Path, setup: &Setup, fin_hz: f64, amplitude_v: f64, cu
             cascode_rise_k: setup.cascode.rise_k(cascode_vce * mean),
         });
     }
-    let mut change = f64::INFINITY;
     let mut before: Option<Vec<CopyFigures>> = None;
-    for pass in 0..PASSES {
+    for pass in 0..MAX_PASSES {
         let figures = run_grid(&dir.join(format!("pass{pass}")), setup, fin_hz, &copies)?;
         if let Some(before) = &before {
-            change = fundamental_change_pct(before, &figures).with_context(|| format!("grid in {}", dir.display()))?;
+            let change = fundamental_change_pct(before, &figures).with_context(|| format!("grid in {}", dir.display()))?;
+            let settled = fundamental_settled(change);
+            if pass + 1 >= MIN_PASSES && settled.is_ok() {
+                let points = figures
+                    .iter()
+                    .zip(&copies)
+                    .map(|(f, c)| Point {
+                        base_v: f.base_v,
+                        i3: f.i3,
+                        peak: f.peak,
+                        mean: f.mean,
+                        base_current: f.base_current,
+                        amplitude_v: f.base_phasor.norm(),
+                        rise_k: c.rise_k,
+                        cascode_rise_k: c.cascode_rise_k,
+                        vce_peak_v: f.vce_peak_v,
+                        settle_pct: f.settle_pct,
+                    })
+                    .collect();
+                return Grid::new(fin_hz, points).with_context(|| format!("grid in {}", dir.display()));
+            }
+            if pass + 1 == MAX_PASSES {
+                settled.with_context(|| format!("grid in {} after {MAX_PASSES} passes", dir.display()))?;
+            }
         }
-        if pass + 1 == PASSES {
-            fundamental_settled(change).with_context(|| format!("grid in {}", dir.display()))?;
-            let points = figures
-                .iter()
-                .zip(&copies)
-                .map(|(f, c)| Point {
-                    base_v: f.base_v,
-                    i3: f.i3,
-                    peak: f.peak,
-                    mean: f.mean,
-                    base_current: f.base_current,
-                    amplitude_v: f.base_phasor.norm(),
-                    rise_k: c.rise_k,
-                    cascode_rise_k: c.cascode_rise_k,
-                    vce_peak_v: f.vce_peak_v,
-                    settle_pct: f.settle_pct,
-                })
-                .collect();
-            return Grid::new(fin_hz, points).with_context(|| format!("grid in {}", dir.display()));
-        }
-        for (copy, f) in copies.iter_mut().zip(&figures) {
-            copy.hold_a = f.hold_a;
-            copy.rise_k = setup.core.rise_k(f.core_watts);
-            copy.cascode_rise_k = setup.cascode.rise_k(f.cascode_watts);
-        }
+        let measured: Vec<Copy> = copies
+            .iter()
+            .zip(&figures)
+            .map(|(c, f)| Copy {
+                base_v: c.base_v,
+                hold_a: f.hold_a,
+                rise_k: setup.core.rise_k(f.core_watts),
+                cascode_rise_k: setup.cascode.rise_k(f.cascode_watts),
+            })
+            .collect();
+        copies = every_level(&levels, &measured)?;
         before = Some(figures);
     }
-    bail!("the grid ran no pass")
+    bail!("the grid in {} ran no settled pass", dir.display())
+}
+
+/// The first pass's levels: every other level of the grid, and its top
+pub fn first_pass_levels(levels: &[f64]) -> Vec<f64> {
+    levels.iter().enumerate().filter(|(k, _)| k % 2 == 0 || k + 1 == levels.len()).map(|(_, v)| *v).collect()
+}
+
+/// A copy at every level from copies at some of them, each figure linear between the two
+/// nearest; a level outside them is an error
+pub fn every_level(levels: &[f64], measured: &[Copy]) -> Result<Vec<Copy>> {
+    ensure!(measured.windows(2).all(|w| w[1].base_v > w[0].base_v), "the copies' levels do not rise");
+    let (first, last) = match measured {
+        [first, .., last] => (first.base_v, last.base_v),
+        _ => bail!("{} copies to read the levels between", measured.len()),
+    };
+    levels
+        .iter()
+        .map(|&base_v| {
+            ensure!(
+                (first - 1e-9..=last + 1e-9).contains(&base_v),
+                "level {base_v:.3} V lies outside the copies, {first:.3} to {last:.3} V"
+            );
+            let index = measured.partition_point(|c| c.base_v <= base_v).clamp(1, measured.len() - 1);
+            let (a, b) = (&measured[index - 1], &measured[index]);
+            let t = (base_v - a.base_v) / (b.base_v - a.base_v);
+            let mix = |x: f64, y: f64| x + t * (y - x);
+            Ok(Copy {
+                base_v,
+                hold_a: mix(a.hold_a, b.hold_a),
+                rise_k: mix(a.rise_k, b.rise_k),
+                cascode_rise_k: mix(a.cascode_rise_k, b.cascode_rise_k),
+            })
+        })
+        .collect()
 }
 
 /// The largest change of the base fundamental against the base DC between two passes, over
@@ -567,7 +640,7 @@ mod tests {
     /// A grid of an ideal exponential junction with beta 100, computed here
     fn ideal_grid(amplitude: f64) -> Grid {
         let time = times(1);
-        let points = grid_voltages()
+        let points = grid_voltages(GRID_LAST_V)
             .into_iter()
             .map(|v| {
                 let ic: Vec<f64> = time.iter().map(|t| exponential(v, amplitude, *t)).collect();
@@ -837,9 +910,58 @@ mod tests {
         // The lowest base for the optimum angle that `hone-harmonic pick` found on this
         // release must lie inside the grid, and the highest upper edge of the window must have
         // ten levels above it.
-        let levels = grid_voltages();
+        let levels = grid_voltages(GRID_LAST_V);
         assert!(levels[0] < LOWEST_OPTIMUM_V, "{:?}", &levels[..2]);
         assert!(levels.iter().filter(|v| **v > HIGHEST_EDGE_V).count() >= 10);
+    }
+
+    #[test]
+    fn the_first_pass_skips_every_other_level_and_keeps_the_top() {
+        let odd = [0.15, 0.16, 0.17, 0.18, 0.19];
+        assert_eq!(first_pass_levels(&odd), vec![0.15, 0.17, 0.19]);
+        let even = [0.15, 0.16, 0.17, 0.18];
+        assert_eq!(first_pass_levels(&even), vec![0.15, 0.17, 0.18]);
+    }
+
+    #[test]
+    fn every_level_reads_between_the_copies_run() {
+        let copy = |base_v: f64, hold_a: f64, rise_k: f64| Copy { base_v, hold_a, rise_k, cascode_rise_k: 2.0 * rise_k };
+        let measured = [copy(0.15, 1e-6, 10.0), copy(0.17, 3e-6, 14.0), copy(0.18, -1e-6, 15.0)];
+        let copies = every_level(&[0.15, 0.16, 0.17, 0.175, 0.18], &measured).unwrap();
+        assert_eq!(copies[0], measured[0]);
+        assert!((copies[1].hold_a - 2e-6).abs() < 1e-15 && (copies[1].rise_k - 12.0).abs() < 1e-9 && (copies[1].cascode_rise_k - 24.0).abs() < 1e-9);
+        assert!((copies[2].hold_a - 3e-6).abs() < 1e-15);
+        // falling as well as rising figures, and the levels kept as asked
+        assert!((copies[3].hold_a - 1e-6).abs() < 1e-15 && copies[3].base_v == 0.175);
+        assert!(every_level(&[0.14], &measured).is_err() && every_level(&[0.19], &measured).is_err());
+        assert!(every_level(&[0.16], &measured[..1]).is_err());
+        assert!(every_level(&[0.16], &[measured[1], measured[0]]).is_err());
+    }
+
+    #[test]
+    fn the_grid_stops_at_a_level_at_or_above_its_top() {
+        let top = |v: f64| *grid_voltages(v).last().unwrap();
+        assert!((top(0.315) - 0.32).abs() < 1e-12 && grid_voltages(0.315).len() == 18);
+        assert!((top(0.32) - 0.32).abs() < 1e-12);
+        assert!((top(0.3201) - 0.33).abs() < 1e-12);
+        assert!((top(0.9) - GRID_LAST_V).abs() < 1e-12 && grid_voltages(0.9).len() == 51);
+        assert_eq!(grid_voltages(0.1).len(), 2);
+    }
+
+    #[test]
+    fn the_top_lies_a_margin_above_the_laws_landing() {
+        // Ib = 1e-4 (VB - 0.1) A is its own average over any amplitude, so from Vnb = 0.515 V
+        // through 12 kOhm VB = (0.515 + 12e3 1e-4 0.1) / 2.2 = 0.28864 V
+        let vbe: Vec<f64> = (0..=300).map(|k| -1.0 + 0.01 * k as f64).collect();
+        let ib: Vec<f64> = vbe.iter().map(|v| 1e-4 * (v - 0.1)).collect();
+        let curve = Curve::new(vbe.clone(), vec![0.0; vbe.len()], ib).unwrap();
+        let top = grid_top(&curve, 0.6, 0.515, 12e3).unwrap();
+        assert!((top - 0.28864 - GRID_MARGIN_V).abs() < 1e-5, "{top}");
+        // a landing above the grid or below it is held to its ends
+        assert!((grid_top(&curve, 0.6, 0.9, 1.0).unwrap() - GRID_LAST_V - GRID_MARGIN_V).abs() < 1e-9);
+        assert!((grid_top(&curve, 0.6, 0.5, 120e3).unwrap() - GRID_FIRST_V - GRID_MARGIN_V).abs() < 1e-9);
+        // a sweep too short for the drive fails
+        assert!(grid_top(&curve, 1.5, 0.515, 120e3).is_err());
     }
 
     #[test]

@@ -1,6 +1,8 @@
 # A prediction file of the form that `hone-harmonic pick` writes, with hand values at typ,
 # 25 C and 28 GHz for the post step's tests
 netlist = "tests/cases/netlist/extracted_form.spice"
+# the post step reads no fingerprint, so this one stands for no netlist
+fingerprint = "0000000000000000"
 
 [[point]]
 corner = "typ"

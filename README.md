@@ -20,19 +20,27 @@ follows.
 
 ## Getting started
 
-Work from the repository root. The tool reads design/tripler.toml and the locked corners of
-signoff/tripler.limits.toml by paths relative to it, and `drive` or `pick` run from another
-folder stop with `cannot read the limits file`. On a machine with the tools listed under Tools:
+    export RUSTUP_HOME=/root/.rustup CARGO_HOME=/root/.cargo
+    export PATH="$CARGO_HOME/bin:$PATH"
+    make
+    make check
 
-    make            size the cell, write its views and the angle plot, run the op bench, and
-                    pick the base bias and predict the harmonic bench
-    make check      the tool's tests (cargo test) and the whole sign-off run, as CI runs them
+Rustup's toolchains and cargo's crates cache live under /root, and with another HOME (an
+empty one, as in CI) cargo finds neither, so we export both and put cargo's folder on PATH
+first. `make` builds the tool as target/release/hone-harmonic, sizes the cell, writes its
+views and the angle plot, runs the op bench, picks the base bias and predicts the harmonic
+bench. `make check` runs the tool's tests (cargo test) and the whole sign-off run. CI runs
+this block as written, through tests/readme.sh.
 
 The first `make` took 457 s on six cores of this machine, from a clean clone with an empty
 HOME and the machine's cargo home, while a CI run took the other two cores. Compiling the
 tool took 56 s of that, by cargo's own count, and the picker's ngspice runs most of the
-rest. With a HOME other than the toolchain owner's (an empty one, as in CI), cargo needs
-`export RUSTUP_HOME=/root/.rustup` first, which .ci/run also sets. The outputs:
+rest.
+
+Work from the repository root, on a machine with the tools listed under Tools. The tool reads
+design/tripler.toml and the locked corners of signoff/tripler.limits.toml by paths relative
+to it, and `drive` or `pick` run from another folder stop with `cannot read the limits file`.
+The outputs:
 
 | output | written by |
 |---|---|
@@ -41,16 +49,25 @@ rest. With a HOME other than the toolchain owner's (an empty one, as in CI), car
 | build/cells/hh_tripler.spice, build/cells/hh_tripler.cdl | `hone-harmonic netlist`: the simulation and LVS views |
 | build/gds/hh_tripler.gds | `hone-harmonic layout` |
 | build/lef/hh_tripler.lef | `hone-harmonic lef` |
-| build/angle/i3_vs_angle.png | `hone-harmonic angle`: I3/Imax against conduction angle |
+| build/angle/i3_vs_angle.svg | `hone-harmonic angle`: I3/Imax against conduction angle |
 | build/extracted/hh_tripler.spice | `signoff extract -D own=`: Magic's extraction, capacitance only, with the core's units merged |
 | build/feeds/hh_tripler.spice, build/feeds/hh_tripler.toml | `hone-harmonic extract`: the cell's own extraction, which sign-off simulates, with the core's units apart and the drawn resistance of each RF feed, and the list of inserted elements with their estimated inductance |
 | build/signoff/tripler.sim.op/ | `signoff sim`: the op bench on the own extraction |
-| build/predict/prediction.toml and its runs | `hone-harmonic pick`: the picked bias, the prediction and the driven start of the harmonic bench, and in build/predict/held the harmonic bench with the core's base held at the picked upper edges |
+| build/predict/prediction.toml, build/predict/pick.txt and the runs | `hone-harmonic pick`: the prediction and driven start of the harmonic bench at every corner, temperature and frequency that it studied, a copy of the tables that it prints, and in build/predict/held the harmonic bench with the core's base held at the picked upper edges |
 
 Each step ends with a line `wrote PATH`. When all is well, the op bench prints two lines
 `row iq, met: 2.526806 mA (at least 2.25, at most 2.75) at typ` and `row vce_quiescent, met:
-...` and the note `Not a sign-off.`, and `make` ends with the picker's tables and `wrote
-build/predict/prediction.toml`. Only `make check`, through `signoff run`, signs off.
+...` and the note `Not a sign-off.`. The picker prints a line on standard error as it
+finishes each corner and temperature and each held-base check, and `make` ends with its
+tables and `wrote build/predict/prediction.toml and build/predict/pick.txt`. Only
+`make check`, through `signoff run`, signs off.
+
+The harmonic bench runs at any corner, any temperature from -40 to 125 C and any input
+frequency from 25 to 28 GHz. Where the prediction file holds no point for the netlist that
+it simulates, `bench harmonic` predicts the point first, in the run's folder under
+predict/, and says so on standard error, for example:
+
+    signoff sim signoff/tripler.toml harmonic --corner typ --at temp=60 --at fin=26.5e9
 
 ## Commands
 
@@ -68,16 +85,49 @@ LVS deck). `drive` reads the built netlist in build/cells, so it follows the des
 `make update-views`. `pick`, `convergence` and `bench harmonic` read the own extraction with
 its list and put each feed's inductance in series before they simulate.
 
-The tool's commands are `hone-harmonic size`, `netlist` (with `--form lvs` for the LVS
-view), `layout`, `lef`, `wires` (the drawn resistance and estimated inductance of the RF
-feeds, as a table), `extract` (the own extraction, and with `--at-budget` a copy with every
-feed at its budget at the kit's high values), `angle` (the third-harmonic table and the optimum conduction angle),
-`drive` (the base amplitude from an AC run of the cell), `pick` (the base bias under drive, its upper edges held in the harmonic bench, and
-the prediction of the bench), `convergence` (the bench's convergence record), `bench
-op`, `bench harmonic` and `bench wires` (the three command benches as sign-off runs them; the
-wires bench checks that build/gds/hh_tripler.gds is its drawing) and `measure harmonic FOLDER`
-(the harmonic bench's post step on a finished run). Each takes its input as `--design` and its output as `--output`, with
-the defaults that the Makefile uses; `hone-harmonic help COMMAND` lists the options.
+The tool's commands and their options follow. `hone-harmonic help COMMAND` gives the meaning
+of each option.
+
+| command | does | options, with the defaults that the Makefile uses |
+|---|---|---|
+| `size` | sizes the cell and writes tripler.json and devices.json | `--design`, `--output FOLDER` (build/design) |
+| `netlist` | writes the cell's subcircuit | `--design`, `--output FILE` (build/cells/hh_tripler.spice), `--form simulation` (the default) or `--form lvs` |
+| `layout` | places and routes the cell and writes its GDS | `--design`, `--devices`, `--output FILE` (build/gds/hh_tripler.gds) |
+| `lef` | writes the cell's LEF abstract | `--design`, `--devices`, `--output FILE` (build/lef/hh_tripler.lef) |
+| `wires` | prints the drawn resistance and estimated inductance of the RF feeds as a table | `--design`, `--devices` |
+| `extract` | writes the own extraction and its list of inserted elements | `--design`, `--devices`, `--gds`, `--extracted FILE` (build/extracted/hh_tripler.spice), `--output FOLDER` (build/feeds), and `--at-budget` for a copy with every feed at its budget at the kit's high values |
+| `angle` | prints the third-harmonic table and the optimum conduction angle, and plots I3/Imax | `--output FILE` (build/angle/i3_vs_angle.svg) |
+| `drive` | finds the base amplitude and RFIN impedance from an AC run of the cell | `--design`, `--netlist FILE` (build/cells/hh_tripler.spice), `--output FOLDER` (build/design) |
+| `pick` | picks the base bias under drive, holds its upper edges in the harmonic bench, and predicts the bench | `--design`, `--netlist FILE` (build/feeds/hh_tripler.spice), `--feeds`, `--output FOLDER` (build/predict), `--corner NAME`, `--temp C`, `--fin HZ` |
+| `convergence` | runs the bench against a quarter of its step and writes the convergence record | `--bench FILE` (benches/harmonic.sp), `--points FILE` (benches/convergence.toml), `--netlist FILE` (build/feeds/hh_tripler.spice), `--feeds`, `--prediction`, `--output FOLDER` (build/convergence) |
+| `measure harmonic FOLDER` | the harmonic bench's post step on a finished run in FOLDER | `--corner NAME` and `--temp C` of the run, which have no default, and `--prediction` |
+| `bench op` | the op bench as sign-off runs it | `--body FILE` (benches/op.sp), `--feeds` |
+| `bench harmonic` | the harmonic bench as sign-off runs it | `--body FILE` (benches/harmonic.sp), `--prediction`, `--feeds`, `--design` |
+| `bench wires` | the wires bench, which also checks that the GDS is its drawing | `--design`, `--devices`, `--gds` |
+
+The shared options default to the same files everywhere.
+
+| option | default |
+|---|---|
+| `--design FILE` | design/tripler.toml |
+| `--devices FILE` | build/pcells/devices.gds |
+| `--gds FILE` | build/gds/hh_tripler.gds |
+| `--feeds FILE` | build/feeds/hh_tripler.toml |
+| `--prediction FILE` | build/predict/prediction.toml |
+
+`pick --corner`, `--temp` and `--fin` predict one corner, temperature or input frequency,
+and any of them left out means all of them. `bench harmonic` reads `--design` only when it
+has to predict a point that the prediction file lacks. The `bench` commands take no `--output`
+and take their point and run folder from sign-off's environment.
+
+| variable | holds | read by |
+|---|---|---|
+| SIGNOFF_DIR | the run folder | `bench op`, `bench harmonic` |
+| SIGNOFF_HEADER | the deck's header for the corner and temperature | `bench op`, `bench harmonic` |
+| SIGNOFF_NETLIST | sign-off's extraction of the cell | all three |
+| SIGNOFF_CORNER | the corner's name | `bench op`, `bench harmonic` |
+| SIGNOFF_TEMP | the temperature in degrees Celsius | `bench op`, `bench harmonic` |
+| SIGNOFF_FIN | the input frequency in Hz | `bench harmonic` |
 
 ## Tools
 
@@ -89,8 +139,9 @@ needed. It is the project's only sign-off: a run is signed off only when its las
 
 The crates are the ones named in Cargo.toml: clap, serde, toml and serde_json for the command
 line and inputs, gds21 and lef21 for the layout views, chrono for the fixed GDS dates,
-num-complex for the drive's impedances, and plotters with the
-DejaVu font for the angle plot (plotters-backend and plotters-bitmap name its error types).
+num-complex for the drive's impedances, and plotters with its SVG backend for the angle plot
+(plotters-backend names its error types). The SVG names the generic sans-serif family and
+leaves the glyphs to the viewer, so the build carries no font and no image encoder.
 
 ## Layout of the repository
 
@@ -103,4 +154,4 @@ DejaVu font for the angle plot (plotters-backend and plotters-bitmap name its er
 | benches/ | ngspice decks that sign-off runs on the extracted cell, and the points of the convergence record |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design notes and the design review table |
-| tests/ | test inputs (cases/) and deliberate faults (faults/) |
+| tests/ | test inputs (cases/), deliberate faults (faults/) and readme.sh, which runs the getting-started block |
