@@ -460,11 +460,11 @@ Results
      - 2.0 V, open
      - same run, project row vce_driven
    * - i3_dev_pct, worst of 66 points
-     - -1.58 %, hbt_bcs_res_bcs, -40 C, 25 GHz
+     - -1.67 %, hbt_bcs_res_bcs, -40 C, 25 GHz
      - within 20 %
      - same run, row i3_prediction
    * - i3_opt_pct, worst of 66 points
-     - 72.68 %, fast, -40 C, 28 GHz, 42 of 66 points at 80 % or more
+     - 72.69 %, fast, -40 C, 28 GHz, 42 of 66 points at 80 % or more
      - at least 80 %, open
      - same run, row i3_optimum
    * - Drawn feeds, RFIN, base, collector and RFOUT, typical values
@@ -536,11 +536,15 @@ Base bias under drive and the I3 prediction
 corner and temperature points it runs the cell's operating point, the drawn R4 alone, a
 DC sweep of the core's device, the drive's AC runs and a driven grid, each in its own
 folder under build/predict. From the operating point and the sweep it takes Vnb, the
-quiescent base VBq, R4 and the quiescent base current. ``make`` runs it, and on
-this release it took 6 minutes 17 s on eight cores of this machine, the held-base checks
-below included.
+quiescent base VBq, R4 and the quiescent base current. ``make`` runs it, and it prints a
+line on standard error as each point and each held-base check below ends. Its run time
+is under Run time of the picker, below. ``pick --corner``, ``--temp`` and ``--fin``
+study one corner, temperature or frequency, at any temperature and frequency inside the
+ranges, and print the same digits there as the whole run (tests/predict_subset.rs). A
+subset leaves out what needs every corner, the held-base checks and the R4 for the
+band.
 
-The driven grid is one ngspice transient of 51 copies of the core as the netlist holds
+The driven grid is one ngspice transient of up to 51 copies of the core as the netlist holds
 it, each under its own cascode and the bench's tank, with the cascode's base held at the
 cell's VB4. Each copy carries the cell around the core. Every element of the netlist
 that touches the core's input, base, collector or output net is copied into it, except
@@ -557,11 +561,13 @@ average power.
 The levels run in 10 mV steps from 0.15 V up to 0.1 V above the self-bias that the DC
 law gives, VB = Vnb - R4 Ib(VB) with the law's base current averaged over the drive's
 small-signal base amplitude, and at most to 0.65 V. The copies above that sit deep in
-saturation, where they run slowest and settle last, and no target of the picker lies
-there. The law's self-bias reads about 15 to 25 mV above the grid's own, and every
-window edge and Vce edge lies within 20 mV of the grid's landing, so the margin leaves
-at least 55 mV of grid above each of them. Hot, the grid stops near 0.45 V, and at
--40 C it runs to 0.63 V or 0.65 V.
+saturation, where they run slowest and settle last. On this release the grid's top lies
+117 to 134 mV above the grid's own landing, and the window's upper edges lie from 29 mV
+below to 44 mV above the landing, so every upper edge has at least 73 mV of grid above
+it. The grid stops at 0.43 to 0.49 V at 125 C, 0.53 to 0.59 V at 25 C and 0.61 to
+0.65 V at -40 C. Where the largest Vce stays under 2.0 V up to the top, the picker
+prints the top as a bound, and the Vce edge then lies above the window's edge and does
+not set the target.
 
 Each copy carries the cell's base, collector, emitter and RFOUT feeds in series at its
 device terminals, each as its resistance and inductance with the units joined, since a
@@ -585,10 +591,10 @@ the last pass at typ, 25 C and 25 GHz (build/predict/typ_25/grid_25/pass1) with 
 quarter of its step (T/512). At the copies at 0.25, 0.40 and 0.50 V, i3 moved by at most
 0.04 %, Imax by 0.09 %, the base's fundamental by 0.01 %, the mean collector current by
 0.04 % and the base DC by 0.04 mV. The rectified base current, a small mean of large
-charging currents, moved by 0.9, 0.2 and 0.7 % (0.006, 0.011 and 0.10 uA). A grid at
-reltol = 1e-4 and T/128 ran twice as fast at typ and 25 C, but at typ, 125 C every copy's
-i3 moved 0.17 % between its two kept periods, against 0.005 % at reltol = 1e-5, so we
-kept the tighter tolerance.
+charging currents, moved by 1.1, 0.2 and 0.7 % (0.007, 0.013 and 0.11 uA). A grid at
+reltol = 1e-4 and T/128 ran twice as fast at typ and 25 C. But at typ, 125 C the copies
+from 0.15 to 0.45 V moved 0.15 to 0.17 % in i3 between their two kept periods, where the
+copy at 0.33 V moved 0.005 % at reltol = 1e-5, so we kept the tighter tolerance.
 
 The coherent DFT of each copy gives i3, Imax, the mean collector current and the
 rectified base current against the DC base voltage. The self-bias under drive is
@@ -640,6 +646,66 @@ mean of 5.995 against 6.000 mA (-0.1 %) and i3 3.527 against 3.490 mA (+1.1 %), 
 ``signoff run signoff/tripler.toml`` on the RF-feed release, whose netlist this
 release keeps. The rest of the difference in i3 comes from parts that a copy lumps,
 such as the four units' own feeds and the self-heating held at its mean.
+
+Run time of the picker
+~~~~~~~~~~~~~~~~~~~~~~
+
+We timed each ngspice run of the picker from the moment its deck was written to the
+moment its log was, and summed them by part. The release before ran in the CI run of its
+own commit (4b3523d) on a fresh clone with two cores, while other jobs kept the
+machine's other six cores busy. This release ran in the first of the benchmark runs
+below, on two cores, while sign-off kept four others busy.
+
+.. list-table:: Where the picker's time went, summed over its ngspice runs
+   :header-rows: 1
+
+   * - Part
+     - Release before
+     - This release
+   * - Driven grids
+     - 3485 s, 297 runs of 11.7 s
+     - 1033 s, 99 first passes of 3.1 s and 99 second passes of 7.3 s
+   * - Held-base checks
+     - 233 s, 10 runs
+     - 301 s, 10 runs
+   * - Schematic checks of the R4 for the band and for every point
+     - 247 s, 264 runs
+     - 276 s, 264 runs
+   * - Operating point, drawn R4, DC sweep and drive
+     - 28 s
+     - 25 s
+   * - All parts
+     - 3992 s
+     - 1635 s
+   * - ``pick`` from start to end on two cores
+     - 2042 s
+     - 833 s
+
+The grids took 87 % of the time. Three changes cut them by 3.4 times. Against the
+release before they moved the landings, the 82 degree bases and the window's upper edges
+by at most 1.1 mV, i3_opt_pct at the landings by at most 0.3 points, the R4 for the upper
+edges by at most 2.5 kOhm and the held bench at the edges by at most 0.11 points.
+
+- The grid stops 0.1 V above the DC law's landing (above). The copies deep in
+  saturation had cost most, up to 10 s of a hot grid's pass alone, and they were also
+  what moved 0.67 % into the second pass hot.
+- Two passes where the fundamental has settled, in place of three always. Every grid of
+  this release settled in two.
+- The first pass runs every other level, which costs less than half of a full pass.
+
+A step of T/128 in place of T/256 saved about 15 %. Looser tolerances would have saved
+more, but failed hot (the grid's tolerances, above). The held-base checks now take 18 % of the
+picker's time, ten runs of the harmonic bench itself, and we left them as they are.
+
+``make`` on a fresh clone with an empty HOME, the README's set-up followed by ``make``
+on two cores (``taskset -c``), took 1178 s at the median of three runs of commit 92ca352
+(1204, 1178 and 1165 s). Compiling the tool took 156 to 167 s of each, by cargo's own
+count, against 233 s on the release before, since the angle plot is now an SVG and needs
+no image or font crates. In the first run the picker took 833 s, and the views, the two
+extractions and the op bench the other 204 s. The first run had cores 0 and 1 while
+sign-off ran on four other cores, and the other two ran side by side on cores 2 and 3
+and 4 and 5, where their pickers took 799 and 795 s. The target was 5 minutes, and we
+are four times over it. The picker is still most of it.
 
 Picked bias
 ~~~~~~~~~~~
@@ -849,12 +915,13 @@ test tests/held_base.rs holds the base at the free bench's own mean base at typ,
 I3 prediction
 ~~~~~~~~~~~~~
 
-``make`` writes the prediction for every corner, temperature and frequency of the
-specification to build/predict/prediction.toml, with the driven start of each point.
+``make`` writes the prediction for every corner and temperature of the specification, at
+25, 26.5 and 28 GHz, to build/predict/prediction.toml, with the driven start of each
+point.
 The harmonic bench prints i3_dev_pct = 100 (i3 / predicted i3 - 1) against it. The row
-i3_prediction is met at all 66 points, from -1.58 % (hbt_bcs_res_bcs, -40 C, 25 GHz)
-to -0.38 % (hbt_wcs_res_bcs, -40 C, 25 GHz), and the predicted base under drive lies
-within -1.0 to +1.5 mV of the bench's at every point (``hone-harmonic pick`` and
+i3_prediction is met at all 66 points, from -1.67 % (hbt_bcs_res_bcs, -40 C, 25 GHz)
+to -0.20 % (hbt_wcs_res_wcs, -40 C, 28 GHz), and the predicted base under drive lies
+within -1.3 to +1.5 mV of the bench's at every point (``hone-harmonic pick`` and
 ``signoff run signoff/tripler.toml`` on this release). The grid of the release before,
 driven through a Thevenin model of the cell, read -2.17 to +7.87 % and the base 4 to
 13 mV high, mostly from its low fundamental (The grid against the bench, above).
@@ -868,25 +935,25 @@ driven through a Thevenin model of the cell, read -2.17 to +7.87 % and the base 
      - Equation 2
      - i3_dev_pct
    * - hbt_bcs_res_bcs, -40 C, 25 GHz, worst i3_dev_pct
-     - 0.5127 and 0.5131 V
-     - 3.609 and 3.552 mA
-     - 3.350 mA
-     - -1.58 %
+     - 0.5115 and 0.5128 V
+     - 3.616 and 3.556 mA
+     - 3.374 mA
+     - -1.67 %
    * - fast, -40 C, 28 GHz, worst i3_opt_pct
-     - 0.5329 and 0.5335 V
-     - 3.542 and 3.500 mA
-     - 3.423 mA
-     - -1.18 %
+     - 0.5331 and 0.5335 V
+     - 3.540 and 3.500 mA
+     - 3.417 mA
+     - -1.13 %
    * - typ, 25 C, 25 GHz
-     - 0.4273 and 0.4265 V
-     - 2.464 and 2.444 mA
-     - 2.570 mA
-     - -0.78 %
-   * - hbt_wcs_res_bcs, -40 C, 25 GHz, least i3_dev_pct
-     - 0.5148 and 0.5147 V
-     - 2.318 and 2.309 mA
-     - 2.385 mA
-     - -0.38 %
+     - 0.4272 and 0.4264 V
+     - 2.462 and 2.444 mA
+     - 2.569 mA
+     - -0.72 %
+   * - hbt_wcs_res_wcs, -40 C, 28 GHz, least i3_dev_pct
+     - 0.5082 and 0.5083 V
+     - 2.117 and 2.112 mA
+     - 2.170 mA
+     - -0.20 %
 
 The quasi-static prediction of an earlier release read 3.00 mA at typ, 25 C and 25 GHz
 against the bench's 2.42 mA.
@@ -917,7 +984,7 @@ start i3 settles with about 6 ns, as the self-heating does (rth cth is 5.2 ns). 
 value at 2 ns, 0.8 % at 8.6 ns and 0.1 % at 20 ns, in a run to 34 ns of the release
 before, on its capacitance-only extraction.
 With the feeds in the netlist and this release's driven start the worst settle_pct over
-the 66 points is 0.86 %, at hbt_bcs_res_bcs, -40 C and 25 GHz, and no run needed the extension below (``signoff run
+the 66 points is 0.91 %, at hbt_bcs_res_bcs, -40 C and 25 GHz, and no run needed the extension below (``signoff run
 signoff/tripler.toml`` on this release). One run at slow, -40 C and 25 GHz took 13.1,
 14.0 and 15.9 s on one core of this machine, three runs one after another, against
 10.7 s at the median on the capacitance-only netlist of the release before.
@@ -1042,10 +1109,10 @@ b0fea51. Those without come from the same command on the release before it (comm
 --corner typ`` gave in a work tree of that commit. i3_dev_pct is worst low at
 hbt_bcs_res_bcs, -40 C, 25 GHz and worst high at slow, 125 C, 28 GHz. At the worst point
 the feeds cost 1.0 point, 2.1 % of i3, about what the what-if of the release before
-gave with the emitter return lumped (72.28 %, below). This release keeps the netlist
-and the bench but starts each run from the new grid's prediction, which moves the
-settled figures a little: 83.28 % at the typical point, 72.68 % at the worst, 42 points
-at 80 % or more and 2.150 V at 9 points over 2.0 V (``signoff run
+gave with the emitter return lumped (72.28 %, below). The later releases keep the
+netlist and the bench but start each run from their own grid's prediction, which moves
+the settled figures a little: 83.29 % at the typical point, 72.69 % at the worst, 42
+points at 80 % or more and 2.150 V at 9 points over 2.0 V (``signoff run
 signoff/tripler.toml`` on this release).
 
 With every feed at its budget at the kit's high values, the worst point reads 70.72 %

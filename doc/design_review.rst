@@ -365,8 +365,8 @@ DR-25, DR-27 and DR-32, and the bench at any point answers DR-26.
        harmonic bench at the worst points
      - held-base check at fast and hbt_bcs at -40 C, slow and hbt_wcs at 125 C and
        typ at 25 C, at 25 and 28 GHz
-     - yes: all ten edges hold, the bench reading 79.36 to 79.89 % at them, and the
-       bench's i3 and Imax there lie within -0.94 to -0.15 % and -0.74 to +0.53 % of
+     - yes: all ten edges hold, the bench reading 79.39 to 79.91 % at them, and the
+       bench's i3 and Imax there lie within -0.92 to -0.15 % and -0.69 to +0.55 % of
        the grid's (``hone-harmonic pick`` on this release, runs in
        build/predict/held). The cause of the low fundamental, and the grid against the
        bench at one base, are in the design notes (The grid against the bench)

@@ -26,9 +26,8 @@ pub const GRID_FIRST_V: f64 = 0.15;
 pub const GRID_LAST_V: f64 = 0.65;
 pub const GRID_STEP_V: f64 = 0.01;
 /// The grid stops this far above the DC law's self-bias under drive, or at GRID_LAST_V. The
-/// copies above it sit deep in saturation, where they run slowest and take longest to settle,
-/// and every target lies below it: the window's upper edges and the Vce edge within 20 mV
-/// of the landing on this release.
+/// copies above it sit deep in saturation, where they run slowest and take longest to
+/// settle. The window's upper edges lie within 44 mV of the landing on this release.
 pub const GRID_MARGIN_V: f64 = 0.1;
 /// Runs of the grid: the first with the hold and rise of the DC law, each later one with the
 /// hold and rise that the one before gives, until a pass has settled against the one before

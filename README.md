@@ -32,10 +32,10 @@ views and the angle plot, runs the op bench, picks the base bias and predicts th
 bench. `make check` runs the tool's tests (cargo test) and the whole sign-off run. CI runs
 this block as written, through tests/readme.sh.
 
-The first `make` took 457 s on six cores of this machine, from a clean clone with an empty
-HOME and the machine's cargo home, while a CI run took the other two cores. Compiling the
-tool took 56 s of that, by cargo's own count, and the picker's ngspice runs most of the
-rest.
+The first `make` takes about 20 minutes on two cores of this machine: 1178 s at the median
+of three runs from a clean clone with an empty HOME, each pinned to two cores with
+`taskset -c`. Compiling the tool took 156 to 167 s of that, by cargo's own count, and the
+picker about 800 s.
 
 Work from the repository root, on a machine with the tools listed under Tools. The tool reads
 design/tripler.toml and the locked corners of signoff/tripler.limits.toml by paths relative
