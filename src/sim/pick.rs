@@ -709,6 +709,55 @@ mod tests {
     }
 
     #[test]
+    fn ranges_hold_their_ends_and_refuse_just_past_them() {
+        let ranges = Ranges::of(&[125.0, -40.0, 25.0], &[28e9, 25e9]).unwrap();
+        assert_eq!(ranges, Ranges { temp_c: (-40.0, 125.0), fin_hz: (25e9, 28e9) });
+        for (temp, fin) in [(-40.0, 25e9), (125.0, 28e9), (60.0, 26.5e9)] {
+            assert!(ranges.check(temp, fin).is_ok(), "{temp} C {fin} Hz");
+        }
+        for (temp, fin, phrase) in [(-40.01, 25e9, "-40.01 C"), (125.01, 25e9, "125.01 C"), (25.0, 24.99e9, "24.99 GHz"), (25.0, 28.01e9, "28.01 GHz")] {
+            let message = format!("{:#}", ranges.check(temp, fin).unwrap_err());
+            assert!(message.contains(phrase), "{message}");
+        }
+        assert!(Ranges::of(&[], &[25e9]).is_err() && Ranges::of(&[25.0], &[]).is_err());
+    }
+
+    #[test]
+    fn the_fingerprint_leaves_out_comments_and_follows_every_element() {
+        let netlist = "* written by one run\n.subckt hh_tripler A B\nR1 A B 1k\n.ends\n";
+        let other_comments = "* written elsewhere\n* at another time\n.subckt hh_tripler A B\nR1 A B 1k   \n\n.ends\n";
+        assert_eq!(netlist_fingerprint(netlist), netlist_fingerprint(other_comments));
+        assert_ne!(netlist_fingerprint(netlist), netlist_fingerprint(&netlist.replace("1k", "1.1k")));
+        assert_ne!(netlist_fingerprint(netlist), netlist_fingerprint(&netlist.replace("R1 A B", "R1 B A")));
+    }
+
+    #[test]
+    fn the_file_serves_only_its_own_netlist_and_points() {
+        let point = Predicted {
+            corner: "typ".into(),
+            temp: 25.0,
+            fin: 25e9,
+            run: "run".into(),
+            base_amplitude_v: 0.63,
+            base_dc_v: 0.43,
+            core_dc_ma: 3.2,
+            i3_ma: 2.46,
+            imax_ma: 16.3,
+            angle_deg: 111.0,
+            equation_i3_ma: 2.57,
+            i3_opt_pct: 83.0,
+            unit_rise_k: 10.0,
+            cascode_rise_k: 12.0,
+        };
+        let file = Predictions { netlist: "cell.spice".into(), fingerprint: "00ff".into(), point: vec![point.clone()] };
+        assert_eq!(file.for_netlist("00ff", "typ", 25.0, 25e9), Some(&point));
+        assert_eq!(file.for_netlist("00fe", "typ", 25.0, 25e9), None);
+        assert_eq!(file.for_netlist("00ff", "typ", 60.0, 25e9), None);
+        assert_eq!(file.for_netlist("00ff", "typ", 25.0, 26.5e9), None);
+        assert_eq!(file.for_netlist("00ff", "slow", 25.0, 25e9), None);
+    }
+
+    #[test]
     fn base_feed_matches_a_hand_value() {
         // 50 mV below a quiescent base, with 12 uA driven against 10 uA quiescent: 25 kOhm
         let r4 = base_feed(0.45, 10e-6, 0.40, 12e-6).unwrap();
