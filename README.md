@@ -35,7 +35,8 @@ this block as written, through tests/readme.sh.
 The first `make` takes about 20 minutes on two cores of this machine: 1178 s at the median
 of three runs from a clean clone with an empty HOME, each pinned to two cores with
 `taskset -c`. Compiling the tool took 156 to 167 s of that, by cargo's own count, and the
-picker about 800 s.
+picker about 800 s. Since then the release profile leaves the dependencies unoptimized,
+and a from-scratch `cargo build --release --locked` takes 102 to 113 s on two cores.
 
 Work from the repository root, on a machine with the tools listed under Tools. The tool reads
 design/tripler.toml and the locked corners of signoff/tripler.limits.toml by paths relative
