@@ -706,8 +706,8 @@ extractions and the op bench the other 204 s. The first run had cores 0 and 1 wh
 sign-off ran on four other cores, and the other two ran side by side on cores 2 and 3
 and 4 and 5, where their pickers took 799 and 795 s. The target was 5 minutes, and we
 are four times over it. The picker is still most of it. After these runs we also build
-the dependencies without optimization, since the run time is in the tool's own solver and
-grids. Three from-scratch builds of that on two cores took 102, 109 and 113 s, and the
+the dependencies without optimization, since the run time is in ngspice and in the tool's
+own resistance solver. Three from-scratch builds of that on two cores took 102, 109 and 113 s, and the
 wires bench printed the same figures in the same time as with optimized dependencies.
 
 Picked bias
