@@ -6,7 +6,8 @@ use crate::design::Design;
 use crate::harmonic;
 use crate::layout::{self, device, resistance, Drawn, PcellParameters};
 use crate::output::{create_folder, write};
-use crate::sim::{bench, convergence, corners, drive, edge, measure, pick, sizing, workers};
+use crate::sim::bench::{self, same_frequency};
+use crate::sim::{convergence, corners, drive, edge, measure, pick, sizing, workers};
 use crate::tripler::probes;
 use crate::{lef, netlist, tripler};
 use anyhow::{Context, Result};
@@ -457,10 +458,6 @@ impl Subset {
     fn is_whole(&self) -> bool {
         *self == Subset::default()
     }
-}
-
-fn same_frequency(first_hz: f64, second_hz: f64) -> bool {
-    (first_hz / second_hz - 1.0).abs() < 1e-9
 }
 
 /// The picked base bias under drive at every corner and temperature, where today's R4 feed

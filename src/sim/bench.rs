@@ -408,7 +408,8 @@ pub fn run_held(point: &Point, fin_hz: f64, bench: &Path, predicted: &Predicted,
     Ok(report)
 }
 
-fn same_frequency(first_hz: f64, second_hz: f64) -> bool {
+/// Two input frequencies that are the same to nine digits
+pub fn same_frequency(first_hz: f64, second_hz: f64) -> bool {
     (first_hz / second_hz - 1.0).abs() < 1e-9
 }
 

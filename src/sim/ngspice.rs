@@ -163,7 +163,8 @@ fn read_text(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
 }
 
-/// Tolerances of the tool's own DC and AC decks, as tight as the harmonic bench's
+/// Tolerances of the tool's own DC and AC decks and of the picker's grid, as tight as the
+/// harmonic bench's
 pub const OPTIONS: &str = ".options reltol=1e-5 abstol=1e-12 vntol=1e-6\n";
 
 /// Runs one deck in batch mode in a folder of its own, with one thread and the kit's

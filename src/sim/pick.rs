@@ -128,9 +128,8 @@ impl Ranges {
         let (low, high) = self.temp_c;
         ensure!((low..=high).contains(&temp_c), "{temp_c} C lies outside the specification's {low} to {high} C");
         let (low, high) = self.fin_hz;
-        let close = |a: f64, b: f64| (a / b - 1.0).abs() < 1e-9;
         ensure!(
-            (low..=high).contains(&fin_hz) || close(fin_hz, low) || close(fin_hz, high),
+            (low..=high).contains(&fin_hz) || bench::same_frequency(fin_hz, low) || bench::same_frequency(fin_hz, high),
             "{} GHz lies outside the specification's {} to {} GHz",
             fin_hz / 1e9,
             low / 1e9,
@@ -231,7 +230,7 @@ impl Study {
     fn grid(&self, fin_hz: f64) -> Result<&Grid> {
         self.grids
             .iter()
-            .find(|g| (g.fin_hz / fin_hz - 1.0).abs() < 1e-9)
+            .find(|g| bench::same_frequency(g.fin_hz, fin_hz))
             .with_context(|| format!("no grid at {} GHz", fin_hz / 1e9))
     }
 
@@ -490,7 +489,7 @@ impl Predictions {
     pub fn find(&self, corner: &str, temp_c: f64, fin_hz: f64) -> Result<&Predicted> {
         self.point
             .iter()
-            .find(|p| p.corner == corner && (p.temp - temp_c).abs() < 1e-9 && (p.fin / fin_hz - 1.0).abs() < 1e-9)
+            .find(|p| p.corner == corner && (p.temp - temp_c).abs() < 1e-9 && bench::same_frequency(p.fin, fin_hz))
             .with_context(|| {
                 format!(
                     "no prediction for {corner} at {temp_c} C and {} GHz in the file made from {}",

@@ -35,10 +35,6 @@ pub const MIN_PASSES: usize = 2;
 pub const MAX_PASSES: usize = 3;
 /// Largest change of a copy's base fundamental into the last pass
 pub const FUNDAMENTAL_SETTLE_PCT: f64 = 0.5;
-/// Tolerances of the grid's transient. Its copies run six periods, too short for the drift
-/// behind R4 that reltol = 1e-3 builds up in the bench, and the record in the design notes
-/// holds them against a quarter of the step at reltol = 1e-5.
-pub const GRID_OPTIONS: &str = ".options reltol=1e-5 abstol=1e-12 vntol=1e-6\n";
 /// The bench's tank at RFOUT: 150 pH tuned to 3 fin, in parallel with 50 Ohm
 pub const TANK_HENRY: f64 = 150e-12;
 pub const LOAD_OHM: f64 = 50.0;
@@ -314,7 +310,7 @@ impl Setup {
     fn head(&self, title: &str) -> String {
         let mut deck = format!("{title}\n");
         deck.push_str(&self.corner.lib_lines());
-        deck.push_str(GRID_OPTIONS);
+        deck.push_str(ngspice::OPTIONS);
         deck.push_str(&format!(".temp {}\nVcc vcc 0 {}\nVb4 vb4 0 {}\n", self.temp_c, self.corner.vdd, self.cascode_base_v));
         deck
     }
