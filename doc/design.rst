@@ -19,7 +19,7 @@ of the row of Q3 units, and Q1c closes the row.
 
 In this first cut the reference current I_R comes from one rppd resistor, RREF,
 from VCC into the helper node. The temperature-compensated reference replaces it in
-a later release, and until then the drift row stays open.
+a later release, and until then the cell fails the drift row.
 
 .. list-table:: Ports
    :header-rows: 1

@@ -7,7 +7,8 @@ found DR-1 to DR-10, and a schematic probe of the fixed first cut found DR-11. A
 second review of the plan, from reading only, gave the cases S-1 to S-4. The review
 of the first landing found DR-12 to DR-16, the review of the driven-bias change
 DR-17 to DR-22, and the reviews of the second landing and of the RF-feed change DR-23
-to DR-33. The review of the floorplan change found DR-34 to DR-38. A row whose test
+to DR-33. The review of the floorplan change found DR-34 to DR-38, and a
+measurement of the built cell over temperature found DR-39. A row whose test
 comes with later work says so.
 
 First review
@@ -539,3 +540,24 @@ within their budgets. The faults found are DR-34 to DR-38.
      - larger Via1 and Via2 arrays at each collector
      - corner runs with the feeds in the netlist
      - no, the figures stand in the wires bench
+
+Measurement of the built cell
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Test exists
+   * - DR-39
+     - The first cut fails the drift row at most corners, since I_R from RREF follows
+       the Vbe drops under it.
+     - breaks a row at some corner
+     - the compensated reference
+     - drift bench at every corner
+     - no, with the reference
